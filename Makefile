@@ -3,7 +3,7 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup main test sim signoff pending lock
+.PHONY: setup main test sim signoff pending lock crossings mismatch rules
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,3 +27,13 @@ pending:
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+crossings:
+	$(PYTHON) crossings/crossings.py crossings
+
+mismatch:
+	$(PYTHON) crossings/crossings.py mismatch
+
+
+rules:
+	$(PYTHON) layout/rules.py build/layout/aw_core.gds --cell aw_core

@@ -3,6 +3,8 @@
 * output. Everything that the output drives (CMFB sense, feedback network,
 * load) hangs on probe_p and probe_n.
 
+.include $ROOT/spice/aw_core.sp
+
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias dc 10u
@@ -20,8 +22,7 @@ Rmode modesrc mode 1k
 * BLOCKS
 Xmodectl vdd 0 mode sel_w sel_wb sel_n sel_nb aw_modectl
 Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm aw_bias
-Xota vdd 0 vgp vgn outp outn vcmc sel_n sel_nb vbp vbt vbn vcp vcn vb2 aw_ota
-Xcmfb vdd 0 probe_p probe_n vocm vbcm vcmc aw_cmfb
+Xcore vdd 0 vgp vgn outp outn probe_p probe_n vocm sel_n sel_nb vbp vbt vbn vcp vcn vb2 vbcm aw_core
 Xrcnet inp inn vgp vgn probe_p probe_n sel_n sel_nb 0 aw_rcnet
 
 * PROBES
@@ -34,7 +35,7 @@ Iprobe_n 0 probe_n dc 0 ac 0
 Rload probe_p probe_n 20k
 Cload probe_p probe_n 1p
 
-.save v(probe_p) v(probe_n) i(vprobe_p) i(vprobe_n) v(vdd) v(xcmfb.etail)
+.save v(probe_p) v(probe_n) i(vprobe_p) i(vprobe_n) v(vdd) v(xcore.xcmfb.etail)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -45,7 +46,7 @@ foreach mode wide narrow
     alter Vmode dc=0
   end
   op
-  let tailvsd = v(vdd) - v(xcmfb.etail)
+  let tailvsd = v(vdd) - v(xcore.xcmfb.etail)
   echo "cmfb_tail_vsd_{$mode}_v = $&tailvsd"
 
   * The differential loop injects with opposite signs on the two sides.

@@ -18,7 +18,9 @@ tran 10n 30u
 meas tran cmw find v(outp) at=30u
 meas tran cmwn find v(outn) at=30u
 meas tran refw find v(xdut.vocm) at=30u
-let errw = 1000*abs((cmw + cmwn)/2 - refw)
+let offw = 1000*((cmw + cmwn)/2 - refw)
+let errw = abs(offw)
+echo "cm_offset_wide_mv = $&offw"
 echo "cm_error_wide_mv = $&errw"
 
 * NARROW
@@ -28,7 +30,9 @@ tran 10n 30u
 meas tran cmn find v(outp) at=30u
 meas tran cmnn find v(outn) at=30u
 meas tran refn find v(xdut.vocm) at=30u
-let errn = 1000*abs((cmn + cmnn)/2 - refn)
+let offn = 1000*((cmn + cmnn)/2 - refn)
+let errn = abs(offn)
+echo "cm_offset_narrow_mv = $&offn"
 echo "cm_error_narrow_mv = $&errn"
 .endc
 .end

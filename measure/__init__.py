@@ -1,5 +1,5 @@
 from .loopgain import common, differential, phase_margin, tian_loop_gain
-from .settling import settling_time
+from .settling import peak_excursion, settling_time
 from .spectrum import harmonic_dbc
 from .wrdata import WrdataError, read_wrdata
 
@@ -8,6 +8,7 @@ __all__ = [
     "common",
     "differential",
     "harmonic_dbc",
+    "peak_excursion",
     "phase_margin",
     "read_wrdata",
     "settling_time",

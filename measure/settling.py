@@ -52,3 +52,33 @@ def settling_time(time, signal, t_edge, t_end, tolerance, relative=False, final_
     if last == window[-1]:
         raise ValueError(f"still outside the band at {time[last]:g} s, the end of the window")
     return float(time[last + 1] - t_edge)
+
+
+def peak_excursion(time, signal, t_edge, t_end, before):
+    """Largest deviation in (t_edge, t_end] from the time average over [t_edge - before, t_edge].
+
+    The sign of the deviation is kept, so a dip returns a negative value.
+    """
+    time, signal = waveform(time, signal)
+    if not before > 0:
+        raise ValueError("the averaging time before the edge must be positive")
+    start = t_edge - before
+    if start < time[0] or t_end > time[-1] or t_end <= t_edge:
+        raise ValueError(
+            f"window [{start:g}, {t_end:g}] s does not lie inside the data ({time[0]:g} s to {time[-1]:g} s)"
+        )
+
+    # BASELINE
+    inside = (time > start) & (time < t_edge)
+    points = np.concatenate(([start], time[inside], [t_edge]))
+    values = np.concatenate(
+        ([np.interp(start, time, signal)], signal[inside], [np.interp(t_edge, time, signal)])
+    )
+    baseline = float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / before)
+
+    # PEAK
+    window = np.nonzero((time > t_edge) & (time <= t_end))[0]
+    if window.size == 0:
+        raise ValueError(f"no sample between {t_edge:g} s and {t_end:g} s")
+    deviation = signal[window] - baseline
+    return float(deviation[np.argmax(np.abs(deviation))])

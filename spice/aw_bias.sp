@@ -18,8 +18,9 @@ XMbn vbn vbn vss vss sg13_lv_nmos w=6.24u l=2u             ; sink density, 29 uA
 XMfc vcn vbp vdd vdd sg13_lv_pmos w=6u l=0.4u              ; 11 uA wide
 XMcn vcn vcn cmid vss sg13_lv_nmos w=4u l=0.3u            ; cascode replica at 1.6 times the cascode density
 XMcr cmid vbn vss vss sg13_lv_nmos w=2.82u l=2u           ; sink replica forced to about 0.86 of its saturation current, so the fold node follows the sink's Vov
-XMfp vcp vbn vss vss sg13_lv_nmos w=2.5u l=2u              ; 10 uA wide
-XMcp vcp vcp vdd vdd sg13_lv_pmos w=1.5u l=1u              ; low density, leaves about 0.2 V on the top sources
+XMfp vcp ibias vss vss sg13_lv_nmos w=4u l=1u ng=2         ; 20 uA in both modes, two units of the reference's size
+XMfw vcp wide vss vss sg13_lv_nmos w=2u l=1u              ; 10 uA more in wide mode, so vcp rises in narrow mode and the PMOS cascodes keep their room
+XMcp vcp vcp vdd vdd sg13_lv_pmos w=5.1u l=1u              ; low density, balances the top sources against the PMOS cascodes at ss 85 C
 
 * TOP SOURCE LINE
 XMft vbt vbn vss vss sg13_lv_nmos w=2.5u l=2u              ; 11 uA wide, 4 uA narrow
@@ -31,8 +32,8 @@ XMb2 vb2 wide vss vss sg13_lv_nmos w=2.8u l=1u             ; 14 uA more in wide 
 XMb2d vb2 vb2 vdd vdd sg13_lv_pmos w=2.86u l=0.5u          ; load density, 21 uA to 700 uA
 
 * CMFB TAIL LINE
-XMc1 vbcm ibias vss vss sg13_lv_nmos w=0.8u l=1u           ; 4 uA always
-XMc2 vbcm wide vss vss sg13_lv_nmos w=1.2u l=1u            ; 6 uA more in wide mode
+XMc1 vbcm ibias vss vss sg13_lv_nmos w=0.765u l=1u         ; 3.8 uA always, set so that the output CM error is centred over the corners and crossings
+XMc2 vbcm wide vss vss sg13_lv_nmos w=1.21u l=1u           ; 6 uA more in wide mode, set likewise
 XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=6u l=0.4u            ; tail density, 10 uA to 60 uA
 
 * CM REFERENCE

@@ -20,8 +20,14 @@ XMta ta vbt vdd vdd sg13_lv_pmos w=45u l=2u ng=4           ; 42 uA, long and at 
 XMtb tb vbt vdd vdd sg13_lv_pmos w=45u l=2u ng=4
 
 * SECOND STAGE
-XMda outp n1a vss vss sg13_lv_nmos w=24u l=0.3u ng=8       ; 670 uA, Vgs lifts the first-stage output clear of the NMOS cascode at ff
-XMdb outn n1b vss vss sg13_lv_nmos w=24u l=0.3u ng=8
+XMda outp n1a vss vss sg13_lv_nmos w=6u l=0.3u ng=2        ; quarter that stays on, so narrow mode keeps the wide current density and Vgs
+XMdb outn n1b vss vss sg13_lv_nmos w=6u l=0.3u ng=2
+XMwa outp n1a swa vss sg13_lv_nmos w=18u l=0.3u ng=6       ; wide-mode rest, 670 uA in all, Vgs lifts the first-stage output clear of the NMOS cascode at ff
+XMwb outn n1b swb vss sg13_lv_nmos w=18u l=0.3u ng=6
+* The wide part is switched at its source, where the switch has the full gate drive at ss cold.
+* A switch at its gate would sit near 0.55 V with almost no overdrive.
+XSwa swa sel_nb vss vss sg13_lv_nmos w=60u l=0.13u ng=12   ; about 10 ohm, degenerates the wide part by under 10%
+XSwb swb sel_nb vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 XMla outp vb2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10     ; 700 uA load from vb2
 XMlb outn vb2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
 

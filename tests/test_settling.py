@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import settling_time
+from measure import peak_excursion, settling_time
 
 EDGE = 2e-6
 END = 12e-6
@@ -114,3 +114,53 @@ def test_garbled_waveform_is_refused():
     signal[5000] = np.inf
     with pytest.raises(ValueError, match="not finite"):
         settling_time(time, signal, EDGE, END, 0.01)
+
+
+# PEAK EXCURSION
+
+def kicked(peak, decay=TAU, base=0.55, step=1e-9):
+    time = np.arange(0, END + step / 2, step)
+    after = np.clip(time - EDGE, 0, None)
+    signal = base + np.where(time > EDGE, peak * (after / decay) * np.exp(1 - after / decay), 0.0)
+    return time, signal
+
+
+@pytest.mark.parametrize("peak", [0.02, -0.035])
+def test_excursion_keeps_its_sign(peak):
+    time, signal = kicked(peak)
+    assert peak_excursion(time, signal, EDGE, END, 1e-6) == pytest.approx(peak, rel=1e-4)
+
+
+def test_excursion_picks_the_larger_of_a_dip_and_a_rise():
+    # A rise of 10 mV, then a dip of 25 mV, and the same in the other order.
+    time = np.arange(0, END + 0.5e-9, 1e-9)
+    rise = np.where((time > 3e-6) & (time < 4e-6), 0.010, 0.0)
+    dip = np.where((time > 6e-6) & (time < 7e-6), -0.025, 0.0)
+    assert peak_excursion(time, 0.5 + rise + dip, EDGE, END, 1e-6) == pytest.approx(-0.025)
+    assert peak_excursion(time, 0.5 - rise - dip, EDGE, END, 1e-6) == pytest.approx(0.025)
+
+
+def test_excursion_baseline_is_the_average_before_the_edge():
+    # A 1 MHz ripple of 5 mV before the edge averages out.
+    time = np.arange(0, END + 0.5e-9, 1e-9)
+    signal = 0.5 + 0.005 * np.sin(2 * np.pi * 1e6 * time) + np.where(time > 8e-6, 0.04, 0.0)
+    assert peak_excursion(time, signal, EDGE, END, 1e-6) == pytest.approx(0.045, abs=2e-4)
+
+
+def test_excursion_window_before_the_data_fails():
+    time, signal = kicked(0.02)
+    with pytest.raises(ValueError):
+        peak_excursion(time, signal, 0.5e-6, END, 1e-6)
+
+
+def test_excursion_window_after_the_data_fails():
+    time, signal = kicked(0.02)
+    with pytest.raises(ValueError):
+        peak_excursion(time, signal, EDGE, END + 1e-6, 1e-6)
+
+
+def test_excursion_nan_fails():
+    time, signal = kicked(0.02)
+    signal[5000] = np.nan
+    with pytest.raises(ValueError):
+        peak_excursion(time, signal, EDGE, END, 1e-6)

@@ -30,10 +30,41 @@ Failures met while building the first cut, each with its symptom, cause and fix.
 
 - Symptom: at ff 1.32 V 85 C the NMOS cascodes sat at Vds = 0.07 V against a Vdsat of 0.22 V, the top sources were at the edge of saturation at every corner, and the DC loop gain fell from 51 dB (tt) to 36 dB (ff) in the loop bench.
 - Cause: vcn came from one low-density diode, which put the fold node at 0.35 V when hot, while the second-stage NMOS (40 um) held the first-stage output at only 0.43 V there.
-- Fix: vcn now comes from a cascode replica stacked on a sink replica that is forced to 0.88 of its saturation current, so the fold node follows the sink's overdrive. The second-stage NMOS is 24 um, the cascodes and top sources are wider, and the sinks run at lower density. A scratch operating-point sweep then showed every first-stage device at least 31 mV past its Vdsat at tt, ss -40 C, ff 85 C, ss 1.08 V 85 C and ff 1.08 V 85 C.
+- Fix: vcn now comes from a cascode replica stacked on a sink replica that is forced to 0.88 of its saturation current, so the fold node follows the sink's overdrive. The second-stage NMOS is 24 um, the cascodes and top sources are wider, and the sinks run at lower density. A scratch operating-point sweep then showed every first-stage device at least 31 mV past its Vdsat at tt, ss -40 C, ff 85 C, ss 1.08 V 85 C and ff 1.08 V 85 C, but in wide mode only. The sweep did not switch the mode, and in narrow mode the NMOS cascodes were in triode at every corner (next note).
 
 ## CM loop phase margin near its limit
 
 - Symptom: cmfb_pm_wide fell to 47.8 deg at ff 1.32 V 85 C after the sinks were widened.
 - Cause: the vcmc node drives the gates of both steering devices (2 um long), which put a pole near 60 MHz, about twice the CM crossover.
 - Fix: the steering devices and the vcmc diode are 1.5 um long with the same W/L, and the sense bypass capacitors (0.3 pF, no capacitor on the tap) lift the sense ratio above the CM crossover for some phase lead. The loop bench gave 58.3 deg at ff. A 1 um length gave 67 deg but raised the narrow-mode noise to 20.2 nV/rtHz at ff and moved the CM balance by 25 mV.
+
+## NMOS cascodes in triode in narrow mode
+
+- Symptom: the op bench showed the NMOS cascodes (XMna, XMnb) 70 mV into triode at tt and 85 mV at ff 85 C in narrow mode, while wide mode kept 48 mV of margin.
+- Cause: the narrow second stage runs at 0.27 of the wide current in the same 24 um device, so its Vgs, and with it the first-stage output, fell by more than the fold node did. At ff 85 C the sinks and the cascodes together were 6 mV short of room under the first-stage output, so no cascode bias alone could fix it.
+- Fix: the second stage is split into a quarter that is always on and a wide-mode part switched at its source by an NMOS switch on sel_nb. Narrow mode then keeps the wide current density and the first-stage output stays where it is in wide mode. The narrow worst margin went from -85 mV to +62 mV.
+- A first try switched the wide part at its gate with a transmission gate from n1a. At ss 1.08 V -40 C both devices of that gate sit near 0.55 V with almost no overdrive, and the wide-mode phase margin fell from 66 to 60 degrees there.
+
+## Top sources or PMOS cascodes short of room, by mode
+
+- Symptom: with the PMOS cascode bias (vcp) fed from the sink line, the top sources kept only 4 mV in narrow mode at ss 1.08 V -40 C. With vcp fed from a fixed current, the PMOS cascodes went 3 mV into triode in narrow mode at the ss 1.08 V 85 C crossing.
+- Cause: in narrow mode the cascodes' Vsg falls with their current. A vcp that follows the mode fully leaves too little for the top sources, and a fixed vcp leaves too little for the cascodes.
+- Fix: vcp is fed by 20 uA that stays and 10 uA that is switched off in narrow mode, so it moves by about half as much as the cascodes' Vsg. The diode is 5.1 um wide to balance the two devices at ss 85 C (38 and 40 mV in wide mode).
+
+## Mirror branches narrower than the reference
+
+- Symptom: splitting the 2 um vcp mirror into 1.2 um and 0.8 um devices moved the wide-mode margins by 8 mV, though the total width was unchanged.
+- Cause: narrow-width effects of sg13_lv_nmos below about 2 um, so such devices do not mirror the 2 um reference in proportion to their width.
+- Fix: the vcp mirror uses whole units of the reference's 2 um width.
+
+## Output CM error at ff 1.08 V 85 C
+
+- Symptom: the first crossing run gave a start-up CM error of 10.9 mV (wide) and 14.6 mV (narrow) at ff 1.08 V 85 C, over the 10 mV row, while narrow mode was about 7 mV high at every corner.
+- Cause: the CM loop turns a current imbalance in the folded cascode into a CM error through only about 0.5 mS, and the natural steering current (three times half the CMFB tail) did not match what the fold needed in either mode. The figure moves by about 2 mV per percent of CMFB tail current.
+- Fix: the CMFB tail line (XMc1, XMc2 in aw_bias) was set so that the error is centred over the corners and crossings: wide -6.9 to +7.7 mV, narrow -5.2 to +6.2 mV, from the startup bench.
+
+## Corner spread off centre
+
+- Symptom: the wide corner spread ran from 3.54 MHz to 5.60 MHz over the corners and crossings, 7% inside the 3.3 MHz limit.
+- Cause: C2 was sized for an RC corner of 5.0 MHz, and finite gain-bandwidth takes about 12% off it.
+- Fix: C2 is 4.69 pF (RC 5.65 MHz) and the narrow bank is ten units of 4.57 pF (RC 0.527 MHz). The crossing run gives 3.89 to 6.18 MHz wide and 0.395 to 0.616 MHz narrow, centred on 4.90 and 0.493 MHz.
