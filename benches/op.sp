@@ -1,11 +1,34 @@
 * op: worst saturation margin (Vds - Vdsat) of the OTA and CMFB devices meant to be saturated, both modes
-.include $ROOT/benches/fixture.sp
+* The OTA and CMFB run here from their schematics, wired as in aw_core and autumn_wren,
+* because device names do not survive extraction. The extraction adds capacitance only,
+* so the operating point is the same.
+.include $ROOT/spice/aw_ota.sp
+.include $ROOT/spice/aw_cmfb.sp
 
-* SOURCES
-Vsupply supply 0 {vdd}
-Vsrcp srcp 0 dc 0.3
-Vsrcn srcn 0 dc 0.3
+* SUPPLY AND REFERENCE
+Vsupply vdd 0 {vdd}
+Ibias vdd ibias dc 10u
+Rbias vdd ibias 1meg
+
+* MIXER SOURCE
+Vcm cm 0 dc 0.3
+Rsp cm inp 500
+Rsn cm inn 500
+
+* MODE DRIVER
 Vmode modesrc 0 {vdd}
+Rmode modesrc mode 1k
+
+* BLOCKS
+Xmodectl vdd 0 mode sel_w sel_wb sel_n sel_nb aw_modectl
+Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm aw_bias
+Xota vdd 0 vgp vgn outp outn vcmc sel_n sel_nb vbp vbt vbn vcp vcn vb2 aw_ota
+Xcmfb vdd 0 outp outn vocm vbcm vcmc aw_cmfb
+Xrcnet inp inn vgp vgn outp outn sel_n sel_nb 0 aw_rcnet
+
+* LOAD
+Rload outp outn 20k
+Cload outp outn 1p
 
 * The switches, keepers and diode-connected devices are left out of the lists.
 .control
@@ -19,7 +42,7 @@ foreach mode wide narrow
 
   * OTA NMOS
   foreach dev xmsa xmsb xmca xmcb xmna xmnb xmda xmdb
-    let margin = 1000*(abs(@n.xdut.xcore.xota.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xota.{$dev}.nsg13_lv_nmos[vdss]))
+    let margin = 1000*(abs(@n.xota.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xota.{$dev}.nsg13_lv_nmos[vdss]))
     echo "{$dev}_{$mode}_mv = $&margin"
     if margin < worst
       let worst = margin
@@ -30,7 +53,7 @@ foreach mode wide narrow
   * It carries no current in narrow mode, so it is judged in wide mode only.
   if $notnarrow <> 0
     foreach dev xmwa xmwb
-      let margin = 1000*(abs(@n.xdut.xcore.xota.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcore.xota.{$dev}.nsg13_lv_nmos[vdss]))
+      let margin = 1000*(abs(@n.xota.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xota.{$dev}.nsg13_lv_nmos[vdss]))
       echo "{$dev}_{$mode}_mv = $&margin"
       if margin < worst
         let worst = margin
@@ -40,7 +63,7 @@ foreach mode wide narrow
 
   * OTA PMOS
   foreach dev xmtail xminp xminn xmpa xmpb xmta xmtb xmla xmlb
-    let margin = 1000*(abs(@n.xdut.xcore.xota.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.{$dev}.nsg13_lv_pmos[vdss]))
+    let margin = 1000*(abs(@n.xota.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xota.{$dev}.nsg13_lv_pmos[vdss]))
     echo "{$dev}_{$mode}_mv = $&margin"
     if margin < worst
       let worst = margin
@@ -49,7 +72,7 @@ foreach mode wide narrow
 
   * CMFB PMOS
   foreach dev xmt xms xmr
-    let margin = 1000*(abs(@n.xdut.xcore.xcmfb.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xcmfb.{$dev}.nsg13_lv_pmos[vdss]))
+    let margin = 1000*(abs(@n.xcmfb.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xcmfb.{$dev}.nsg13_lv_pmos[vdss]))
     echo "{$dev}_{$mode}_mv = $&margin"
     if margin < worst
       let worst = margin

@@ -32,9 +32,9 @@ XMb2 vb2 wide vss vss sg13_lv_nmos w=2.8u l=1u             ; 14 uA more in wide 
 XMb2d vb2 vb2 vdd vdd sg13_lv_pmos w=2.86u l=0.5u          ; load density, 21 uA to 700 uA
 
 * CMFB TAIL LINE
-XMc1 vbcm ibias vss vss sg13_lv_nmos w=0.765u l=1u         ; 3.8 uA always, set so that the output CM error is centred over the corners and crossings
-XMc2 vbcm wide vss vss sg13_lv_nmos w=1.21u l=1u           ; 6 uA more in wide mode, set likewise
-XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=6u l=0.4u            ; tail density, 10 uA to 60 uA
+XMc1 vbcm ibias vss vss sg13_lv_nmos w=3.06u l=1u ng=4  ; about 15 uA always. The 0.765 um finger centres the output CM error over the corners, the four fingers cut its mismatch
+XMc2 vbcm wide vss vss sg13_lv_nmos w=4.84u l=1u ng=4   ; about 24 uA more in wide mode, fingers set likewise
+XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=24u l=0.4u ng=4   ; tail density, the CMFB tail is 1.5 times this line
 
 * CM REFERENCE
 XRtop vdd vocm vss rppd w=1u l=32.55u b=3                  ; 34.7 kohm

@@ -40,8 +40,8 @@ XRwb zwb outn vss rppd w=2u l=2.2u b=0
 * MILLER COMPENSATION, NARROW EXTRA
 XCna n1a zna cap_cmim w=40u l=40u                          ; 2.4 pF more, so narrow mode has 2.5 times the wide Cc
 XCnb n1b znb cap_cmim w=40u l=40u
-XRna zna kna vss rppd w=2u l=3u b=0
-XRnb znb knb vss rppd w=2u l=3u b=0
+XRna zna kna vss rppd w=2u l=9u b=0                       ; about 1.2 kohm, well above 1/gm2 of the narrow second stage, for 65 deg at ff -40 C
+XRnb znb knb vss rppd w=2u l=9u b=0
 XSna kna sel_n outp vss sg13_lv_nmos w=10u l=0.13u ng=4    ; transmission gate on the low-impedance side
 XSnb knb sel_n outn vss sg13_lv_nmos w=10u l=0.13u ng=4
 XPna kna sel_nb outp vdd sg13_lv_pmos w=20u l=0.13u ng=4

@@ -68,3 +68,15 @@ Failures met while building the first cut, each with its symptom, cause and fix.
 - Symptom: the wide corner spread ran from 3.54 MHz to 5.60 MHz over the corners and crossings, 7% inside the 3.3 MHz limit.
 - Cause: C2 was sized for an RC corner of 5.0 MHz, and finite gain-bandwidth takes about 12% off it.
 - Fix: C2 is 4.69 pF (RC 5.65 MHz) and the narrow bank is ten units of 4.57 pF (RC 0.527 MHz). The crossing run gives 3.89 to 6.18 MHz wide and 0.395 to 0.616 MHz narrow, centred on 4.90 and 0.493 MHz.
+
+## Narrow-mode phase margin at ff 1.32 V -40 C
+
+- Symptom: after the second stage was split, pm_narrow fell to 56.8 deg at the ff 1.32 V -40 C crossing, 1.8 deg above its row, with the extraction still to come.
+- Cause: the narrow second stage now runs a quarter of the width at the wide current density, so its gm fell and 1/gm2 came close to the narrow zero resistor (about 0.4 kohm). The Miller zero moved out and its phase lead went with it.
+- Fix: the narrow zero resistor is 9 um long (about 1.2 kohm). The loop bench gives 65.2 deg there and 65.2 to 78.9 deg over the corners and crossings.
+
+## Output CM spread under mismatch
+
+- Symptom: 30 mismatch samples of the startup bench at tt gave an output CM error with a sigma of 12.3 mV (wide) and 13.4 mV (narrow).
+- Cause: the CM loop's low transconductance (previous note) turns every current mismatch of the fold and the CMFB tail into CM error. The CMFB tail line had 0.77 um by 1 um mirror devices.
+- Fix tried: the CMFB tail line uses four fingers of the same unit (same nominal currents), which took the sigma to 10.3 and 12.1 mV. The rest comes from the drawn core's mirrors and is stated in the datasheet. Raising the steering share of the sinks would cut it further, at the cost of the fold node's headroom at ff and the CM loop's phase margin, and was not done.
