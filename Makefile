@@ -3,7 +3,7 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup main test sim signoff pending lock crossings mismatch rules
+.PHONY: setup main test sim signoff pending lock crossings mismatch layout rules picture
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -35,5 +35,15 @@ mismatch:
 	$(PYTHON) crossings/crossings.py mismatch
 
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/aw_core.tcl </dev/null
+	$(PYTHON) layout/mark_resistors.py build/layout/aw_core.gds
+
 rules:
 	$(PYTHON) layout/rules.py build/layout/aw_core.gds --cell aw_core
+
+picture:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py -rd gds=build/layout/aw_core.gds -rd png=doc/aw_core_layout.png

@@ -1,6 +1,5 @@
 * Shared fixture around the whole circuit. Each bench adds the supply source
 * on node supply, the Thevenin voltages srcp and srcn, and modesrc.
-.include $ROOT/spice/aw_core.sp
 .include $ROOT/spice/autumn_wren.sp
 
 * SUPPLY AND REFERENCE

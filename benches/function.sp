@@ -8,20 +8,17 @@ Vsrcn srcn 0 dc 0.3 sin(0.3 0.0375 200k 0 0 180)
 Vmode modesrc 0 {vdd}
 
 .options method=gear
-.save v(outp) v(outn) v(srcp) v(srcn) v(xdut.xcore.xota.n1a) v(xdut.xcore.xota.n1b)
+.save v(outp) v(outn) v(srcp) v(srcn)
 .control
 tran 5n 30u 0 5n
 let vout = v(outp) - v(outn)
 let vin = v(srcp) - v(srcn)
 meas tran outpp pp vout from=20u to=30u
 meas tran inpp pp vin from=20u to=30u
-let stage1 = (v(xdut.xcore.xota.n1a) + v(xdut.xcore.xota.n1b))/2
-meas tran stage1cm avg stage1 from=20u to=30u
 if outpp > 0 and inpp > 0
   let gain = 20*log10(outpp/inpp)
   echo "gain_db = $&gain"
   echo "out_vppd = $&outpp"
-  echo "stage1_cm_v = $&stage1cm"
 end
 .endc
 .end

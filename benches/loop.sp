@@ -1,9 +1,12 @@
 * loop: differential and CM loop gain of the OTA in the filter, both modes, Tian probes
 * The blocks are wired here as in autumn_wren, with a probe on each OTA
 * output. Everything that the output drives (CMFB sense, feedback network,
-* load) hangs on probe_p and probe_n.
-
-.include $ROOT/spice/aw_core.sp
+* load) hangs on probe_p and probe_n. The blocks around the core come from their
+* schematics here. Where a configuration lists them as cells, it supplies its own copies.
+.include $ROOT/spice/aw_bias.sp
+.include $ROOT/spice/aw_rcnet.sp
+.include $ROOT/spice/aw_modectl.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}

@@ -80,6 +80,8 @@ foreach mode wide narrow
   end
 
   echo "margin_{$mode}_mv = $&worst"
+  let stage1 = (v(xota.n1a) + v(xota.n1b))/2
+  echo "stage1_cm_{$mode}_v = $&stage1"
 end
 .endc
 .end

@@ -19,9 +19,4 @@ XMr eref refd etail etail sg13_lv_pmos w=32u l=0.4u ng=4
 XMds vcmc vcmc vss vss sg13_lv_nmos w=5.63u l=1.5u ng=1       ; vcmc diode, a third of the steering devices
 XMdr eref eref vss vss sg13_lv_nmos w=5.63u l=1.5u ng=1
 
-* WIRE LOADS
-XWs sense vss cparasitic c=10f
-XWr refd vss cparasitic c=10f
-XWc vcmc vss cparasitic c=20f
-
 .ends aw_cmfb

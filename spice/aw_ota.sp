@@ -49,16 +49,4 @@ XPnb knb sel_nb outn vdd sg13_lv_pmos w=20u l=0.13u ng=4
 XKna kna outp vss rhigh w=0.5u l=64u b=9                   ; 2 Mohm keeper holds the idle branch at the output DC
 XKnb knb outn vss rhigh w=0.5u l=64u b=9
 
-* WIRE LOADS
-XWfa fa vss cparasitic c=15f
-XWfb fb vss cparasitic c=15f
-XWna n1a vss cparasitic c=10f
-XWnb n1b vss cparasitic c=10f
-XWoa outp vss cparasitic c=30f
-XWob outn vss cparasitic c=30f
-XWza zwa vss cparasitic c=8f
-XWzb zwb vss cparasitic c=8f
-XWka zna vss cparasitic c=12f
-XWkb znb vss cparasitic c=12f
-
 .ends aw_ota

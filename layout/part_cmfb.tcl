@@ -1,0 +1,320 @@
+# HELPERS
+
+proc cm_paint {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Via1 to via4 are drawn 0.4 um square, one cut with its own landing pads
+# that meet the metal minimum area. Via5 (TopVia1) needs 0.42 um of
+# TopMetal1 around its cut.
+proc cm_via {layer x y} {
+    set half [expr {$layer eq "via5" ? 0.63 : 0.2}]
+    cm_paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc cm_stack {from to x y} {
+    for {set level $from} {$level < $to} {incr level} {
+        cm_via via$level $x $y
+    }
+}
+
+proc cm_hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    cm_paint $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc cm_vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    cm_paint $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Tap strip on the contact box, with 0.07 um of diffusion around the cuts
+proc cm_tap {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    cm_paint $diffusion [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    cm_paint $contact $x1 $y1 $x2 $y2
+    cm_paint metal1 $x1 $y1 $x2 $y2
+}
+
+# Ring of 0.3 um tap strips centred on the rectangle x1 y1 x2 y2
+proc cm_ring {kind x1 y1 x2 y2} {
+    cm_tap $kind [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y1 + 0.15}]
+    cm_tap $kind [expr {$x1 - 0.15}] [expr {$y2 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    cm_tap $kind [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x1 + 0.15}] [expr {$y2 + 0.15}]
+    cm_tap $kind [expr {$x2 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+}
+
+proc cm_place {cell x y name} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent $x $y
+    identify $name
+}
+
+proc cm_label {name layer x y} {
+    box $x $y $x $y
+    label $name c $layer
+}
+
+proc cm_port {name layer x1 y1 x2 y2} {
+    cm_paint $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc draw_cmfb {} {
+    set cell aw_core_cmfb
+
+    # DEVICES
+    box 0 0 0 0
+    set resistor [magic::gencell_makecell sg13g2::rppd w 1 l 30.7 bar 0 guard 0 vias 0]
+    set pair [magic::gencell_makecell sg13g2::sg13_lv_pmos w 8 l 0.4 nf 2 \
+        conn_gates 1 viagate 0 viasrc 0 viadrn 0 topc 1 botc 0]
+    set tail [magic::gencell_makecell sg13g2::sg13_lv_pmos w 9 l 0.4 nf 4 \
+        conn_gates 1 viagate 0 viasrc 0 viadrn 0 topc 0 botc 1]
+    set diode [magic::gencell_makecell sg13g2::sg13_lv_nmos w 5.63 l 1.5 nf 1 \
+        conn_gates 1 viagate 0 viasrc 0 viadrn 0 topc 1 botc 0]
+    set mim [magic::gencell_makecell sg13g2::cap_cmim w 14.1 l 14.1]
+    load $cell
+    box 0 0 0 0
+
+    # FLOORPLAN
+    set width 80.5
+    set row 42.5                        ;# base of the transistor row
+    set height [expr {$row + 19.1}]
+
+    # POWER STRAPS
+    foreach layer {metal1 metal2} {
+        cm_paint $layer 0 0 $width 2.5
+        cm_paint $layer 0 [expr {$height - 2.5}] $width $height
+    }
+    cm_paint via1 0.5 1.8 [expr {$width - 0.5}] 2.2
+    cm_paint via1 0.5 [expr {$height - 1.45}] [expr {$width - 0.5}] [expr {$height - 1.05}]
+    cm_tap p 0.5 0.9 [expr {$width - 0.5}] 1.6
+
+    # SENSE AND REFERENCE STRINGS
+    # Sense segments (S) and reference segments (R) alternate on a 2 um
+    # pitch. Five 30.7 um segments make each 40 kohm arm and three the
+    # 24 kohm tap, within 0.03% of the bent schematic devices at tt.
+    set column0 5.0
+    set bottom 7.2
+    set length 30.7
+    set top_end [expr {$bottom + $length + 0.28}]
+    set bottom_end [expr {$bottom - 0.28}]
+    set centre [expr {$bottom + $length / 2.0}]
+    set names {Rsp Rsp Rsp Rsp Rsp Rst Rst Rst Rsn Rsn Rsn Rsn Rsn}
+    for {set i 1} {$i <= 13} {incr i} {
+        set xs($i) [expr {$column0 + 4.0 * ($i - 1)}]
+        set xr($i) [expr {$xs($i) + 2.0}]
+        set role [lindex $names [expr {$i - 1}]]
+        cm_place $resistor $xs($i) $centre X${role}_$i
+        cm_place $resistor $xr($i) $centre X[string map {Rs Rr} $role]_$i
+        # Bare contact rows at the ends fail M1.d, so each end gets a pad
+        foreach x [list $xs($i) $xr($i)] {
+            foreach y [list $top_end $bottom_end] {
+                cm_paint metal1 [expr {$x - 0.48}] [expr {$y - 0.15}] [expr {$x + 0.48}] [expr {$y + 0.15}]
+            }
+        }
+        cm_via via1 $xr($i) $top_end
+        cm_via via1 $xr($i) $bottom_end
+    }
+
+    # Series links: reference on Metal2 at the ends, sense on Metal1 tracks beyond
+    set sense_top [expr {$top_end + 0.92}]
+    set sense_bottom [expr {$bottom_end - 0.92}]
+    foreach {a b} {1 2 3 4 7 8 10 11 12 13} {
+        cm_hwire metal2 $xr($a) $xr($b) $top_end 0.3
+        cm_vwire metal1 $xs($a) $top_end [expr {$sense_top + 0.15}] 0.3
+        cm_vwire metal1 $xs($b) $top_end [expr {$sense_top + 0.15}] 0.3
+        cm_hwire metal1 $xs($a) $xs($b) $sense_top 0.3
+    }
+    foreach {a b} {2 3 4 5 6 7 9 10 11 12} {
+        cm_hwire metal2 $xr($a) $xr($b) $bottom_end 0.3
+        cm_vwire metal1 $xs($a) $bottom_end [expr {$sense_bottom - 0.15}] 0.3
+        cm_vwire metal1 $xs($b) $bottom_end [expr {$sense_bottom - 0.15}] 0.3
+        cm_hwire metal1 $xs($a) $xs($b) $sense_bottom 0.3
+    }
+
+    # String nodes
+    set sense_y [expr {$top_end + 1.72}]
+    set refd_y [expr {$top_end + 2.52}]
+    foreach i {5 6 9} {
+        cm_vwire metal1 $xs($i) $top_end [expr {$sense_y + 0.15}] 0.3
+        cm_vwire metal2 $xr($i) $top_end [expr {$refd_y + 0.2}] 0.3
+    }
+    cm_hwire metal1 $xs(5) $xs(9) $sense_y 0.3
+    cm_hwire metal2 $xr(5) $xr(9) $refd_y 0.4
+    cm_label sense metal1 $xs(6) $sense_y
+    cm_label refd metal2 $xr(6) $refd_y
+    set sense_x $xs(7)
+    set refd_x $xr(7)
+    cm_stack 1 4 $sense_x $sense_y
+    cm_via via2 $refd_x $refd_y
+
+    set outp_y 3.6
+    set outn_y 4.4
+    set vocm_y 5.2
+    cm_vwire metal1 $xs(1) $bottom_end [expr {$outp_y - 0.2}] 0.3
+    cm_stack 1 3 $xs(1) $outp_y
+    cm_vwire metal1 $xs(13) $bottom_end [expr {$outn_y - 0.2}] 0.3
+    cm_stack 1 3 $xs(13) $outn_y
+    cm_vwire metal2 $xr(1) $bottom_end [expr {$vocm_y - 0.2}] 0.3
+    cm_vwire metal2 $xr(13) $bottom_end [expr {$vocm_y - 0.2}] 0.3
+    cm_hwire metal2 0.2 $xr(13) $vocm_y 0.4
+    cm_vwire metal1 $xs(8) $bottom_end 2.5 0.3
+    cm_vwire metal1 $xr(8) $bottom_end 2.5 0.3
+
+    # Substrate ties 2 um beside the strings
+    set tap_left [expr {$column0 - 2.7}]
+    set tap_right [expr {$xr(13) + 2.7}]
+    cm_tap p [expr {$tap_left - 0.15}] 2.5 [expr {$tap_left + 0.15}] [expr {$top_end + 0.3}]
+    cm_tap p [expr {$tap_right - 0.15}] 2.5 [expr {$tap_right + 0.15}] [expr {$row + 0.5}]
+
+    # BYPASS CAPACITORS
+    set mim_x 67.0
+    set mimp_y 11.9
+    set mimn_y 27.3
+    cm_place $mim $mim_x $mimp_y XCsp
+    cm_place $mim $mim_x $mimn_y XCsn
+    cm_paint metal5 [expr {$mim_x - 7.65}] [expr {$mimp_y + 7.6}] [expr {$mim_x + 7.65}] [expr {$mimn_y - 7.6}]
+    set stack_x 78.0
+    foreach y [list $mimp_y $mimn_y] {
+        cm_paint metal6 [expr {$mim_x + 6.0}] [expr {$y - 1.0}] [expr {$stack_x + 1.0}] [expr {$y + 1.0}]
+        cm_via via5 $stack_x $y
+        cm_stack 3 5 $stack_x $y
+    }
+
+    # Bottom plates reach the sense node through a Metal5 tab
+    set tab_x [expr {$mim_x - 5.0}]
+    cm_paint metal5 [expr {$tab_x - 1.0}] [expr {$mimn_y + 7.6}] [expr {$tab_x + 1.0}] [expr {$sense_y + 0.35}]
+    cm_via via4 $tab_x $sense_y
+    cm_hwire metal4 $sense_x $tab_x $sense_y 0.3
+
+    # Top plates to the east pads
+    cm_hwire metal3 $xs(1) $stack_x $outp_y 0.4
+    cm_vwire metal3 $stack_x $outp_y $mimp_y 0.4
+    set lane_x [expr {$stack_x - 2.0}]
+    cm_hwire metal3 $xs(13) $lane_x $outn_y 0.4
+    cm_vwire metal3 $lane_x $outn_y $mimn_y 0.4
+    cm_hwire metal3 $lane_x $stack_x $mimn_y 0.4
+    cm_hwire metal3 $stack_x [expr {$width - 0.2}] $mimp_y 0.4
+    cm_hwire metal3 $stack_x [expr {$width - 0.2}] $mimn_y 0.4
+
+    # ERROR PAIR
+    # Dummy, A, B, B, A, dummy with A on the sense side (XMs) and B on the
+    # reference side (XMr). With gate contacts on one side only, the generator
+    # moves the channel 0.095 um away from them, so strip ends are offset.
+    set pair_x0 35.5
+    set pair_pitch 2.9
+    set pair_y [expr {$row + 7.7}]
+    set eref_y [expr {$row + 1.3}]
+    set vcmc_y [expr {$row + 2.1}]
+    set etail_y [expr {$row + 2.9}]
+    set gate_s_y [expr {$row + 12.7}]
+    set gate_r_y [expr {$row + 13.5}]
+    set roles {D A B B A D}
+    for {set i 0} {$i < 6} {incr i} {
+        set x [expr {$pair_x0 + $pair_pitch * $i}]
+        set role [lindex $roles $i]
+        set px($i) $x
+        cm_place $pair $x $pair_y [dict get {D XMdummy A XMs B XMr} $role]_$i
+        set strip_bottom [expr {$pair_y - 4.025}]
+        if {$role eq "D"} {
+            cm_paint metal1 [expr {$x - 0.91}] [expr {$pair_y + 3.8}] [expr {$x + 0.91}] [expr {$pair_y + 4.205}]
+            foreach dx {-0.78 0 0.78} {
+                cm_vwire metal1 [expr {$x + $dx}] $strip_bottom [expr {$etail_y - 0.2}] 0.26
+                cm_via via1 [expr {$x + $dx}] $etail_y
+            }
+            continue
+        }
+        set drain_y [expr {$role eq "A" ? $vcmc_y : $eref_y}]
+        set gate_y [expr {$role eq "A" ? $gate_s_y : $gate_r_y}]
+        cm_vwire metal1 $x $strip_bottom [expr {$etail_y - 0.2}] 0.26
+        cm_via via1 $x $etail_y
+        foreach dx {-0.78 0.78} {
+            cm_vwire metal1 [expr {$x + $dx}] $strip_bottom [expr {$drain_y - 0.2}] 0.26
+            cm_via via1 [expr {$x + $dx}] $drain_y
+        }
+        cm_vwire metal1 $x [expr {$pair_y + 4.045}] $gate_y 0.3
+        cm_via via1 $x $gate_y
+    }
+    set ring_left [expr {$pair_x0 - 2.3}]
+    set ring_right [expr {$px(5) + 2.3}]
+    set ring_bottom [expr {$row + 0.5}]
+    set ring_top [expr {$row + 14.35}]
+    cm_ring n $ring_left $ring_bottom $ring_right $ring_top
+    cm_paint nwell [expr {$ring_left - 0.62}] [expr {$ring_bottom - 0.62}] [expr {$ring_right + 0.62}] [expr {$ring_top + 0.62}]
+    cm_via via1 $ring_left $etail_y
+
+    set gate_west [expr {$sense_x - 0.4}]
+    cm_hwire metal2 $gate_west $px(4) $gate_s_y 0.4
+    cm_hwire metal2 $gate_west $px(3) $gate_r_y 0.4
+    cm_hwire metal2 $ring_left $px(5) $etail_y 0.4
+    cm_hwire metal2 [expr {$px(1) - 0.78}] [expr {$px(4) + 0.78}] $vcmc_y 0.4
+    cm_hwire metal2 [expr {$px(2) - 0.78}] [expr {$px(3) + 0.78}] $eref_y 0.4
+    cm_vwire metal3 $sense_x $sense_y [expr {$gate_r_y + 0.2}] 0.3
+    cm_vwire metal3 $refd_x $refd_y [expr {$gate_r_y + 0.2}] 0.3
+
+    # Pair inputs, one jumper each
+    cm_via via2 $sense_x $gate_s_y
+    cm_via via2 $refd_x $gate_r_y
+
+    # TAIL
+    set tail_x 21.0
+    set tail_y [expr {$row + 6.2}]
+    cm_place $tail $tail_x $tail_y XMt
+    foreach dx {-0.78 0.78} {
+        cm_vwire metal1 [expr {$tail_x + $dx}] [expr {$tail_y + 4.525}] $ring_top 0.26
+    }
+    foreach dx {-1.56 0 1.56} {
+        cm_via via1 [expr {$tail_x + $dx}] $etail_y
+    }
+    cm_hwire metal2 [expr {$tail_x - 1.56}] $ring_left $etail_y 0.4
+    cm_label etail metal2 [expr {$tail_x + 5.0}] $etail_y
+    set gate_x [expr {$tail_x - 2.5}]
+    cm_paint metal1 $gate_x [expr {$tail_y - 4.705}] [expr {$tail_x - 1.56}] [expr {$tail_y - 4.545}]
+    cm_via via1 $gate_x [expr {$tail_y - 4.625}]
+    cm_hwire metal2 0.2 $gate_x [expr {$tail_y - 4.625}] 0.4
+    cm_ring n [expr {$tail_x - 3.4}] $ring_bottom [expr {$tail_x + 3.4}] $ring_top
+    cm_paint nwell [expr {$tail_x - 4.02}] [expr {$ring_bottom - 0.62}] [expr {$tail_x + 4.02}] [expr {$ring_top + 0.62}]
+    cm_paint metal1 [expr {$tail_x - 0.5}] $ring_top [expr {$tail_x + 0.5}] [expr {$height - 1.0}]
+
+    # DIODE LOADS
+    set diode_y [expr {$row + 7.0}]
+    set ds_x 56.2
+    set dr_x 59.6
+    cm_place $diode $ds_x $diode_y XMds
+    cm_place $diode $dr_x $diode_y XMdr
+    foreach x [list $ds_x $dr_x] drain_y [list $vcmc_y $eref_y] {
+        cm_paint metal1 [expr {$x - 1.07}] [expr {$diode_y + 2.6}] [expr {$x - 0.81}] [expr {$diode_y + 3.02}]
+        cm_vwire metal1 [expr {$x - 0.94}] [expr {$diode_y - 2.84}] [expr {$drain_y - 0.2}] 0.26
+        cm_via via1 [expr {$x - 0.94}] $drain_y
+        cm_vwire metal1 [expr {$x + 0.94}] [expr {$diode_y - 2.84}] $ring_bottom 0.26
+    }
+    cm_hwire metal2 [expr {$px(4) + 0.78}] [expr {$ds_x - 0.94}] $vcmc_y 0.4
+    cm_hwire metal2 [expr {$px(3) + 0.78}] [expr {$dr_x - 0.94}] $eref_y 0.4
+    cm_label eref metal2 [expr {$ring_right + 0.6}] $eref_y
+    cm_ring p [expr {$ds_x - 2.2}] $ring_bottom [expr {$dr_x + 2.2}] [expr {$row + 11.5}]
+
+    # PORTS
+    set vcmc_x [expr {$ds_x - 1.5}]
+    cm_via via2 $vcmc_x $vcmc_y
+    cm_vwire metal3 $vcmc_x $vcmc_y [expr {$height - 3.4}] 0.4
+    box 0 0 0 0
+    cm_port vdd metal2 0 [expr {$height - 2.5}] $width $height
+    cm_port vss metal2 0 0 $width 2.5
+    cm_port outp metal3 [expr {$width - 1.2}] [expr {$mimp_y - 0.6}] $width [expr {$mimp_y + 0.6}]
+    cm_port outn metal3 [expr {$width - 1.2}] [expr {$mimn_y - 0.6}] $width [expr {$mimn_y + 0.6}]
+    cm_port vocm metal2 0 [expr {$vocm_y - 0.6}] 1.2 [expr {$vocm_y + 0.6}]
+    cm_port vbcm metal2 0 [expr {$tail_y - 5.225}] 1.2 [expr {$tail_y - 4.025}]
+    cm_port vcmc metal3 [expr {$vcmc_x - 0.6}] [expr {$height - 4.1}] [expr {$vcmc_x + 0.6}] [expr {$height - 2.9}]
+    box 0 0 0 0
+}

@@ -1,0 +1,408 @@
+# HELPERS
+# Both halves are drawn by the same code in depth coordinates: d runs from
+# the symmetry axis outwards, down for the b half and up for the a half.
+
+proc s2_snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc s2_rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [s2_snap $x1] [s2_snap $y1] [s2_snap $x2] [s2_snap $y2]
+    paint $layer
+}
+
+proc s2_y {d} {
+    global s2_frame
+    return [expr {$s2_frame(axis) - $s2_frame(side) * $d}]
+}
+
+proc s2_hrect {layer x1 d1 x2 d2} {
+    s2_rect $layer $x1 [s2_y $d1] $x2 [s2_y $d2]
+}
+
+# Via stack from metal $low up to metal $high, centred on x d
+proc s2_stack {x d low high {size 0.3}} {
+    set pad [expr {$size / 2.0 + 0.06}]
+    set cut [expr {$size / 2.0}]
+    for {set level $low} {$level <= $high} {incr level} {
+        s2_hrect m$level [expr {$x - $pad}] [expr {$d - $pad}] [expr {$x + $pad}] [expr {$d + $pad}]
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        s2_hrect via$level [expr {$x - $cut}] [expr {$d - $cut}] [expr {$x + $cut}] [expr {$d + $cut}]
+    }
+}
+
+# TopVia1 from Metal5 to TopMetal1, one cut
+proc s2_topvia {x d} {
+    s2_hrect m5 [expr {$x - 0.7}] [expr {$d - 0.7}] [expr {$x + 0.7}] [expr {$d + 0.7}]
+    s2_hrect via5 [expr {$x - 0.63}] [expr {$d - 0.63}] [expr {$x + 0.63}] [expr {$d + 0.63}]
+    s2_hrect m6 [expr {$x - 0.82}] [expr {$d - 0.82}] [expr {$x + 0.82}] [expr {$d + 0.82}]
+}
+
+# Tap band in absolute coordinates, contacts along its centre line
+proc s2_tap {kind x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    s2_rect m1 $x1 $y1 $x2 $y2
+    if {$kind eq "p"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    if {($x2 - $x1) >= ($y2 - $y1)} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        s2_rect $diffusion [expr {$x1 + 0.2}] [expr {$yc - 0.3}] [expr {$x2 - 0.2}] [expr {$yc + 0.3}]
+        s2_rect $contact [expr {$x1 + 0.3}] [expr {$yc - 0.2}] [expr {$x2 - 0.3}] [expr {$yc + 0.2}]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        s2_rect $diffusion [expr {$xc - 0.3}] [expr {$y1 + 0.2}] [expr {$xc + 0.3}] [expr {$y2 - 0.2}]
+        s2_rect $contact [expr {$xc - 0.2}] [expr {$y1 + 0.3}] [expr {$xc + 0.2}] [expr {$y2 - 0.3}]
+    }
+}
+
+proc s2_htap {kind x1 d1 x2 d2} {
+    s2_tap $kind $x1 [s2_y $d1] $x2 [s2_y $d2]
+}
+
+# Generated FET with Via1 on the even stripes only (the ends, for even nf)
+proc s2_device {type w l nf gate_up} {
+    box values 0 0 0 0
+    return [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf conn_gates 1 \
+        topc $gate_up botc [expr {1 - $gate_up}] viasrc 0 viadrn 100 viagate 0]
+}
+
+# Place a FET by its active area. The gate lies on the far side from the
+# axis when $out is 1. Even stripes go on Metal2 over the gate bar, odd
+# stripes on Metal1 the other way, either to depth $far or to a strap of
+# their own when $far is "strap". Returns the geometry that the routing needs.
+proc s2_fet {type name w l nf cx dnear out far} {
+    global s2_frame s2_cells
+    set pitch [expr {$l + 0.38}]
+    set half [expr {$nf * $pitch / 2.0}]
+    set dir [expr {$out ? 1 : -1}]
+    set gate_up [expr {$dir * $s2_frame(side) < 0 ? 1 : 0}]
+    set key "$type $w $l $nf $gate_up"
+    if {![info exists s2_cells($key)]} {
+        set s2_cells($key) [s2_device $type $w $l $nf $gate_up]
+        load $s2_frame(cell)
+    }
+    if {$out} {
+        set gate_edge [expr {$dnear + $w}]
+        set far_edge $dnear
+    } else {
+        set gate_edge $dnear
+        set far_edge [expr {$dnear + $w}]
+    }
+    set centre [s2_y [expr {$dnear + $w / 2.0}]]
+    set cy [expr {$centre + ($gate_up ? 0.095 : -0.095)}]
+    box values 0 0 0 0
+    getcell $s2_cells($key) child 0 0 parent [s2_snap $cx] [s2_snap $cy]
+    identify $name
+
+    set even {}
+    set odd {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        if {$k % 2} {lappend odd $x} else {lappend even $x}
+    }
+
+    # Gate side stripes up to the strap edge
+    foreach x $even {
+        s2_hrect m2 [expr {$x - 0.1}] [expr {$gate_edge - 0.2 * $dir}] \
+            [expr {$x + 0.1}] [expr {$gate_edge + 0.6 * $dir}]
+    }
+
+    # Far side
+    if {$far eq "strap"} {
+        set x1 [expr {[lindex $odd 0] - 0.13}]
+        set x2 [expr {[lindex $odd end] + 0.13}]
+        s2_hrect m1 $x1 [expr {$far_edge - 0.3 * $dir}] $x2 [expr {$far_edge - 1.3 * $dir}]
+        set reach [expr {$far_edge - 0.5 * $dir}]
+    } else {
+        set reach $far
+    }
+    foreach x $odd {
+        s2_hrect m1 [expr {$x - 0.13}] [expr {$far_edge + 0.2 * $dir}] [expr {$x + 0.13}] $reach
+    }
+
+    return [dict create cx $cx dir $dir half $half \
+        west [expr {$cx - $half - 0.15}] east [expr {$cx + $half + 0.15}] \
+        bar [expr {$gate_edge + 0.22 * $dir}] gate_edge $gate_edge far_edge $far_edge \
+        strap_mid [expr {$gate_edge + 1.0 * $dir}] \
+        far_mid [expr {$far_edge - 0.8 * $dir}] even $even odd $odd]
+}
+
+# Gate bar out to a Metal1 to Metal3 stack beyond one end; returns its x
+proc s2_gate {dev end {reach 0.45}} {
+    set bar [dict get $dev bar]
+    set half [dict get $dev half]
+    set cx [dict get $dev cx]
+    if {$end eq "w"} {
+        set xr [expr {[dict get $dev west] - $reach}]
+        set xbar [expr {$cx - $half}]
+    } else {
+        set xr [expr {[dict get $dev east] + $reach}]
+        set xbar [expr {$cx + $half}]
+    }
+    s2_hrect m1 $xbar [expr {$bar - 0.08}] $xr [expr {$bar + 0.08}]
+    s2_stack $xr $bar 1 3
+    return $xr
+}
+
+proc s2_port {name layer x1 y1 x2 y2} {
+    s2_rect $layer $x1 $y1 $x2 $y2
+    box values [s2_snap $x1] [s2_snap $y1] [s2_snap $x2] [s2_snap $y2]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# ONE HALF
+proc s2_half {half} {
+    global s2_frame
+    set s2_frame(side) [expr {$half eq "b" ? 1 : -1}]
+    set cap_n $s2_frame(cap_n)
+    set cap_w $s2_frame(cap_w)
+    set res_n $s2_frame(res_n)
+    set res_w $s2_frame(res_w)
+    set keeper $s2_frame(keeper)
+
+    # COMPENSATION CAPACITORS
+    box values 0 0 0 0
+    getcell $cap_n child 0 0 parent 23.6 [s2_snap [s2_y 22.1]]
+    identify XCn$half
+    box values 0 0 0 0
+    getcell $cap_w child 0 0 parent 61.9 [s2_snap [s2_y 18.4]]
+    identify XCw$half
+
+    # Top plates joined on TopMetal1, out to the pad and to the gates
+    s2_hrect m6 0.47 3.18 5.0 4.82
+    s2_topvia 1.3 4.0
+    s2_stack 1.3 4.0 3 5
+    s2_hrect m3 0 0.25 1.9 4.5
+    s2_hrect m6 42.4 14.0 46.8 20.0
+    s2_hrect m6 77.0 8.18 81.42 9.82
+    s2_topvia 80.6 9.0
+    s2_stack 80.6 9.0 3 5
+
+    # ZERO RESISTORS
+    # Each sits under its own bottom plate, which it reaches by a via stack.
+    foreach {name cell x dc l} [list XRw$half $res_w 76.3 12.17 2.2 XRn$half $res_n 41.0 16.52 9.0] {
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent $x [s2_snap [s2_y $dc]]
+        identify $name
+        set reach [expr {$l / 2.0 + 0.28}]
+        foreach d [list [expr {$dc - $reach}] [expr {$dc + $reach}]] {
+            s2_hrect m1 [expr {$x - 0.98}] [expr {$d - 0.15}] [expr {$x + 0.98}] [expr {$d + 0.15}]
+        }
+        s2_stack $x [expr {$dc - $reach}] 1 5
+        s2_stack $x [expr {$dc + $reach}] 1 3
+    }
+
+    # KEEPER
+    # Straight segments in series, joined alternately at the top and bottom ends
+    set segments 22
+    set length 29.27
+    set pitch 1.2
+    set x0 47.5
+    set dc 18.515
+    set top [expr {$dc - $length / 2.0 - 0.28}]
+    set bottom [expr {$dc + $length / 2.0 + 0.28}]
+    for {set k 0} {$k < $segments} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        box values 0 0 0 0
+        getcell $keeper child 0 0 parent [s2_snap $x] [s2_snap [s2_y $dc]]
+        identify XKn${half}_$k
+        s2_hrect m1 [expr {$x - 0.25}] [expr {$top - 0.15}] [expr {$x + 0.25}] [expr {$top + 0.15}]
+        s2_hrect m1 [expr {$x - 0.25}] [expr {$bottom - 0.15}] [expr {$x + 0.25}] [expr {$bottom + 0.15}]
+        if {$k < $segments - 1} {
+            set end [expr {$k % 2 ? $top : $bottom}]
+            s2_hrect m1 [expr {$x - 0.25}] [expr {$end - 0.15}] [expr {$x + $pitch + 0.25}] [expr {$end + 0.15}]
+        }
+    }
+    set keeper_out [expr {$x0 + ($segments - 1) * $pitch}]
+    s2_stack $x0 $top 1 3
+    s2_stack $keeper_out $top 1 3
+    s2_hrect m3 [expr {$x0 - 0.2}] $top [expr {$x0 + 0.2}] 21.6
+    s2_hrect m3 [expr {$keeper_out - 0.2}] $top [expr {$keeper_out + 0.2}] 12.55
+
+    # Substrate ties beside the resistors
+    s2_htap p 44.2 0 44.8 23.5
+    s2_htap p 79.2 0 79.8 15.5
+
+    # NMOS ROWS
+    # Sources of the top row go straight to the axis tie. The switch XSw
+    # sits on the source of XMw, joined by one strap on both metals.
+    set sw [s2_fet sg13_lv_nmos XSw$half 5 0.13 12 89.69 2.2 1 0.6]
+    set md [s2_fet sg13_lv_nmos XMd$half 3 0.3 2 84.83 2.2 1 0.6]
+    set mw [s2_fet sg13_lv_nmos XMw$half 3 0.3 6 89.69 9.05 1 strap]
+    set sn [s2_fet sg13_lv_nmos XSn$half 2.5 0.13 4 95.47 9.05 1 strap]
+    s2_htap p 82.2 0 82.8 12.5
+
+    # Tail node strap
+    set x1 [expr {[lindex [dict get $sw even] 0] - 0.1}]
+    set x2 [expr {[lindex [dict get $sw even] end] + 0.1}]
+    s2_hrect m2 $x1 7.7 $x2 8.7
+    s2_hrect via1 [expr {[lindex [dict get $mw odd] 0] - 0.1}] 7.95 [expr {[lindex [dict get $mw odd] end] + 0.1}] 8.45
+
+    # Output strap on Metal2 and Metal3, shared by the NMOS and PMOS drains
+    s2_hrect m2 [dict get $md west] 5.7 [dict get $md east] 12.55
+    s2_hrect m2 [dict get $md west] 12.55 97.0 14.55
+    foreach x [dict get $sn even] {
+        s2_hrect m2 [expr {$x - 0.1}] 11.9 [expr {$x + 0.1}] 12.6
+    }
+    s2_hrect m3 72.4 12.55 114.4 14.55
+    s2_hrect via2 [expr {[dict get $md west] + 0.2}] 12.8 96.4 14.3
+
+    # Gates of the second stage, both from the compensation node
+    set bar_d [dict get $md bar]
+    set bar_w [dict get $mw bar]
+    s2_hrect m1 83.25 [expr {$bar_d - 0.08}] [expr {[dict get $md cx] - [dict get $md half]}] [expr {$bar_d + 0.08}]
+    s2_hrect m1 83.25 [expr {$bar_w - 0.08}] [expr {[dict get $mw cx] - [dict get $mw half]}] [expr {$bar_w + 0.08}]
+    s2_hrect m1 83.25 $bar_d 83.55 $bar_w
+    s2_stack 83.4 9.0 1 3
+    s2_hrect m3 80.6 8.85 83.4 9.15
+
+    # Switch gates out to the control lines
+    set xg [s2_gate $sw e]
+    s2_hrect m3 $xg [expr {[dict get $sw bar] - 0.15}] 100.1 [expr {[dict get $sw bar] + 0.15}]
+    s2_stack 99.8 [dict get $sw bar] 3 4
+    set xg [s2_gate $sn e]
+    s2_hrect m3 $xg [expr {[dict get $sn bar] - 0.15}] 101.8 [expr {[dict get $sn bar] + 0.15}]
+    s2_stack 101.5 [dict get $sn bar] 3 4
+
+    # Transmission gate node on Metal4 down to the PMOS side
+    set kx 96.9
+    set kd [dict get $sn far_mid]
+    s2_hrect m1 [lindex [dict get $sn odd] end] [expr {$kd - 0.5}] [expr {$kx + 0.21}] [expr {$kd + 0.5}]
+    s2_stack $kx $kd 1 4
+
+    # PMOS ROW
+    set ml [s2_fet sg13_lv_pmos XMl$half 10 0.5 10 89.0 15.5 0 26.5]
+    set pn [s2_fet sg13_lv_pmos XPn$half 5 0.13 4 95.77 15.5 0 strap]
+    foreach dev [list $ml $pn] {
+        foreach x [dict get $dev even] {
+            s2_hrect m2 [expr {$x - 0.1}] 14.5 [expr {$x + 0.1}] 15.8
+        }
+    }
+    set xg [s2_gate $ml w]
+    s2_hrect m3 82.3 [expr {[dict get $ml bar] - 0.15}] $xg [expr {[dict get $ml bar] + 0.15}]
+    s2_stack 82.6 [dict get $ml bar] 3 4
+    set xg [s2_gate $pn e]
+    s2_hrect m3 $xg [expr {[dict get $pn bar] - 0.15}] 100.1 [expr {[dict get $pn bar] + 0.15}]
+    s2_stack 99.8 [dict get $pn bar] 3 4
+
+    set kd2 [dict get $pn far_mid]
+    s2_hrect m1 [lindex [dict get $pn odd] end] [expr {$kd2 - 0.5}] [expr {$kx + 0.21}] [expr {$kd2 + 0.5}]
+    s2_stack $kx $kd2 1 4
+    s2_hrect m4 [expr {$kx - 0.3}] $kd [expr {$kx + 0.3}] $kd2
+    s2_hrect m3 40.8 21.0 [expr {$kx + 0.2}] 21.6
+
+    # Well and its ring; the outer side carries the supply
+    s2_hrect nwell 81.7 13.6 99.4 27.3
+    s2_htap n 82.0 13.9 99.1 14.7
+    s2_htap n 82.0 26.0 99.1 27.0
+    s2_htap n 82.0 13.9 83.0 27.0
+    s2_htap n 98.1 13.9 99.1 27.0
+    s2_hrect m2 82.0 26.0 104.5 27.0
+    s2_hrect via1 82.3 26.3 98.8 26.7
+    s2_hrect via2 102.6 26.1 104.4 26.9
+    s2_hrect via3 102.6 26.1 104.4 26.9
+    s2_hrect m3 102.5 26.0 104.5 27.0
+    s2_hrect m4 102.5 26.0 104.5 27.0
+}
+
+proc draw_stage2 {} {
+    global s2_frame s2_cells
+    set saved_units [lindex [units] 0]
+    units microns
+    array unset s2_cells
+    array unset s2_frame
+
+    # FLOORPLAN
+    set width 114.4
+    set axis 52.2
+    set height [expr {2 * $axis}]
+    set s2_frame(axis) $axis
+    set s2_frame(cell) aw_core_stage2
+
+    # DEVICES
+    box values 0 0 0 0
+    set s2_frame(cap_n) [magic::gencell_makecell sg13g2::cap_cmim w 40 l 40]
+    set s2_frame(cap_w) [magic::gencell_makecell sg13g2::cap_cmim w 32.6 l 32.6]
+    set s2_frame(res_w) [magic::gencell_makecell sg13g2::rppd w 2 l 2.2 bar 0 guard 0 vias 0]
+    set s2_frame(res_n) [magic::gencell_makecell sg13g2::rppd w 2 l 9 bar 0 guard 0 vias 0]
+    # 22 segments of 29.27 um match the bent 64 um keeper within 0.02% at tt
+    set s2_frame(keeper) [magic::gencell_makecell sg13g2::rhigh w 0.5 l 29.27 bar 0 guard 0 vias 0]
+    load aw_core_stage2
+
+    s2_half b
+    s2_half a
+
+    # AXIS TIE
+    s2_rect m1 40.0 [expr {$axis - 1.2}] 107.0 [expr {$axis + 1.2}]
+    s2_rect m2 40.0 [expr {$axis - 1.2}] 107.0 [expr {$axis + 1.2}]
+    s2_tap p 40.0 [expr {$axis - 1.2}] 107.0 [expr {$axis + 1.2}]
+    s2_rect via1 40.3 [expr {$axis + 0.5}] 106.7 [expr {$axis + 0.9}]
+    s2_rect via1 40.3 [expr {$axis - 0.9}] 106.7 [expr {$axis - 0.5}]
+
+    # Down to the ground strap on the east side
+    s2_rect m1 105.5 0 107.0 $axis
+    s2_rect m2 105.5 0 107.0 $axis
+    s2_rect via1 105.8 2.6 106.7 [expr {$axis - 1.5}]
+
+    # SUPPLY STRAPS
+    s2_rect m1 0 0 $width 2.4
+    s2_rect m2 0 0 $width 2.4
+    s2_tap p 0 0 $width 2.4
+    s2_rect via1 0.3 1.7 [expr {$width - 0.3}] 2.1
+    set vdd_lo [expr {$height - 2.4}]
+    s2_rect m1 0 $vdd_lo $width $height
+    s2_rect m2 0 $vdd_lo $width $height
+    s2_tap n 1.2 $vdd_lo [expr {$width - 1.2}] $height
+    s2_rect nwell 0.9 [expr {$vdd_lo - 0.3}] [expr {$width - 0.9}] $height
+    s2_rect via1 0.3 [expr {$vdd_lo + 0.3}] [expr {$width - 0.3}] [expr {$vdd_lo + 0.7}]
+
+    # Supply bus from the top strap to both well rings
+    s2_rect m4 102.5 [expr {$axis - 27.0}] 104.5 [expr {$height - 0.2}]
+    s2_rect via2 102.6 [expr {$height - 2.1}] 104.4 [expr {$height - 0.3}]
+    s2_rect via3 102.6 [expr {$height - 2.1}] 104.4 [expr {$height - 0.3}]
+    s2_rect m3 102.5 [expr {$height - 2.2}] 104.5 [expr {$height - 0.2}]
+
+    # CONTROL AND BIAS LINES
+    set pad_lo [expr {$height - 3.7}]
+    set pad_hi [expr {$height - 2.7}]
+    foreach {name x lowest} [list vb2 82.6 [expr {$axis - 15.4}] sel_nb 99.8 [expr {$axis - 15.4}] \
+                                 sel_n 101.5 [expr {$axis - 11.9}]] {
+        s2_rect m4 [expr {$x - 0.3}] $lowest [expr {$x + 0.3}] $pad_hi
+        s2_rect via3 [expr {$x - 0.15}] [expr {$pad_lo + 0.35}] [expr {$x + 0.15}] [expr {$pad_hi - 0.35}]
+        s2_port $name m3 [expr {$x - 0.5}] $pad_lo [expr {$x + 0.5}] $pad_hi
+    }
+
+    # OUTPUTS
+    # Both columns span the same height so that the two outputs carry equal wiring
+    set column_top [expr {$axis + 14.55}]
+    s2_rect m2 108.0 2.8 110.0 $column_top
+    s2_rect m2 110.6 2.8 112.6 $column_top
+    s2_rect via2 108.2 [expr {$axis + 12.75}] 109.8 [expr {$axis + 14.35}]
+    s2_rect via2 110.8 [expr {$axis - 14.35}] 112.4 [expr {$axis - 12.75}]
+    s2_rect via2 108.2 3.0 109.8 3.8
+    s2_rect via2 110.8 3.0 112.4 3.8
+
+    # PORTS
+    s2_port vss m2 0 0 $width 2.4
+    s2_port vdd m2 0 $vdd_lo $width $height
+    s2_port n1a m3 0 [expr {$axis + 0.25}] 1.2 [expr {$axis + 1.25}]
+    s2_port n1b m3 0 [expr {$axis - 1.25}] 1.2 [expr {$axis - 0.25}]
+    s2_port outp m3 [expr {$width - 1.2}] [expr {$axis + 12.55}] $width [expr {$axis + 14.55}]
+    s2_port outn m3 [expr {$width - 1.2}] [expr {$axis - 14.55}] $width [expr {$axis - 12.55}]
+    s2_port outp m3 108.0 2.8 110.0 4.0
+    s2_port outn m3 110.6 2.8 112.6 4.0
+
+    units $saved_units
+}
