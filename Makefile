@@ -3,7 +3,7 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup main test sim signoff pending lock crossings mismatch layout rules picture
+.PHONY: setup main test sim signoff pending lock crossings mismatch layout-cost layout rules picture
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +33,9 @@ crossings:
 
 mismatch:
 	$(PYTHON) crossings/crossings.py mismatch
+
+layout-cost:
+	$(PYTHON) crossings/crossings.py layout
 
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

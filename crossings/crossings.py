@@ -24,6 +24,7 @@ CROSSINGS = [
     ("ss_1p08V_85C", "ss_1p08V_m40C", "temp=85", "slow and hot"),
     ("ff_1p08V_85C", "ff_1p32V_85C", "vdd=1.08", "fast and hot at low supply"),
     ("ff_1p32V_m40C", "ff_1p32V_85C", "temp=-40", "fast and cold, highest corner frequency"),
+    ("ss_1p32V_m40C", "ss_1p08V_m40C", "vdd=1.32", "slow at high supply, largest output CM error"),
     ("ss_1p08V_m40C_bcs", "ss_1p08V_m40C_bcs", None, "slow devices, low R and C"),
     ("ff_1p32V_85C_wcs", "ff_1p32V_85C_wcs", None, "fast devices, high R and C"),
 ]
@@ -66,6 +67,15 @@ def parse_rows(text):
     return rows
 
 
+def row_settings():
+    """Rows of the models configuration and its locked limits, by name."""
+    rows = {}
+    for path in (ROOT / "signoff" / "autumn_wren.limits.toml", ROOT / "signoff" / "autumn_wren.toml"):
+        with open(path, "rb") as file:
+            rows.update({row["name"]: row for row in tomllib.load(file).get("spec", [])})
+    return rows
+
+
 def bench_names(config):
     names = []
     for path in (ROOT / "signoff" / "autumn_wren.toml", ROOT / config):
@@ -74,17 +84,20 @@ def bench_names(config):
     return names
 
 
-def command(bench, corner, at, out, samples=0):
-    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples), "--out", str(out)]
+def command(bench, corner, at, out, samples=0, schematic=False):
+    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
+             "--out", str(out.relative_to(ROOT))]
     if at:
         words += ["--at", at]
+    if schematic:
+        words.append("--schematic")
     return words
 
 
-def simulate(bench, corner, at, out, samples=0):
+def simulate(bench, corner, at, out, samples=0, schematic=False):
     if out.exists():
         shutil.rmtree(out)
-    words = command(bench, corner, at, out, samples)
+    words = command(bench, corner, at, out, samples, schematic)
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     rows = parse_rows(result.stdout)
 
@@ -128,9 +141,10 @@ def run_crossings(workers):
     text = []
     text.append("## Crossings\n")
     text.append(
-        "Every bench of the models configuration, on the schematic netlists, at the three locked corners "
-        "(for reference) and at the crossings below, with `--samples 0`. Figures are from `make crossings`; "
-        "a blank cell is a figure that the run did not print.\n"
+        "Every bench of the models configuration, with aw_core extracted from its layout and the other "
+        "blocks as schematics, at the three locked corners (for reference) and at the crossings below, "
+        "with `--samples 0`. Figures are from `make crossings`. A blank cell is a figure that the run did "
+        "not print.\n"
     )
     text.append(table(
         ["Crossing", "Meaning", "Command"],
@@ -140,10 +154,20 @@ def run_crossings(workers):
     labels = [label for label, *_ in CROSSINGS]
 
     # ROWS
+    # A row held at fewer corners, or at a supply or temperature of its own, is shown
+    # for reference and not counted as a miss at a crossing.
+    settings = row_settings()
     text.append("\n### Rows\n")
+    text.append(
+        "Bold cells are misses. Rows that the specification holds at the typical corner only "
+        "(supply current) and rows that carry a supply of their own (the ss 1.32 V rows) are left "
+        "out of this table; their figures are under Figures.\n"
+    )
     row_names = []
     for (label, bench), (_, rows, _) in results.items():
         row_names += [name for name in rows if name not in row_names]
+    row_names = [name for name in row_names
+                 if "corners" not in settings.get(name, {}) and "at" not in settings.get(name, {})]
     lines = []
     misses = []
     for name in row_names:
@@ -198,8 +222,9 @@ def run_mismatch(workers):
             jobs[(bench, corner, samples)] = pool.submit(simulate, bench, corner, None, build / f"{bench}_{corner}", samples)
     text = ["## Mismatch\n"]
     text.append(
-        "Fixed-seed mismatch samples of sg13_lv MOS and rppd on the schematic netlists, from `make mismatch`. "
-        "Sigma is the sample standard deviation, and the worst is the sample farthest from zero.\n"
+        "Fixed-seed mismatch samples of sg13_lv MOS and rppd, with aw_core extracted from its layout and "
+        "the other blocks as schematics, from `make mismatch`. Sigma is the sample standard deviation, "
+        "and the worst is the sample farthest from zero.\n"
     )
     lines, good = [], True
     for (bench, corner, samples), job in jobs.items():
@@ -229,6 +254,64 @@ def run_mismatch(workers):
     return "\n".join(text), good
 
 
+LAYOUT_FIGURES = [
+    ("ac", "gain_wide_db", "Gain, wide (dB)"),
+    ("ac", "gain_narrow_db", "Gain, narrow (dB)"),
+    ("ac", "fc_wide_mhz", "Corner, wide (MHz)"),
+    ("ac", "fc_narrow_mhz", "Corner, narrow (MHz)"),
+    ("noise", "wide_nv", "Noise at 2 MHz, wide (nV/rtHz)"),
+    ("noise", "narrow_nv", "Noise at 200 kHz, narrow (nV/rtHz)"),
+    ("loop", "pm_wide_deg", "Phase margin, wide (deg)"),
+    ("loop", "pm_narrow_deg", "Phase margin, narrow (deg)"),
+    ("loop", "cmfb_pm_wide_deg", "CM loop phase margin, wide (deg)"),
+    ("loop", "cmfb_pm_narrow_deg", "CM loop phase margin, narrow (deg)"),
+]
+
+
+def run_layout_cost(workers):
+    """The core's rows on the schematic and on the extracted layout, at the locked corners."""
+    build = ROOT / "build" / "layout_cost"
+    corners = [label for label, _, at, kind in CROSSINGS if kind == "locked"]
+    benches = sorted({bench for bench, _, _ in LAYOUT_FIGURES})
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        for corner in corners:
+            for bench in benches:
+                for view in ("schematic", "extracted"):
+                    jobs[(corner, bench, view)] = pool.submit(
+                        simulate, bench, corner, None, build / view / corner / bench, 0, view == "schematic")
+    results, good = {}, True
+    for key, job in jobs.items():
+        try:
+            runs = job.result()[0]
+            results[key] = next(iter(runs.values()))
+        except (RunError, StopIteration) as error:
+            results[key] = {}
+            good = False
+            print(f"{key}: {error}", file=sys.stderr)
+
+    lines = []
+    for bench, name, label in LAYOUT_FIGURES:
+        cells = []
+        for corner in corners:
+            schematic = results[(corner, bench, "schematic")].get(name)
+            extracted = results[(corner, bench, "extracted")].get(name)
+            good = good and schematic is not None and extracted is not None
+            cells += [number(schematic), number(extracted)]
+        lines.append([label] + cells)
+    header = ["Figure"] + [f"{corner} {view}" for corner in corners for view in ("sch.", "ext.")]
+    text = ["# Cost of the layout\n"]
+    text.append(
+        "The core's rows on the schematic netlist of aw_core (with its wire-load estimates removed, "
+        "as it is drawn) and on the netlist extracted from its layout (capacitance only), with the other "
+        "blocks as schematics. From `make layout-cost` (`signoff sim ... --schematic` against the same "
+        "run without it), no mismatch.\n"
+    )
+    text.append(table(header, lines))
+    text.append("")
+    return "\n".join(text), good
+
+
 def replace_section(document, heading, body):
     """Put body in place of the section that starts with heading, or append it."""
     text = document.read_text() if document.exists() else "# Crossings and mismatch\n"
@@ -242,16 +325,22 @@ def replace_section(document, heading, body):
 
 def main():
     parser = argparse.ArgumentParser(description="Crossing and mismatch runs, written to doc/crossings.md")
-    parser.add_argument("what", choices=["crossings", "mismatch"])
+    parser.add_argument("what", choices=["crossings", "mismatch", "layout"])
     parser.add_argument("--workers", type=int, default=3, help="signoff sim runs at a time")
     args = parser.parse_args()
     if args.what == "crossings":
         body, good = run_crossings(args.workers)
         DOCUMENT.write_text(replace_section(DOCUMENT, "## Crossings", body))
-    else:
+        written = DOCUMENT
+    elif args.what == "mismatch":
         body, good = run_mismatch(args.workers)
         DOCUMENT.write_text(replace_section(DOCUMENT, "## Mismatch", body))
-    print(f"wrote {DOCUMENT.relative_to(ROOT)}")
+        written = DOCUMENT
+    else:
+        body, good = run_layout_cost(args.workers)
+        written = ROOT / "doc" / "layout_cost.md"
+        written.write_text(body)
+    print(f"wrote {written.relative_to(ROOT)}")
     return 0 if good else 1
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and the locked rows. Each finding below is a failing case worked through the plan, with its fix and the bench or run that covers it now. "Met" means met on the schematic at tt, ss 1.08 V -40 C and ff 1.32 V 85 C in the sign-off run named in the README (2026-12-25). The drawn core does not exist yet, so nothing here is shown on an extracted netlist.
+The plan was reviewed before design work by reading it against the specification and the locked rows (DR-1 to DR-7). The first cut was then reviewed again by simulation (DR-8 to DR-11), and the bias changes that followed were reviewed by reading (R-1 onwards). Each finding below is a failing case with its fix and the bench or run that covers it now. "Met" means met in the sign-off run named in the README, and the crossing figures come from doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading it against the specification
      - First-stage output CM has no loop: two mirrored currents meet at 0.25 to 1 Mohm, so a 1% sink mismatch rails the outputs, and the second-stage current follows nothing.
      - high
      - The CMFB steers part of the folding sinks, the second-stage loads are mode-switched mirror branches, and one CM loop through both stages is compensated by Cc.
-     - gain_wide_mismatch (10 samples) and offset_sigma (30 samples), met. Startup rows met at every corner. The function bench prints the first-stage output CM (stage1_cm_v).
+     - gain_wide_mismatch (10 samples) and offset_sigma (30 samples), met. Startup rows met at every corner. The op bench prints the first-stage output CM in both modes (stage1_cm_wide_v, stage1_cm_narrow_v).
    * - DR-3
      - Triode-MOS zero resistor at ss, 1.08 V, -40 C has under 0.1 V of overdrive, so Rz rails or opens and Cc loses its zero.
      - high
@@ -47,3 +47,36 @@ The plan was reviewed before design work by reading it against the specification
      - medium
      - At least 0.1 V to both cascode edges at ss cold, with the second-stage device chosen for it.
      - function_corners and hd3_wide at ss_1p08V_m40C, met. The crossing runs that print the node against both edges are not run yet (listed under crossings).
+   * - DR-8
+     - Narrow mode, every corner and crossing: the NMOS folding cascodes sat in triode (Vds 53 to 80 mV against a Vdsat of 94 to 145 mV), so the narrow-mode loop gain was 13 dB below wide.
+     - high
+     - The second stage is split into a quarter that is always on and a wide-mode part switched at its source (XSwa, XSwb on sel_nb), so narrow mode keeps the wide current density and the first-stage output does not fall. vcp is fed partly from a switched line so that the PMOS cascodes and the top sources share the room in both modes.
+     - The op bench (benches/op.sp) prints the worst Vds - Vdsat of every OTA and CMFB device meant to be saturated, per mode. Rows sat_margin_wide and sat_margin_narrow (at least 25 mV, the configuration's own) at the three locked corners in CI, and every crossing in doc/crossings.md.
+   * - DR-9
+     - The mode bench prints DM settling times under 0.01 us, which the sign-off command reads as a figure missing its unit prefix.
+     - medium
+     - The mode bench declares its four settling figures with as_printed. The startup bench does the same for its CM error, which can be under 0.01 of its 10 mV row (0.21 mV at ff 1.32 V -40 C).
+     - mode rows at every crossing in doc/crossings.md.
+   * - DR-10
+     - The wide corner spanned 3.54 to 5.60 MHz over the corners and crossings, 7% inside the 3.3 MHz limit.
+     - medium
+     - C2 is 4.69 pF and the narrow bank ten units of 4.57 pF, so the spread is centred on the geometric centres of the limits (4.97 and 0.497 MHz).
+     - corner_wide and corner_narrow at the locked corners in CI and at every crossing in doc/crossings.md.
+   * - DR-11
+     - Output CM under mismatch: 10 samples at tt gave a sigma of 8.3 mV (wide) and 7.4 mV (narrow).
+     - low
+     - None required. The CMFB tail line was made of whole fingers, which cut the spread a little. The figure is stated in the datasheet.
+     - A 30-sample run of the startup bench at tt (make mismatch), recorded in doc/crossings.md.
+   * - R-1
+     - Narrow mode after the second stage was split: the always-on quarter runs at 187 uA with gm2 = 1.37 mS, so 1/gm2 (730 ohm) exceeded the narrow zero resistor (about 0.4 kohm) and the zero moved to the right half-plane. Narrow PM fell from 69.9 to 60.9 deg at ff 1.32 V 85 C and to 56.8 deg at ff 1.32 V -40 C.
+     - medium
+     - The narrow zero resistor is 9 um long (about 1.2 kohm).
+     - pm_narrow at every corner in CI on the extracted core, and at every crossing in doc/crossings.md (worst at ff 1.32 V -40 C).
+   * - R-2
+     - Slow devices above 1.08 V: the OTA tail's current rises by 19% over the supply range (its Vsd goes from 0.20 to 0.41 V), against 10% for the CMFB steering current, and the CM loop turns the imbalance into an output CM error of -17.4 mV (wide) and -11.3 mV (narrow) at ss 1.32 V. The locked corners pair ss with 1.08 V, so CI did not see it.
+     - high
+     - Not fixed. Four attempts and the analysis are in doc/attempts/startup_ss_1p32V.md. A real fix needs a higher CM loop transconductance, which changes the drawn core.
+     - Rows startup_wide_ss_1p32V and startup_narrow_ss_1p32V, listed in signoff/pending with their figures, and the ss 1.32 V -40 C crossing in doc/crossings.md.
+
+The bias changes (the vbt line, the split second stage, the vcp feed and the CMFB tail line) were reviewed by reading, with small simulations over a grid of process, supply (1.08 and 1.32 V) and temperature (-40 and 85 C), in both modes. R-1 and R-2 came out of it. It found no fault in the headroom of the vbt, vcp and vcn paths (every device at least 31 mV past its edge over the grid), in the idle wide part of the second stage in narrow mode (its source is held by leakage near 0.45 V and it carries at most 82 nA), in the mode edges (DM within 0.02 to 0.08 us, CM within 0.13 to 0.17 us), in start-up over the grid, in the CM loop's margin, or in the noise of the new lines, which is common mode. It did not cover mismatch, the extracted netlist, or supply ramps other than 10 us.
+

@@ -80,3 +80,19 @@ Failures met while building the first cut, each with its symptom, cause and fix.
 - Symptom: 30 mismatch samples of the startup bench at tt gave an output CM error with a sigma of 12.3 mV (wide) and 13.4 mV (narrow).
 - Cause: the CM loop's low transconductance (previous note) turns every current mismatch of the fold and the CMFB tail into CM error. The CMFB tail line had 0.77 um by 1 um mirror devices.
 - Fix tried: the CMFB tail line uses four fingers of the same unit (same nominal currents), which took the sigma to 10.3 and 12.1 mV. The rest comes from the drawn core's mirrors and is stated in the datasheet. Raising the steering share of the sinks would cut it further, at the cost of the fold node's headroom at ff and the CM loop's phase margin, and was not done.
+
+## Layout pieces
+
+- Symptom: the first LVS of the first-stage piece split the vss net in two.
+- Cause: the Metal1 and Metal2 of a supply strap were drawn on top of each other with no Via1 between them, so they were two nets.
+- Fix: every strap that is drawn on both metals has its own Via1 row.
+
+- Symptom: signoff's LVS of a first draft of the CMFB piece ran for over 15 minutes at full load and did not finish.
+- Cause: some gates of that draft were left floating. The stall went away once the wiring was complete, and the root cause was not found.
+- Fix: the wiring was completed. A run that does not finish is killed by hand here, since the extraction had no time-out.
+
+## First-stage probe lost after extraction
+
+- Symptom: with aw_core extracted, the function bench stopped with "no such vector" on its first-stage CM probe, v(xdut.xcore.xota.n1a).
+- Cause: the extracted core is flat and names that net xota_n1a. The sign-off command rewrites an inner probe that starts at the drawn cell's instance (v(xcore.xcmfb.etail) in the loop bench), but not one that starts a level above it, as in the fixture.
+- Fix: the first-stage CM is printed by the op bench, which runs the OTA and CMFB schematics in both modes.
