@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading it against the specification
      - CMFB error pair at ss, 1.08 V, -40 C with both inputs at Vocm (0.495 V): a PMOS pair leaves its tail about 0.04 V and an NMOS pair has no source room, so the CM loop gain collapses and a stuck start-up state is reachable.
      - high
      - Sense node and vocm divided to about 0.30 V by matched rppd taps into a PMOS pair with its n-well on its source.
-     - startup_wide, startup_narrow, cmfb_pm_wide and cmfb_pm_narrow, met at every corner. The loop bench prints the tail Vsd (cmfb_tail_vsd_wide_v, 0.30 V at ss cold in that run).
+     - startup_wide, startup_narrow, cmfb_pm_wide and cmfb_pm_narrow, met at every corner on the extracted core. The loop bench prints the tail Vsd (cmfb_tail_vsd_wide_v, 0.30 V at ss cold in doc/crossings.md).
    * - DR-2
      - First-stage output CM has no loop: two mirrored currents meet at 0.25 to 1 Mohm, so a 1% sink mismatch rails the outputs, and the second-stage current follows nothing.
      - high
@@ -26,12 +26,12 @@ The plan was reviewed before design work by reading it against the specification
      - Triode-MOS zero resistor at ss, 1.08 V, -40 C has under 0.1 V of overdrive, so Rz rails or opens and Cc loses its zero.
      - high
      - rppd Rz, switched with Cc per mode by a transmission gate on the output side.
-     - pm_wide and pm_narrow, met at every corner (65.3 deg and 69.9 deg worst, both at ff).
+     - pm_wide and pm_narrow, met at every corner on the extracted core (66.9 deg and 67.5 deg worst, both at ff).
    * - DR-4
      - Narrow-mode noise at ff, 85 C, 200 kHz: an OTA budgeted at 16 nV/rtHz at 27 C gives 24.6 nV/rtHz in total against 22.
      - high
      - Noise budget closed at 85 C. The first cut also needed a larger input pair and long, low-gm/Id top sources on their own bias line (vbt) against PMOS flicker noise.
-     - noise_narrow at ff_1p32V_85C, met (19.0 nV/rtHz).
+     - noise_narrow at ff_1p32V_85C, met on the extracted core (19.0 nV/rtHz), and 20.1 nV/rtHz at the ss 1.08 V 85 C crossing.
    * - DR-5
      - Narrow-mode phase margin with one Cc for both modes, and the 33 uA per side into the mixer taking 18% of the narrow second stage.
      - medium
@@ -41,12 +41,12 @@ The plan was reviewed before design work by reading it against the specification
      - A barely-on MOS keeper on the idle Cn plate rectifies the 0.15 V swing, kicks the input CM at a mode edge and gives HD3 near -51 dBc.
      - medium
      - Linear rhigh keeper of about 2 Mohm (1.37 Mohm at bcs, 85 C) from each idle plate to its own virtual ground.
-     - hd3_wide at every corner, met (-86.4 dBc worst). The mode edge with a 1 MHz tone present is not run yet (listed in signoff/pending under crossings).
+     - hd3_wide at every corner, met (-85.3 dBc worst, -74.5 dBc at the ss 1.08 V 85 C crossing). The mode edge with a 1 MHz tone present (bench mode_tone, make crossings) moves the output CM by 159 mV at tt against 158 mV with a held DC input, so the keeper adds no kick of its own.
    * - DR-7
      - First-stage output room at ss, 1.08 V, -40 C: an NMOS second stage at Vgs near 0.65 V leaves about 80 mV to the PMOS cascode edge.
      - medium
      - At least 0.1 V to both cascode edges at ss cold, with the second-stage device chosen for it.
-     - function_corners and hd3_wide at ss_1p08V_m40C, met. The crossing runs that print the node against both edges are not run yet (listed under crossings).
+     - function_corners and hd3_wide at ss_1p08V_m40C, met. The op bench prints every device's margin past Vdsat in both modes, at the locked corners in CI (sat_margin rows) and at every crossing.
    * - DR-8
      - Narrow mode, every corner and crossing: the NMOS folding cascodes sat in triode (Vds 53 to 80 mV against a Vdsat of 94 to 145 mV), so the narrow-mode loop gain was 13 dB below wide.
      - high
