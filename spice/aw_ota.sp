@@ -26,7 +26,7 @@ XMwa outp n1a swa vss sg13_lv_nmos w=18u l=0.3u ng=6       ; wide-mode rest, 670
 XMwb outn n1b swb vss sg13_lv_nmos w=18u l=0.3u ng=6
 * The wide part is switched at its source, where the switch has the full gate drive at ss cold.
 * A switch at its gate would sit near 0.55 V with almost no overdrive.
-XSwa swa sel_nb vss vss sg13_lv_nmos w=60u l=0.13u ng=12   ; about 10 ohm, degenerates the wide part by under 10%
+XSwa swa sel_nb vss vss sg13_lv_nmos w=60u l=0.13u ng=12   ; 12 to 14 ohm, degenerates the wide part by about 6%
 XSwb swb sel_nb vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 XMla outp vb2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10     ; 700 uA load from vb2
 XMlb outn vb2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
