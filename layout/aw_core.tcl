@@ -2,28 +2,10 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/aw_core.tcl
 # Paths stay relative, so a copy of the project builds its own GDS.
 
+source layout/common.tcl
 source layout/part_stage1.tcl
 source layout/part_stage2.tcl
 source layout/part_cmfb.tcl
-
-proc aw_rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc aw_port {name layer x1 y1 x2 y2} {
-    aw_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc aw_place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x $y
-    identify $name
-}
 
 units microns
 drc off

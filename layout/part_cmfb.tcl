@@ -62,14 +62,6 @@ proc cm_label {name layer x y} {
     label $name c $layer
 }
 
-proc cm_port {name layer x1 y1 x2 y2} {
-    cm_paint $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
 proc draw_cmfb {} {
     set cell aw_core_cmfb
 
@@ -309,12 +301,12 @@ proc draw_cmfb {} {
     cm_via via2 $vcmc_x $vcmc_y
     cm_vwire metal3 $vcmc_x $vcmc_y [expr {$height - 3.4}] 0.4
     box 0 0 0 0
-    cm_port vdd metal2 0 [expr {$height - 2.5}] $width $height
-    cm_port vss metal2 0 0 $width 2.5
-    cm_port outp metal3 [expr {$width - 1.2}] [expr {$mimp_y - 0.6}] $width [expr {$mimp_y + 0.6}]
-    cm_port outn metal3 [expr {$width - 1.2}] [expr {$mimn_y - 0.6}] $width [expr {$mimn_y + 0.6}]
-    cm_port vocm metal2 0 [expr {$vocm_y - 0.6}] 1.2 [expr {$vocm_y + 0.6}]
-    cm_port vbcm metal2 0 [expr {$tail_y - 5.225}] 1.2 [expr {$tail_y - 4.025}]
-    cm_port vcmc metal3 [expr {$vcmc_x - 0.6}] [expr {$height - 4.1}] [expr {$vcmc_x + 0.6}] [expr {$height - 2.9}]
+    aw_port vdd metal2 0 [expr {$height - 2.5}] $width $height
+    aw_port vss metal2 0 0 $width 2.5
+    aw_port outp metal3 [expr {$width - 1.2}] [expr {$mimp_y - 0.6}] $width [expr {$mimp_y + 0.6}]
+    aw_port outn metal3 [expr {$width - 1.2}] [expr {$mimn_y - 0.6}] $width [expr {$mimn_y + 0.6}]
+    aw_port vocm metal2 0 [expr {$vocm_y - 0.6}] 1.2 [expr {$vocm_y + 0.6}]
+    aw_port vbcm metal2 0 [expr {$tail_y - 5.225}] 1.2 [expr {$tail_y - 4.025}]
+    aw_port vcmc metal3 [expr {$vcmc_x - 0.6}] [expr {$height - 4.1}] [expr {$vcmc_x + 0.6}] [expr {$height - 2.9}]
     box 0 0 0 0
 }

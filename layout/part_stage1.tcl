@@ -1,53 +1,21 @@
-proc s1_snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc s1_rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [s1_snap $x1] [s1_snap $y1] [s1_snap $x2] [s1_snap $y2]
-    paint $layer
-}
-
 # Via stack from metal $low up to metal $high, centred on x y
 proc s1_stack {x y low high {size 0.3}} {
     set pad [expr {$size / 2.0 + 0.06}]
     set cut [expr {$size / 2.0}]
     for {set level $low} {$level <= $high} {incr level} {
-        s1_rect m$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        aw_rect m$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     }
     for {set level $low} {$level < $high} {incr level} {
-        s1_rect via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
-    }
-}
-
-# Tap band, contacts along its centre line
-proc s1_tap {kind x1 y1 x2 y2} {
-    s1_rect m1 $x1 $y1 $x2 $y2
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
-    if {($x2 - $x1) >= ($y2 - $y1)} {
-        set yc [expr {($y1 + $y2) / 2.0}]
-        s1_rect $diffusion [expr {$x1 + 0.2}] [expr {$yc - 0.3}] [expr {$x2 - 0.2}] [expr {$yc + 0.3}]
-        s1_rect $contact [expr {$x1 + 0.3}] [expr {$yc - 0.2}] [expr {$x2 - 0.3}] [expr {$yc + 0.2}]
-    } else {
-        set xc [expr {($x1 + $x2) / 2.0}]
-        s1_rect $diffusion [expr {$xc - 0.3}] [expr {$y1 + 0.2}] [expr {$xc + 0.3}] [expr {$y2 - 0.2}]
-        s1_rect $contact [expr {$xc - 0.2}] [expr {$y1 + 0.3}] [expr {$xc + 0.2}] [expr {$y2 - 0.3}]
+        aw_rect via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
     }
 }
 
 # Tap ring, drawing only the sides listed (n s e w)
 proc s1_ring {kind x1 y1 x2 y2 width {sides {n s e w}}} {
-    if {"s" in $sides} {s1_tap $kind $x1 $y1 $x2 [expr {$y1 + 1.0}]}
-    if {"n" in $sides} {s1_tap $kind $x1 [expr {$y2 - 1.0}] $x2 $y2}
-    if {"w" in $sides} {s1_tap $kind $x1 $y1 [expr {$x1 + $width}] $y2}
-    if {"e" in $sides} {s1_tap $kind [expr {$x2 - $width}] $y1 $x2 $y2}
+    if {"s" in $sides} {aw_tap $kind $x1 $y1 $x2 [expr {$y1 + 1.0}]}
+    if {"n" in $sides} {aw_tap $kind $x1 [expr {$y2 - 1.0}] $x2 $y2}
+    if {"w" in $sides} {aw_tap $kind $x1 $y1 [expr {$x1 + $width}] $y2}
+    if {"e" in $sides} {aw_tap $kind [expr {$x2 - $width}] $y1 $x2 $y2}
 }
 
 proc s1_device {type w l nf flip vias} {
@@ -77,8 +45,8 @@ proc s1_fet {cell name w l nf cx ab flip gate_set far} {
 
     # The generator centres its cell on the device with its gate contact, so
     # the active area sits 0.095 um off the origin.
-    set cy [s1_snap [expr {$ab + $w / 2.0 + 0.095 * $side}]]
-    getcell $cell child 0 0 parent [s1_snap $cx] $cy
+    set cy [aw_snap [expr {$ab + $w / 2.0 + 0.095 * $side}]]
+    getcell $cell child 0 0 parent [aw_snap $cx] $cy
     identify $name
 
     if {$flip} {
@@ -106,9 +74,9 @@ proc s1_fet {cell name w l nf cx ab flip gate_set far} {
     if {[llength $gate_x] > 0} {
         set x1 [expr {[tcl::mathfunc::min {*}$gate_x] - 0.1}]
         set x2 [expr {[tcl::mathfunc::max {*}$gate_x] + 0.1}]
-        s1_rect m2 $x1 $strap_near $x2 $strap_far
+        aw_rect m2 $x1 $strap_near $x2 $strap_far
         foreach x $gate_x {
-            s1_rect m2 [expr {$x - 0.1}] [expr {$gate_edge - 0.2 * $side}] \
+            aw_rect m2 [expr {$x - 0.1}] [expr {$gate_edge - 0.2 * $side}] \
                 [expr {$x + 0.1}] [expr {$gate_edge + 0.6 * $side}]
         }
     }
@@ -118,13 +86,13 @@ proc s1_fet {cell name w l nf cx ab flip gate_set far} {
     if {$far eq "strap"} {
         set x1 [expr {[tcl::mathfunc::min {*}$far_x] - 0.13}]
         set x2 [expr {[tcl::mathfunc::max {*}$far_x] + 0.13}]
-        s1_rect m1 $x1 [expr {$far_edge - 0.3 * $side}] $x2 [expr {$far_edge - 1.3 * $side}]
+        aw_rect m1 $x1 [expr {$far_edge - 0.3 * $side}] $x2 [expr {$far_edge - 1.3 * $side}]
         set reach [expr {$far_edge - 0.5 * $side}]
     } else {
         set reach $far
     }
     foreach x $far_x {
-        s1_rect m1 [expr {$x - 0.13}] $inside [expr {$x + 0.13}] $reach
+        aw_rect m1 [expr {$x - 0.13}] $inside [expr {$x + 0.13}] $reach
     }
 
     return [dict create cx $cx ab $ab at $at side $side half $half \
@@ -148,13 +116,13 @@ proc s1_gate {dev end ytrack {riser m1}} {
         set xr [expr {[dict get $dev east] + 0.45}]
         set xbar [expr {$cx + $half}]
     }
-    s1_rect m1 $xbar [expr {$bar - 0.08}] $xr [expr {$bar + 0.08}]
+    aw_rect m1 $xbar [expr {$bar - 0.08}] $xr [expr {$bar + 0.08}]
     if {$riser eq "m1"} {
-        s1_rect m1 [expr {$xr - 0.15}] $bar [expr {$xr + 0.15}] $ytrack
+        aw_rect m1 [expr {$xr - 0.15}] $bar [expr {$xr + 0.15}] $ytrack
         s1_stack $xr $ytrack 1 3
     } else {
         s1_stack $xr $bar 1 2
-        s1_rect m2 [expr {$xr - 0.2}] $bar [expr {$xr + 0.2}] $ytrack
+        aw_rect m2 [expr {$xr - 0.2}] $bar [expr {$xr + 0.2}] $ytrack
         s1_stack $xr $ytrack 2 3
     }
     return $xr
@@ -166,18 +134,9 @@ proc s1_dummy_gate {dev} {
     set edge [expr {$side > 0 ? [dict get $dev at] : [dict get $dev ab]}]
     foreach x [list [expr {[dict get $dev cx] - [dict get $dev half]}] \
                    [expr {[dict get $dev cx] + [dict get $dev half]}]] {
-        s1_rect m1 [expr {$x - 0.13}] [expr {$edge - 0.2 * $side}] \
+        aw_rect m1 [expr {$x - 0.13}] [expr {$edge - 0.2 * $side}] \
             [expr {$x + 0.13}] [expr {$edge + 0.3 * $side}]
     }
-}
-
-proc s1_port {name layer x1 y1 x2 y2} {
-    s1_rect $layer $x1 $y1 $x2 $y2
-    box values [s1_snap $x1] [s1_snap $y1] [s1_snap $x2] [s1_snap $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 proc draw_stage1 {} {
@@ -250,7 +209,7 @@ proc draw_stage1 {} {
     set pair_ring_x2 [expr {$x0 + $c0 + $dummy_half + 1.6}]
     set pair_ring_y1 [expr {$pair_nw_lo + 0.6}]
     set pair_ring_y2 [expr {$pair_nw_hi - 0.6}]
-    s1_rect nwell [expr {$pair_ring_x1 - 0.6}] $pair_nw_lo [expr {$pair_ring_x2 + 0.6}] $pair_nw_hi
+    aw_rect nwell [expr {$pair_ring_x1 - 0.6}] $pair_nw_lo [expr {$pair_ring_x2 + 0.6}] $pair_nw_hi
     s1_ring n $pair_ring_x1 $pair_ring_y1 $pair_ring_x2 $pair_ring_y2 1.0
 
     set names {A XMinp B XMinn}
@@ -291,18 +250,18 @@ proc draw_stage1 {} {
             s1_gate $dev $end [dict get $gates $kind]
             set xd [expr {$end eq "w" ? $cx - 1.0 : $cx + 1.0}]
             set ytrack [dict get $drains $kind]
-            s1_rect m2 [expr {$xd - 0.5}] [dict get $dev strap_near] [expr {$xd + 0.5}] $ytrack
+            aw_rect m2 [expr {$xd - 0.5}] [dict get $dev strap_near] [expr {$xd + 0.5}] $ytrack
             s1_stack $xd $ytrack 2 3 0.7
         }
     }
 
     # Pair channel tracks
     set fa_x1 [expr {$x0 - $c1 - 1.4}]
-    s1_rect m3 $fa_x1 [expr {$track_fa - 0.5}] [expr {$width - $fa_x1}] [expr {$track_fa + 0.5}]
+    aw_rect m3 $fa_x1 [expr {$track_fa - 0.5}] [expr {$width - $fa_x1}] [expr {$track_fa + 0.5}]
     set fb_x1 [expr {$x0 - $c1 + 0.6}]
-    s1_rect m3 $fb_x1 [expr {$track_fb - 0.5}] [expr {$width - $fb_x1}] [expr {$track_fb + 0.5}]
-    s1_rect m3 0 [expr {$track_vgp - 0.25}] [expr {$x0 + $c1 + $main_half + 0.8}] [expr {$track_vgp + 0.25}]
-    s1_rect m3 0 [expr {$track_vgn - 0.25}] [expr {$x0 + $c1 - $main_half - 0.15}] [expr {$track_vgn + 0.25}]
+    aw_rect m3 $fb_x1 [expr {$track_fb - 0.5}] [expr {$width - $fb_x1}] [expr {$track_fb + 0.5}]
+    aw_rect m3 0 [expr {$track_vgp - 0.25}] [expr {$x0 + $c1 + $main_half + 0.8}] [expr {$track_vgp + 0.25}]
+    aw_rect m3 0 [expr {$track_vgn - 0.25}] [expr {$x0 + $c1 - $main_half - 0.15}] [expr {$track_vgn + 0.25}]
 
     # FOLDING ROW
     set na_west [expr {$x0 - $gap / 2.0 - 3.02}]
@@ -313,7 +272,7 @@ proc draw_stage1 {} {
     set far_top [expr {$fold_ring_top + 0.5}]
     # The supply strap closes the ring at the bottom
     s1_ring p $band_w 0 $band_e [expr {$fold_ring_top + 1.0}] 2.0 {n e w}
-    s1_tap p $band_w $ring_n_lo $band_e [expr {$ring_n_lo + 1.0}]
+    aw_tap p $band_w $ring_n_lo $band_e [expr {$ring_n_lo + 1.0}]
     foreach half {a b} mirror {1 -1} {
         set sx [expr {$x0 - $mirror * ($x0 - $sa_cx)}]
         set cx [expr {$x0 - $mirror * ($x0 - $ca_cx)}]
@@ -332,32 +291,32 @@ proc draw_stage1 {} {
         set sink_strap_hi [dict get $sink strap_near]
         set bus_outer [expr {$sx - $mirror * 2.48}]
         set gap_x [expr {$x0 - $mirror * ($x0 - $na_cx + 1.51 + $gap / 2.0)}]
-        s1_rect m2 $bus_outer $sink_strap_lo [expr {$gap_x + $mirror * 0.5}] $sink_strap_hi
-        s1_rect m2 [expr {$gap_x - 0.5}] [dict get $ncas far_lo] [expr {$gap_x + 0.5}] $sink_strap_hi
-        s1_rect m1 [expr {$gap_x - $mirror * 0.5}] [dict get $ncas far_lo] $nx [dict get $ncas far_hi]
+        aw_rect m2 $bus_outer $sink_strap_lo [expr {$gap_x + $mirror * 0.5}] $sink_strap_hi
+        aw_rect m2 [expr {$gap_x - 0.5}] [dict get $ncas far_lo] [expr {$gap_x + 0.5}] $sink_strap_hi
+        aw_rect m1 [expr {$gap_x - $mirror * 0.5}] [dict get $ncas far_lo] $nx [dict get $ncas far_hi]
         s1_stack $gap_x [expr {([dict get $ncas far_lo] + [dict get $ncas far_hi]) / 2.0}] 1 2 0.7
         set bus_y [expr {($sink_strap_lo + $sink_strap_hi) / 2.0}]
         s1_stack $gap_x $bus_y 2 4 0.7
         set track [expr {$half eq "a" ? $track_fa : $track_fb}]
-        s1_rect m4 [expr {$gap_x - 0.5}] $track [expr {$gap_x + 0.5}] $bus_y
+        aw_rect m4 [expr {$gap_x - 0.5}] $track [expr {$gap_x + 0.5}] $bus_y
         s1_stack $gap_x $track 3 4 0.7
         dict set ncas_dev $half $ncas
     }
 
     # Common-mode control across both steering gates and down to its pad
-    s1_rect m3 [expr {[dict get $steer_x a] - 0.21}] [expr {$track_vcmc - 0.25}] \
+    aw_rect m3 [expr {[dict get $steer_x a] - 0.21}] [expr {$track_vcmc - 0.25}] \
         [expr {[dict get $steer_x b] + 0.21}] [expr {$track_vcmc + 0.25}]
     s1_stack $x0 $track_vcmc 3 4
-    s1_rect m4 [expr {$x0 - 0.3}] 3.3 [expr {$x0 + 0.3}] $track_vcmc
+    aw_rect m4 [expr {$x0 - 0.3}] 3.3 [expr {$x0 + 0.3}] $track_vcmc
     s1_stack $x0 3.3 3 4
-    s1_rect m3 0 [expr {$track_vbn - 0.25}] [expr {$width - 4.2}] [expr {$track_vbn + 0.25}]
-    s1_rect m3 0 [expr {$track_vcn - 0.25}] [expr {$x0 + $gap / 2.0 + 3.02 + 0.7}] [expr {$track_vcn + 0.25}]
+    aw_rect m3 0 [expr {$track_vbn - 0.25}] [expr {$width - 4.2}] [expr {$track_vbn + 0.25}]
+    aw_rect m3 0 [expr {$track_vcn - 0.25}] [expr {$x0 + $gap / 2.0 + 3.02 + 0.7}] [expr {$track_vcn + 0.25}]
 
     # LOAD ROW
     set pa_cx $na_cx
     set ta_cx [expr {$na_west - $gap - 4.91}]
     set tail_cx [expr {$ta_cx - 4.91 - $gap - 2.49}]
-    s1_rect nwell 1.0 $load_nw_lo [expr {$width - 1.0}] $height
+    aw_rect nwell 1.0 $load_nw_lo [expr {$width - 1.0}] $height
     s1_ring n $band_w $ring_p_lo $band_e [expr {$height - 0.5}] 2.0 {s e w}
     set ring_p_mid [expr {$ring_p_lo + 0.5}]
     foreach half {a b} mirror {1 -1} {
@@ -373,12 +332,12 @@ proc draw_stage1 {} {
         s1_gate $pcas $outer $track_vcp
 
         # Tail source up to the supply strap
-        s1_rect m2 [expr {$tx - 1.0}] [dict get $tail strap_near] [expr {$tx + 1.0}] [expr {$vdd_lo + 1.0}]
+        aw_rect m2 [expr {$tx - 1.0}] [dict get $tail strap_near] [expr {$tx + 1.0}] [expr {$vdd_lo + 1.0}]
 
         # Current source drain to cascode source
         set x1 [expr {$ux + $mirror * 2.28}]
         set x2 [expr {$px - $mirror * 1.36}]
-        s1_rect m2 $x1 [dict get $pcas strap_near] $x2 [dict get $pcas strap_far]
+        aw_rect m2 $x1 [dict get $pcas strap_near] $x2 [dict get $pcas strap_far]
 
         # Tail drain down to the pair ring on Metal4
         set far_y [expr {([dict get $tail far_lo] + [dict get $tail far_hi]) / 2.0}]
@@ -386,14 +345,14 @@ proc draw_stage1 {} {
 
         # Land beside the ring's contacts rather than on them
         set ring_y [expr {$pair_ring_y2 + 0.45}]
-        s1_rect m1 [expr {$tx - 0.5}] [expr {$pair_ring_y2 - 0.5}] [expr {$tx + 0.5}] [expr {$ring_y + 0.5}]
-        s1_rect m4 [expr {$tx - 0.5}] $ring_y [expr {$tx + 0.5}] $far_y
+        aw_rect m1 [expr {$tx - 0.5}] [expr {$pair_ring_y2 - 0.5}] [expr {$tx + 0.5}] [expr {$ring_y + 0.5}]
+        aw_rect m4 [expr {$tx - 0.5}] $ring_y [expr {$tx + 0.5}] $far_y
         s1_stack $tx $ring_y 1 4 0.7
 
         # Cascode drains joined on Metal2
         set ncas [dict get $ncas_dev $half]
         set pcas_y [expr {([dict get $pcas far_lo] + [dict get $pcas far_hi]) / 2.0}]
-        s1_rect m2 [expr {$px - 0.5}] [dict get $ncas strap_near] [expr {$px + 0.5}] [expr {$pcas_y + 0.5}]
+        aw_rect m2 [expr {$px - 0.5}] [dict get $ncas strap_near] [expr {$px + 0.5}] [expr {$pcas_y + 0.5}]
         s1_stack $px $pcas_y 1 2 0.7
         set track [expr {$half eq "a" ? $track_n1a : $track_n1b}]
         s1_stack $px $track 2 3
@@ -401,34 +360,34 @@ proc draw_stage1 {} {
 
     # Both output branches span the same length so their wiring loads match
     set n1_x1 [expr {$pa_cx - 0.6}]
-    s1_rect m3 $n1_x1 [expr {$track_n1a - 0.25}] $width [expr {$track_n1a + 0.25}]
-    s1_rect m3 $n1_x1 [expr {$track_n1b - 0.25}] $width [expr {$track_n1b + 0.25}]
+    aw_rect m3 $n1_x1 [expr {$track_n1a - 0.25}] $width [expr {$track_n1a + 0.25}]
+    aw_rect m3 $n1_x1 [expr {$track_n1b - 0.25}] $width [expr {$track_n1b + 0.25}]
 
     # Bias tracks from the west edge
-    s1_rect m3 0 [expr {$track_vcp - 0.25}] [expr {$x0 + $gap / 2.0 + 3.02 + 0.7}] [expr {$track_vcp + 0.25}]
-    s1_rect m3 0 [expr {$track_vbt - 0.25}] [expr {$width - $ta_cx + 5.7}] [expr {$track_vbt + 0.25}]
-    s1_rect m3 0 [expr {$track_vbp - 0.25}] [expr {$width - $tail_cx + 3.3}] [expr {$track_vbp + 0.25}]
+    aw_rect m3 0 [expr {$track_vcp - 0.25}] [expr {$x0 + $gap / 2.0 + 3.02 + 0.7}] [expr {$track_vcp + 0.25}]
+    aw_rect m3 0 [expr {$track_vbt - 0.25}] [expr {$width - $ta_cx + 5.7}] [expr {$track_vbt + 0.25}]
+    aw_rect m3 0 [expr {$track_vbp - 0.25}] [expr {$width - $tail_cx + 3.3}] [expr {$track_vbp + 0.25}]
 
     # SUPPLY STRAPS
-    s1_rect m1 0 0 $width 2.4
-    s1_rect m2 0 0 $width 2.4
-    s1_tap p 0 0 $width 2.4
-    s1_rect via1 0.3 1.7 [expr {$width - 0.3}] 2.1
-    s1_rect m1 0 $vdd_lo $width $height
-    s1_rect m2 0 $vdd_lo $width $height
-    s1_tap n 1.2 $vdd_lo [expr {$width - 1.2}] $height
-    s1_rect via1 0.3 [expr {$vdd_lo + 0.3}] [expr {$width - 0.3}] [expr {$vdd_lo + 0.7}]
+    aw_rect m1 0 0 $width 2.4
+    aw_rect m2 0 0 $width 2.4
+    aw_tap p 0 0 $width 2.4
+    aw_rect via1 0.3 1.7 [expr {$width - 0.3}] 2.1
+    aw_rect m1 0 $vdd_lo $width $height
+    aw_rect m2 0 $vdd_lo $width $height
+    aw_tap n 1.2 $vdd_lo [expr {$width - 1.2}] $height
+    aw_rect via1 0.3 [expr {$vdd_lo + 0.3}] [expr {$width - 0.3}] [expr {$vdd_lo + 0.7}]
 
     # PORTS
-    s1_port vss m2 0 0 $width 2.4
-    s1_port vdd m2 0 $vdd_lo $width $height
+    aw_port vss m2 0 0 $width 2.4
+    aw_port vdd m2 0 $vdd_lo $width $height
     foreach {name y} [list vgp $track_vgp vgn $track_vgn vbn $track_vbn vcn $track_vcn \
                           vcp $track_vcp vbt $track_vbt vbp $track_vbp] {
-        s1_port $name m3 0 [expr {$y - 0.5}] 1.2 [expr {$y + 0.5}]
+        aw_port $name m3 0 [expr {$y - 0.5}] 1.2 [expr {$y + 0.5}]
     }
-    s1_port n1a m3 [expr {$width - 1.2}] [expr {$track_n1a - 0.5}] $width [expr {$track_n1a + 0.5}]
-    s1_port n1b m3 [expr {$width - 1.2}] [expr {$track_n1b - 0.5}] $width [expr {$track_n1b + 0.5}]
-    s1_port vcmc m3 [expr {$x0 - 0.6}] 2.8 [expr {$x0 + 0.6}] 3.8
+    aw_port n1a m3 [expr {$width - 1.2}] [expr {$track_n1a - 0.5}] $width [expr {$track_n1a + 0.5}]
+    aw_port n1b m3 [expr {$width - 1.2}] [expr {$track_n1b - 0.5}] $width [expr {$track_n1b + 0.5}]
+    aw_port vcmc m3 [expr {$x0 - 0.6}] 2.8 [expr {$x0 + 0.6}] 3.8
 
     units $saved_units
 }

@@ -2,24 +2,13 @@
 # Both halves are drawn by the same code in depth coordinates: d runs from
 # the symmetry axis outwards, down for the b half and up for the a half.
 
-proc s2_snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc s2_rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [s2_snap $x1] [s2_snap $y1] [s2_snap $x2] [s2_snap $y2]
-    paint $layer
-}
-
 proc s2_y {d} {
     global s2_frame
     return [expr {$s2_frame(axis) - $s2_frame(side) * $d}]
 }
 
 proc s2_hrect {layer x1 d1 x2 d2} {
-    s2_rect $layer $x1 [s2_y $d1] $x2 [s2_y $d2]
+    aw_rect $layer $x1 [s2_y $d1] $x2 [s2_y $d2]
 }
 
 # Via stack from metal $low up to metal $high, centred on x d
@@ -41,31 +30,8 @@ proc s2_topvia {x d} {
     s2_hrect m6 [expr {$x - 0.82}] [expr {$d - 0.82}] [expr {$x + 0.82}] [expr {$d + 0.82}]
 }
 
-# Tap band in absolute coordinates, contacts along its centre line
-proc s2_tap {kind x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    s2_rect m1 $x1 $y1 $x2 $y2
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
-    if {($x2 - $x1) >= ($y2 - $y1)} {
-        set yc [expr {($y1 + $y2) / 2.0}]
-        s2_rect $diffusion [expr {$x1 + 0.2}] [expr {$yc - 0.3}] [expr {$x2 - 0.2}] [expr {$yc + 0.3}]
-        s2_rect $contact [expr {$x1 + 0.3}] [expr {$yc - 0.2}] [expr {$x2 - 0.3}] [expr {$yc + 0.2}]
-    } else {
-        set xc [expr {($x1 + $x2) / 2.0}]
-        s2_rect $diffusion [expr {$xc - 0.3}] [expr {$y1 + 0.2}] [expr {$xc + 0.3}] [expr {$y2 - 0.2}]
-        s2_rect $contact [expr {$xc - 0.2}] [expr {$y1 + 0.3}] [expr {$xc + 0.2}] [expr {$y2 - 0.3}]
-    }
-}
-
 proc s2_htap {kind x1 d1 x2 d2} {
-    s2_tap $kind $x1 [s2_y $d1] $x2 [s2_y $d2]
+    aw_tap $kind $x1 [s2_y $d1] $x2 [s2_y $d2]
 }
 
 # Generated FET with Via1 on the even stripes only (the ends, for even nf)
@@ -100,7 +66,7 @@ proc s2_fet {type name w l nf cx dnear out far} {
     set centre [s2_y [expr {$dnear + $w / 2.0}]]
     set cy [expr {$centre + ($gate_up ? 0.095 : -0.095)}]
     box values 0 0 0 0
-    getcell $s2_cells($key) child 0 0 parent [s2_snap $cx] [s2_snap $cy]
+    getcell $s2_cells($key) child 0 0 parent [aw_snap $cx] [aw_snap $cy]
     identify $name
 
     set even {}
@@ -153,15 +119,6 @@ proc s2_gate {dev end {reach 0.45}} {
     return $xr
 }
 
-proc s2_port {name layer x1 y1 x2 y2} {
-    s2_rect $layer $x1 $y1 $x2 $y2
-    box values [s2_snap $x1] [s2_snap $y1] [s2_snap $x2] [s2_snap $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
 # ONE HALF
 proc s2_half {half} {
     global s2_frame
@@ -174,10 +131,10 @@ proc s2_half {half} {
 
     # COMPENSATION CAPACITORS
     box values 0 0 0 0
-    getcell $cap_n child 0 0 parent 23.6 [s2_snap [s2_y 22.1]]
+    getcell $cap_n child 0 0 parent 23.6 [aw_snap [s2_y 22.1]]
     identify XCn$half
     box values 0 0 0 0
-    getcell $cap_w child 0 0 parent 61.9 [s2_snap [s2_y 18.4]]
+    getcell $cap_w child 0 0 parent 61.9 [aw_snap [s2_y 18.4]]
     identify XCw$half
 
     # Top plates joined on TopMetal1, out to the pad and to the gates
@@ -194,7 +151,7 @@ proc s2_half {half} {
     # Each sits under its own bottom plate, which it reaches by a via stack.
     foreach {name cell x dc l} [list XRw$half $res_w 76.3 12.17 2.2 XRn$half $res_n 41.0 16.52 9.0] {
         box values 0 0 0 0
-        getcell $cell child 0 0 parent $x [s2_snap [s2_y $dc]]
+        getcell $cell child 0 0 parent $x [aw_snap [s2_y $dc]]
         identify $name
         set reach [expr {$l / 2.0 + 0.28}]
         foreach d [list [expr {$dc - $reach}] [expr {$dc + $reach}]] {
@@ -216,7 +173,7 @@ proc s2_half {half} {
     for {set k 0} {$k < $segments} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
         box values 0 0 0 0
-        getcell $keeper child 0 0 parent [s2_snap $x] [s2_snap [s2_y $dc]]
+        getcell $keeper child 0 0 parent [aw_snap $x] [aw_snap [s2_y $dc]]
         identify XKn${half}_$k
         s2_hrect m1 [expr {$x - 0.25}] [expr {$top - 0.15}] [expr {$x + 0.25}] [expr {$top + 0.15}]
         s2_hrect m1 [expr {$x - 0.25}] [expr {$bottom - 0.15}] [expr {$x + 0.25}] [expr {$bottom + 0.15}]
@@ -345,64 +302,64 @@ proc draw_stage2 {} {
     s2_half a
 
     # AXIS TIE
-    s2_rect m1 40.0 [expr {$axis - 1.2}] 107.0 [expr {$axis + 1.2}]
-    s2_rect m2 40.0 [expr {$axis - 1.2}] 107.0 [expr {$axis + 1.2}]
-    s2_tap p 40.0 [expr {$axis - 1.2}] 107.0 [expr {$axis + 1.2}]
-    s2_rect via1 40.3 [expr {$axis + 0.5}] 106.7 [expr {$axis + 0.9}]
-    s2_rect via1 40.3 [expr {$axis - 0.9}] 106.7 [expr {$axis - 0.5}]
+    aw_rect m1 40.0 [expr {$axis - 1.2}] 107.0 [expr {$axis + 1.2}]
+    aw_rect m2 40.0 [expr {$axis - 1.2}] 107.0 [expr {$axis + 1.2}]
+    aw_tap p 40.0 [expr {$axis - 1.2}] 107.0 [expr {$axis + 1.2}]
+    aw_rect via1 40.3 [expr {$axis + 0.5}] 106.7 [expr {$axis + 0.9}]
+    aw_rect via1 40.3 [expr {$axis - 0.9}] 106.7 [expr {$axis - 0.5}]
 
     # Down to the ground strap on the east side
-    s2_rect m1 105.5 0 107.0 $axis
-    s2_rect m2 105.5 0 107.0 $axis
-    s2_rect via1 105.8 2.6 106.7 [expr {$axis - 1.5}]
+    aw_rect m1 105.5 0 107.0 $axis
+    aw_rect m2 105.5 0 107.0 $axis
+    aw_rect via1 105.8 2.6 106.7 [expr {$axis - 1.5}]
 
     # SUPPLY STRAPS
-    s2_rect m1 0 0 $width 2.4
-    s2_rect m2 0 0 $width 2.4
-    s2_tap p 0 0 $width 2.4
-    s2_rect via1 0.3 1.7 [expr {$width - 0.3}] 2.1
+    aw_rect m1 0 0 $width 2.4
+    aw_rect m2 0 0 $width 2.4
+    aw_tap p 0 0 $width 2.4
+    aw_rect via1 0.3 1.7 [expr {$width - 0.3}] 2.1
     set vdd_lo [expr {$height - 2.4}]
-    s2_rect m1 0 $vdd_lo $width $height
-    s2_rect m2 0 $vdd_lo $width $height
-    s2_tap n 1.2 $vdd_lo [expr {$width - 1.2}] $height
-    s2_rect nwell 0.9 [expr {$vdd_lo - 0.3}] [expr {$width - 0.9}] $height
-    s2_rect via1 0.3 [expr {$vdd_lo + 0.3}] [expr {$width - 0.3}] [expr {$vdd_lo + 0.7}]
+    aw_rect m1 0 $vdd_lo $width $height
+    aw_rect m2 0 $vdd_lo $width $height
+    aw_tap n 1.2 $vdd_lo [expr {$width - 1.2}] $height
+    aw_rect nwell 0.9 [expr {$vdd_lo - 0.3}] [expr {$width - 0.9}] $height
+    aw_rect via1 0.3 [expr {$vdd_lo + 0.3}] [expr {$width - 0.3}] [expr {$vdd_lo + 0.7}]
 
     # Supply bus from the top strap to both well rings
-    s2_rect m4 102.5 [expr {$axis - 27.0}] 104.5 [expr {$height - 0.2}]
-    s2_rect via2 102.6 [expr {$height - 2.1}] 104.4 [expr {$height - 0.3}]
-    s2_rect via3 102.6 [expr {$height - 2.1}] 104.4 [expr {$height - 0.3}]
-    s2_rect m3 102.5 [expr {$height - 2.2}] 104.5 [expr {$height - 0.2}]
+    aw_rect m4 102.5 [expr {$axis - 27.0}] 104.5 [expr {$height - 0.2}]
+    aw_rect via2 102.6 [expr {$height - 2.1}] 104.4 [expr {$height - 0.3}]
+    aw_rect via3 102.6 [expr {$height - 2.1}] 104.4 [expr {$height - 0.3}]
+    aw_rect m3 102.5 [expr {$height - 2.2}] 104.5 [expr {$height - 0.2}]
 
     # CONTROL AND BIAS LINES
     set pad_lo [expr {$height - 3.7}]
     set pad_hi [expr {$height - 2.7}]
     foreach {name x lowest} [list vb2 82.6 [expr {$axis - 15.4}] sel_nb 99.8 [expr {$axis - 15.4}] \
                                  sel_n 101.5 [expr {$axis - 11.9}]] {
-        s2_rect m4 [expr {$x - 0.3}] $lowest [expr {$x + 0.3}] $pad_hi
-        s2_rect via3 [expr {$x - 0.15}] [expr {$pad_lo + 0.35}] [expr {$x + 0.15}] [expr {$pad_hi - 0.35}]
-        s2_port $name m3 [expr {$x - 0.5}] $pad_lo [expr {$x + 0.5}] $pad_hi
+        aw_rect m4 [expr {$x - 0.3}] $lowest [expr {$x + 0.3}] $pad_hi
+        aw_rect via3 [expr {$x - 0.15}] [expr {$pad_lo + 0.35}] [expr {$x + 0.15}] [expr {$pad_hi - 0.35}]
+        aw_port $name m3 [expr {$x - 0.5}] $pad_lo [expr {$x + 0.5}] $pad_hi
     }
 
     # OUTPUTS
     # Both columns span the same height so that the two outputs carry equal wiring
     set column_top [expr {$axis + 14.55}]
-    s2_rect m2 108.0 2.8 110.0 $column_top
-    s2_rect m2 110.6 2.8 112.6 $column_top
-    s2_rect via2 108.2 [expr {$axis + 12.75}] 109.8 [expr {$axis + 14.35}]
-    s2_rect via2 110.8 [expr {$axis - 14.35}] 112.4 [expr {$axis - 12.75}]
-    s2_rect via2 108.2 3.0 109.8 3.8
-    s2_rect via2 110.8 3.0 112.4 3.8
+    aw_rect m2 108.0 2.8 110.0 $column_top
+    aw_rect m2 110.6 2.8 112.6 $column_top
+    aw_rect via2 108.2 [expr {$axis + 12.75}] 109.8 [expr {$axis + 14.35}]
+    aw_rect via2 110.8 [expr {$axis - 14.35}] 112.4 [expr {$axis - 12.75}]
+    aw_rect via2 108.2 3.0 109.8 3.8
+    aw_rect via2 110.8 3.0 112.4 3.8
 
     # PORTS
-    s2_port vss m2 0 0 $width 2.4
-    s2_port vdd m2 0 $vdd_lo $width $height
-    s2_port n1a m3 0 [expr {$axis + 0.25}] 1.2 [expr {$axis + 1.25}]
-    s2_port n1b m3 0 [expr {$axis - 1.25}] 1.2 [expr {$axis - 0.25}]
-    s2_port outp m3 [expr {$width - 1.2}] [expr {$axis + 12.55}] $width [expr {$axis + 14.55}]
-    s2_port outn m3 [expr {$width - 1.2}] [expr {$axis - 14.55}] $width [expr {$axis - 12.55}]
-    s2_port outp m3 108.0 2.8 110.0 4.0
-    s2_port outn m3 110.6 2.8 112.6 4.0
+    aw_port vss m2 0 0 $width 2.4
+    aw_port vdd m2 0 $vdd_lo $width $height
+    aw_port n1a m3 0 [expr {$axis + 0.25}] 1.2 [expr {$axis + 1.25}]
+    aw_port n1b m3 0 [expr {$axis - 1.25}] 1.2 [expr {$axis - 0.25}]
+    aw_port outp m3 [expr {$width - 1.2}] [expr {$axis + 12.55}] $width [expr {$axis + 14.55}]
+    aw_port outn m3 [expr {$width - 1.2}] [expr {$axis - 14.55}] $width [expr {$axis - 12.55}]
+    aw_port outp m3 108.0 2.8 110.0 4.0
+    aw_port outn m3 110.6 2.8 112.6 4.0
 
     units $saved_units
 }

@@ -3,6 +3,16 @@ import numpy as np
 from ._checks import waveform
 
 
+def window_average(time, signal, start, stop):
+    """Time average over [start, stop] by the trapezoid rule, with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(
+        ([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)])
+    )
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
 def settling_time(time, signal, t_edge, t_end, tolerance, relative=False, final_window=1e-6):
     """Time from t_edge until the signal stays within the band around its final value.
 
@@ -29,12 +39,7 @@ def settling_time(time, signal, t_edge, t_end, tolerance, relative=False, final_
         )
 
     # FINAL VALUE
-    inside = (time > start) & (time < t_end)
-    points = np.concatenate(([start], time[inside], [t_end]))
-    values = np.concatenate(
-        ([np.interp(start, time, signal)], signal[inside], [np.interp(t_end, time, signal)])
-    )
-    final = float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (t_end - start))
+    final = window_average(time, signal, start, t_end)
 
     # BAND
     half_width = tolerance * abs(final) if relative else tolerance
@@ -69,12 +74,7 @@ def peak_excursion(time, signal, t_edge, t_end, before):
         )
 
     # BASELINE
-    inside = (time > start) & (time < t_edge)
-    points = np.concatenate(([start], time[inside], [t_edge]))
-    values = np.concatenate(
-        ([np.interp(start, time, signal)], signal[inside], [np.interp(t_edge, time, signal)])
-    )
-    baseline = float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / before)
+    baseline = window_average(time, signal, start, t_edge)
 
     # PEAK
     window = np.nonzero((time > t_edge) & (time <= t_end))[0]
