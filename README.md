@@ -115,7 +115,7 @@ The project needs these tools, which it does not install itself:
 | Path | Content |
 |---|---|
 | `spice/` | one subcircuit a file: aw_rcnet, aw_ota, aw_cmfb, aw_bias, aw_modectl, and the two levels that only instantiate (aw_core, autumn_wren) |
-| `layout/` | the Magic script of aw_core (`aw_core.tcl`, which places and wires the three pieces drawn by `part_*.tcl`), the resistor marker step, our rule script and the picture script |
+| `layout/` | the Magic script of aw_core (`aw_core.tcl`, which places and wires the three pieces drawn by `part_*.tcl` with the helpers of `common.tcl`), the resistor marker step, our rule script and the picture script |
 | `benches/` | plain ngspice decks, the shared fixture and the post scripts |
 | `measure/` | Python measurement code used by the post scripts |
 | `crossings/` | the crossing configuration (passive corners, the mode edge with a tone) and the script that runs crossings, mismatch and the layout cost |
