@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, each with its symptom, cause and fix. Figures come from schematic simulations in ngspice 45 at the corner named.
+Failures met while building the design, each with its symptom, cause and fix. Figures come from schematic simulations in ngspice 45 at the corner named, with the wire-load estimates of the time, unless a note says that the core was extracted.
 
 ## CMFB error pair in triode at ff, 85 C
 
@@ -79,7 +79,7 @@ Failures met while building the first cut, each with its symptom, cause and fix.
 
 - Symptom: 30 mismatch samples of the startup bench at tt gave an output CM error with a sigma of 12.3 mV (wide) and 13.4 mV (narrow).
 - Cause: the CM loop's low transconductance (previous note) turns every current mismatch of the fold and the CMFB tail into CM error. The CMFB tail line had 0.77 um by 1 um mirror devices.
-- Fix tried: the CMFB tail line uses four fingers of the same unit (same nominal currents), which took the sigma to 10.3 and 12.1 mV. The rest comes from the drawn core's mirrors and is stated in the datasheet. Raising the steering share of the sinks would cut it further, at the cost of the fold node's headroom at ff and the CM loop's phase margin, and was not done.
+- Fix tried: the CMFB tail line uses four fingers of the same unit (same nominal currents), which took the sigma to 10.3 and 12.1 mV on the schematic (11.0 and 12.8 mV with the core extracted, doc/crossings.md). The rest comes from the core's mirrors and goes to the datasheet. Raising the steering share of the sinks would cut it further, at the cost of the fold node's headroom at ff and the CM loop's phase margin, and was not done.
 
 ## Layout pieces
 
