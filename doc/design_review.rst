@@ -55,7 +55,7 @@ The plan was reviewed before design work by reading it against the specification
    * - DR-9
      - The mode bench prints DM settling times under 0.01 us, which the sign-off command reads as a figure missing its unit prefix.
      - medium
-     - The mode bench declares its four settling figures with as_printed. The startup bench does the same for its CM error, which can be under 0.01 of its 10 mV row (0.21 mV at ff 1.32 V -40 C).
+     - The mode bench declares its four settling figures with as_printed. The startup bench does the same for its CM error, which can fall under 0.01 of its 10 mV row (0.27 mV at ff 1.32 V 85 C in a run during the centring, which the sign-off command reported as not measured).
      - mode rows at every crossing in doc/crossings.md.
    * - DR-10
      - The wide corner spanned 3.54 to 5.60 MHz over the corners and crossings, 7% inside the 3.3 MHz limit.
