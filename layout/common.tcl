@@ -12,18 +12,17 @@ proc aw_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Implant and contact layers of a p-tap or an n-tap
+proc aw_tap_layers {kind} {
+    return [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}]
+}
+
 # Tap band, contacts along its centre line
 proc aw_tap {kind x1 y1 x2 y2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     aw_rect m1 $x1 $y1 $x2 $y2
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
+    lassign [aw_tap_layers $kind] diffusion contact
     if {($x2 - $x1) >= ($y2 - $y1)} {
         set yc [expr {($y1 + $y2) / 2.0}]
         aw_rect $diffusion [expr {$x1 + 0.2}] [expr {$yc - 0.3}] [expr {$x2 - 0.2}] [expr {$yc + 0.3}]

@@ -31,13 +31,7 @@ proc cm_vwire {layer x y1 y2 width} {
 
 # Tap strip on the contact box, with 0.07 um of diffusion around the cuts
 proc cm_tap {kind x1 y1 x2 y2} {
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
+    lassign [aw_tap_layers $kind] diffusion contact
     cm_paint $diffusion [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     cm_paint $contact $x1 $y1 $x2 $y2
     cm_paint metal1 $x1 $y1 $x2 $y2

@@ -11,11 +11,11 @@ XMp2 vbp wide vss vss sg13_lv_nmos w=3u l=1u               ; 17 uA more in wide 
 XMbp vbp vbp vdd vdd sg13_lv_pmos w=15u l=0.4u ng=2        ; tail density, 28 uA to 260 uA
 
 * SINK LINE
-XMfn vbn vbp vdd vdd sg13_lv_pmos w=15u l=0.4u ng=2        ; 29 uA wide, 12 uA narrow
+XMfn vbn vbp vdd vdd sg13_lv_pmos w=15u l=0.4u ng=2        ; 31 uA wide, 13 uA narrow at tt
 XMbn vbn vbn vss vss sg13_lv_nmos w=6.24u l=2u             ; sink density, 29 uA to 86 uA
 
 * CASCODE LINES
-XMfc vcn vbp vdd vdd sg13_lv_pmos w=6u l=0.4u              ; 11 uA wide
+XMfc vcn vbp vdd vdd sg13_lv_pmos w=6u l=0.4u              ; 12 uA wide at tt
 XMcn vcn vcn cmid vss sg13_lv_nmos w=4u l=0.3u            ; cascode replica at 1.6 times the cascode density
 XMcr cmid vbn vss vss sg13_lv_nmos w=2.82u l=2u           ; sink replica forced to about 0.86 of its saturation current, so the fold node follows the sink's Vov
 XMfp vcp ibias vss vss sg13_lv_nmos w=4u l=1u ng=2         ; 20 uA in both modes, two units of the reference's size
@@ -23,7 +23,7 @@ XMfw vcp wide vss vss sg13_lv_nmos w=2u l=1u              ; 10 uA more in wide m
 XMcp vcp vcp vdd vdd sg13_lv_pmos w=5.1u l=1u              ; low density, balances the top sources against the PMOS cascodes at ss 85 C
 
 * TOP SOURCE LINE
-XMft vbt vbn vss vss sg13_lv_nmos w=2.5u l=2u              ; 11 uA wide, 4 uA narrow
+XMft vbt vbn vss vss sg13_lv_nmos w=2.5u l=2u              ; 11 uA wide, 5 uA narrow
 XMbt vbt vbt vdd vdd sg13_lv_pmos w=11.25u l=2u           ; top-source density, 11 uA to 42 uA
 
 * SECOND-STAGE LINE
@@ -32,8 +32,8 @@ XMb2 vb2 wide vss vss sg13_lv_nmos w=2.8u l=1u             ; 14 uA more in wide 
 XMb2d vb2 vb2 vdd vdd sg13_lv_pmos w=2.86u l=0.5u          ; load density, 21 uA to 700 uA
 
 * CMFB TAIL LINE
-XMc1 vbcm ibias vss vss sg13_lv_nmos w=3.06u l=1u ng=4  ; about 15 uA always. The 0.765 um finger centres the output CM error over the corners, the four fingers cut its mismatch
-XMc2 vbcm wide vss vss sg13_lv_nmos w=4.84u l=1u ng=4   ; about 24 uA more in wide mode, fingers set likewise
+XMc1 vbcm ibias vss vss sg13_lv_nmos w=3.06u l=1u ng=4  ; 17 uA always at tt. The 0.765 um finger centres the output CM error over the corners, the four fingers cut its mismatch
+XMc2 vbcm wide vss vss sg13_lv_nmos w=4.84u l=1u ng=4   ; 27 uA more in wide mode, fingers set likewise
 XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=24u l=0.4u ng=4   ; tail density, the CMFB tail is 1.5 times this line
 
 * CM REFERENCE

@@ -13,7 +13,7 @@ XRrn vocm refd vss rppd w=1u l=37.7u b=3
 XRrt refd vss vss rppd w=1u l=45.7u b=1
 
 * ERROR AMPLIFIER
-XMt etail vbcm vdd vdd sg13_lv_pmos w=36u l=0.4u ng=4      ; 60 uA wide, 24 uA narrow, density of the OTA tail
+XMt etail vbcm vdd vdd sg13_lv_pmos w=36u l=0.4u ng=4      ; 65 uA wide, 26 uA narrow at tt, density of the OTA tail
 XMs vcmc sense etail etail sg13_lv_pmos w=32u l=0.4u ng=4  ; PMOS pair near 0.3 V, well on the source, gm/Id near 15
 XMr eref refd etail etail sg13_lv_pmos w=32u l=0.4u ng=4
 XMds vcmc vcmc vss vss sg13_lv_nmos w=5.63u l=1.5u ng=1       ; vcmc diode, a third of the steering devices

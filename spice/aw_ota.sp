@@ -1,34 +1,34 @@
 .subckt aw_ota vdd vss vgp vgn outp outn vcmc sel_n sel_nb vbp vbt vbn vcp vcn vb2
 
 * INPUT PAIR AND TAIL
-XMtail ptail vbp vdd vdd sg13_lv_pmos w=144u l=0.4u ng=12  ; 260 uA wide, 1.8 uA/um so the tail keeps 0.2 V at ss cold
+XMtail ptail vbp vdd vdd sg13_lv_pmos w=144u l=0.4u ng=12  ; 280 uA wide, 113 uA narrow at tt, 1.9 uA/um so the tail keeps 0.2 V at ss cold
 XMinp fa vgp ptail ptail sg13_lv_pmos w=160u l=1u ng=16    ; gm/Id near 12, large area for PMOS flicker, well on the common source
 XMinn fb vgn ptail ptail sg13_lv_pmos w=160u l=1u ng=16
 
 * FOLDING SINKS
-XMsa fa vbn vss vss sg13_lv_nmos w=19.6u l=2u ng=4        ; fixed part, 86 uA, sized to centre the CM error over the corners
+XMsa fa vbn vss vss sg13_lv_nmos w=19.6u l=2u ng=4        ; fixed part, 92 uA at tt, sized to centre the CM error over the corners
 XMsb fb vbn vss vss sg13_lv_nmos w=19.6u l=2u ng=4
-XMca fa vcmc vss vss sg13_lv_nmos w=16.9u l=1.5u ng=4       ; CM-steered 86 uA, three times the CMFB diode, short for a fast vcmc node
+XMca fa vcmc vss vss sg13_lv_nmos w=16.9u l=1.5u ng=4       ; CM-steered 92 uA at tt, about 2.8 times the CMFB diode's current, short for a fast vcmc node
 XMcb fb vcmc vss vss sg13_lv_nmos w=16.9u l=1.5u ng=4
 
 * CASCODES
-XMna n1a vcn fa vss sg13_lv_nmos w=24u l=0.3u ng=4          ; 42 uA, wide for a small Vdsat under the first-stage output at ff
+XMna n1a vcn fa vss sg13_lv_nmos w=24u l=0.3u ng=4          ; 44 uA, wide for a small Vdsat under the first-stage output at ff
 XMnb n1b vcn fb vss sg13_lv_nmos w=24u l=0.3u ng=4
 XMpa n1a vcp ta vdd sg13_lv_pmos w=36u l=0.3u ng=4         ; wide for a small Vdsat at ss, 1.08 V
 XMpb n1b vcp tb vdd sg13_lv_pmos w=36u l=0.3u ng=4
-XMta ta vbt vdd vdd sg13_lv_pmos w=45u l=2u ng=4           ; 42 uA, long and at low gm/Id for noise
+XMta ta vbt vdd vdd sg13_lv_pmos w=45u l=2u ng=4           ; 44 uA, long and at low gm/Id for noise
 XMtb tb vbt vdd vdd sg13_lv_pmos w=45u l=2u ng=4
 
 * SECOND STAGE
 XMda outp n1a vss vss sg13_lv_nmos w=6u l=0.3u ng=2        ; quarter that stays on, so narrow mode keeps the wide current density and Vgs
 XMdb outn n1b vss vss sg13_lv_nmos w=6u l=0.3u ng=2
-XMwa outp n1a swa vss sg13_lv_nmos w=18u l=0.3u ng=6       ; wide-mode rest, 670 uA in all, Vgs lifts the first-stage output clear of the NMOS cascode at ff
+XMwa outp n1a swa vss sg13_lv_nmos w=18u l=0.3u ng=6       ; wide-mode rest, 720 uA in all at tt (190 uA in narrow mode), Vgs lifts the first-stage output clear of the NMOS cascode at ff
 XMwb outn n1b swb vss sg13_lv_nmos w=18u l=0.3u ng=6
 * The wide part is switched at its source, where the switch has the full gate drive at ss cold.
 * A switch at its gate would sit near 0.55 V with almost no overdrive.
 XSwa swa sel_nb vss vss sg13_lv_nmos w=60u l=0.13u ng=12   ; 12 to 14 ohm, degenerates the wide part by about 6%
 XSwb swb sel_nb vss vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMla outp vb2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10     ; 700 uA load from vb2
+XMla outp vb2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10     ; 760 uA wide, 230 uA narrow at tt, from vb2
 XMlb outn vb2 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
 
 * MILLER COMPENSATION, WIDE
