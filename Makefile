@@ -50,3 +50,38 @@ rules:
 
 picture:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py -rd gds=build/layout/aw_core.gds -rd png=doc/aw_core_layout.png
+
+
+# MODE CONTROL LOGIC AND FLOW
+.PHONY: logic-bench logic-reset flow flow-report flow-spice
+
+logic-bench:
+	$(PYTHON) tests/logic/run.py bench
+
+logic-reset:
+	$(PYTHON) tests/logic/run.py reset
+
+flow:
+	flow/run.sh
+
+flow-report:
+	$(PYTHON) flow/report.py
+
+# The committed netlist is replaced only here, never by make flow.
+flow-spice: flow
+	cp build/flow/aw_modectl.sp spice/aw_modectl.sp
+
+# MODEL
+.PHONY: model-cases
+
+model-cases:
+	cd tests/cases && ngspice -b model_cases.sp
+
+
+# DATASHEET PLOTS
+.PHONY: plots
+
+plots:
+	@test -f build/layout/aw_core.gds || { echo "build/layout/aw_core.gds is missing, run make layout first"; exit 1; }
+	$(MAKE) picture
+	$(PYTHON) plots/plots.py

@@ -80,7 +80,8 @@ def bench_names(config):
     names = []
     for path in (ROOT / "signoff" / "autumn_wren.toml", ROOT / config):
         with open(path, "rb") as file:
-            names += [bench["name"] for bench in tomllib.load(file).get("bench", [])]
+            # Logic and flow benches simulate no corner.
+            names += [bench["name"] for bench in tomllib.load(file).get("bench", []) if "no_corners" not in bench]
     return names
 
 

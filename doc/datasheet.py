@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ["signoff/autumn_wren.limits.toml", "signoff/autumn_wren.toml"]
+CORNERS = ["tt", "ss_1p08V_m40C", "ff_1p32V_85C"]
+BEGIN = "<!-- BEGIN {name}: written by doc/datasheet.py from a sign-off run, do not edit -->"
+END = "<!-- END {name} -->"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$", re.IGNORECASE)
+
+EXTRACTED = "transistors, extracted core"
+MODEL = "model against transistors"
+LOGIC = "RTL in Icarus"
+ROUTED = "routed mode control"
+
+# Parameter, conditions, (mode, row) pairs, source
+BOTH = "both"
+CHARACTERISTICS = [
+    ("Gain", "from the Thevenin source, 20 kHz", [("wide", "gain_wide"), ("narrow", "gain_narrow")], EXTRACTED),
+    ("Gain, transient", "200 kHz tone, 0.6 Vppd output", [("wide", "function_corners")], EXTRACTED),
+    ("-3 dB corner", "", [("wide", "corner_wide"), ("narrow", "corner_narrow")], EXTRACTED),
+    ("Input-referred noise", "2 MHz (wide), 200 kHz (narrow), source resistor excluded",
+     [("wide", "noise_wide"), ("narrow", "noise_narrow")], EXTRACTED),
+    ("HD3", "1 MHz, 0.6 Vppd output", [("wide", "hd3_wide")], EXTRACTED),
+    ("Loop phase margin", "differential, in the filter", [("wide", "pm_wide"), ("narrow", "pm_narrow")], EXTRACTED),
+    ("CM loop phase margin", "", [("wide", "cmfb_pm_wide"), ("narrow", "cmfb_pm_narrow")], EXTRACTED),
+    ("Output CM error", "20 us after a 10 us supply ramp",
+     [("wide", "startup_wide"), ("narrow", "startup_narrow")], EXTRACTED),
+    ("DM settling after a mode change", "to 1%, held DC input, into the mode named",
+     [("wide", "mode_dm_to_wide"), ("narrow", "mode_dm_to_narrow")], EXTRACTED),
+    ("CM settling after a mode change", "to 10 mV, held DC input, into the mode named",
+     [("wide", "mode_cm_to_wide"), ("narrow", "mode_cm_to_narrow")], EXTRACTED),
+    ("Supply current", "", [("wide", "idd_wide"), ("narrow", "idd_narrow")], EXTRACTED),
+    ("Offset, sigma", "untrimmed, input-referred, 30 mismatch samples", [("wide", "offset_sigma")], EXTRACTED),
+    ("Saturation margin", "worst Vds - Vdsat in the OTA and CMFB",
+     [("wide", "sat_margin_wide"), ("narrow", "sat_margin_narrow")], EXTRACTED),
+    ("Integrated noise, model error", "10 kHz to the corner",
+     [("wide", "model_noise_wide"), ("narrow", "model_noise_narrow")], MODEL),
+    ("Logic bench failures", "", [(BOTH, "logic_bench")], LOGIC),
+    ("Unknown outputs after power-up", "", [(BOTH, "logic_reset")], LOGIC),
+    ("Setup slack, slow Liberty", "5% derate", [(BOTH, "flow_setup_slow")], ROUTED),
+    ("Setup slack, fast Liberty", "5% derate", [(BOTH, "flow_setup_fast")], ROUTED),
+    ("Hold slack, slow Liberty", "5% derate", [(BOTH, "flow_hold_slow")], ROUTED),
+    ("Hold slack, fast Liberty", "5% derate", [(BOTH, "flow_hold_fast")], ROUTED),
+    ("Detailed-route violations", "", [(BOTH, "flow_route")], ROUTED),
+]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read_values(path):
+    """Rows of a sign-off run's values.csv as {row: [(where, value, unit)]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: not a values table (header {reader.fieldnames})")
+        rows = {}
+        for line, record in enumerate(reader, start=2):
+            if None in record.values() or not record["row"]:
+                raise DatasheetError(f"{path}:{line}: short line")
+            if record["value"] == "":
+                continue
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise DatasheetError(f"{path}:{line}: value {record['value']!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{line}: value {record['value']!r} is not finite")
+            rows.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    if not rows:
+        raise DatasheetError(f"{path}: no values")
+    return rows
+
+
+def read_limits(paths):
+    """Every [[spec]] row of the configuration, by name."""
+    limits = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                limits[spec["name"]] = spec
+    return limits
+
+
+def read_pending(path):
+    reasons = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        key, _, reason = line.partition(" ")
+        if key.count(":") == 2 and key.split(":")[1] == "spec":
+            reasons[key.split(":")[2]] = reason.strip()
+    return reasons
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return ", ".join(parts)
+
+
+def meets(spec, value):
+    return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def spread(values, row):
+    """Least, typical and greatest figure of a row over the locked corners (typical: the tt run)."""
+    entries = values.get(row)
+    if not entries:
+        raise DatasheetError(f"row {row}: no value in the run")
+    at_corner = [(where, value) for where, value, _ in entries if where in CORNERS]
+    if not at_corner:
+        # A statistic over samples, or one setting only
+        if len(entries) != 1:
+            raise DatasheetError(f"row {row}: {len(entries)} values, none at a corner")
+        return None, entries[0][1], None, entries[0][2]
+    typical = [value for where, value in at_corner if where == "tt"]
+    figures = [value for _, value in at_corner]
+    least, greatest = min(figures), max(figures)
+    if len(figures) == 1:
+        least = greatest = None
+    return least, typical[0] if typical else None, greatest, entries[0][2]
+
+
+def characteristics(values, limits):
+    lines = [
+        "| Parameter | Mode | Conditions | Min | Typ | Max | Limit | Unit | From |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for parameter, conditions, pairs, source in CHARACTERISTICS:
+        for mode, row in pairs:
+            least, typical, greatest, unit = spread(values, row)
+            cells = ["" if value is None else number(value) for value in (least, typical, greatest)]
+            lines.append(f"| {parameter} | {mode} | {conditions} | {' | '.join(cells)} | "
+                         f"{limit_text(limits[row])} | {unit} | {source} |")
+    return "\n".join(lines)
+
+
+def unmet(values, limits, reasons):
+    lines = ["| Row | Worst figure | Limit | Where | Kind | Reason |", "|---|---|---|---|---|---|"]
+    count = 0
+    for row, entries in values.items():
+        spec = limits.get(row)
+        if spec is None:
+            raise DatasheetError(f"row {row}: not in the configuration")
+        missed = [(where, value, unit) for where, value, unit in entries if not meets(spec, value)]
+        if not missed:
+            continue
+        worst = max(missed, key=lambda entry: max(entry[1] - spec.get("max", math.inf),
+                                                  spec.get("min", -math.inf) - entry[1]))
+        kind = "stretch" if spec.get("stretch") else "binding"
+        reason = reasons.get(row, "")
+        if kind == "binding" and not reason:
+            raise DatasheetError(f"row {row}: missed and not in signoff/pending")
+        lines.append(f"| {row} | {number(worst[1])} {worst[2]} | {limit_text(spec)} | {worst[0]} | {kind} | {reason} |")
+        count += 1
+    if count == 0:
+        return "Every row is met."
+    return "\n".join(lines)
+
+
+def replace_section(document, name, body):
+    begin, end = BEGIN.format(name=name), END.format(name=name)
+    if document.count(begin) != 1 or document.count(end) != 1:
+        raise DatasheetError(f"section {name}: markers missing or repeated")
+    head, rest = document.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{body}\n{end}{tail}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Writes the datasheet's tables from a sign-off run")
+    parser.add_argument("--run", default="build/signoff/autumn_wren", help="the run's folder")
+    parser.add_argument("--document", default="doc/datasheet.md")
+    parser.add_argument("--pending", default="signoff/pending")
+    args = parser.parse_args()
+    try:
+        values = read_values(Path(args.run) / "spec" / "values.csv")
+        limits = read_limits([ROOT / path for path in LIMITS])
+        document = Path(args.document).read_text()
+        document = replace_section(document, "characteristics", characteristics(values, limits))
+        document = replace_section(document, "unmet", unmet(values, limits, read_pending(args.pending)))
+    except (DatasheetError, OSError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(args.document).write_text(document)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
