@@ -23,11 +23,15 @@ class ModeParams:
     r1_ohm: float
     r2_ohm: float
     c_farad: float  # C2, with Cn in narrow mode
-    a0: float
+    a0: float  # unloaded
     gbw_hz: float
     p2_hz: float
+    ota_out_ohm: float  # output resistance behind the two-pole gain, per side
+    load_ohm: float  # what the output drives besides Z2, per side to the differential ground
+    load_farad: float
     ota_white_v2_hz: float  # differential, at the OTA inputs
     ota_flicker_corner_hz: float
+    ota_output_v2_hz: float  # white noise of the output stage, seen at the inputs through 1 / |A|^2
     temp_c: float
 
 
@@ -44,9 +48,26 @@ def ota_gain(f, p):
     return two_pole_gain(f, p.a0, p.gbw_hz, p.p2_hz)
 
 
+def loaded_gain(f, p):
+    """Output over the inverted virtual-ground voltage, with the OTA driving Z2 and
+    the load through its output resistance (what the ota_gain deck measures).
+
+    KCL at the output: (-A vg - vo) / Ro + (vg - vo) / Z2 - vo / ZL = 0. The term
+    Ro / Z2 is the feedforward through the feedback network, which sets the
+    response far above the corner.
+    """
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    _, z2 = impedances(f, p)
+    y_load = 1 / p.load_ohm + s * p.load_farad
+    ro = p.ota_out_ohm
+    return (ota_gain(f, p) - ro / z2) / (1 + ro * (1 / z2 + y_load))
+
+
 def ota_noise_psd(f, p):
     """Differential input noise of the OTA in V^2/Hz."""
-    return p.ota_white_v2_hz * (1 + p.ota_flicker_corner_hz / np.asarray(f, dtype=float))
+    f = np.asarray(f, dtype=float)
+    return (p.ota_white_v2_hz * (1 + p.ota_flicker_corner_hz / f)
+            + p.ota_output_v2_hz / np.abs(ota_gain(f, p)) ** 2)
 
 
 # CLOSED LOOP
@@ -60,9 +81,9 @@ def impedances(f, p):
 
 
 def closed_loop_gain(f, p):
-    """Differential output over the differential Thevenin voltage."""
+    """Differential output over the differential Thevenin voltage (KCL at the virtual ground)."""
     z1, z2 = impedances(f, p)
-    return -(z2 / z1) / (1 + (1 + z2 / z1) / ota_gain(f, p))
+    return -(z2 / z1) / (1 + (1 + z2 / z1) / loaded_gain(f, p))
 
 
 def corner_hz(p, f_max=1e11):
@@ -87,16 +108,20 @@ def input_noise_density(f, p):
     """Differential noise in V/rtHz referred to the Thevenin voltage, source resistors noiseless.
 
     Each source is carried to the Thevenin voltage by its own transfer over the
-    signal's, which does not depend on the OTA gain: R1 sits in series with the
-    source, the current noise of R2 enters the virtual ground and is seen
-    through Z1, and the OTA's input noise through 1 + Z1/Z2.
+    signal's. R1 sits in series with the source. The current noise of R2 enters
+    the virtual ground and leaves the output, and is seen through
+    Z1 (A + Ro/Z1) / (A - Ro/Z2). The OTA's input noise drives only its gain, not
+    the feedforward through Z2, and is seen through (1 + Z1/Z2) A / (A - Ro/Z2).
+    With Ro = 0 neither depends on the OTA gain.
     """
     z1, z2 = impedances(f, p)
+    gain = ota_gain(f, p)
+    ro = p.ota_out_ohm
     four_kt = 4 * BOLTZMANN * (p.temp_c + ZERO_CELSIUS)
     # Both sides add, so each resistor counts twice in the differential figure.
     r1 = 2 * four_kt * p.r1_ohm
-    r2 = 2 * four_kt * z1 ** 2 / p.r2_ohm
-    ota = ota_noise_psd(f, p) * np.abs(1 + z1 / z2) ** 2
+    r2 = 2 * four_kt / p.r2_ohm * np.abs(z1 * (gain + ro / z1) / (gain - ro / z2)) ** 2
+    ota = ota_noise_psd(f, p) * np.abs((1 + z1 / z2) * gain / (gain - ro / z2)) ** 2
     return np.sqrt(r1 + r2 + ota)
 
 
@@ -207,7 +232,7 @@ def _mode_params(path, mode, values):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ParamsError(f"{path}: {mode}.{name} is not a finite number: {value!r}")
         least = -ZERO_CELSIUS if name == "temp_c" else 0
-        strict = name != "ota_flicker_corner_hz"
+        strict = name not in ("ota_flicker_corner_hz", "ota_out_ohm", "ota_output_v2_hz")
         if value < least or (strict and value == least):
             raise ParamsError(f"{path}: {mode}.{name} is out of range: {value!r}")
     return ModeParams(**{name: float(values[name]) for name in names})

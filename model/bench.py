@@ -20,6 +20,10 @@ MODE_PIN = {"wide": "{vdd}", "narrow": "0"}
 NETWORK_FIRST_BAND_HZ = 1e6  # below every corner that either mode can have
 NETWORK_BAND_CORNERS = 2  # final band, in multiples of the network's own RC corner
 SOURCE_OHM = 500.0  # per side, as in benches/fixture.sp
+# Per side to the differential ground: half of the 20 kohm || 1 pF load, and
+# the CMFB sense string's 40 kohm with its 0.3 pF bypass.
+LOAD_OHM = 8e3
+LOAD_FARAD = 2.3e-12
 NOISE_FROM_HZ = 10e3
 SIDE_MISMATCH = 0.01
 PARALLEL_RUNS = 2
@@ -195,12 +199,14 @@ def run(settings):
         r1, r2, c = networks[mode]
         rc_corner = 1 / (2 * math.pi * r2 * c)
         freq, gain = read_ota_gain(folder / f"ota_gain_{mode}.txt")
-        a0, gbw, p2 = in_mode(mode, fit_ota_gain, freq, gain, rc_corner)
+        a0, gbw, p2, out_ohm = in_mode(mode, fit_ota_gain, freq, gain, rc_corner, r2, c, LOAD_OHM, LOAD_FARAD)
         freq, density, _ = read_noise(folder / f"ota_noise_{mode}.txt")
-        white, flicker_corner = in_mode(mode, fit_ota_noise, freq, density, 2 * rc_corner)
+        gain_magnitude = np.abs(aw_model.two_pole_gain(freq, a0, gbw, p2))
+        white, flicker_corner, output = in_mode(mode, fit_ota_noise, freq, density, gain_magnitude)
         params[mode] = aw_model.ModeParams(
             source_ohm=SOURCE_OHM, r1_ohm=r1, r2_ohm=r2, c_farad=c, a0=a0, gbw_hz=gbw, p2_hz=p2,
-            ota_white_v2_hz=white, ota_flicker_corner_hz=flicker_corner,
+            ota_out_ohm=out_ohm, load_ohm=LOAD_OHM, load_farad=LOAD_FARAD,
+            ota_white_v2_hz=white, ota_flicker_corner_hz=flicker_corner, ota_output_v2_hz=output,
             temp_c=float(settings["SIGNOFF_TEMP"]),
         )
     aw_model.save_params(folder / "model_params.json", params,

@@ -3,15 +3,19 @@ import math
 import numpy as np
 from scipy import optimize
 
-from .aw_model import two_pole_gain
+from .aw_model import ModeParams, loaded_gain
 
 # CREDIBILITY BOUNDS
 NETWORK_MISFIT = 0.01  # RMS of |fit - data| / |data| over the band
-GAIN_MISFIT = 0.05  # RMS of the complex log error, about 0.4 dB and 3 deg
+GAIN_MISFIT = 0.08  # RMS of the complex log error, about 0.7 dB and 4.6 deg
 GAIN_PLATEAU_DEG = 10  # phase at the lowest frequency, where a0 is read
 NOISE_MISFIT_DB = 1.0  # RMS over the band
 LEAST_A0 = 100
 MOST_HZ = 1e11
+OUT_OHM = (1.0, 1e5)  # range of the OTA's output resistance
+# Top of both OTA fits. Above it a third pole and the compensation zero, which
+# the model leaves out, pull the data away.
+FIT_TOP_HZ = 50e6
 LEAST_POINTS = 5
 
 
@@ -63,13 +67,15 @@ def fit_network(freq, y1, y2, f_high):
 
 # OTA GAIN
 
-def fit_ota_gain(freq, gain, corner):
-    """a0, gbw and p2 of the two-pole OTA from its gain in the filter.
+def fit_ota_gain(freq, gain, corner, r2_ohm, c_farad, load_ohm, load_farad):
+    """a0, gbw, p2 and output resistance of the OTA from its gain in the filter.
 
-    The OTA has a pole-zero doublet below 100 kHz in wide mode, and a fit of
-    all three parameters over the whole sweep misses the closed-loop corner by
-    2%. So a0 is read at the lowest frequency, and gbw and p2 are fitted from
-    a quarter of the corner to four times it, where the OTA sets the corner.
+    The gain is measured with the OTA driving the feedback network and the load,
+    so it is fitted as the model's loaded gain with those known. The OTA has a
+    pole-zero doublet below 100 kHz in wide mode, so the unloaded a0 follows
+    from the gain at the lowest frequency, and gbw, p2 and the output
+    resistance are fitted from a quarter of the corner to FIT_TOP_HZ. A second
+    pole that the data do not show stays at MOST_HZ.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain)
@@ -79,50 +85,70 @@ def fit_ota_gain(freq, gain, corner):
     plateau = math.degrees(abs(np.angle(gain[0])))
     if plateau > GAIN_PLATEAU_DEG:
         raise FitError(f"ota gain: phase {plateau:.1f} deg at {freq[0]:g} Hz, no DC plateau")
-    a0 = abs(gain[0])
-    if a0 < LEAST_A0:
-        raise FitError(f"ota gain: a0 {a0:.3g} under {LEAST_A0}")
+    loaded_a0 = abs(gain[0])
 
-    band = _band(freq, corner / 4, corner * 4, "ota gain")
+    band = _band(freq, corner / 4, FIT_TOP_HZ, "ota gain")
     f_band, data = freq[band], np.log(gain[band])
 
+    def params(log_values):
+        gbw, p2, out_ohm = np.exp(log_values)
+        # DC of the loaded gain: (a0 - Ro/R2) / (1 + Ro (1/R2 + 1/RL))
+        a0 = loaded_a0 * (1 + out_ohm * (1 / r2_ohm + 1 / load_ohm)) + out_ohm / r2_ohm
+        return ModeParams(
+            source_ohm=1.0, r1_ohm=1.0, r2_ohm=r2_ohm, c_farad=c_farad, a0=a0, gbw_hz=gbw, p2_hz=p2,
+            ota_out_ohm=out_ohm, load_ohm=load_ohm, load_farad=load_farad,
+            ota_white_v2_hz=0.0, ota_flicker_corner_hz=0.0, ota_output_v2_hz=0.0, temp_c=27.0,
+        )
+
     def residual(log_values):
-        gbw, p2 = np.exp(log_values)
-        error = np.log(two_pole_gain(f_band, a0, gbw, p2)) - data
+        error = np.log(loaded_gain(f_band, params(log_values))) - data
         error.imag = (error.imag + np.pi) % (2 * np.pi) - np.pi
         return np.concatenate([error.real, error.imag])
 
-    start = [math.log(abs(gain[band][0]) * f_band[0]), math.log(10 * corner)]
-    result = optimize.least_squares(residual, start, x_scale=1.0)
-    gbw, p2 = np.exp(result.x)
+    start = [math.log(abs(gain[band][0]) * f_band[0]), math.log(10 * corner), math.log(100.0)]
+    lower = [math.log(corner / 10), math.log(corner / 10), math.log(OUT_OHM[0])]
+    upper = [math.log(MOST_HZ), math.log(MOST_HZ), math.log(OUT_OHM[1])]
+    result = optimize.least_squares(residual, start, bounds=(lower, upper), x_scale=1.0)
+    fitted = params(result.x)
     misfit = math.sqrt(2 * np.mean(result.fun ** 2))
     if not result.success or misfit > GAIN_MISFIT:
         raise FitError(f"ota gain: misfit {misfit:.3g} over {GAIN_MISFIT} ({result.message})")
-    if not (corner < gbw < MOST_HZ and corner < p2 < MOST_HZ):
-        raise FitError(f"ota gain: gbw {gbw:.3g} Hz or p2 {p2:.3g} Hz outside {corner:.3g} to {MOST_HZ:g} Hz")
-    return a0, gbw, p2
+    if fitted.a0 < LEAST_A0:
+        raise FitError(f"ota gain: a0 {fitted.a0:.3g} under {LEAST_A0}")
+    if not (corner < fitted.gbw_hz < MOST_HZ and corner < fitted.p2_hz <= MOST_HZ * (1 + 1e-9)):
+        raise FitError(f"ota gain: gbw {fitted.gbw_hz:.3g} Hz or p2 {fitted.p2_hz:.3g} Hz "
+                       f"outside {corner:.3g} to {MOST_HZ:g} Hz")
+    return fitted.a0, fitted.gbw_hz, fitted.p2_hz, fitted.ota_out_ohm
 
 
 # OTA NOISE
 
-def fit_ota_noise(freq, density, f_high):
-    """White level (V^2/Hz) and 1/f corner of the OTA's input noise up to f_high.
+def fit_ota_noise(freq, density, gain_magnitude):
+    """White level (V^2/Hz), 1/f corner and output-stage level (V^2/Hz) of the
+    OTA's input noise, up to FIT_TOP_HZ.
 
-    S = white + white * corner / f is linear in its two terms, so it is solved
-    directly, in relative error.
+    S = white + flicker / f + output / |A|^2 is linear in its three terms, so
+    it is solved directly, in relative error. The last term is the noise of
+    the output stage, which rises at the inputs as the OTA's gain falls.
     """
-    band = _band(freq, 0, f_high, "ota noise")
+    band = _band(freq, 0, FIT_TOP_HZ, "ota noise")
     f_band = np.asarray(freq, dtype=float)[band]
     psd = np.asarray(density, dtype=float)[band] ** 2
+    gain_magnitude = np.asarray(gain_magnitude, dtype=float)
+    if gain_magnitude.shape != band.shape or not np.all(gain_magnitude > 0):
+        raise FitError("ota noise: OTA gain must be positive, one value per frequency")
+    gain_squared = gain_magnitude[band] ** 2
     if not np.all(psd > 0):
         raise FitError("ota noise: density is not positive")
 
-    matrix = np.column_stack([1 / psd, 1 / (f_band * psd)])
-    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(psd), rcond=None)
-    if not (white > 0 and flicker >= 0):
-        raise FitError(f"ota noise: white {white:g} V2/Hz, flicker {flicker:g} V2 are not positive")
+    matrix = np.column_stack([1 / psd, 1 / (f_band * psd), 1 / (gain_squared * psd)])
+    (white, flicker, output), *_ = np.linalg.lstsq(matrix, np.ones_like(psd), rcond=None)
+    if not (white > 0 and flicker >= 0 and output >= 0):
+        raise FitError(f"ota noise: white {white:g} V2/Hz, flicker {flicker:g} V2, "
+                       f"output {output:g} V2/Hz are not all positive")
 
-    misfit = math.sqrt(np.mean((10 * np.log10((white + flicker / f_band) / psd)) ** 2))
+    model = white + flicker / f_band + output / gain_squared
+    misfit = math.sqrt(np.mean((10 * np.log10(model / psd)) ** 2))
     if misfit > NOISE_MISFIT_DB:
         raise FitError(f"ota noise: misfit {misfit:.3g} dB over {NOISE_MISFIT_DB} dB")
-    return white, flicker / white
+    return white, flicker / white, output

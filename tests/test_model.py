@@ -13,6 +13,7 @@ from conftest import CASES, ROOT
 from measure import WrdataError, read_wrdata
 from model import aw_model, bench
 from model.aw_model import ModeParams, ParamsError
+from model import fit as fit_module
 from model.fit import FitError, fit_network, fit_ota_gain, fit_ota_noise
 
 BOLTZMANN = 1.380649e-23
@@ -20,10 +21,11 @@ BOLTZMANN = 1.380649e-23
 # The filter of model_cases.sp, with an OTA noise of our own.
 CASE = ModeParams(
     source_ohm=500.0, r1_ohm=1e3, r2_ohm=6e3, c_farad=5.30516e-12,
-    a0=1e3, gbw_hz=100e6, p2_hz=200e6,
-    ota_white_v2_hz=5e-17, ota_flicker_corner_hz=300e3, temp_c=27.0,
+    a0=1e3, gbw_hz=100e6, p2_hz=200e6, ota_out_ohm=200.0, load_ohm=8e3, load_farad=2.3e-12,
+    ota_white_v2_hz=5e-17, ota_flicker_corner_hz=300e3, ota_output_v2_hz=1.5e-16, temp_c=27.0,
 )
-IDEAL = replace(CASE, a0=1e12, gbw_hz=1e20, p2_hz=1e20)
+IDEAL = replace(CASE, a0=1e12, gbw_hz=1e20, p2_hz=1e20, ota_out_ohm=0.0)
+NETWORK = (6e3, 5.30516e-12, 8e3, 2.3e-12)  # R2, C, load R and C of the case
 RC_CORNER = 1 / (2 * math.pi * 6e3 * 5.30516e-12)
 KNOWN_ANSWER_TOLERANCE = 1e-4
 
@@ -42,7 +44,8 @@ def corner_3db(f_rc):
 # REFERENCE BY NODAL ANALYSIS
 # One side: the source and R1's noise in series with Z1 into the virtual
 # ground, R2's noise current into it, the OTA's noise in series with its
-# input, vo = -A (vg + vn). Each source's output is solved for on its own.
+# input, vo = -A (vg + vn) behind the output resistance, into Z2 and the
+# load. Each source's output is solved for on its own.
 
 def reference_density(freq, p):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
@@ -50,17 +53,18 @@ def reference_density(freq, p):
     z1 = p.source_ohm + p.r1_ohm
     four_kt = 4 * BOLTZMANN * (p.temp_c + 273.15)
     density = []
-    for f, a, y2 in zip(freq, gains, 1 / p.r2_ohm + s * p.c_farad):
-        # unknowns vg and vo, rows KCL at the virtual ground and the OTA
-        matrix = np.array([[-(1 / z1 + y2), y2], [a, 1]])
+    ro = p.ota_out_ohm
+    for f, a, y2, y_load in zip(freq, gains, 1 / p.r2_ohm + s * p.c_farad, 1 / p.load_ohm + s * p.load_farad):
+        # unknowns vg and vo, rows KCL at the virtual ground and at the output (times Ro)
+        matrix = np.array([[-(1 / z1 + y2), y2], [-a + ro * y2, -1 - ro * (y2 + y_load)]])
 
         def output(source=0, current=0, series=0):
-            return np.linalg.solve(matrix, [-source / z1 - current, -a * series])[1]
+            return np.linalg.solve(matrix, [-source / z1 - current, a * series + ro * current])[1]
 
         signal = output(source=1)
         resistors = 2 * four_kt * (p.r1_ohm * abs(output(source=1) / signal) ** 2
                                    + abs(output(current=1) / signal) ** 2 / p.r2_ohm)
-        ota = p.ota_white_v2_hz * (1 + p.ota_flicker_corner_hz / f)
+        ota = p.ota_white_v2_hz * (1 + p.ota_flicker_corner_hz / f) + p.ota_output_v2_hz / abs(a) ** 2
         density.append(math.sqrt(resistors + ota * abs(output(series=1) / signal) ** 2))
     return np.array(density)
 
@@ -93,7 +97,7 @@ def test_ideal_ota_gives_the_rc_corner():
 def test_finite_ota_against_ngspice():
     assert known_answer_error(CASE) < KNOWN_ANSWER_TOLERANCE
     freq, gain = bench.read_ota_gain(CASES / "model_gain.txt")
-    np.testing.assert_allclose(aw_model.ota_gain(freq, CASE), gain, rtol=1e-4)
+    np.testing.assert_allclose(aw_model.loaded_gain(freq, CASE), gain, rtol=1e-4)
 
 
 def test_finite_gbw_lowers_the_corner_as_in_ngspice():
@@ -105,7 +109,8 @@ def test_finite_gbw_lowers_the_corner_as_in_ngspice():
 
 
 def test_dc_gain_with_finite_a0():
-    expected = 4 / (1 + 5 / 1e3)
+    loaded = (1e3 - 200 / 6e3) / (1 + 200 * (1 / 6e3 + 1 / 8e3))
+    expected = 4 / (1 + 5 / loaded)
     assert abs(aw_model.closed_loop_gain(1.0, CASE)) == pytest.approx(expected, rel=1e-6)
 
 
@@ -116,26 +121,31 @@ def test_corner_missing_below_the_limit():
 
 # NOISE
 
-@pytest.mark.parametrize("ota", [{}, {"a0": 50.0}, {"gbw_hz": 5e6, "p2_hz": 20e6}])
+@pytest.mark.parametrize("ota", [{}, {"a0": 50.0}, {"gbw_hz": 5e6, "p2_hz": 20e6}, {"ota_out_ohm": 2e3}])
 def test_noise_against_nodal_analysis(ota):
     params = replace(CASE, **ota)
     freq = np.logspace(3, 8, 26)
     np.testing.assert_allclose(aw_model.input_noise_density(freq, params),
                                reference_density(freq, params), rtol=1e-9)
-    # Referred to the input, no source depends on the OTA gain.
-    np.testing.assert_allclose(aw_model.input_noise_density(freq, params),
-                               aw_model.input_noise_density(freq, CASE), rtol=1e-12)
+
+
+def test_noise_without_output_resistance_does_not_depend_on_the_ota_gain():
+    stiff = replace(CASE, ota_out_ohm=0.0, ota_output_v2_hz=0.0)
+    freq = np.logspace(3, 8, 26)
+    for ota in ({"a0": 50.0}, {"gbw_hz": 5e6, "p2_hz": 20e6}):
+        np.testing.assert_allclose(aw_model.input_noise_density(freq, replace(stiff, **ota)),
+                                   aw_model.input_noise_density(freq, stiff), rtol=1e-12)
 
 
 def test_noise_of_the_resistors_alone():
-    quiet = replace(CASE, ota_white_v2_hz=0.0, ota_flicker_corner_hz=0.0)
+    quiet = replace(CASE, ota_white_v2_hz=0.0, ota_flicker_corner_hz=0.0, ota_output_v2_hz=0.0)
     four_kt = 4 * BOLTZMANN * 300.15
     expected = math.sqrt(2 * four_kt * (1e3 + 1.5e3 ** 2 / 6e3))
     assert aw_model.input_noise_density(1e3, quiet) == pytest.approx(expected, rel=1e-12)
 
 
 def test_white_model_integrates_to_a_known_rms():
-    white = replace(CASE, c_farad=1e-30, ota_flicker_corner_hz=0.0)
+    white = replace(CASE, c_farad=1e-30, ota_flicker_corner_hz=0.0, ota_out_ohm=0.0, ota_output_v2_hz=0.0)
     four_kt = 4 * BOLTZMANN * 300.15
     psd = 2 * four_kt * (1e3 + 1.5e3 ** 2 / 6e3) + 5e-17 * (1 + 1.5e3 / 6e3) ** 2
     expected = math.sqrt(psd * (5e6 - 10e3))
@@ -225,58 +235,69 @@ def test_network_of_either_mode_is_described(wide, narrow):
 
 def test_ota_gain_fit_recovers_the_case():
     freq, gain = bench.read_ota_gain(CASES / "model_gain.txt")
-    a0, gbw, p2 = fit_ota_gain(freq, gain, RC_CORNER)
+    a0, gbw, p2, out_ohm = fit_ota_gain(freq, gain, RC_CORNER, *NETWORK)
     assert a0 == pytest.approx(1e3, rel=1e-4)
     assert gbw == pytest.approx(100e6, rel=1e-4)
     assert p2 == pytest.approx(200e6, rel=1e-3)
+    assert out_ohm == pytest.approx(200, rel=1e-3)
 
 
 def test_ota_gain_fit_needs_a_dc_plateau():
     freq = np.logspace(5, 8, 61)
     gain = aw_model.two_pole_gain(freq, 1e3, 100e6, 200e6)
     with pytest.raises(FitError, match="no DC plateau"):
-        fit_ota_gain(freq, gain, RC_CORNER)
+        fit_ota_gain(freq, gain, RC_CORNER, *NETWORK)
 
 
 def test_ota_gain_fit_refuses_a_doublet_at_the_corner():
     freq = np.logspace(3, 8, 101)
     gain = aw_model.two_pole_gain(freq, 1e3, 100e6, 200e6) * (1 + 1j * freq / 2e6) / (1 + 1j * freq / 6e6)
     with pytest.raises(FitError, match="misfit"):
-        fit_ota_gain(freq, gain, RC_CORNER)
+        fit_ota_gain(freq, gain, RC_CORNER, *NETWORK)
 
 
 def test_ota_gain_fit_refuses_a_second_pole_below_the_corner():
     freq = np.logspace(3, 8, 101)
     gain = aw_model.two_pole_gain(freq, 1e3, 100e6, 3e6)
     with pytest.raises(FitError, match="outside"):
-        fit_ota_gain(freq, gain, RC_CORNER)
+        fit_ota_gain(freq, gain, RC_CORNER, *NETWORK)
 
 
 def test_ota_gain_fit_refuses_a_low_a0():
     freq = np.logspace(3, 8, 101)
     with pytest.raises(FitError, match="a0"):
-        fit_ota_gain(freq, aw_model.two_pole_gain(freq, 50, 100e6, 200e6), RC_CORNER)
+        fit_ota_gain(freq, aw_model.two_pole_gain(freq, 50, 100e6, 200e6), RC_CORNER, *NETWORK)
+
+
+OTA_GAIN = np.abs(aw_model.two_pole_gain(np.logspace(3, 8, 151), 1e3, 100e6, 200e6))
 
 
 def test_ota_noise_fit_recovers_known_terms():
-    freq = np.logspace(3, 7, 121)
-    density = np.sqrt(5e-17 * (1 + 300e3 / freq))
-    white, corner = fit_ota_noise(freq, density, 10e6)
+    freq = np.logspace(3, 8, 151)
+    density = np.sqrt(5e-17 * (1 + 300e3 / freq) + 1.5e-16 / OTA_GAIN ** 2)
+    white, corner, output = fit_ota_noise(freq, density, OTA_GAIN)
     assert white == pytest.approx(5e-17, rel=1e-9)
     assert corner == pytest.approx(300e3, rel=1e-9)
+    assert output == pytest.approx(1.5e-16, rel=1e-9)
 
 
-def test_ota_noise_fit_refuses_a_rising_spectrum():
-    freq = np.logspace(3, 7, 121)
-    density = np.sqrt(5e-17 * (1 + 300e3 / freq + (freq / 1e6) ** 2))
+def test_ota_noise_fit_refuses_a_steeper_rise():
+    freq = np.logspace(3, 8, 151)
+    density = np.sqrt(5e-17 * (1 + 300e3 / freq + (freq / 1e6) ** 4))
     with pytest.raises(FitError, match="misfit"):
-        fit_ota_noise(freq, density, 10e6)
+        fit_ota_noise(freq, density, OTA_GAIN)
 
 
-def test_ota_noise_fit_refuses_a_short_band():
-    freq = np.logspace(3, 7, 121)
+def test_ota_noise_fit_refuses_a_short_sweep():
+    freq = np.logspace(3, 3.2, 4)
     with pytest.raises(FitError, match="fewer than"):
-        fit_ota_noise(freq, np.full_like(freq, 7e-9), 1.05e3)
+        fit_ota_noise(freq, np.full_like(freq, 7e-9), np.full_like(freq, 1e3))
+
+
+def test_ota_noise_fit_refuses_a_gain_of_another_length():
+    freq = np.logspace(3, 8, 151)
+    with pytest.raises(FitError, match="one value per frequency"):
+        fit_ota_noise(freq, np.full_like(freq, 7e-9), OTA_GAIN[:-1])
 
 
 # READERS
@@ -357,7 +378,8 @@ def test_params_case_loads():
     assert set(params) == {"wide", "narrow"}
     assert params["wide"].c_farad == 4.69e-12
     assert params["narrow"].c_farad == 50.39e-12
-    assert params["narrow"].gbw_hz == 26.5e6
+    assert params["narrow"].gbw_hz == 31.8e6
+    assert params["narrow"].ota_out_ohm == 730.0
 
 
 def test_params_round_trip(tmp_path):
@@ -483,3 +505,16 @@ def test_a_singular_matrix_counts_unless_stepping_completed():
     assert bench.unrecovered([warning, "Note: source stepping completed", warning]) == [warning]
     assert bench.unrecovered([warning, "Note: Starting dynamic gmin stepping"]) == [warning]
     assert bench.unrecovered(["No. of Data Rows : 1"]) == []
+
+
+def test_ota_gain_fit_accepts_a_second_pole_that_the_data_do_not_show():
+    freq = np.logspace(3, 8, 101)
+    case = replace(CASE, p2_hz=1e14)
+    a0, gbw, p2, out_ohm = fit_ota_gain(freq, aw_model.loaded_gain(freq, case), RC_CORNER, *NETWORK)
+    # Any p2 far above the fit's top serves, and Ro trades against it, so the
+    # test holds the fitted closed loop to the true one.
+    assert p2 > 5 * fit_module.FIT_TOP_HZ
+    fitted = replace(case, a0=a0, gbw_hz=gbw, p2_hz=p2, ota_out_ohm=out_ohm)
+    band = freq <= fit_module.FIT_TOP_HZ
+    np.testing.assert_allclose(aw_model.closed_loop_gain(freq[band], fitted),
+                               aw_model.closed_loop_gain(freq[band], case), rtol=0.02)

@@ -1,6 +1,7 @@
 Ideal filter cases for the model's readers and fits
 * Network per side: Rs = 500, R1 = 1k, R2 = 6k, C = 5.30516p (RC corner 5 MHz).
-* OTA: a0 = 1000, gbw = 100 MHz (p1 = 100 kHz), p2 = 200 MHz.
+* OTA: a0 = 1000, gbw = 100 MHz (p1 = 100 kHz), p2 = 200 MHz, 200 ohm output
+* resistance per side, load 8 kohm || 2.3 pF per side.
 .param r1=1k r2=6k cfb=5.30516p
 
 * NETWORK ALONE
@@ -25,16 +26,22 @@ Cp1 p1 0 1.59155p
 Gp2 0 p2 p1 0 1m
 Rp2 p2 0 1k
 Cp2 p2 0 0.795775p
-Eoutp foutp 0 p2 0 0.5
-Eoutn foutn 0 p2 0 -0.5
+Eoutp eoutp 0 p2 0 0.5
+Eoutn eoutn 0 p2 0 -0.5
+Rop eoutp foutp 200
+Ron eoutn foutn 200
+Rlp foutp 0 8k
+Rln foutn 0 8k
+Clp foutp 0 2.3p
+Cln foutn 0 2.3p
 
 * NOISE OF ONE RESISTOR
 * 4kTR of 1k at 27 C, gain 4, then a 1 MHz low pass.
 Vsig nin 0 dc 0 ac 1
 Rn nin na 1k
 Egain nb 0 na 0 4
-Rlp nb nout 1k noisy=0
-Clp nout 0 159.155p
+Rnlp nb nout 1k noisy=0
+Cnlp nout 0 159.155p
 
 .subckt network inp inn vgp vgn outp outn
 R1p inp vgp {r1}
