@@ -32,16 +32,26 @@ XMb2 vb2 wide vss vss sg13_lv_nmos w=2.8u l=1u             ; 14 uA more in wide 
 XMb2d vb2 vb2 vdd vdd sg13_lv_pmos w=2.86u l=0.5u          ; load density, 21 uA to 700 uA
 
 * CMFB TAIL LINE
-XMc1 vbcm ibias vss vss sg13_lv_nmos w=3.06u l=1u ng=4  ; 17 uA always at tt. The 0.765 um finger centres the output CM error over the corners, the four fingers cut its mismatch
-XMc2 vbcm wide vss vss sg13_lv_nmos w=4.84u l=1u ng=4   ; 27 uA more in wide mode, fingers set likewise
+* The line copies a finger of the OTA tail at the tail's own Vsd, so that the CMFB tail follows the tail
+* near its saturation edge over supply, process and temperature. The steered sinks must take up the tail's change.
+XMrt rtail vbp vdd vdd sg13_lv_pmos w=12u l=0.4u             ; one finger of XMtail, 23 uA wide, 9 uA narrow at tt
+XMri rd vtap rtail rtail sg13_lv_pmos w=26.7u l=1u ng=3      ; input pair density, gate near the input CM so the finger sees the tail's Vsd
+XMrd rd rd vss vss sg13_lv_nmos w=32u l=8u ng=8              ; long, so the mirror holds its ratio with the drain 0.1 V off
+XMc1 cx rd vss vss sg13_lv_nmos w=56.2u l=8u ng=14           ; 1.76 times the finger in both modes, centres the narrow-mode CM error
+XMc2 cx gw vss vss sg13_lv_nmos w=4.3u l=8u                  ; 0.13 more in wide mode, centres the wide-mode CM error
+XMgon rd sel_w gw vss sg13_lv_nmos w=1u l=0.13u
+XMgoff gw sel_wb vss vss sg13_lv_nmos w=1u l=0.13u
+XMck vbcm vcn cx vss sg13_lv_nmos w=44u l=0.3u ng=8          ; cascode from vcn, holds cx within about 50 mV of rd. Without it the ratio moved by 13% over supply, process and temperature
 XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=24u l=0.4u ng=4   ; tail density, the CMFB tail is 1.5 times this line
 
 * CM REFERENCE
 XRtop vdd vocm vss rppd w=1u l=32.55u b=3                  ; 34.7 kohm
-XRbot vocm vss vss rppd w=1u l=41.4u b=7                   ; 88 kohm, the CMFB reference string (44 kohm) completes the leg for 0.458 vdd
+XRmid vocm vtap vss rppd w=1u l=40.18u b=3                 ; 43 kohm
+XRbot vtap vss vss rppd w=1u l=42.95u b=3                  ; 45 kohm, the CMFB reference string (44 kohm) completes the leg for 0.458 vdd, 0.236 vdd at the tap
 
 * WIRE LOADS
 XWw wide vss cparasitic c=10f
 XWo vocm vss cparasitic c=10f
+XWt vtap vss cparasitic c=10f
 
 .ends aw_bias

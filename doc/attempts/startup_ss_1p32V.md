@@ -18,8 +18,13 @@ Over the grid and the passive crossings the error spans about 25 mV (wide) and 1
 3. Longer tail: XMtail 288 um / 0.8 um and its diode 30 um / 0.8 um, with a plain 0.4 um diode for the other lines. The supply dependence went, but the wide error spanned -23.8 to +2.6 mV and the narrow -14.1 to +6.3 mV (26 mV, about +/-13 mV after centring).
 4. CMFB tail line as an exact copy of the tail line (the same NMOS units, its PMOS diode widened to 16.2 um to set the ratio). The process spread fell (ss against ff at 1.32 V 85 C: 7.4 mV), but the supply dependence stayed: wide -9.8 to +15.4 mV, narrow -6.0 to +14.3 mV.
 
-## Best figure and what is left
+5. CMFB tail line from a replica of a tail finger, with a cascoded mirror, in aw_bias alone. Operating-point listings over the grid showed that the tail and the steered sinks are not the main error, but the mirrors that make vbcm are. In the old line the ratio of the CMFB tail to the OTA tail moved by about 9% from ss to ff and by -3% over the supply, while the fold balance needs about +2% for each. The line is now built from one finger of XMtail (gate vbp, 12 um / 0.4 um). A copy of the input pair holds that finger at the tail's Vsd, with its gate at a new 0.236 vdd tap of the Vocm divider (XRmid and XRbot, the same total, so vocm is unchanged). The finger's current tracks the tail within 1.3% over the grid.
+   - An NMOS mirror at 1 um, whose output sits at vbcm, still moved its ratio by 13%, and by 8% at 4 um. A cascode from vcn holds the mirror's drain near its diode, and the ratio then stays within 3%.
+   - The mirror is 8 um long. A wide-only unit switched at its gate (XMc2) centres the two modes. Single 1.1 um fingers failed because of the narrow-width effect (-58 mV).
+   - Over the grid and the two passive crossings the offsets are -3.5 to +3.5 mV (wide) and -7.1 to +5.8 mV (narrow). At ss 1.32 V -40 C they are 2.7 mV (wide) and 5.7 mV (narrow). The leftover spread comes mostly from temperature.
+   - At the locked corners the CM loop keeps 57.8 deg at worst, idd_narrow is 0.737 mA at tt, and the saturation margins are 34.2 mV (wide) and 63.5 mV (narrow).
+   - Figures from `signoff sim signoff/autumn_wren.toml startup` over the grid and `signoff sim crossings/crossings.toml startup` at the two passive corners, with `--samples 0`, on the extracted core.
 
-The design as it stands gives the best spread: wide -17.4 to +7.7 mV and narrow -11.3 to +7.8 mV over the grid, with every locked corner and the required crossings met. At ss 1.32 V -40 C the rows read 17.0 mV (wide) and 10.5 mV (narrow) on the extracted core.
+## Result
 
-A real fix needs about 1.3 to 2 times the CM loop's DC transconductance, either a larger steering share of the folding sinks or a CMFB pair in weak inversion. Both change the drawn core (sink and steering sizes, CMFB pair and diodes) and the CM loop's compensation, and were left for after the whole specification is built.
+Attempt 5 meets both rows, and the design keeps it. The analysis above put the whole cause in the CM loop's low transconductance and the tail's supply dependence. It missed that the mirrors of the old vbcm line moved their own ratio by more than the tail moved, and that is where the fix went, without a change to the drawn core. The rows' figures at ss 1.32 V -40 C and the mismatch spread of the new line are in the README's results and in doc/crossings.md.
