@@ -85,3 +85,10 @@ plots:
 	@test -f build/layout/aw_core.gds || { echo "build/layout/aw_core.gds is missing, run make layout first"; exit 1; }
 	$(MAKE) picture
 	$(PYTHON) plots/plots.py
+
+
+# DATASHEET TABLES
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --run build/signoff/autumn_wren --document doc/datasheet.md

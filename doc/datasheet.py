@@ -25,8 +25,8 @@ CHARACTERISTICS = [
     ("Gain", "from the Thevenin source, 20 kHz", [("wide", "gain_wide"), ("narrow", "gain_narrow")], EXTRACTED),
     ("Gain, transient", "200 kHz tone, 0.6 Vppd output", [("wide", "function_corners")], EXTRACTED),
     ("-3 dB corner", "", [("wide", "corner_wide"), ("narrow", "corner_narrow")], EXTRACTED),
-    ("Input-referred noise", "2 MHz (wide), 200 kHz (narrow), source resistor excluded",
-     [("wide", "noise_wide"), ("narrow", "noise_narrow")], EXTRACTED),
+    ("Input-referred noise", "source resistor excluded",
+     [("wide", "noise_wide", "2 MHz"), ("narrow", "noise_narrow", "200 kHz")], EXTRACTED),
     ("HD3", "1 MHz, 0.6 Vppd output", [("wide", "hd3_wide")], EXTRACTED),
     ("Loop phase margin", "differential, in the filter", [("wide", "pm_wide"), ("narrow", "pm_narrow")], EXTRACTED),
     ("CM loop phase margin", "", [("wide", "cmfb_pm_wide"), ("narrow", "cmfb_pm_narrow")], EXTRACTED),
@@ -146,10 +146,11 @@ def characteristics(values, limits):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for parameter, conditions, pairs, source in CHARACTERISTICS:
-        for mode, row in pairs:
+        for mode, row, *own in pairs:
+            where = ", ".join(own + [conditions]) if conditions else ", ".join(own)
             least, typical, greatest, unit = spread(values, row)
             cells = ["" if value is None else number(value) for value in (least, typical, greatest)]
-            lines.append(f"| {parameter} | {mode} | {conditions} | {' | '.join(cells)} | "
+            lines.append(f"| {parameter} | {mode} | {where} | {' | '.join(cells)} | "
                          f"{limit_text(limits[row])} | {unit} | {source} |")
     return "\n".join(lines)
 
@@ -167,13 +168,80 @@ def unmet(values, limits, reasons):
         worst = max(missed, key=lambda entry: max(entry[1] - spec.get("max", math.inf),
                                                   spec.get("min", -math.inf) - entry[1]))
         kind = "stretch" if spec.get("stretch") else "binding"
-        reason = reasons.get(row, "")
+        reason = reasons.get(row, "a stretch row, which gates nothing" if kind == "stretch" else "")
         if kind == "binding" and not reason:
             raise DatasheetError(f"row {row}: missed and not in signoff/pending")
         lines.append(f"| {row} | {number(worst[1])} {worst[2]} | {limit_text(spec)} | {worst[0]} | {kind} | {reason} |")
         count += 1
     if count == 0:
         return "Every row is met."
+    return "\n".join(lines)
+
+
+def read_figures(path):
+    """Figures that a command printed as 'name = number' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise DatasheetError(f"{path}: {match.group(1)} = {match.group(2)!r} is not a number") from None
+        figures[match.group(1)] = value
+    return figures
+
+
+# Label, figure with {mode}, format
+MODEL_FIGURES = [
+    ("Gain at 20 kHz (dB)", "gain_{mode}_db", "{:.2f}"),
+    ("Corner, model (MHz)", "fc_{mode}_mhz", "{:.4g}"),
+    ("Corner, transistors (MHz)", "fc_transistor_{mode}_mhz", "{:.4g}"),
+    ("OTA GBW (MHz)", "gbw_{mode}_mhz", "{:.4g}"),
+    ("Noise 10 kHz to the corner, model (uV)", "noise_model_{mode}_uv", "{:.4g}"),
+    ("Noise 10 kHz to the corner, transistors (uV)", "noise_transistor_{mode}_uv", "{:.4g}"),
+    ("Difference (dB)", "noise_{mode}_error_db", "{:.3f}"),
+]
+
+
+def model_table(run):
+    header = ["Figure"] + [f"{corner}, {mode}" for mode in ("wide", "narrow") for corner in CORNERS]
+    logs = {corner: read_figures(Path(run) / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for label, name, style in MODEL_FIGURES:
+        cells = []
+        for mode in ("wide", "narrow"):
+            for corner in CORNERS:
+                figure = name.format(mode=mode)
+                if figure not in logs[corner]:
+                    raise DatasheetError(f"model run at {corner}: {figure} missing")
+                cells.append(style.format(logs[corner][figure]))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def margin(spec, value):
+    """Distance inside the nearer bound, negative outside."""
+    return min(value - spec.get("min", -math.inf), spec.get("max", math.inf) - value)
+
+
+def results(values, limits):
+    lines = ["| Row | Limit | Worst | Unit | Where | Range | Status |", "|---|---|---|---|---|---|---|"]
+    for row, entries in values.items():
+        spec = limits.get(row)
+        if spec is None:
+            raise DatasheetError(f"row {row}: not in the configuration")
+        where, worst, unit = min(entries, key=lambda entry: margin(spec, entry[1]))
+        figures = [value for _, value, _ in entries]
+        span = number(worst) if len(figures) == 1 else f"{number(min(figures))} to {number(max(figures))}"
+        status = "met" if margin(spec, worst) >= 0 else "missed"
+        if spec.get("stretch"):
+            status += " (stretch)"
+        lines.append(f"| {row} | {limit_text(spec)} | {number(worst)} | {unit} | {where} | {span} | {status} |")
     return "\n".join(lines)
 
 
@@ -191,6 +259,7 @@ def main():
     parser.add_argument("--run", default="build/signoff/autumn_wren", help="the run's folder")
     parser.add_argument("--document", default="doc/datasheet.md")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--readme", default="README.md", help="gets the table of every row")
     args = parser.parse_args()
     try:
         values = read_values(Path(args.run) / "spec" / "values.csv")
@@ -198,10 +267,13 @@ def main():
         document = Path(args.document).read_text()
         document = replace_section(document, "characteristics", characteristics(values, limits))
         document = replace_section(document, "unmet", unmet(values, limits, read_pending(args.pending)))
+        document = replace_section(document, "model", model_table(args.run))
+        readme = replace_section(Path(args.readme).read_text(), "results", results(values, limits))
     except (DatasheetError, OSError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     Path(args.document).write_text(document)
+    Path(args.readme).write_text(readme)
     return 0
 
 

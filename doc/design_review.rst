@@ -75,8 +75,17 @@ The plan was reviewed before design work by reading it against the specification
    * - R-2
      - Slow devices above 1.08 V: the OTA tail's current rises by 19% over the supply range (its Vsd goes from 0.20 to 0.41 V), against 10% for the CMFB steering current, and the CM loop turns the imbalance into an output CM error of -17.4 mV (wide) and -11.3 mV (narrow) at ss 1.32 V. The locked corners pair ss with 1.08 V, so CI did not see it.
      - high
-     - Not fixed. Four attempts and the analysis are in doc/attempts/startup_ss_1p32V.md. A real fix needs a higher CM loop transconductance, which changes the drawn core.
-     - Rows startup_wide_ss_1p32V and startup_narrow_ss_1p32V, listed in signoff/pending with their figures, and the ss 1.32 V -40 C crossing in doc/crossings.md.
+     - Fixed at the fifth attempt (doc/attempts/startup_ss_1p32V.md). The vbcm line copies a finger of the OTA tail at the tail's Vsd through a cascoded 8 um mirror, in aw_bias alone, and the error at ss 1.32 V -40 C is 2.7 mV (wide) and 5.7 mV (narrow).
+     - Rows startup_wide_ss_1p32V and startup_narrow_ss_1p32V in CI, and the grid of crossings in doc/crossings.md.
+   * - R-3
+     - Routed mode control: the netlist that the flow writes holds only the block's own wiring (0.9 to 1.7 fF a net). The runs from the block to the bias, the OTA and the capacitor bank, which the hand-placed version carried as 20 fF estimates, were in no netlist.
+     - low
+     - The top level (autumn_wren, and the loop bench that wires the blocks itself) carries a 20 fF estimate on each sel line.
+     - The mode bench at every corner in CI, and the mode_tone bench at every crossing in doc/crossings.md.
+
+The vbcm line of R-2's fix was checked by running, not by reading: the startup bench over the grid and the passive crossings, every bench at the locked corners, and the mismatch runs of doc/crossings.md.
+
+R-3 came from reading the routed netlist of the mode control against the hand-placed one. The flow's constraints (pin to every sel line within 3 ns, output edges within 2 ns, the switch-gate loads on the ports) were read against the mode bench's edges, and found no fault.
 
 The bias changes (the vbt line, the split second stage, the vcp feed and the CMFB tail line) were reviewed by reading, with small simulations over a grid of process, supply (1.08 and 1.32 V) and temperature (-40 and 85 C), in both modes. R-1 and R-2 came out of it. It found no fault in the headroom of the vbt, vcp and vcn paths (every device at least 31 mV past its edge over the grid), in the idle wide part of the second stage in narrow mode (its source is held by leakage near 0.45 V and it carries at most 82 nA), in the mode edges (DM within 0.02 to 0.08 us, CM within 0.13 to 0.17 us), in start-up over the grid, in the CM loop's margin, or in the noise of the new lines, which is common mode. It did not cover mismatch, the extracted netlist, or supply ramps other than 10 us.
 

@@ -78,3 +78,36 @@ def test_section_markers():
     assert datasheet.replace_section(document, "unmet", "new") == f"# Title\n{begin}\nnew\n{end}\ntail\n"
     with pytest.raises(datasheet.DatasheetError):
         datasheet.replace_section("# Title\n", "unmet", "new")
+
+
+def test_model_table_reads_every_corner(tmp_path):
+    for corner, gain in zip(datasheet.CORNERS, (12.0, 12.25, 11.7)):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        folder.joinpath("command.log").write_text("".join(
+            f"{name.format(mode=mode)} = {gain if 'gain' in name else 1.5}\n"
+            for _, name, _ in datasheet.MODEL_FIGURES for mode in ("wide", "narrow")))
+    table = datasheet.model_table(tmp_path)
+    assert "| Gain at 20 kHz (dB) | 12.00 | 12.25 | 11.70 | 12.00 | 12.25 | 11.70 |" in table
+    (tmp_path / "spec" / "model" / "tt" / "command.log").write_text("gain_wide_db = 12\n")
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.model_table(tmp_path)
+    (tmp_path / "spec" / "model" / "tt" / "command.log").write_text("gain_wide_db = twelve\n")
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.model_table(tmp_path)
+
+
+def test_results_pick_the_least_margin(values):
+    table = datasheet.results(values, LIMITS)
+    assert "| gain_wide | at least 11, at most 13 | 11.7 | dB | ff_1p32V_85C | 11.7 to 12.25 | met |" in table
+    assert "| pm_wide | at least 55 | 54 | deg | ss_1p08V_m40C | 54 to 69.5 | missed |" in table
+    assert "| noise_wide_stretch | at most 12 | 12.8 | nV/rtHz | ff_1p32V_85C | 11.7 to 12.8 | missed (stretch) |" in table
+    assert "| offset_sigma | at most 2 | 0.84 | mV | tt, sigma of 30 samples | 0.84 | met (stretch) |" in table
+
+
+def test_results_pick_the_worst_in_either_order(tmp_path):
+    for order in ([12.9, 11.2], [11.2, 12.9]):
+        path = tmp_path / "values.csv"
+        path.write_text("row,where,value,unit,netlist\n" + "".join(
+            f"gain_wide,{corner},{value},dB,schematic\n" for corner, value in zip(["tt", "ff_1p32V_85C"], order)))
+        assert "| gain_wide | at least 11, at most 13 | 12.9 | dB |" in datasheet.results(datasheet.read_values(path), LIMITS)

@@ -96,3 +96,21 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: with aw_core extracted, the function bench stopped with "no such vector" on its first-stage CM probe, v(xdut.xcore.xota.n1a).
 - Cause: the extracted core is flat and names that net xota_n1a. The sign-off command rewrites an inner probe that starts at the drawn cell's instance (v(xcore.xcmfb.etail) in the loop bench), but not one that starts a level above it, as in the fixture.
 - Fix: the first-stage CM is printed by the op bench, which runs the OTA and CMFB schematics in both modes.
+
+## Model response far above the narrow corner
+
+- Symptom: in the first model, the narrow-mode response kept falling above 7 MHz, down to -35 dB at 30 MHz, while the transistors levelled out near -10 dB (`make plots`, tt, extracted core). The model's input noise there was up to 25 dB above the transistors' .noise.
+- Cause: the model's OTA was an ideal source with two poles. The real second stage has an output resistance near 1/gm2 (about 200 ohm wide, 730 ohm narrow) above its dominant pole, so the signal that passes through C and R2 around the OTA reaches the output and the load.
+- Fix: the model puts an output resistance behind the two-pole gain and loads it with Z2 and the known load, and the OTA's input noise gets an output-stage term that rises as its gain falls. Both are fitted up to 50 MHz. At tt the model then stays within 0.2 dB of the transistors' response to 20 MHz in wide mode and 1.5 dB to 100 MHz in narrow mode. Its input noise stays within 1 dB up to 50 MHz, but in wide mode it reads 4 dB high at 100 MHz (53 against 32.5 nV/rtHz). The integrated noise agreement moved from 0.017 to 0.033 dB (wide) at tt.
+
+## Model bench stopped by a solver warning
+
+- Symptom: after the routed mode control replaced the hand-placed cells, the model bench exited with "singular matrix" in the narrow-mode gain deck at tt.
+- Cause: ngspice warns of a singular matrix at the first try of an operating point and then completes it by gmin stepping. The bench counted every such warning as a failed simulation.
+- Fix: a singular matrix counts only when no gmin or source stepping completes after it.
+
+## Output CM error with slow devices at 1.32 V
+
+- Symptom: with ss devices at 1.32 V -40 C the output CM error after the supply ramp was 17.0 mV (wide) and 10.5 mV (narrow) on the extracted core, against 10 mV. Over the grid of process, supply and temperature it spanned 25 mV (wide) and 19 mV (narrow). Four attempts on the OTA tail and the CMFB tail line failed (doc/attempts/startup_ss_1p32V.md).
+- Cause: the CM loop turns every imbalance between the fold currents into CM error, and the largest imbalance came from the vbcm line itself. Its NMOS mirrors, with their output at vbcm, moved the ratio of the CMFB tail to the OTA tail by about 9% from ss to ff and by -3% over the supply, where the fold balance needs about +2% for each.
+- Fix: the vbcm line copies one finger of XMtail, held at the tail's Vsd by a copy of the input pair, through an 8 um NMOS mirror cascoded from vcn. This replaces the four-finger mirror of the note on mismatch above. The error now spans -3.5 to +3.5 mV (wide) and -7.1 to +5.8 mV (narrow) over the grid and the passive crossings, in aw_bias alone.
