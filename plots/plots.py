@@ -20,6 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
+from measure import peak_excursion  # noqa: E402
 from plots.curves import (  # noqa: E402
     CurveError, gain_db, hd3_point, load_model, log_interpolate, model_bench,
     model_curves, noise_density, read_figures, run_corner, run_folder, settled_value, transient,
@@ -44,6 +45,7 @@ LIMIT_VPPD, LIMIT_DBC = 0.6, -50
 EDGES = [("wide to narrow", 20e-6, 40e-6), ("narrow to wide", 40e-6, 60e-6)]  # edge, next edge or end
 BEFORE, AFTER = 0.5e-6, 2e-6
 CM_BAND = 0.01
+PEAK_BEFORE = 2e-6  # baseline before an edge, as the mode_tone bench takes it
 
 
 @dataclass(frozen=True)
@@ -254,10 +256,14 @@ def draw_mode_edges(folders):
             axes = grid[row, column]
             other = axes.twinx()
             axes.plot(time[inside] * 1e6, differential[inside], color="C0", linewidth=1, label="differential output")
-            other.plot(time[inside] * 1e6, common[inside], color="C1", linewidth=1, label="output CM")
+            # The CM spike lasts about 20 ns, so it is drawn over the edge marker and its peak is written out.
+            other.plot(time[inside] * 1e6, common[inside], color="C1", linewidth=1, label="output CM", zorder=3)
+            peak = peak_excursion(time, common, edge, stop, PEAK_BEFORE)
+            other.text(0.97, 0.9, f"CM peak {1e3 * peak:+.0f} mV", transform=other.transAxes, ha="right",
+                       va="top", fontsize=8, color="C1")
             other.fill_between([edge * 1e6, (edge + AFTER) * 1e6], final - CM_BAND, final + CM_BAND,
                                color="C1", alpha=0.2, linewidth=0, label="CM final value +/- 10 mV")
-            other.axvline(edge * 1e6, color="k", linestyle="--", linewidth=1, label="mode edge")
+            other.axvline(edge * 1e6, color="0.4", linestyle="--", linewidth=0.8, label="mode edge", zorder=1)
             axes.set_xlim((edge - BEFORE) * 1e6, (edge + AFTER) * 1e6)
             axes.set_title(f"{label}, {edge_name} at {edge * 1e6:g} us", fontsize=9)
             axes.tick_params(axis="y", colors="C0")

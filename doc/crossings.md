@@ -2,12 +2,13 @@
 
 We ran every bench at the crossings of the specification's ranges that the locked corners do not reach, in both modes, after the review repairs and with the core extracted. The sections below are written by `make crossings` and `make mismatch` (crossings/crossings.py), and this summary by hand from the run of 2026-12-25.
 
-- Every binding row holds at every crossing but one case. With slow devices at 1.32 V -40 C the start-up CM error is 17.0 mV (wide) and 10.5 mV (narrow) against 10 mV. That case is kept as two rows of the configuration's own (startup_wide_ss_1p32V, startup_narrow_ss_1p32V) and is listed in signoff/pending. Its analysis and four attempts are in doc/attempts/startup_ss_1p32V.md.
+- Every binding row holds at every crossing. The ss 1.32 V -40 C case, where the start-up CM error was 17.0 mV (wide) and 10.5 mV (narrow) with the old CMFB tail line, now reads 2.7 and 5.7 mV, and it is held by two rows of the configuration's own (startup_wide_ss_1p32V, startup_narrow_ss_1p32V). Its analysis and five attempts are in doc/attempts/startup_ss_1p32V.md. The worst start-up CM error over the crossings is 7.1 mV (narrow, ff devices with high R and C).
 - The stretch row noise_wide_stretch (12 nV/rtHz) is missed at every hot crossing, by up to 13.6 nV/rtHz at ss 1.08 V 85 C. It gates nothing.
-- Supply current is held at the typical corner only. In narrow mode it reaches 0.816 mA at ff 1.32 V 85 C (0.727 mA at tt).
-- The worst margins are 31.5 mV past Vdsat in wide mode (folding sinks, ff 1.08 V 85 C) and 44.8 mV in narrow mode (ff 1.32 V -40 C), against the 25 mV floor of the sat_margin rows. The narrow phase margin is lowest at ff 1.32 V -40 C (65.1 deg) and the CM loop's at the same crossing (56.1 deg).
-- A mode edge with a 1 MHz tone at 0.6 Vppd present (bench mode_tone) moves the output CM by up to 179 mV for about 50 ns, and the output CM is back within 10 mV in 0.18 us at most. At tt the tone changes the excursion from 158 mV (the mode bench's held DC input, read from its waveform) to 159 mV, so the idle bank's linear keeper adds no kick of its own. The excursion comes from the bias lines switching with the mode.
-- Under mismatch (30 samples at tt) the output CM error has a sigma of 11.0 mV (wide) and 12.8 mV (narrow), worst 36.8 mV. The input offset sigma is 0.85 mV at ss and 0.82 mV at ff.
+- The model's integrated noise agrees with transistor .noise within 0.05 dB at every crossing (rows model_noise_wide and model_noise_narrow).
+- Supply current is held at the typical corner only. In narrow mode it reaches 0.826 mA at ff 1.32 V 85 C (0.737 mA at tt).
+- The worst margins are 31.6 mV past Vdsat in wide mode (ff 1.08 V 85 C) and 44.6 mV in narrow mode (ff 1.32 V -40 C), against the 25 mV floor of the sat_margin rows. The narrow phase margin is lowest at ff 1.32 V -40 C (65.0 deg) and the CM loop's at the same crossing (56.5 deg).
+- A mode edge moves the output CM for about 20 ns, by +147 mV into narrow mode and -110 mV into wide mode at tt with a 1 MHz tone at 0.6 Vppd present (bench mode_tone), and by +146 and -110 mV with a held input (read from the mode bench's waveform by the same measure). The tone adds nothing of its own. Over the crossings the jump is at most +168 and -127 mV, and the output CM is back within 10 mV in 0.13 us at most. The jump comes from the bias lines switching with the mode.
+- Under mismatch (30 samples at tt) the output CM error has a sigma of 11.0 mV (wide) and 12.7 mV (narrow), worst 30.8 mV. The input offset sigma is 1.02 mV at ss and 1.00 mV at ff.
 
 ## Crossings
 
@@ -31,29 +32,31 @@ Bold cells are misses. Rows that the specification holds at the typical corner o
 
 | Row | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| function_corners | 11.9806 | 12.2352 | 11.6737 | 12.2765 | 11.6685 | 11.6292 | 12.2378 | 11.626 | 12.2783 |
-| gain_wide | 11.998 | 12.2499 | 11.6981 | 12.2988 | 11.6952 | 11.6434 | 12.2516 | 11.6425 | 12.2981 |
-| gain_narrow | 12.0021 | 12.2511 | 11.7118 | 12.2986 | 11.7099 | 11.6536 | 12.2518 | 11.6525 | 12.3026 |
-| corner_wide | 4.91522 | 4.15563 | 5.9167 | 3.93381 | 5.83993 | 6.25938 | 4.21176 | 6.11984 | 4.02372 |
-| corner_narrow | 0.491923 | 0.411505 | 0.596707 | 0.397167 | 0.591674 | 0.619856 | 0.416641 | 0.607409 | 0.403803 |
-| noise_wide | 11.7143 | 10.2825 | 12.8037 | 13.6184 | 13.0499 | 9.65372 | 10.0424 | 10.0893 | 13.0435 |
-| noise_narrow | 17.4401 | 15.2042 | 19.035 | 20.1179 | 19.2939 | 14.4719 | 15.0099 | 15.1728 | 19.0787 |
-| noise_wide_stretch | 11.7143 | 10.2825 | **missed 12.8037** | **missed 13.6184** | **missed 13.0499** | 9.65372 | 10.0424 | 10.0893 | **missed 13.0435** |
-| hd3_wide | -85.4948 | -85.2557 | -86.019 | -74.5044 | -77.1731 | -95.0076 | -92.8001 | -87.2581 | -84.166 |
-| pm_wide | 69.5511 | 72.1851 | 66.8819 | 73.1289 | 68.2994 | 65.4094 | 71.5309 | 66.4229 | 71.9578 |
-| pm_narrow | 71.3962 | 75.2929 | 67.5462 | 78.6513 | 70.6973 | 65.0523 | 71.3505 | 74.3361 | 70.9591 |
-| cmfb_pm_wide | 59.9679 | 61.712 | 57.0401 | 62.6395 | 58.1106 | 56.1275 | 61.3073 | 58.4442 | 60.0564 |
-| cmfb_pm_narrow | 77.7404 | 86.7162 | 73.7793 | 78.1614 | 73.4689 | 77.5141 | 82.14 | 81.3331 | 78.8316 |
-| startup_wide | 4.0863 | 6.6383 | 2.3208 | 1.54635 | 8.1093 | 2.3899 | **missed 17.0339** | 6.2583 | 2.4966 |
-| startup_narrow | 1.2834 | 4.9897 | 1.4044 | 3.1319 | 6.5055 | 1.5029 | **missed 10.4894** | 4.7971 | 1.457 |
-| mode_dm_to_narrow | 0.0276386 | 0.0442775 | 0.084997 | 0.0398485 | 0.0614406 | 0.0114503 | 0.0210368 | 0.0455776 | 0.0424955 |
-| mode_dm_to_wide | 0.0362747 | 0.0448914 | 0.0227101 | 0.05909 | 0.0360953 | 0.0146894 | 0.0303346 | 0.0402523 | 0.023323 |
-| mode_cm_to_narrow | 0.135822 | 0.129278 | 0.134997 | 0.174848 | 0.14097 | 0.0960117 | 0.119266 | 0.115578 | 0.147496 |
-| mode_cm_to_wide | 0.0676962 | 0.0614429 | 0.0700382 | 0.0761927 | 0.0726592 | 0.0519775 | 0.0596934 | 0.0592562 | 0.0748731 |
-| sat_margin_wide | 38.6093 | 38.6305 | 34.1763 | 37.9802 | 31.4756 | 33.6091 | 39.885 | 38.6589 | 34.3121 |
-| sat_margin_narrow | 63.8049 | 66.8121 | 67.5912 | 67.1758 | 69.376 | 44.7953 | 50.5776 | 66.8815 | 72.1866 |
+| function_corners | 11.9807 | 12.2352 | 11.6737 | 12.2765 | 11.6683 | 11.6292 | 12.2378 | 11.626 | 12.2783 |
+| gain_wide | 11.998 | 12.2499 | 11.6981 | 12.2988 | 11.6951 | 11.6434 | 12.2517 | 11.6425 | 12.2981 |
+| gain_narrow | 12.0021 | 12.2511 | 11.7119 | 12.2986 | 11.71 | 11.6536 | 12.2517 | 11.6524 | 12.3026 |
+| corner_wide | 4.91529 | 4.15557 | 5.91666 | 3.93381 | 5.83942 | 6.25947 | 4.2119 | 6.11973 | 4.02371 |
+| corner_narrow | 0.491922 | 0.411385 | 0.596701 | 0.39716 | 0.591662 | 0.619854 | 0.416619 | 0.607161 | 0.4038 |
+| noise_wide | 11.7146 | 10.2836 | 12.8036 | 13.6184 | 13.0491 | 9.65391 | 10.0434 | 10.0905 | 13.0435 |
+| noise_narrow | 17.4401 | 15.2047 | 19.0353 | 20.118 | 19.294 | 14.4718 | 15.0093 | 15.1733 | 19.0789 |
+| noise_wide_stretch | 11.7146 | 10.2836 | **missed 12.8036** | **missed 13.6184** | **missed 13.0491** | 9.65391 | 10.0434 | 10.0905 | **missed 13.0435** |
+| hd3_wide | -85.6337 | -85.4683 | -85.9817 | -74.5023 | -76.5897 | -95.0885 | -93.1132 | -87.45 | -84.1261 |
+| pm_wide | 69.5387 | 72.1697 | 66.8854 | 73.129 | 68.3395 | 65.3875 | 71.4643 | 66.407 | 71.9609 |
+| pm_narrow | 71.4009 | 72.8824 | 67.5874 | 78.7449 | 70.7416 | 65.0418 | 71.6142 | 71.9969 | 70.9963 |
+| cmfb_pm_wide | 60.4042 | 62.1969 | 57.7946 | 63.3464 | 59.5137 | 56.4885 | 60.6809 | 58.9424 | 60.8096 |
+| cmfb_pm_narrow | 78.7033 | 88.8681 | 74.9002 | 79.0182 | 74.6116 | 78.513 | 83.2002 | 83.4454 | 79.7747 |
+| startup_wide | 0.739 | 0.9611 | 3.3127 | 1.6576 | 1.4624 | 3.2117 | 2.6907 | 0.5822 | 3.4835 |
+| startup_narrow | 0.3406 | 1.3906 | 7.0427 | 1.0506 | 4.9513 | 2.5807 | 5.667 | 1.5787 | 7.0919 |
+| mode_dm_to_narrow | 0.0366467 | 0.0244901 | 0.0590629 | 0.0579709 | 0.0642058 | 0.0266697 | 0.0264044 | 0.0224398 | 0.0523058 |
+| mode_dm_to_wide | 0.0382764 | 0.0437068 | 0.0341056 | 0.061098 | 0.0401309 | 0.0163966 | 0.0301883 | 0.0390892 | 0.0355789 |
+| mode_cm_to_narrow | 0.0282213 | 0.0197351 | 0.119063 | 0.117971 | 0.124206 | 0.0171295 | 0.0171478 | 0.0207797 | 0.127306 |
+| mode_cm_to_wide | 0.0828638 | 0.070654 | 0.0919089 | 0.105773 | 0.0963525 | 0.0570889 | 0.0648814 | 0.0685419 | 0.100241 |
+| sat_margin_wide | 38.6148 | 38.6433 | 34.1824 | 37.9754 | 31.551 | 33.6151 | 39.908 | 38.6725 | 34.3179 |
+| sat_margin_narrow | 63.5244 | 66.8294 | 68.5948 | 67.5886 | 69.3416 | 44.617 | 48.2809 | 66.9009 | 72.1776 |
+| model_noise_wide | 0.0332925 | 0.0401535 | 0.0244682 | 0.0401808 | 0.0242086 | 0.0247117 | 0.0397982 | 0.0242403 | 0.0414581 |
+| model_noise_narrow | 0.0177458 | 0.042278 | 0.0229983 | 0.0257227 | 0.0175194 | 0.0202866 | 0.0186728 | 0.0489101 | 0.0171264 |
 
-Misses: noise_wide_stretch missed at ff_1p32V_85C (12.8037); noise_wide_stretch missed at ss_1p08V_85C (13.6184); noise_wide_stretch missed at ff_1p08V_85C (13.0499); noise_wide_stretch missed at ff_1p32V_85C_wcs (13.0435); startup_wide missed at ss_1p32V_m40C (17.0339); startup_narrow missed at ss_1p32V_m40C (10.4894).
+Misses: noise_wide_stretch missed at ff_1p32V_85C (12.8036); noise_wide_stretch missed at ss_1p08V_85C (13.6184); noise_wide_stretch missed at ff_1p08V_85C (13.0491); noise_wide_stretch missed at ff_1p32V_85C_wcs (13.0435).
 
 ### Figures
 
@@ -69,9 +72,9 @@ Misses: noise_wide_stretch missed at ff_1p32V_85C (12.8037); noise_wide_stretch 
 | Figure | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|---|
 | gain_wide_db | 12 | 12.25 | 11.7 | 12.3 | 11.7 | 11.64 | 12.25 | 11.64 | 12.3 |
-| fc_wide_mhz | 4.915 | 4.156 | 5.917 | 3.934 | 5.84 | 6.259 | 4.212 | 6.12 | 4.024 |
+| fc_wide_mhz | 4.915 | 4.156 | 5.917 | 3.934 | 5.839 | 6.259 | 4.212 | 6.12 | 4.024 |
 | gain_narrow_db | 12 | 12.25 | 11.71 | 12.3 | 11.71 | 11.65 | 12.25 | 11.65 | 12.3 |
-| fc_narrow_mhz | 0.4919 | 0.4115 | 0.5967 | 0.3972 | 0.5917 | 0.6199 | 0.4166 | 0.6074 | 0.4038 |
+| fc_narrow_mhz | 0.4919 | 0.4114 | 0.5967 | 0.3972 | 0.5917 | 0.6199 | 0.4166 | 0.6072 | 0.4038 |
 
 #### noise
 
@@ -84,115 +87,134 @@ Misses: noise_wide_stretch missed at ff_1p32V_85C (12.8037); noise_wide_stretch 
 
 | Figure | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| hd3_dbc | -85.49 | -85.26 | -86.02 | -74.5 | -77.17 | -95.01 | -92.8 | -87.26 | -84.17 |
+| hd3_dbc | -85.63 | -85.47 | -85.98 | -74.5 | -76.59 | -95.09 | -93.11 | -87.45 | -84.13 |
 
 #### loop
 
 | Figure | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| pm_wide_deg | 69.55 | 72.19 | 66.88 | 73.13 | 68.3 | 65.41 | 71.53 | 66.42 | 71.96 |
-| pm_wide_ugf_mhz | 89.38 | 90.35 | 88.28 | 67.14 | 80.82 | 121.5 | 102 | 101 | 78.93 |
-| pm_narrow_deg | 71.4 | 75.29 | 67.55 | 78.65 | 70.7 | 65.05 | 71.35 | 74.34 | 70.96 |
-| pm_narrow_ugf_mhz | 20.22 | 28.64 | 20.16 | 14.6 | 18.38 | 29.62 | 23.7 | 31.16 | 17.75 |
-| cmfb_pm_wide_deg | 59.97 | 61.71 | 57.04 | 62.64 | 58.11 | 56.13 | 61.31 | 58.44 | 60.06 |
-| cmfb_pm_wide_ugf_mhz | 31.85 | 30.1 | 31.69 | 23.03 | 28.45 | 44.08 | 35.07 | 33.83 | 28.44 |
-| cmfb_pm_narrow_deg | 77.74 | 86.72 | 73.78 | 78.16 | 73.47 | 77.51 | 82.14 | 81.33 | 78.83 |
-| cmfb_pm_narrow_ugf_mhz | 4.66 | 4.408 | 4.902 | 3.266 | 4.465 | 7.031 | 5.07 | 5.104 | 4.247 |
-| cmfb_tail_vsd_wide_v | 0.4503 | 0.299 | 0.6118 | 0.3512 | 0.4351 | 0.5537 | 0.4749 | 0.2988 | 0.6119 |
-| cmfb_tail_vsd_narrow_v | 0.5026 | 0.3416 | 0.6728 | 0.4111 | 0.4953 | 0.5985 | 0.5183 | 0.3414 | 0.673 |
+| pm_wide_deg | 69.54 | 72.17 | 66.89 | 73.13 | 68.34 | 65.39 | 71.46 | 66.41 | 71.96 |
+| pm_wide_ugf_mhz | 89.37 | 90.33 | 88.28 | 67.14 | 80.8 | 121.5 | 102 | 101 | 78.93 |
+| pm_narrow_deg | 71.4 | 72.88 | 67.59 | 78.74 | 70.74 | 65.04 | 71.61 | 72 | 71 |
+| pm_narrow_ugf_mhz | 20.21 | 30.33 | 20.18 | 14.62 | 18.4 | 29.61 | 23.77 | 33.16 | 17.75 |
+| cmfb_pm_wide_deg | 60.4 | 62.2 | 57.79 | 63.35 | 59.51 | 56.49 | 60.68 | 58.94 | 60.81 |
+| cmfb_pm_wide_ugf_mhz | 32.33 | 30.65 | 31.87 | 23.15 | 28.08 | 45.06 | 37.14 | 34.47 | 28.57 |
+| cmfb_pm_narrow_deg | 78.7 | 88.87 | 74.9 | 79.02 | 74.61 | 78.51 | 83.2 | 83.45 | 79.77 |
+| cmfb_pm_narrow_ugf_mhz | 4.696 | 4.595 | 4.831 | 3.285 | 4.317 | 7.104 | 5.485 | 5.294 | 4.177 |
+| cmfb_tail_vsd_wide_v | 0.4484 | 0.296 | 0.6122 | 0.3512 | 0.4401 | 0.5507 | 0.4644 | 0.2957 | 0.6124 |
+| cmfb_tail_vsd_narrow_v | 0.5017 | 0.3381 | 0.6758 | 0.4099 | 0.5013 | 0.5979 | 0.5096 | 0.3379 | 0.676 |
 
 #### startup
 
 | Figure | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| cm_offset_wide_mv | -4.086 | -6.638 | -2.321 | -1.546 | 8.109 | -2.39 | -17.03 | -6.258 | -2.497 |
-| cm_error_wide_mv | 4.086 | 6.638 | 2.321 | 1.546 | 8.109 | 2.39 | 17.03 | 6.258 | 2.497 |
-| cm_offset_narrow_mv | -1.283 | -4.99 | -1.404 | -3.132 | 6.505 | 1.503 | -10.49 | -4.797 | -1.457 |
-| cm_error_narrow_mv | 1.283 | 4.99 | 1.404 | 3.132 | 6.505 | 1.503 | 10.49 | 4.797 | 1.457 |
+| cm_offset_wide_mv | -0.739 | -0.9611 | -3.313 | -1.658 | -1.462 | 3.212 | 2.691 | -0.5822 | -3.483 |
+| cm_error_wide_mv | 0.739 | 0.9611 | 3.313 | 1.658 | 1.462 | 3.212 | 2.691 | 0.5822 | 3.483 |
+| cm_offset_narrow_mv | 0.3406 | 1.391 | -7.043 | -1.051 | -4.951 | 2.581 | 5.667 | 1.579 | -7.092 |
+| cm_error_narrow_mv | 0.3406 | 1.391 | 7.043 | 1.051 | 4.951 | 2.581 | 5.667 | 1.579 | 7.092 |
 
 #### mode
 
 | Figure | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| dm_to_narrow_us | 0.02764 | 0.04428 | 0.085 | 0.03985 | 0.06144 | 0.01145 | 0.02104 | 0.04558 | 0.0425 |
-| dm_to_wide_us | 0.03627 | 0.04489 | 0.02271 | 0.05909 | 0.0361 | 0.01469 | 0.03033 | 0.04025 | 0.02332 |
-| cm_to_narrow_us | 0.1358 | 0.1293 | 0.135 | 0.1748 | 0.141 | 0.09601 | 0.1193 | 0.1156 | 0.1475 |
-| cm_to_wide_us | 0.0677 | 0.06144 | 0.07004 | 0.07619 | 0.07266 | 0.05198 | 0.05969 | 0.05926 | 0.07487 |
+| dm_to_narrow_us | 0.03665 | 0.02449 | 0.05906 | 0.05797 | 0.06421 | 0.02667 | 0.0264 | 0.02244 | 0.05231 |
+| dm_to_wide_us | 0.03828 | 0.04371 | 0.03411 | 0.0611 | 0.04013 | 0.0164 | 0.03019 | 0.03909 | 0.03558 |
+| cm_to_narrow_us | 0.02822 | 0.01974 | 0.1191 | 0.118 | 0.1242 | 0.01713 | 0.01715 | 0.02078 | 0.1273 |
+| cm_to_wide_us | 0.08286 | 0.07065 | 0.09191 | 0.1058 | 0.09635 | 0.05709 | 0.06488 | 0.06854 | 0.1002 |
 
 #### supply
 
 | Figure | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| idd_wide_ma | 2.148 | 1.912 | 2.347 | 1.963 | 2.127 | 2.364 | 2.181 | 1.915 | 2.343 |
-| idd_narrow_ma | 0.727 | 0.6224 | 0.8163 | 0.6639 | 0.7427 | 0.8048 | 0.7087 | 0.6257 | 0.8123 |
+| idd_wide_ma | 2.172 | 1.934 | 2.372 | 1.984 | 2.148 | 2.392 | 2.212 | 1.937 | 2.368 |
+| idd_narrow_ma | 0.7369 | 0.6318 | 0.8259 | 0.6729 | 0.7506 | 0.8156 | 0.7216 | 0.6351 | 0.8219 |
 
 #### op
 
 | Figure | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| xmsa_wide_mv | 128.5 | 203 | 34.18 | 88.86 | 31.48 | 170.9 | 252.1 | 202.9 | 34.31 |
-| xmsb_wide_mv | 128.5 | 203 | 34.18 | 88.86 | 31.48 | 170.9 | 252.1 | 202.9 | 34.31 |
-| xmca_wide_mv | 139 | 216.3 | 41.84 | 103.5 | 42.11 | 178.7 | 262.5 | 216.3 | 41.92 |
-| xmcb_wide_mv | 139 | 216.3 | 41.84 | 103.5 | 42.11 | 178.7 | 262.5 | 216.3 | 41.92 |
-| xmna_wide_mv | 86.18 | 148.9 | 54.26 | 117.9 | 61.92 | 64.89 | 95.26 | 147.8 | 56.03 |
-| xmnb_wide_mv | 86.18 | 148.9 | 54.26 | 117.9 | 61.92 | 64.89 | 95.26 | 147.8 | 56.03 |
-| xmda_wide_mv | 312.7 | 290.9 | 334.6 | 232.8 | 238.6 | 397 | 386.1 | 291.9 | 333.3 |
-| xmdb_wide_mv | 312.7 | 290.9 | 334.6 | 232.8 | 238.6 | 397 | 386.1 | 291.9 | 333.3 |
-| xmwa_wide_mv | 310.9 | 288.9 | 332.6 | 230.3 | 236.3 | 395.6 | 384.6 | 290 | 331.3 |
-| xmwb_wide_mv | 310.9 | 288.9 | 332.6 | 230.3 | 236.3 | 395.6 | 384.6 | 290 | 331.3 |
-| xmtail_wide_mv | 198.9 | 67.3 | 348.5 | 57.55 | 142.6 | 350.9 | 271.2 | 65.23 | 351.7 |
-| xminp_wide_mv | 316.8 | 364.4 | 285.6 | 305.2 | 271.4 | 325.4 | 332.3 | 366.5 | 282.1 |
-| xminn_wide_mv | 316.8 | 364.4 | 285.6 | 305.2 | 271.4 | 325.4 | 332.3 | 366.5 | 282.1 |
-| xmpa_wide_mv | 237 | 130 | 353.9 | 37.98 | 134.9 | 441.2 | 347.3 | 131.1 | 352.1 |
-| xmpb_wide_mv | 237 | 130 | 353.9 | 37.98 | 134.9 | 441.2 | 347.3 | 131.1 | 352.1 |
-| xmta_wide_mv | 38.61 | 38.63 | 38.18 | 39.59 | 36.05 | 33.61 | 39.88 | 38.66 | 38.15 |
-| xmtb_wide_mv | 38.61 | 38.63 | 38.18 | 39.59 | 36.05 | 33.61 | 39.88 | 38.66 | 38.15 |
-| xmla_wide_mv | 383 | 364.2 | 413.5 | 292.2 | 282.3 | 475.5 | 494.5 | 363.8 | 413.7 |
-| xmlb_wide_mv | 383 | 364.2 | 413.5 | 292.2 | 282.3 | 475.5 | 494.5 | 363.8 | 413.7 |
-| xmt_wide_mv | 288.5 | 169.4 | 424.1 | 171.1 | 250.6 | 414.1 | 341.8 | 169.3 | 424.2 |
-| xms_wide_mv | 158.7 | 192.1 | 116.6 | 93.85 | 75.96 | 224 | 233.6 | 192.4 | 116.5 |
-| xmr_wide_mv | 163.9 | 200 | 120 | 96.18 | 66.88 | 227.1 | 253.6 | 199.9 | 120 |
-| margin_wide_mv | 38.61 | 38.63 | 34.18 | 37.98 | 31.48 | 33.61 | 39.88 | 38.66 | 34.31 |
-| stage1_cm_wide_v | 0.5682 | 0.6284 | 0.5123 | 0.6097 | 0.5064 | 0.5331 | 0.6355 | 0.6272 | 0.5142 |
-| xmsa_narrow_mv | 214.8 | 296.2 | 98.67 | 186.3 | 95.03 | 243.7 | 345.1 | 295.9 | 99.16 |
-| xmsb_narrow_mv | 214.8 | 296.2 | 98.67 | 186.3 | 95.03 | 243.7 | 345.1 | 295.9 | 99.16 |
-| xmca_narrow_mv | 222.1 | 305 | 103.8 | 195.6 | 101.7 | 249.4 | 353.1 | 304.8 | 104.3 |
-| xmcb_narrow_mv | 222.1 | 305 | 103.8 | 195.6 | 101.7 | 249.4 | 353.1 | 304.8 | 104.3 |
-| xmna_narrow_mv | 63.8 | 104 | 67.59 | 96.77 | 79 | 44.8 | 50.58 | 100.1 | 74.13 |
-| xmnb_narrow_mv | 63.8 | 104 | 67.59 | 96.77 | 79 | 44.8 | 50.58 | 100.1 | 74.13 |
-| xmda_narrow_mv | 315.2 | 294.3 | 334.7 | 228 | 231.6 | 403.2 | 397.4 | 296.9 | 330.4 |
-| xmdb_narrow_mv | 315.2 | 294.3 | 334.7 | 228 | 231.6 | 403.2 | 397.4 | 296.9 | 330.4 |
-| xmtail_narrow_mv | 292.2 | 146 | 452.9 | 157.9 | 242.6 | 435.5 | 355.2 | 143.9 | 456.2 |
-| xminp_narrow_mv | 252.3 | 289.1 | 247.4 | 231.1 | 230.7 | 273.1 | 260.4 | 291.4 | 243.6 |
-| xminn_narrow_mv | 252.3 | 289.1 | 247.4 | 231.1 | 230.7 | 273.1 | 260.4 | 291.4 | 243.6 |
-| xmpa_narrow_mv | 272.9 | 163.2 | 393.8 | 67.18 | 163 | 481.8 | 389.6 | 167.4 | 386.9 |
-| xmpb_narrow_mv | 272.9 | 163.2 | 393.8 | 67.18 | 163 | 481.8 | 389.6 | 167.4 | 386.9 |
-| xmta_narrow_mv | 70.72 | 66.81 | 72.25 | 74.9 | 69.38 | 62.39 | 69.13 | 66.88 | 72.19 |
-| xmtb_narrow_mv | 70.72 | 66.81 | 72.25 | 74.9 | 69.38 | 62.39 | 69.13 | 66.88 | 72.19 |
-| xmla_narrow_mv | 472.4 | 444.7 | 510.8 | 389.4 | 377 | 558.5 | 575.7 | 444.6 | 510.9 |
-| xmlb_narrow_mv | 472.4 | 444.7 | 510.8 | 389.4 | 377 | 558.5 | 575.7 | 444.6 | 510.9 |
-| xmt_narrow_mv | 369.2 | 236.5 | 515.7 | 259.9 | 339.8 | 486.1 | 411.5 | 236.5 | 515.8 |
-| xms_narrow_mv | 217.3 | 237.1 | 187.1 | 157.1 | 139.2 | 274.8 | 287.2 | 237.3 | 187.1 |
-| xmr_narrow_mv | 218.9 | 242.4 | 189 | 160.7 | 132.7 | 273.5 | 298.4 | 242.4 | 189 |
-| margin_narrow_mv | 63.8 | 66.81 | 67.59 | 67.18 | 69.38 | 44.8 | 50.58 | 66.88 | 72.19 |
-| stage1_cm_narrow_v | 0.5688 | 0.6256 | 0.5138 | 0.6153 | 0.5155 | 0.5296 | 0.6279 | 0.6215 | 0.5208 |
+| xmsa_wide_mv | 128.5 | 203 | 34.18 | 88.86 | 31.55 | 170.9 | 252 | 202.9 | 34.32 |
+| xmsb_wide_mv | 128.5 | 203 | 34.18 | 88.86 | 31.55 | 170.9 | 252 | 202.9 | 34.32 |
+| xmca_wide_mv | 139 | 216.3 | 41.85 | 103.5 | 42.13 | 178.7 | 262.5 | 216.4 | 41.93 |
+| xmcb_wide_mv | 139 | 216.3 | 41.85 | 103.5 | 42.13 | 178.7 | 262.5 | 216.4 | 41.93 |
+| xmna_wide_mv | 85.88 | 148.4 | 54.34 | 117.9 | 62.93 | 64.46 | 93.8 | 147.3 | 56.11 |
+| xmnb_wide_mv | 85.88 | 148.4 | 54.34 | 117.9 | 62.93 | 64.46 | 93.8 | 147.3 | 56.11 |
+| xmda_wide_mv | 316.3 | 296.9 | 333.6 | 232.7 | 228.5 | 403 | 406.9 | 298 | 332.3 |
+| xmdb_wide_mv | 316.3 | 296.9 | 333.6 | 232.7 | 228.5 | 403 | 406.9 | 298 | 332.3 |
+| xmwa_wide_mv | 314.5 | 295 | 331.7 | 230.3 | 226.2 | 401.6 | 405.4 | 296.1 | 330.3 |
+| xmwb_wide_mv | 314.5 | 295 | 331.7 | 230.3 | 226.2 | 401.6 | 405.4 | 296.1 | 330.3 |
+| xmtail_wide_mv | 198.2 | 66.23 | 348.7 | 57.56 | 144.5 | 349.7 | 267.4 | 64.09 | 351.9 |
+| xminp_wide_mv | 317.5 | 365.5 | 285.4 | 305.2 | 269.4 | 326.6 | 336.2 | 367.7 | 282 |
+| xminn_wide_mv | 317.5 | 365.5 | 285.4 | 305.2 | 269.4 | 326.6 | 336.2 | 367.7 | 282 |
+| xmpa_wide_mv | 237.3 | 130.5 | 353.9 | 37.98 | 133.9 | 441.7 | 348.8 | 131.6 | 352 |
+| xmpb_wide_mv | 237.3 | 130.5 | 353.9 | 37.98 | 133.9 | 441.7 | 348.8 | 131.6 | 352 |
+| xmta_wide_mv | 38.61 | 38.64 | 38.18 | 39.59 | 36.02 | 33.62 | 39.91 | 38.67 | 38.15 |
+| xmtb_wide_mv | 38.61 | 38.64 | 38.18 | 39.59 | 36.02 | 33.62 | 39.91 | 38.67 | 38.15 |
+| xmla_wide_mv | 379.5 | 358.4 | 414.4 | 292.3 | 291.8 | 469.8 | 474.7 | 358 | 414.6 |
+| xmlb_wide_mv | 379.5 | 358.4 | 414.4 | 292.3 | 291.8 | 469.8 | 474.7 | 358 | 414.6 |
+| xmt_wide_mv | 286.2 | 165.4 | 424.8 | 171.1 | 257 | 410.1 | 327.8 | 165.3 | 424.8 |
+| xms_wide_mv | 160.5 | 195.2 | 116.2 | 93.82 | 70.81 | 227.1 | 244.4 | 195.6 | 116 |
+| xmr_wide_mv | 161.8 | 196.7 | 120.7 | 96.3 | 73 | 223.8 | 241.6 | 196.7 | 120.7 |
+| margin_wide_mv | 38.61 | 38.64 | 34.18 | 37.98 | 31.55 | 33.62 | 39.91 | 38.67 | 34.32 |
+| stage1_cm_wide_v | 0.5679 | 0.6279 | 0.5124 | 0.6097 | 0.5075 | 0.5327 | 0.634 | 0.6267 | 0.5143 |
+| xmsa_narrow_mv | 214.7 | 296.1 | 98.75 | 186.3 | 95.19 | 243.7 | 345 | 295.9 | 99.23 |
+| xmsb_narrow_mv | 214.7 | 296.1 | 98.75 | 186.3 | 95.19 | 243.7 | 345 | 295.9 | 99.23 |
+| xmca_narrow_mv | 222.1 | 304.9 | 103.9 | 195.6 | 101.8 | 249.4 | 353 | 304.7 | 104.3 |
+| xmcb_narrow_mv | 222.1 | 304.9 | 103.9 | 195.6 | 101.8 | 249.4 | 353 | 304.7 | 104.3 |
+| xmna_narrow_mv | 63.52 | 103 | 68.59 | 96.38 | 81.23 | 44.62 | 48.28 | 98.95 | 75.01 |
+| xmnb_narrow_mv | 63.52 | 103 | 68.59 | 96.38 | 81.23 | 44.62 | 48.28 | 98.95 | 75.01 |
+| xmda_narrow_mv | 317.1 | 301.4 | 328.5 | 230.4 | 218.8 | 404.5 | 415.1 | 304.1 | 324.3 |
+| xmdb_narrow_mv | 317.1 | 301.4 | 328.5 | 230.4 | 218.8 | 404.5 | 415.1 | 304.1 | 324.3 |
+| xmtail_narrow_mv | 291.9 | 144.8 | 454.1 | 157.5 | 244.9 | 435.2 | 352.1 | 142.6 | 457.3 |
+| xminp_narrow_mv | 252.7 | 290.4 | 246.2 | 231.6 | 228.3 | 273.3 | 263.7 | 292.8 | 242.5 |
+| xminn_narrow_mv | 252.7 | 290.4 | 246.2 | 231.6 | 228.3 | 273.3 | 263.7 | 292.8 | 242.5 |
+| xmpa_narrow_mv | 273.2 | 164.3 | 392.7 | 67.59 | 160.6 | 482 | 392 | 168.5 | 385.9 |
+| xmpb_narrow_mv | 273.2 | 164.3 | 392.7 | 67.59 | 160.6 | 482 | 392 | 168.5 | 385.9 |
+| xmta_narrow_mv | 70.72 | 66.83 | 72.24 | 74.91 | 69.34 | 62.39 | 69.16 | 66.9 | 72.18 |
+| xmtb_narrow_mv | 70.72 | 66.83 | 72.24 | 74.91 | 69.34 | 62.39 | 69.16 | 66.9 | 72.18 |
+| xmla_narrow_mv | 470.7 | 438.3 | 516.4 | 387.3 | 388.4 | 557.3 | 559.5 | 438.1 | 516.4 |
+| xmlb_narrow_mv | 470.7 | 438.3 | 516.4 | 387.3 | 388.4 | 557.3 | 559.5 | 438.1 | 516.4 |
+| xmt_narrow_mv | 368 | 232.3 | 519.3 | 258.5 | 347.1 | 485.4 | 400.6 | 232.2 | 519.4 |
+| xms_narrow_mv | 218.3 | 240.6 | 184.1 | 158.3 | 133 | 275.5 | 296 | 240.8 | 184.1 |
+| xmr_narrow_mv | 218.2 | 239.5 | 192 | 159.7 | 138.4 | 273.1 | 290.3 | 239.4 | 191.9 |
+| margin_narrow_mv | 63.52 | 66.83 | 68.59 | 67.59 | 69.34 | 44.62 | 48.28 | 66.9 | 72.18 |
+| stage1_cm_narrow_v | 0.5685 | 0.6246 | 0.5149 | 0.6149 | 0.5179 | 0.5294 | 0.6255 | 0.6203 | 0.5217 |
 
 #### offset
 
 | Figure | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| vos_mv | -8.341e-10 | 2.43e-09 | -4.226e-10 | 1.94e-09 | -1.434e-09 | -9.017e-09 | 1.154e-08 | -9.617e-09 | -3.523e-10 |
+| vos_mv | -1.674e-08 | -1.527e-10 | 2.661e-09 | 3.2e-08 | 6.245e-11 | -2.464e-09 | 3.489e-08 | 6.427e-09 | 2.88e-09 |
+
+#### model
+
+| Figure | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| gain_wide_db | 12 | 12.25 | 11.7 | 12.31 | 11.7 | 11.65 | 12.26 | 11.65 | 12.3 |
+| fc_wide_mhz | 4.868 | 4.121 | 5.852 | 3.898 | 5.773 | 6.195 | 4.179 | 6.052 | 3.99 |
+| gbw_wide_mhz | 139.1 | 134.1 | 145.5 | 103.4 | 134.1 | 193.4 | 150.1 | 162.5 | 120 |
+| fc_transistor_wide_mhz | 4.912 | 4.153 | 5.914 | 3.932 | 5.839 | 6.258 | 4.209 | 6.115 | 4.022 |
+| noise_model_wide_uv | 27.88 | 22.9 | 32.85 | 29.35 | 33.21 | 25.59 | 22.62 | 26.46 | 28.34 |
+| noise_transistor_wide_uv | 27.78 | 22.79 | 32.76 | 29.21 | 33.12 | 25.52 | 22.51 | 26.39 | 28.21 |
+| noise_wide_error_db | 0.03329 | 0.04015 | 0.02447 | 0.04018 | 0.02421 | 0.02471 | 0.0398 | 0.02424 | 0.04146 |
+| gain_narrow_db | 11.99 | 12.23 | 11.71 | 12.28 | 11.7 | 11.65 | 12.25 | 11.63 | 12.3 |
+| fc_narrow_mhz | 0.494 | 0.4142 | 0.5984 | 0.3998 | 0.5949 | 0.6216 | 0.4178 | 0.6122 | 0.4048 |
+| gbw_narrow_mhz | 31.96 | 28.57 | 33.69 | 23.11 | 31.17 | 45.41 | 34.33 | 34.74 | 27.73 |
+| fc_transistor_narrow_mhz | 0.4917 | 0.4111 | 0.5964 | 0.3971 | 0.5914 | 0.6195 | 0.4163 | 0.6067 | 0.4036 |
+| noise_model_narrow_uv | 13.55 | 11.23 | 15.7 | 14.49 | 15.82 | 12.18 | 11.17 | 12.71 | 13.81 |
+| noise_transistor_narrow_uv | 13.52 | 11.18 | 15.66 | 14.45 | 15.79 | 12.15 | 11.15 | 12.64 | 13.78 |
+| noise_narrow_error_db | 0.01775 | 0.04228 | 0.023 | 0.02572 | 0.01752 | 0.02029 | 0.01867 | 0.04891 | 0.01713 |
 
 #### mode_tone
 
 | Figure | tt | ss_1p08V_m40C | ff_1p32V_85C | ss_1p08V_85C | ff_1p08V_85C | ff_1p32V_m40C | ss_1p32V_m40C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| out_cm_excursion_to_narrow_mv | 159.1 | 138.2 | 174.8 | 166.8 | 163.5 | 150 | 153.3 | 135.6 | 179.2 |
-| in_cm_excursion_to_narrow_mv | 147 | 125.3 | 167.2 | 148.8 | 149.4 | 142.3 | 143.3 | 120.4 | 171.7 |
-| out_cm_recovery_to_narrow_us | 0.1352 | 0.125 | 0.1357 | 0.1749 | 0.1414 | 0.09619 | 0.1202 | 0.1145 | 0.15 |
-| out_cm_excursion_to_wide_mv | -116.4 | -99.62 | -131.3 | -124.5 | -124.3 | -113.1 | -110.7 | -96.81 | -135 |
-| in_cm_excursion_to_wide_mv | -111.6 | -90.58 | -125.4 | -112 | -116.8 | -109.4 | -107.5 | -87.22 | -130.4 |
-| out_cm_recovery_to_wide_us | 0.06705 | 0.05948 | 0.06879 | 0.07888 | 0.0689 | 0.05058 | 0.05873 | 0.0583 | 0.07202 |
+| out_cm_excursion_to_narrow_mv | 146.6 | 131.3 | 162.4 | 159.8 | 155.2 | 133.3 | 137.6 | 128.5 | 168 |
+| in_cm_excursion_to_narrow_mv | 138.5 | 115.5 | 156.5 | 140.9 | 144 | 129.1 | 132 | 111.9 | 162.6 |
+| out_cm_recovery_to_narrow_us | 0.02716 | 0.01663 | 0.1188 | 0.1152 | 0.1257 | 0.0191 | 0.01717 | 0.02133 | 0.1247 |
+| out_cm_excursion_to_wide_mv | -109.7 | -96.67 | -122.6 | -121.6 | -121.4 | -97.96 | -99.1 | -93.6 | -126.9 |
+| in_cm_excursion_to_wide_mv | -97.94 | -87.04 | -109 | -107.5 | -105.5 | -89.46 | -91.12 | -81.81 | -115.5 |
+| out_cm_recovery_to_wide_us | 0.08095 | 0.07414 | 0.09187 | 0.1078 | 0.09679 | 0.05722 | 0.06679 | 0.07062 | 0.1003 |
 
 ## Mismatch
 
@@ -200,9 +222,9 @@ Fixed-seed mismatch samples of sg13_lv MOS and rppd, with aw_core extracted from
 
 | Bench | Corner | Samples | Figure | Mean | Sigma | Worst | Command |
 |---|---|---|---|---|---|---|---|
-| offset | ss_1p08V_m40C | 30 | vos_mv | -0.3628 | 0.8547 | -2.396 | `signoff sim crossings/crossings.toml offset --corner ss_1p08V_m40C --samples 30 --out build/mismatch/offset_ss_1p08V_m40C` |
-| offset | ff_1p32V_85C | 30 | vos_mv | -0.3943 | 0.821 | -2.45 | `signoff sim crossings/crossings.toml offset --corner ff_1p32V_85C --samples 30 --out build/mismatch/offset_ff_1p32V_85C` |
-| startup | tt | 30 | cm_error_narrow_mv | 8.799 | 9.25 | 36.77 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |
-| startup | tt | 30 | cm_error_wide_mv | 7.689 | 8.102 | 29.22 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |
-| startup | tt | 30 | cm_offset_narrow_mv | -1.3 | 12.8 | -36.77 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |
-| startup | tt | 30 | cm_offset_wide_mv | -2.19 | 11.04 | -29.22 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |
+| offset | ss_1p08V_m40C | 30 | vos_mv | -0.3491 | 1.022 | -2.985 | `signoff sim crossings/crossings.toml offset --corner ss_1p08V_m40C --samples 30 --out build/mismatch/offset_ss_1p08V_m40C` |
+| offset | ff_1p32V_85C | 30 | vos_mv | -0.3098 | 1.002 | -2.895 | `signoff sim crossings/crossings.toml offset --corner ff_1p32V_85C --samples 30 --out build/mismatch/offset_ff_1p32V_85C` |
+| startup | tt | 30 | cm_error_narrow_mv | 9.65 | 8.05 | 30.82 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |
+| startup | tt | 30 | cm_error_wide_mv | 8.337 | 7.025 | 27.2 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |
+| startup | tt | 30 | cm_offset_narrow_mv | -0.2104 | 12.69 | -30.82 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |
+| startup | tt | 30 | cm_offset_wide_mv | -1.151 | 10.95 | -27.2 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |

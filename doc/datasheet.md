@@ -42,9 +42,9 @@ The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/
 
 A mode edge switches the narrow bank in or out, switches three quarters of the second stage at their sources, changes the Miller capacitance and moves every bias line to the other mode's current. The idle bank is held at its own virtual ground by a linear rhigh keeper, so it is connected at the right voltage and the differential output has nothing to recover.
 
-- With a held DC input, the differential output is within 1% of its final value in under 0.1 us after an edge in either direction, and the output common mode is within 10 mV in under 0.2 us. The figures per corner are in the table above (rows "DM settling" and "CM settling", transistors, extracted core, from the mode bench).
-- The output common mode moves by up to about 180 mV for about 50 ns after an edge, because the bias lines switch with the mode. A 1 MHz tone at 0.6 Vppd present during the edge adds nothing to this: at tt the excursion is 159 mV with the tone against 158 mV with a held input (bench mode_tone of crossings/crossings.toml, from `make crossings`, transistors, extracted core). At every corner and crossing the output CM is back within 10 mV in 0.18 us at most.
-- The mode control decodes the pin within about 1.3 ns at the slow Liberty corner (routed netlist, OpenSTA), which is small against the analog settling. A system that must not see the CM excursion should blank the following stage for 0.5 us after a mode edge.
+- With a held DC input, the differential output is within 1% of its final value in under 0.07 us after an edge in either direction, and the output common mode is within 10 mV in under 0.13 us, over the corners and the crossings (rows "DM settling" and "CM settling" above for the corners, doc/crossings.md for the crossings, transistors, extracted core).
+- The output common mode jumps for about 20 ns after an edge, because the bias lines switch with the mode: at tt by +146 mV into narrow mode and -110 mV into wide mode with a held input (mode bench). A 1 MHz tone at 0.6 Vppd present during the edge adds nothing to this: +147 and -110 mV at tt (bench mode_tone of crossings/crossings.toml). Over the corners and crossings the jump with the tone is at most +168 mV and -127 mV (ff devices with high R and C), and the output CM is back within 10 mV in 0.13 us at most (`make crossings`, transistors, extracted core).
+- The mode control decodes the pin in 1.2 to 1.3 ns at the slow Liberty corner and 0.5 to 0.6 ns at the fast one, with output edges of 0.24 to 0.74 ns into the switch gates (routed netlist, OpenSTA). This is small against the analog settling. A system that must not see the CM jump should ignore the following stage's output for 0.2 us after a mode edge.
 
 ![Mode edges](plots/mode_edges.png)
 
@@ -70,12 +70,12 @@ The model leaves out the capacitance at the virtual ground and the network's par
 ## Output common mode and offset
 
 - The output CM error after a supply ramp is in the table above (rows "Output CM error", without mismatch).
-- Under mismatch, 30 fixed-seed samples at tt give an output CM error with a sigma of 11.0 mV (wide) and 12.8 mV (narrow), worst 36.8 mV (`make mismatch`, doc/crossings.md, transistors, extracted core). The CMFB pair's offset reaches the output multiplied by the sense ratio of about 1.8.
-- The untrimmed input-referred offset has a sigma of 0.80 mV at tt (row offset_sigma) and 0.85 and 0.82 mV at ss and ff (`make mismatch`).
+- Under mismatch, 30 fixed-seed samples at tt give an output CM error with a sigma of 11.0 mV (wide) and 12.7 mV (narrow), worst 30.8 mV (`make mismatch`, doc/crossings.md, transistors, extracted core). The CMFB pair's offset reaches the output multiplied by the sense ratio of about 1.8.
+- The untrimmed input-referred offset has a sigma of 1.02 mV at tt (row offset_sigma), and 1.02 and 1.00 mV at ss and ff (`make mismatch`).
 
 ## Supply current
 
-The supply current is in the table above (rows "Supply current", tt). It follows the supply and temperature: in narrow mode it reaches 0.816 mA at ff 1.32 V 85 C (doc/crossings.md).
+The supply current is in the table above (rows "Supply current", tt). It follows the supply and temperature: in narrow mode it reaches 0.826 mA at ff 1.32 V 85 C and in wide mode 2.39 mA at ff 1.32 V -40 C (doc/crossings.md). The specification holds it at tt only.
 
 ## Crossings
 
@@ -88,9 +88,13 @@ The supply current is in the table above (rows "Supply current", tt). It follows
 | Noise, wide at 2 MHz | 13.6 nV/rtHz | ss 1.08 V 85 C |
 | Noise, narrow at 200 kHz | 20.1 nV/rtHz | ss 1.08 V 85 C |
 | HD3, wide | -74.5 dBc | ss 1.08 V 85 C |
-| Loop phase margin | 65.1 deg | ff 1.32 V -40 C, narrow |
-| CM loop phase margin | 56.1 deg | ff 1.32 V -40 C, wide |
-| Output CM error | 17.0 mV | ss 1.32 V -40 C, wide |
+| Loop phase margin | 65.0 deg | ff 1.32 V -40 C, narrow |
+| CM loop phase margin | 56.5 deg | ff 1.32 V -40 C, wide |
+| Output CM error after the supply ramp | 7.1 mV | ff devices with high R and C, narrow |
+| Supply current, narrow | 0.826 mA | ff 1.32 V 85 C |
+| Saturation margin | 31.6 mV (wide), 44.6 mV (narrow) | ff 1.08 V 85 C, ff 1.32 V -40 C |
+
+Every binding row holds at every crossing. The stretch row for wide-mode noise (12 nV/rtHz) is missed at every hot crossing.
 
 ## Layout
 
