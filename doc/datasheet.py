@@ -32,6 +32,8 @@ CHARACTERISTICS = [
     ("CM loop phase margin", "", [("wide", "cmfb_pm_wide"), ("narrow", "cmfb_pm_narrow")], EXTRACTED),
     ("Output CM error", "20 us after a 10 us supply ramp",
      [("wide", "startup_wide"), ("narrow", "startup_narrow")], EXTRACTED),
+    ("Output CM error, ss devices at 1.32 V -40 C", "20 us after a 10 us supply ramp, shown as Typ",
+     [("wide", "startup_wide_ss_1p32V"), ("narrow", "startup_narrow_ss_1p32V")], EXTRACTED),
     ("DM settling after a mode change", "to 1%, held DC input, into the mode named",
      [("wide", "mode_dm_to_wide"), ("narrow", "mode_dm_to_narrow")], EXTRACTED),
     ("CM settling after a mode change", "to 10 mV, held DC input, into the mode named",

@@ -19,7 +19,7 @@ In narrow mode three quarters of the second stage are switched off at their sour
 
 ## Results
 
-The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. The verdict of that run is SIGNOFF OPEN: every row that is not met stands in `signoff/pending`.
+The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. The verdict of that run is SIGNOFF PASS, and `signoff/pending` is empty.
 
 <!-- BEGIN results: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Row | Limit | Worst | Unit | Where | Range | Status |
@@ -28,28 +28,28 @@ The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25
 | function_corners | at least 11, at most 13 | 11.67 | dB | ff_1p32V_85C | 11.67 to 12.24 | met |
 | gain_wide | at least 11, at most 13 | 11.7 | dB | ff_1p32V_85C | 11.7 to 12.25 | met |
 | gain_narrow | at least 11, at most 13 | 11.71 | dB | ff_1p32V_85C | 11.71 to 12.25 | met |
-| gain_wide_mismatch | at least 11, at most 13 | 12.01 | dB | tt sample 7 | 11.99 to 12.01 | met |
+| gain_wide_mismatch | at least 11, at most 13 | 11.98 | dB | tt sample 3 | 11.98 to 12 | met |
 | corner_wide | at least 3.3, at most 7.5 | 4.156 | MHz | ss_1p08V_m40C | 4.156 to 5.917 | met |
-| corner_narrow | at least 0.33, at most 0.75 | 0.4115 | MHz | ss_1p08V_m40C | 0.4115 to 0.5967 | met |
+| corner_narrow | at least 0.33, at most 0.75 | 0.4114 | MHz | ss_1p08V_m40C | 0.4114 to 0.5967 | met |
 | noise_wide | at most 16 | 12.8 | nV/rtHz | ff_1p32V_85C | 10.28 to 12.8 | met |
 | noise_narrow | at most 22 | 19.04 | nV/rtHz | ff_1p32V_85C | 15.2 to 19.04 | met |
 | noise_wide_stretch | at most 12 | 12.8 | nV/rtHz | ff_1p32V_85C | 10.28 to 12.8 | missed (stretch) |
-| hd3_wide | at most -50 | -85.26 | dBc | ss_1p08V_m40C | -86.02 to -85.26 | met |
-| pm_wide | at least 55 | 66.88 | deg | ff_1p32V_85C | 66.88 to 72.19 | met |
-| pm_narrow | at least 55 | 67.55 | deg | ff_1p32V_85C | 67.55 to 75.29 | met |
-| cmfb_pm_wide | at least 45 | 57.04 | deg | ff_1p32V_85C | 57.04 to 61.71 | met |
-| cmfb_pm_narrow | at least 45 | 73.78 | deg | ff_1p32V_85C | 73.78 to 86.72 | met |
-| startup_wide | at most 10 | 6.638 | mV | ss_1p08V_m40C | 2.321 to 6.638 | met |
-| startup_narrow | at most 10 | 4.99 | mV | ss_1p08V_m40C | 1.283 to 4.99 | met |
-| mode_dm_to_narrow | at most 5 | 0.08459 | us | ff_1p32V_85C | 0.02747 to 0.08459 | met |
-| mode_dm_to_wide | at most 5 | 0.04488 | us | ss_1p08V_m40C | 0.02371 to 0.04488 | met |
-| mode_cm_to_narrow | at most 5 | 0.1348 | us | tt | 0.1298 to 0.1348 | met |
-| mode_cm_to_wide | at most 5 | 0.07025 | us | ff_1p32V_85C | 0.06027 to 0.07025 | met |
-| idd_wide | at most 3 | 2.148 | mA | tt | 2.148 | met |
-| idd_narrow | at most 0.8 | 0.727 | mA | tt | 0.727 | met |
-| offset_sigma | at most 2 | 0.8029 | mV | tt, sigma of 30 samples | 0.8029 | met (stretch) |
-| model_noise_wide | at most 1.5 | 0.0217 | dB | ff_1p32V_85C | 0.0159 to 0.0217 | met |
-| model_noise_narrow | at most 1.5 | 0.002348 | dB | ff_1p32V_85C | 0.001716 to 0.002348 | met |
+| hd3_wide | at most -50 | -85.47 | dBc | ss_1p08V_m40C | -85.98 to -85.47 | met |
+| pm_wide | at least 55 | 66.89 | deg | ff_1p32V_85C | 66.89 to 72.17 | met |
+| pm_narrow | at least 55 | 67.59 | deg | ff_1p32V_85C | 67.59 to 72.88 | met |
+| cmfb_pm_wide | at least 45 | 57.79 | deg | ff_1p32V_85C | 57.79 to 62.2 | met |
+| cmfb_pm_narrow | at least 45 | 74.9 | deg | ff_1p32V_85C | 74.9 to 88.87 | met |
+| startup_wide | at most 10 | 3.313 | mV | ff_1p32V_85C | 0.739 to 3.313 | met |
+| startup_narrow | at most 10 | 7.043 | mV | ff_1p32V_85C | 0.3406 to 7.043 | met |
+| mode_dm_to_narrow | at most 5 | 0.05906 | us | ff_1p32V_85C | 0.02449 to 0.05906 | met |
+| mode_dm_to_wide | at most 5 | 0.04371 | us | ss_1p08V_m40C | 0.03411 to 0.04371 | met |
+| mode_cm_to_narrow | at most 5 | 0.1191 | us | ff_1p32V_85C | 0.01974 to 0.1191 | met |
+| mode_cm_to_wide | at most 5 | 0.09191 | us | ff_1p32V_85C | 0.07065 to 0.09191 | met |
+| idd_wide | at most 3 | 2.172 | mA | tt | 2.172 | met |
+| idd_narrow | at most 0.8 | 0.7369 | mA | tt | 0.7369 | met |
+| offset_sigma | at most 2 | 1.02 | mV | tt, sigma of 30 samples | 1.02 | met (stretch) |
+| model_noise_wide | at most 1.5 | 0.04015 | dB | ss_1p08V_m40C | 0.02447 to 0.04015 | met |
+| model_noise_narrow | at most 1.5 | 0.04228 | dB | ss_1p08V_m40C | 0.01775 to 0.04228 | met |
 | logic_bench | at most 0 | 0 | count | tt | 0 | met |
 | logic_reset | at most 0 | 0 | count | tt | 0 | met |
 | flow_setup_slow | at least 0 | 1.719 | ns | tt | 1.719 | met |
@@ -57,17 +57,21 @@ The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25
 | flow_hold_slow | at least 0 | 0.9742 | ns | tt | 0.9742 | met |
 | flow_hold_fast | at least 0 | 0.4148 | ns | tt | 0.4148 | met |
 | flow_route | at most 0 | 0 | count | tt | 0 | met |
-| sat_margin_wide | at least 25 | 34.18 | mV | ff_1p32V_85C | 34.18 to 38.63 | met |
-| sat_margin_narrow | at least 25 | 63.8 | mV | tt | 63.8 to 67.59 | met |
-| startup_wide_ss_1p32V | at most 10 | 17.03 | mV | ss_1p08V_m40C vdd=1.32 | 17.03 | missed |
-| startup_narrow_ss_1p32V | at most 10 | 10.49 | mV | ss_1p08V_m40C vdd=1.32 | 10.49 | missed |
+| sat_margin_wide | at least 25 | 34.18 | mV | ff_1p32V_85C | 34.18 to 38.64 | met |
+| sat_margin_narrow | at least 25 | 63.52 | mV | tt | 63.52 to 68.59 | met |
+| startup_wide_ss_1p32V | at most 10 | 2.691 | mV | ss_1p08V_m40C vdd=1.32 | 2.691 | met |
+| startup_narrow_ss_1p32V | at most 10 | 5.667 | mV | ss_1p08V_m40C vdd=1.32 | 5.667 | met |
 <!-- END results -->
 
 The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The last four rows are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach. They were met at the fifth attempt, with a new CMFB tail line in aw_bias (`doc/attempts/startup_ss_1p32V.md`). The stretch row noise_wide_stretch is missed at ff 1.32 V 85 C (12.8 nV/rtHz against 12), and signoff prints it and gates nothing.
 
+The model (`model/`) takes its parameters from block runs at each corner and agrees with transistor .noise on the integrated input noise from 10 kHz to the corner within 0.05 dB (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
+
+Four planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow; the model's narrow corner moves from 0.49 to 0.85 MHz at tt), the first stage's NMOS tap ring left out of the layout (our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
+
 The drawn core has its own configuration, `signoff/aw_core.toml`. Its run on the same day gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 31,232 um2, and core_pm_wide met at every corner (66.9 deg worst at ff 1.32 V 85 C). Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it.
 
-The layout cost is small. At the three corners the extracted core loses 0.4 to 1.0 deg of loop phase margin and up to 1.4 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.1% (`doc/layout_cost.md`).
+The layout cost is small. At the three corners the extracted core loses 0.4 to 1.0 deg of loop phase margin and up to 1.5 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.1% (`doc/layout_cost.md`).
 
 The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`.
 

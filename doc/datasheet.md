@@ -36,11 +36,47 @@ The sign-off corners are tt at 1.2 V 27 C, ss at 1.08 V -40 C with high R and C,
 The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/autumn_wren/spec/values.csv` of the sign-off run named in the README's results. Min and Max are over the three corners and Typ is the tt run. Rows held at tt alone (supply current, the logic and the flow) have Typ only.
 
 <!-- BEGIN characteristics: written by doc/datasheet.py from a sign-off run, do not edit -->
+| Parameter | Mode | Conditions | Min | Typ | Max | Limit | Unit | From |
+|---|---|---|---|---|---|---|---|---|
+| Gain | wide | from the Thevenin source, 20 kHz | 11.7 | 12 | 12.25 | at least 11, at most 13 | dB | transistors, extracted core |
+| Gain | narrow | from the Thevenin source, 20 kHz | 11.71 | 12 | 12.25 | at least 11, at most 13 | dB | transistors, extracted core |
+| Gain, transient | wide | 200 kHz tone, 0.6 Vppd output | 11.67 | 11.98 | 12.24 | at least 11, at most 13 | dB | transistors, extracted core |
+| -3 dB corner | wide |  | 4.156 | 4.915 | 5.917 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
+| -3 dB corner | narrow |  | 0.4114 | 0.4919 | 0.5967 | at least 0.33, at most 0.75 | MHz | transistors, extracted core |
+| Input-referred noise | wide | 2 MHz, source resistor excluded | 10.28 | 11.71 | 12.8 | at most 16 | nV/rtHz | transistors, extracted core |
+| Input-referred noise | narrow | 200 kHz, source resistor excluded | 15.2 | 17.44 | 19.04 | at most 22 | nV/rtHz | transistors, extracted core |
+| HD3 | wide | 1 MHz, 0.6 Vppd output | -85.98 | -85.63 | -85.47 | at most -50 | dBc | transistors, extracted core |
+| Loop phase margin | wide | differential, in the filter | 66.89 | 69.54 | 72.17 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin | narrow | differential, in the filter | 67.59 | 71.4 | 72.88 | at least 55 | deg | transistors, extracted core |
+| CM loop phase margin | wide |  | 57.79 | 60.4 | 62.2 | at least 45 | deg | transistors, extracted core |
+| CM loop phase margin | narrow |  | 74.9 | 78.7 | 88.87 | at least 45 | deg | transistors, extracted core |
+| Output CM error | wide | 20 us after a 10 us supply ramp | 0.739 | 0.739 | 3.313 | at most 10 | mV | transistors, extracted core |
+| Output CM error | narrow | 20 us after a 10 us supply ramp | 0.3406 | 0.3406 | 7.043 | at most 10 | mV | transistors, extracted core |
+| Output CM error, ss devices at 1.32 V -40 C | wide | 20 us after a 10 us supply ramp, shown as Typ |  | 2.691 |  | at most 10 | mV | transistors, extracted core |
+| Output CM error, ss devices at 1.32 V -40 C | narrow | 20 us after a 10 us supply ramp, shown as Typ |  | 5.667 |  | at most 10 | mV | transistors, extracted core |
+| DM settling after a mode change | wide | to 1%, held DC input, into the mode named | 0.03411 | 0.03828 | 0.04371 | at most 5 | us | transistors, extracted core |
+| DM settling after a mode change | narrow | to 1%, held DC input, into the mode named | 0.02449 | 0.03665 | 0.05906 | at most 5 | us | transistors, extracted core |
+| CM settling after a mode change | wide | to 10 mV, held DC input, into the mode named | 0.07065 | 0.08286 | 0.09191 | at most 5 | us | transistors, extracted core |
+| CM settling after a mode change | narrow | to 10 mV, held DC input, into the mode named | 0.01974 | 0.02822 | 0.1191 | at most 5 | us | transistors, extracted core |
+| Supply current | wide |  |  | 2.172 |  | at most 3 | mA | transistors, extracted core |
+| Supply current | narrow |  |  | 0.7369 |  | at most 0.8 | mA | transistors, extracted core |
+| Offset, sigma | wide | untrimmed, input-referred, 30 mismatch samples |  | 1.02 |  | at most 2 | mV | transistors, extracted core |
+| Saturation margin | wide | worst Vds - Vdsat in the OTA and CMFB | 34.18 | 38.61 | 38.64 | at least 25 | mV | transistors, extracted core |
+| Saturation margin | narrow | worst Vds - Vdsat in the OTA and CMFB | 63.52 | 63.52 | 68.59 | at least 25 | mV | transistors, extracted core |
+| Integrated noise, model error | wide | 10 kHz to the corner | 0.02447 | 0.03329 | 0.04015 | at most 1.5 | dB | model against transistors |
+| Integrated noise, model error | narrow | 10 kHz to the corner | 0.01775 | 0.01775 | 0.04228 | at most 1.5 | dB | model against transistors |
+| Logic bench failures | both |  |  | 0 |  | at most 0 | count | RTL in Icarus |
+| Unknown outputs after power-up | both |  |  | 0 |  | at most 0 | count | RTL in Icarus |
+| Setup slack, slow Liberty | both | 5% derate |  | 1.719 |  | at least 0 | ns | routed mode control |
+| Setup slack, fast Liberty | both | 5% derate |  | 2.419 |  | at least 0 | ns | routed mode control |
+| Hold slack, slow Liberty | both | 5% derate |  | 0.9742 |  | at least 0 | ns | routed mode control |
+| Hold slack, fast Liberty | both | 5% derate |  | 0.4148 |  | at least 0 | ns | routed mode control |
+| Detailed-route violations | both |  |  | 0 |  | at most 0 | count | routed mode control |
 <!-- END characteristics -->
 
 ## Mode change
 
-A mode edge switches the narrow bank in or out, switches three quarters of the second stage at their sources, changes the Miller capacitance and moves every bias line to the other mode's current. The idle bank is held at its own virtual ground by a linear rhigh keeper, so it is connected at the right voltage and the differential output has nothing to recover.
+A mode edge switches the narrow bank in or out, switches three quarters of the second stage at their sources, changes the Miller capacitance and moves every bias line to the other mode's current. The idle bank is held at its own virtual ground by a linear rhigh keeper, so it is connected at the right voltage. The differential output still moves for a few ns as the switches and bias lines change, at tt by -6% into narrow mode and +8% into wide mode with a held 0.2 V output (mode bench waveform).
 
 - With a held DC input, the differential output is within 1% of its final value in under 0.07 us after an edge in either direction, and the output common mode is within 10 mV in under 0.13 us, over the corners and the crossings (rows "DM settling" and "CM settling" above for the corners, doc/crossings.md for the crossings, transistors, extracted core).
 - The output common mode jumps for about 20 ns after an edge, because the bias lines switch with the mode: at tt by +146 mV into narrow mode and -110 mV into wide mode with a held input (mode bench). A 1 MHz tone at 0.6 Vppd present during the edge adds nothing to this: +147 and -110 mV at tt (bench mode_tone of crossings/crossings.toml). Over the corners and crossings the jump with the tone is at most +168 mV and -127 mV (ff devices with high R and C), and the output CM is back within 10 mV in 0.13 us at most (`make crossings`, transistors, extracted core).
@@ -63,6 +99,15 @@ The curves are drawn by `make plots` (plots/plots.py) at tt from transistors wit
 A numpy/scipy model (model/aw_model.py) describes the closed loop with a two-pole OTA behind an output resistance, inside its frequency-dependent feedback factor and driving the load. It adds the thermal noise of R1 and R2 and the OTA's own input noise (white, 1/f, and an output-stage part that rises as the OTA's gain falls) times its noise gain. Its parameters come from block runs that the command bench `model` makes at each corner on the same netlists as the sign-off benches: R1, R2 and C per mode from the network driven by the real sel lines, the OTA's gain from its output over its virtual-ground voltage in the closed loop, and its input noise from a .noise run with a noiseless network of the measured values. The table is written by `make datasheet` from the same sign-off run.
 
 <!-- BEGIN model: written by doc/datasheet.py from a sign-off run, do not edit -->
+| Figure | tt, wide | ss_1p08V_m40C, wide | ff_1p32V_85C, wide | tt, narrow | ss_1p08V_m40C, narrow | ff_1p32V_85C, narrow |
+|---|---|---|---|---|---|---|
+| Gain at 20 kHz (dB) | 12.00 | 12.25 | 11.70 | 11.99 | 12.23 | 11.71 |
+| Corner, model (MHz) | 4.868 | 4.121 | 5.852 | 0.494 | 0.4142 | 0.5984 |
+| Corner, transistors (MHz) | 4.912 | 4.153 | 5.914 | 0.4917 | 0.4111 | 0.5964 |
+| OTA GBW (MHz) | 139.1 | 134.1 | 145.5 | 31.96 | 28.57 | 33.69 |
+| Noise 10 kHz to the corner, model (uV) | 27.88 | 22.9 | 32.85 | 13.55 | 11.23 | 15.7 |
+| Noise 10 kHz to the corner, transistors (uV) | 27.78 | 22.79 | 32.76 | 13.52 | 11.18 | 15.66 |
+| Difference (dB) | 0.033 | 0.040 | 0.024 | 0.018 | 0.042 | 0.023 |
 <!-- END model -->
 
 The model leaves out the capacitance at the virtual ground and the network's parasitics, which takes about 1% off the wide corner. The OTA is fitted up to 50 MHz. Above that, a third pole and the compensation zero, which the model leaves out, make it read the wide-mode input noise 4 dB high at 100 MHz (tt). Below 50 MHz the model's response and noise stay within 1.5 dB of the transistors in both modes, which the plots above show.
@@ -107,4 +152,7 @@ The core (the OTA and its CMFB) is drawn in Magic from the kit's device generato
 Every row that the sign-off run misses, with its worst figure and the reason from `signoff/pending`. Stretch rows gate nothing.
 
 <!-- BEGIN unmet: written by doc/datasheet.py from a sign-off run, do not edit -->
+| Row | Worst figure | Limit | Where | Kind | Reason |
+|---|---|---|---|---|---|
+| noise_wide_stretch | 12.8 nV/rtHz | at most 12 | ff_1p32V_85C | stretch | a stretch row, which gates nothing |
 <!-- END unmet -->
