@@ -7,8 +7,71 @@ from conftest import CASES, ROOT
 from flow import report, write_spice
 
 VERILOG = (CASES / "logic_flow.v").read_text()
-SPEF = (CASES / "logic_flow.spef").read_text()
-DEF = (CASES / "logic_flow.def").read_text()
+# A few lines in the forms of the flow's parasitics and placement files,
+# written here for the tests.
+SPEF = r"""*SPEF "ieee 1481-1999"
+*DESIGN "aw_modectl"
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 net1
+*2 held\[0\]
+*4 sel_nb
+*5 mode
+*9 sel_w
+*10 sel_wb
+*11 sel_n
+*12 _0_
+
+*PORTS
+mode I
+sel_n O
+
+*D_NET *1 0.00106012
+*CONN
+*I *12:A I *D sg13g2_inv_2
+*CAP
+1 *12:A 0.00106012
+*RES
+*END
+
+*D_NET *2 0.000978141
+*END
+
+*D_NET *4 0.0004
+*END
+
+*D_NET *5 0.00212
+*END
+
+*D_NET *9 0.0015
+*END
+
+*D_NET *10 0.0016
+*END
+
+*D_NET *11 0.0031
+*END
+"""
+DEF = """VERSION 5.8 ;
+DESIGN aw_modectl ;
+UNITS DISTANCE MICRONS 1000 ;
+COMPONENTS 9 ;
+    - FILLER_0_0 sg13g2_fill_2 + SOURCE DIST + PLACED ( 3360 3780 ) N ;
+    - FILLER_0_2 sg13g2_fill_1 + SOURCE DIST + PLACED ( 4320 3780 ) N ;
+    - FILLER_1_0 sg13g2_fill_2 + SOURCE DIST + PLACED ( 3360 7560 ) FS ;
+    - _0_ sg13g2_inv_2 + PLACED ( 11520 3780 ) N ;
+    - input1 sg13g2_buf_1 + SOURCE TIMING + PLACED ( 9600 3780 ) N ;
+    - out_wb sg13g2_buf_2 + SOURCE TIMING + PLACED ( 14400 7560 ) FS ;
+    - out_n sg13g2_buf_4 + SOURCE TIMING + PLACED ( 10560 7560 ) FS ;
+    - out_w sg13g2_buf_2 + SOURCE TIMING + PLACED ( 14400 3780 ) N ;
+    - out_nb sg13g2_buf_4 + SOURCE TIMING + PLACED ( 16800 3780 ) N ;
+END COMPONENTS
+END DESIGN
+"""
 TIMING = (CASES / "logic_flow_timing.txt").read_text()
 DRC = (CASES / "logic_flow_drc.rpt").read_text()
 KIT = write_spice.kit_cells(write_spice.KIT_SPICE.read_text())
