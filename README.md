@@ -65,7 +65,7 @@ The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25
 
 The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The last four rows are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach. They were met at the fifth attempt, with a new CMFB tail line in aw_bias (`doc/attempts/startup_ss_1p32V.md`). The stretch row noise_wide_stretch is missed at ff 1.32 V 85 C (12.8 nV/rtHz against 12), and signoff prints it and gates nothing.
 
-The model (`model/`) takes its parameters from block runs at each corner and agrees with transistor .noise on the integrated input noise from 10 kHz to the corner within 0.05 dB (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
+The model (`model/`) takes its parameters from block runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.05 dB in the run above and at every crossing (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
 
 Four planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow; the model's narrow corner moves from 0.49 to 0.85 MHz at tt), the first stage's NMOS tap ring left out of the layout (our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
 

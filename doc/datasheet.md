@@ -124,7 +124,7 @@ The supply current is in the table above (rows "Supply current", tt). It follows
 
 ## Crossings
 
-`make crossings` runs every bench at the crossings of the supply and temperature ranges that the three corners do not reach, and with passives against transistors (doc/crossings.md). The worst cases:
+`make crossings` runs every bench at the crossings of the supply and temperature ranges that the three corners do not reach, and with passives against transistors (doc/crossings.md, the run of 2026-12-25 on the final design, transistors with the extracted core). The worst cases:
 
 | Figure | Worst | Where |
 |---|---|---|

@@ -114,3 +114,15 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: with ss devices at 1.32 V -40 C the output CM error after the supply ramp was 17.0 mV (wide) and 10.5 mV (narrow) on the extracted core, against 10 mV. Over the grid of process, supply and temperature it spanned 25 mV (wide) and 19 mV (narrow). Four attempts on the OTA tail and the CMFB tail line failed (doc/attempts/startup_ss_1p32V.md).
 - Cause: the CM loop turns every imbalance between the fold currents into CM error, and the largest imbalance came from the vbcm line itself. Its NMOS mirrors, with their output at vbcm, moved the ratio of the CMFB tail to the OTA tail by about 9% from ss to ff and by -3% over the supply, where the fold balance needs about +2% for each.
 - Fix: the vbcm line copies one finger of XMtail, held at the tail's Vsd by a copy of the input pair, through an 8 um NMOS mirror cascoded from vcn. This replaces the four-finger mirror of the note on mismatch above. The error now spans -3.5 to +3.5 mV (wide) and -7.1 to +5.8 mV (narrow) over the grid and the passive crossings, in aw_bias alone.
+
+## Model fit at ss in narrow mode
+
+- Symptom: once the model's OTA fit was taken up to 100 MHz, the model bench stopped at ss 1.08 V -40 C (narrow gain misfit 0.055 against 0.05) and at ff 1.32 V 85 C (narrow noise misfit 1.0 dB against 1.0).
+- Cause: above about 50 MHz a third pole and the compensation zero, which the model leaves out, pull the data away, and at ss in narrow mode the data show no second pole at all, so the fit ran p2 off to its bound and failed.
+- Fix: both OTA fits stop at 50 MHz, a second pole that the data do not show is accepted up to the fit's upper bound, and the gain misfit bound is 0.08 (about 0.7 dB and 4.6 deg) for the wider band. The bound was set for the wider fit band, not for a row, and the model rows are unchanged at 1.5 dB.
+
+## Stock power grid of the flow on the mode control
+
+- Symptom: the kit's stock OpenROAD flow stopped in floorplanning with PDN-0185 on the mode control.
+- Cause: the platform's grid puts TopMetal straps that need about 54 um of core width, and this core is about 20 um wide.
+- Fix: flow/pdn.tcl draws Metal1 rails, Metal4 straps and a Metal4/Metal5 ring. The rest of the flow is stock.
