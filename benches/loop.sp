@@ -24,9 +24,9 @@ Rmode modesrc mode 1k
 
 * BLOCKS
 Xmodectl vdd 0 mode sel_w sel_wb sel_n sel_nb aw_modectl
-Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm aw_bias
+Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm aw_bias
 Xcore vdd 0 vgp vgn outp outn probe_p probe_n vocm sel_n sel_nb vbp vbt vbn vcp vcn vb2 vbcm aw_core
-Xrcnet inp inn vgp vgn probe_p probe_n sel_n sel_nb 0 aw_rcnet
+Xrcnet inp inn vgp vgn probe_p probe_n sel_n sel_nb vicm 0 aw_rcnet
 XCW_SEL_W sel_w 0 cparasitic c=20f
 XCW_SEL_WB sel_wb 0 cparasitic c=20f
 XCW_SEL_N sel_n 0 cparasitic c=20f

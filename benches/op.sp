@@ -21,10 +21,10 @@ Rmode modesrc mode 1k
 
 * BLOCKS
 Xmodectl vdd 0 mode sel_w sel_wb sel_n sel_nb aw_modectl
-Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm aw_bias
+Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm aw_bias
 Xota vdd 0 vgp vgn outp outn vcmc sel_n sel_nb vbp vbt vbn vcp vcn vb2 aw_ota
 Xcmfb vdd 0 outp outn vocm vbcm vcmc aw_cmfb
-Xrcnet inp inn vgp vgn outp outn sel_n sel_nb 0 aw_rcnet
+Xrcnet inp inn vgp vgn outp outn sel_n sel_nb vicm 0 aw_rcnet
 
 * LOAD
 Rload outp outn 20k

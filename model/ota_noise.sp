@@ -14,7 +14,7 @@ Rmode modesrc mode 1k
 
 * BLOCKS
 Xmodectl vdd 0 mode sel_w sel_wb sel_n sel_nb aw_modectl
-Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm aw_bias
+Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm aw_bias
 Xcore vdd 0 vgp vgn outp outn outp outn vocm sel_n sel_nb vbp vbt vbn vcp vcn vb2 vbcm aw_core
 
 * NETWORK OF THE MEASURED VALUES
@@ -27,6 +27,10 @@ R2p gp outn @R2@ noisy=0
 R2n gn outp @R2@ noisy=0
 C2p gp outn @C@
 C2n gn outp @C@
+
+* INPUT CM SENSE FOR THE CMFB TAIL LINE
+Rmp gp vicm 2.1meg noisy=0
+Rmn gn vicm 2.1meg noisy=0
 
 * NOISE INPUT IN SERIES WITH THE OTA INPUTS
 Vsig sig 0 dc 0 ac 1

@@ -14,7 +14,7 @@ Xmodectl vdd 0 mode sel_w sel_wb sel_n sel_nb aw_modectl
 
 * NETWORK
 * The far ends are held at AC ground, so each source current is one branch.
-Xrcnet inp inn vgp vgn outp outn sel_n sel_nb 0 aw_rcnet
+Xrcnet inp inn vgp vgn outp outn sel_n sel_nb vicm 0 aw_rcnet
 Vinp inp 0 dc 0.3
 Vinn inn 0 dc 0.3
 Vvgp vgp 0 dc {vvg} ac 0.5

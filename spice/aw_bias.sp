@@ -1,4 +1,4 @@
-.subckt aw_bias vdd vss ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm
+.subckt aw_bias vdd vss ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm
 
 * REFERENCE
 XMref ibias ibias vss vss sg13_lv_nmos w=2u l=1u           ; 10 uA in, 5 uA/um
@@ -35,7 +35,7 @@ XMb2d vb2 vb2 vdd vdd sg13_lv_pmos w=2.86u l=0.5u          ; load density, 21 uA
 * The line copies a finger of the OTA tail at the tail's own Vsd, so that the CMFB tail follows the tail
 * near its saturation edge over supply, process and temperature. The steered sinks must take up the tail's change.
 XMrt rtail vbp vdd vdd sg13_lv_pmos w=12u l=0.4u             ; one finger of XMtail, 23 uA wide, 9 uA narrow at tt
-XMri rd vtap rtail rtail sg13_lv_pmos w=26.7u l=1u ng=3      ; input pair density, gate near the input CM so the finger sees the tail's Vsd
+XMri rd vicm rtail rtail sg13_lv_pmos w=26.7u l=1u ng=3      ; input pair density, gate near the input CM so the finger sees the tail's Vsd
 XMrd rd rd vss vss sg13_lv_nmos w=32u l=8u ng=8              ; long, so the mirror holds its ratio with the drain 0.1 V off
 XMc1 cx rd vss vss sg13_lv_nmos w=56.2u l=8u ng=14           ; 1.76 times the finger in both modes, centres the narrow-mode CM error
 XMc2 cx gw vss vss sg13_lv_nmos w=4.3u l=8u                  ; 0.13 more in wide mode, centres the wide-mode CM error

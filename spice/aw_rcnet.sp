@@ -1,4 +1,4 @@
-.subckt aw_rcnet inp inn vgp vgn outp outn sel_n sel_nb vss
+.subckt aw_rcnet inp inn vgp vgn outp outn sel_n sel_nb vicm vss
 
 * INPUT RESISTORS
 XR1P inp vgp vss rppd w=4u l=15.16u b=0  ; 1.000 kohm at tt 27 C with both contacts, wide for low flicker noise at 33 uA
@@ -40,6 +40,12 @@ XCNN9 cnn_top outp cap_cmim w=55.11u l=55.11u  ; unit
 XCNN10 cnn_top outp cap_cmim w=55.11u l=55.11u  ; unit
 XSWN vgn sel_n cnn_top vss sg13_lv_nmos w=48u l=0.13u ng=16  ; same as XSWP
 XRKN cnn_top vgn vss rhigh w=0.5u l=64u b=9  ; same as XRKP
+
+* INPUT CM SENSE
+* Midpoint of the virtual grounds for the CMFB tail line. At 2 Mohm a side it
+* adds 0.1% to the noise gain and loads nothing else.
+XRMP vgp vicm vss rhigh w=0.5u l=64u b=9  ; 2.1 Mohm at tt 27 C
+XRMN vgn vicm vss rhigh w=0.5u l=64u b=9  ; same as XRMP
 
 * sel_nb has no load in this block because the keepers are always connected.
 
