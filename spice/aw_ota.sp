@@ -42,10 +42,14 @@ XCna n1a zna cap_cmim w=40u l=40u                          ; 2.4 pF more, so nar
 XCnb n1b znb cap_cmim w=40u l=40u
 XRna zna kna vss rppd w=2u l=9u b=0                       ; about 1.2 kohm, well above 1/gm2 of the narrow second stage, for 65 deg at ff -40 C
 XRnb znb knb vss rppd w=2u l=9u b=0
-XSna kna sel_n outp vss sg13_lv_nmos w=10u l=0.13u ng=4    ; transmission gate on the low-impedance side
-XSnb knb sel_n outn vss sg13_lv_nmos w=10u l=0.13u ng=4
-XPna kna sel_nb outp vdd sg13_lv_pmos w=20u l=0.13u ng=4
-XPnb knb sel_nb outn vdd sg13_lv_pmos w=20u l=0.13u ng=4
+* The switch sits at the output CM, where neither device has much gate drive at
+* ss cold. The PMOS well is on its own kna side, which takes the body effect off,
+* and the widths keep the gate at 35 to 220 ohm over 0.40 to 0.60 V at ss 1.08 V
+* -40 C (3.9 kohm at rest, up to 8.9 kohm, with 10 um and 20 um and the well on vdd).
+XSna kna sel_n outp vss sg13_lv_nmos w=80u l=0.13u ng=16   ; transmission gate on the low-impedance side
+XSnb knb sel_n outn vss sg13_lv_nmos w=80u l=0.13u ng=16
+XPna kna sel_nb outp kna sg13_lv_pmos w=160u l=0.13u ng=32 ; own well on kna
+XPnb knb sel_nb outn knb sg13_lv_pmos w=160u l=0.13u ng=32
 XKna kna outp vss rhigh w=0.5u l=64u b=9                   ; 2 Mohm keeper holds the idle branch at the output DC
 XKnb knb outn vss rhigh w=0.5u l=64u b=9
 
