@@ -38,6 +38,10 @@ MAX_BYTES = 120_000
 
 # SWEEPS AND EDGES
 START, STOP = 1e3, 100e6
+RESPONSE_STOP = 1e9  # the stopband rows reach 1 GHz
+# Rejection rows against the 20 kHz gain: (mode, from, to, at least dB)
+REJECTION = [("wide", 50e6, 50e6, 17), ("wide", 300e6, 1e9, 30),
+             ("narrow", 5e6, 5e6, 17), ("narrow", 30e6, 1e9, 30)]
 SPOTS = {"wide": (2e6, "wide_nv"), "narrow": (200e3, "narrow_nv")}  # noise bench's frequencies
 F0, PERIODS, HD3_STOP = 1e6, 10, 16e-6
 SWINGS = [0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2]  # nominal Vppd
@@ -164,7 +168,8 @@ MODEL_LINE = f"Model (dashed): model/aw_model.py with the parameters of {command
 
 def draw_response(folders):
     folder = folders[RESPONSE]
-    curves = {mode: gain_db(folder / f"response_{mode}.txt", f"gain_{mode}", START, STOP) for mode in ("wide", "narrow")}
+    curves = {mode: gain_db(folder / f"response_{mode}.txt", f"gain_{mode}", START, RESPONSE_STOP)
+              for mode in ("wide", "narrow")}
     freq = np.logspace(np.log10(START), np.log10(STOP), 301)
     model = model_on(freq, folders)
 
@@ -172,14 +177,28 @@ def draw_response(folders):
     for color, mode in zip(("C0", "C1"), ("wide", "narrow")):
         axes.semilogx(*curves[mode], color=color, label=f"{mode}, transistors")
         axes.semilogx(freq, model[mode][0], color=color, linestyle="--", label=f"{mode}, model")
-    axes.set_xlim(START, STOP)
-    axes.set_ylim(-35, 15)
+
+    # REJECTION LIMITS
+    # Each mark is the highest gain that a stopband row allows, from its own mode's 20 kHz gain.
+    for color, mode in zip(("C0", "C1"), ("wide", "narrow")):
+        reference = float(np.interp(np.log(20e3), np.log(curves[mode][0]), curves[mode][1]))
+        for _, low, high, rejection in (row for row in REJECTION if row[0] == mode):
+            level = reference - rejection
+            if low == high:
+                axes.plot([low], [level], marker="v", color=color, linestyle="none")
+            else:
+                axes.hlines(level, low, high, color=color, linestyle=":", linewidth=1.5)
+    axes.set_xlim(START, RESPONSE_STOP)
+    axes.set_ylim(-45, 15)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain from the Thevenin source (dB)")
     axes.set_title(f"Gain against frequency, both modes, {corner_text(folder)}")
     axes.legend(loc="lower left")
     figure.subplots_adjust(left=0.09, right=0.98, top=0.93, bottom=0.2)
-    caption(figure, [transistors(folder) + f" Run: {command(RESPONSE)}.", MODEL_LINE])
+    caption(figure, [transistors(folder) + f" Run: {command(RESPONSE)}.",
+                     MODEL_LINE.replace("dashed", "dashed, to 100 MHz"),
+                     "Marks: the most gain that the stopband rows allow (triangles at 10 times the nominal corner, "
+                     "dotted lines from 60 times the corner to 1 GHz)."])
     return save(figure, "response.png")
 
 

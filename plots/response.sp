@@ -1,4 +1,4 @@
-* response: gain from the Thevenin source, 1 kHz to 100 MHz, both modes
+* response: gain from the Thevenin source, 1 kHz to 1 GHz, both modes
 .include $ROOT/benches/fixture.sp
 
 * SOURCES
@@ -14,7 +14,7 @@ set wr_vecnames
 
 * WIDE
 op
-ac dec 50 1k 100meg
+ac dec 50 1k 1g
 let gain_wide = v(outp) - v(outn)
 wrdata response_wide.txt gain_wide
 let gain_wide_db = db(gain_wide)
@@ -24,7 +24,7 @@ echo "gain_wide_db = $&gw"
 * NARROW
 alter Vmode dc=0
 op
-ac dec 50 1k 100meg
+ac dec 50 1k 1g
 let gain_narrow = v(outp) - v(outn)
 wrdata response_narrow.txt gain_narrow
 let gain_narrow_db = db(gain_narrow)
