@@ -199,7 +199,14 @@ proc s2_half {half} {
     set md [s2_fet sg13_lv_nmos XMd$half 3 0.3 2 84.83 2.2 1 0.6]
     set mw [s2_fet sg13_lv_nmos XMw$half 3 0.3 6 89.69 9.05 1 strap]
     set sn [s2_fet sg13_lv_nmos XSn$half 2.5 0.13 4 95.47 9.05 1 strap]
-    s2_htap p 82.2 0 82.8 12.5
+
+    # P-tap ring of the NMOS rows, closed by the axis tie
+    set ring_w 82.2
+    set ring_e 98.6
+    set ring_top 13.2
+    s2_htap p $ring_w 0 [expr {$ring_w + 0.6}] $ring_top
+    s2_htap p [expr {$ring_e - 0.6}] 0 $ring_e $ring_top
+    s2_htap p $ring_w [expr {$ring_top - 0.6}] $ring_e $ring_top
 
     # Tail node strap
     set x1 [expr {[lindex [dict get $sw even] 0] - 0.1}]

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 
 # LAYERS (SG13G2 layer map)
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -224,6 +225,41 @@ def edge_farther(points, edge, limit):
     return result
 
 
+# RING CLOSURE
+# A ring is a connected piece of tap diffusion (Activ with contacts and no gate
+# on it) that closes around a hole: p+ outside any n-well, or n+ inside one.
+# Every MOS device of the core is drawn inside a ring of its own body's tap, so
+# each device whose gates do not all lie inside the hole of such a ring counts
+# once. A ring with a side left out, or with a gap, has no hole any more.
+
+def tap_rings(layout, cell):
+    well = shapes(layout, cell, NWELL)
+    active = shapes(layout, cell, ACTIV)
+    taps = (active - active.interacting(shapes(layout, cell, GATPOLY))).interacting(shapes(layout, cell, CONT))
+    p_plus = shapes(layout, cell, PSD)
+    return {"n": holes(((taps & well) - p_plus).merged()), "p": holes(((taps & p_plus) - well).merged())}
+
+
+def holes(region):
+    inside = db.Region()
+    for polygon in region.each():
+        for index in range(polygon.holes()):
+            inside.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    return inside.merged()
+
+
+def open_ring_violations(layout, cell):
+    well = shapes(layout, cell, NWELL)
+    active = shapes(layout, cell, ACTIV)
+    gates = active & shapes(layout, cell, GATPOLY)
+    rings = tap_rings(layout, cell)
+    count = 0
+    for body, gate in (("p", gates - well), ("n", gates & well)):
+        outside = gate - rings[body]
+        count += active.interacting(gate).interacting(outside).count()
+    return count
+
+
 # WIDE-LINE SPACING
 
 def wide_space_violations(layout, cell, layer, width, space, run):
@@ -266,14 +302,15 @@ def projection(edge, onto):
 # REPORT
 
 def measure(layout, cell):
-    counts = {"lu_b_violations": tie_reach_violations(layout, cell)}
+    counts = {"lu_b_violations": tie_reach_violations(layout, cell),
+              "ring_violations": open_ring_violations(layout, cell)}
     for name, layer, width, space, run in WIDE_SPACE_RULES:
         counts[f"{name}_violations"] = wide_space_violations(layout, cell, layer, width, space, run)
     return counts
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spacing rules on a GDS file.")
+    parser = argparse.ArgumentParser(description="Measure LU.b, the wide-line spacing rules and tap ring closure on a GDS file.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
     arguments = parser.parse_args(argv)

@@ -12,6 +12,7 @@ SCRIPT = ROOT / "layout" / "rules.py"
 
 # SG13G2 layers, typed out here so that a wrong number in the script shows up
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 CONT = (6, 0)
 NSD = (7, 0)
 PSD = (14, 0)
@@ -20,7 +21,7 @@ PWELL_BLOCK = (46, 21)
 METALS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm2": (134, 0)}
 LOWER_METALS = ["m2", "m3", "m4", "m5"]
 
-NAMES = ["lu_b_violations"] + [
+NAMES = ["lu_b_violations", "ring_violations"] + [
     f"{metal}_{rule}_violations" for metal in ["m1", "m2", "m3", "m4", "m5"] for rule in "ef"
 ] + ["tm2_br_violations"]
 
@@ -49,6 +50,40 @@ class Sketch:
 
     def n_plus(self, left, bottom, right, top):
         self.box(ACTIV, left, bottom, right, top)
+
+    def device(self, left, bottom):
+        # 2 x 1 um of diffusion with one gate across it
+        self.box(ACTIV, left, bottom, left + 2, bottom + 1)
+        self.box(GATPOLY, left + 0.9, bottom - 0.2, left + 1.1, bottom + 1.2)
+
+    def ring(self, kind, left, bottom, right, top, sides="nsew", gap=None):
+        # 0.6 um tap bars centred on the rectangle's edges, each with its own contact
+        bars = {
+            "s": (left - 0.3, bottom - 0.3, right + 0.3, bottom + 0.3),
+            "n": (left - 0.3, top - 0.3, right + 0.3, top + 0.3),
+            "w": (left - 0.3, bottom - 0.3, left + 0.3, top + 0.3),
+            "e": (right - 0.3, bottom - 0.3, right + 0.3, top + 0.3),
+        }
+        for side in sides:
+            pieces = [bars[side]]
+            if side == gap:
+                x1, y1, x2, y2 = bars[side]
+                if side in "ns":
+                    middle = (x1 + x2) / 2
+                    pieces = [(x1, y1, middle - 0.15, y2), (middle + 0.15, y1, x2, y2)]
+                else:
+                    middle = (y1 + y2) / 2
+                    pieces = [(x1, y1, x2, middle - 0.15), (x1, middle + 0.15, x2, y2)]
+            for x1, y1, x2, y2 in pieces:
+                self.box(ACTIV, x1, y1, x2, y2)
+                self.box(CONT, x1 + 0.22, y1 + 0.22, x1 + 0.38, y1 + 0.38)
+                if kind == "p":
+                    self.box(PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        if kind == "n":
+            self.box(NWELL, left - 1, bottom - 1, right + 1, top + 1)
+
+    def rings(self):
+        return rules.open_ring_violations(self.layout, self.cell)
 
     def line(self, metal, left, bottom, right, top):
         self.box(METALS[metal], left, bottom, right, top)
@@ -191,6 +226,108 @@ def test_reach_needs_a_contacted_tie_outside_nwell():
     sketch.box(NWELL, -1, -1, 2, 2)
     sketch.n_plus(3, 0, 5, 1)
     assert sketch.reach() == 1
+
+
+# RING CLOSURE
+
+@pytest.mark.parametrize("mirrored", [False, True])
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_closed(mirrored, kind):
+    sketch = Sketch(mirrored)
+    sketch.ring(kind, 0, 0, 6, 4)
+    sketch.device(2, 1.5)
+    assert sketch.rings() == 0
+    assert sketch.counts() == dict.fromkeys(NAMES, 0)
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+@pytest.mark.parametrize("kind", ["p", "n"])
+@pytest.mark.parametrize("side", "nsew")
+def test_ring_with_a_side_left_out(mirrored, kind, side):
+    sketch = Sketch(mirrored)
+    sketch.ring(kind, 0, 0, 6, 4, sides="nsew".replace(side, ""))
+    sketch.device(2, 1.5)
+    assert sketch.rings() == 1
+
+
+@pytest.mark.parametrize("mirrored", [False, True])
+@pytest.mark.parametrize("side", "nsew")
+def test_ring_with_a_gap(mirrored, side):
+    sketch = Sketch(mirrored)
+    sketch.ring("p", 0, 0, 6, 4, gap=side)
+    sketch.device(2, 1.5)
+    assert sketch.rings() == 1
+
+
+def test_ring_of_the_wrong_tap():
+    # a PMOS in a p-tap ring, then in an n-tap ring inside it
+    sketch = Sketch()
+    sketch.ring("p", -3, -3, 9, 7)
+    sketch.box(NWELL, -1, -1, 7, 5)
+    sketch.device(2, 1.5)
+    assert sketch.rings() == 1
+    sketch.ring("n", 0, 0, 6, 4)
+    assert sketch.rings() == 0
+
+    # an NMOS in an n-tap ring lies in the well, so it is a PMOS there
+    sketch = Sketch()
+    sketch.ring("n", 0, 0, 6, 4)
+    sketch.box(ACTIV, 2, 1.5, 4, 2.5)
+    sketch.box(GATPOLY, 2.9, 1.3, 3.1, 2.7)
+    assert sketch.rings() == 0
+
+
+def test_ring_needs_contacts():
+    sketch = Sketch()
+    sketch.ring("p", 0, 0, 6, 4)
+    sketch.device(2, 1.5)
+    sketch.cell.shapes(sketch.layout.layer(*CONT)).clear()
+    assert sketch.rings() == 1
+
+
+@pytest.mark.parametrize("ringed", [(True, False), (False, True)])
+def test_ring_counts_each_device(ringed):
+    sketch = Sketch()
+    for index, closed in enumerate(ringed):
+        x = 10 * index
+        sketch.ring("p", x, 0, x + 6, 4, sides="nsew" if closed else "nsw")
+        sketch.device(x + 2, 1.5)
+    assert sketch.rings() == 1
+    sketch.device(30, 1.5)
+    assert sketch.rings() == 2
+
+
+def test_ring_counts_a_device_partly_outside():
+    sketch = Sketch()
+    sketch.ring("p", 0, 0, 6, 4)
+    sketch.device(2, 1.5)
+    sketch.box(ACTIV, 4, 1.5, 8, 2.5)
+    sketch.box(GATPOLY, 6.9, 1.3, 7.1, 2.7)
+    assert sketch.rings() == 1
+
+
+def test_ring_nested_groups():
+    # two n-wells in one p-ring, one of them with its own ring
+    sketch = Sketch()
+    sketch.ring("p", -3, -3, 30, 7)
+    sketch.ring("n", 0, 0, 6, 4)
+    sketch.device(2, 1.5)
+    sketch.box(NWELL, 14, -1, 22, 5)
+    sketch.device(16, 1.5)
+    assert sketch.rings() == 1
+    sketch.ring("n", 15, 0, 21, 4)
+    assert sketch.rings() == 0
+
+
+def test_ring_reads_instances():
+    sketch = Sketch()
+    child = sketch.layout.create_cell("finger")
+    child.shapes(sketch.layout.layer(*ACTIV)).insert(db.DBox(0, 0, 2, 1))
+    child.shapes(sketch.layout.layer(*GATPOLY)).insert(db.DBox(0.9, -0.2, 1.1, 1.2))
+    for x in (2, 12):
+        sketch.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, 1.5))))
+    sketch.ring("p", 0, 0, 6, 4)
+    assert sketch.rings() == 1
 
 
 # WIDE-LINE SPACING
@@ -365,6 +502,20 @@ def test_command_fails_on_violation(tmp_path):
     assert lines[-1] == "rules: FAIL"
     assert "lu_b_violations = 1" in lines
     assert "m2_e_violations = 1" in lines
+
+
+def test_command_fails_on_open_ring(tmp_path):
+    sketch = clean_sketch()
+    sketch.ring("p", 20, 0, 26, 4, sides="nsw")
+    sketch.device(22, 1.5)
+    path = tmp_path / "open.gds"
+    sketch.layout.write(str(path))
+    result = run(path, "--cell", "aw_core")
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert lines[-1] == "rules: FAIL"
+    assert "ring_violations = 1" in lines
+    assert "lu_b_violations = 0" in lines
 
 
 def refused(result):

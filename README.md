@@ -93,7 +93,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws aw_core in Magic and writes `build/layout/aw_core.gds` |
-| `make rules` | measures LU.b and the wide-line spacing rules on that GDS |
+| `make rules` | measures LU.b, the wide-line spacing rules and the closure of every tap ring on that GDS |
 | `make picture` | writes `doc/aw_core_layout.png` from that GDS |
 | `make crossings` | runs every bench at every crossing and writes `doc/crossings.md` (about 12 minutes on 8 cores) |
 | `make mismatch` | 30-sample runs of the offset bench at ss and ff and of the startup bench at tt, into the same document |
