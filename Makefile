@@ -3,7 +3,7 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup main test sim signoff pending lock crossings mismatch layout-cost layout rules picture
+.PHONY: setup main test sim signoff pending lock crossings mismatch layout-cost layout rules picture extraction-gaps
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -47,6 +47,11 @@ layout:
 
 rules:
 	$(PYTHON) layout/rules.py build/layout/aw_core.gds --cell aw_core
+
+# Needs make layout first. Runs the loop bench six times, about a minute and a half.
+extraction-gaps:
+	signoff extract signoff/aw_core.toml
+	$(PYTHON) layout/extraction_gaps.py
 
 picture:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py -rd gds=build/layout/aw_core.gds -rd png=doc/aw_core_layout.png

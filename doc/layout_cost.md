@@ -14,3 +14,19 @@ The core's rows on the schematic netlist of aw_core (with its wire-load estimate
 | Phase margin, narrow (deg) | 71.91 | 71.4 | 73.92 | 72.88 | 68.03 | 67.59 |
 | CM loop phase margin, wide (deg) | 61.84 | 60.4 | 63.67 | 62.2 | 59.17 | 57.79 |
 | CM loop phase margin, narrow (deg) | 79.6 | 78.7 | 89.82 | 88.87 | 75.77 | 74.9 |
+
+## Extraction gaps
+
+Magic's netlist keeps each rppd and rhigh body as a floating node of its own. In the run below 294 fF of the 1000 fF of wiring sits on 74 bodies, and no n-well has a junction capacitance. `make extraction-gaps` folds each body's capacitance, half to each end of its resistor, adds a zero-bias n-well estimate on every well that is not on vdd, and runs the loop bench on that netlist (`build/extraction_gaps/aw_core.spice`) against the plain extracted one. The well figures are 70.13 aF/um2 and 471.3 aF/um, from the outer junction of the isolation box (model doutcaparea_mod of ddnwpsub) in the kit's ngspice diode library, because the kit has no model of a plain n-well. They overstate the capacitance at the wells' reverse bias.
+
+| Well net | Area (um2) | Edge (um) | Estimate (fF) |
+|---|---|---|---|
+| xcmfb_etail | 307 | 71 | 54.9 |
+| xota_ptail | 1375 | 149 | 166.9 |
+
+| Figure | tt ext. | tt folded | ss_1p08V_m40C ext. | ss_1p08V_m40C folded | ff_1p32V_85C ext. | ff_1p32V_85C folded | Worst change |
+|---|---|---|---|---|---|---|---|
+| Phase margin, wide (deg) | 69.56 | 69.52 | 72.18 | 72.13 | 66.92 | 66.9 | -0.05 |
+| Phase margin, narrow (deg) | 71.32 | 71.29 | 74.45 | 74.39 | 67.53 | 67.52 | -0.07 |
+| CM loop phase margin, wide (deg) | 60.43 | 59.78 | 62.63 | 61.97 | 57.69 | 56.81 | -0.88 |
+| CM loop phase margin, narrow (deg) | 78.1 | 76.79 | 87.08 | 85.71 | 74.35 | 73.09 | -1.36 |
