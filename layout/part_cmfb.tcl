@@ -73,18 +73,25 @@ proc draw_cmfb {} {
     box 0 0 0 0
 
     # FLOORPLAN
-    set width 80.5
+    # The cell is placed turned by 90 degrees beside the second stage, so x
+    # here runs down the core and the strings' axis (x = 29) meets the second
+    # stage's axis. The bypass capacitors sit at both ends of the strings.
+    set axis 29.0
+    set west -17.0
+    set east [expr {2 * $axis - $west}]
     set row 42.5                        ;# base of the transistor row
     set height [expr {$row + 19.1}]
+    set pad_offset 13.55                ;# second-stage outputs from its axis
+    set sense_plate bottom              ;# bypass capacitor plate on the sense node, as the schematic orders it
 
     # POWER STRAPS
     foreach layer {metal1 metal2} {
-        cm_paint $layer 0 0 $width 2.5
-        cm_paint $layer 0 [expr {$height - 2.5}] $width $height
+        cm_paint $layer $west 0 $east 2.5
+        cm_paint $layer $west [expr {$height - 2.5}] $east $height
     }
-    cm_paint via1 0.5 1.8 [expr {$width - 0.5}] 2.2
-    cm_paint via1 0.5 [expr {$height - 1.45}] [expr {$width - 0.5}] [expr {$height - 1.05}]
-    cm_tap p 0.5 0.9 [expr {$width - 0.5}] 1.6
+    cm_paint via1 [expr {$west + 0.5}] 1.8 [expr {$east - 0.5}] 2.2
+    cm_paint via1 [expr {$west + 0.5}] [expr {$height - 1.45}] [expr {$east - 0.5}] [expr {$height - 1.05}]
+    cm_tap p [expr {$west + 0.5}] 0.9 [expr {$east - 0.5}] 1.6
 
     # SENSE AND REFERENCE STRINGS
     # Sense segments (S) and reference segments (R) alternate on a 2 um
@@ -145,16 +152,15 @@ proc draw_cmfb {} {
     cm_stack 1 4 $sense_x $sense_y
     cm_via via2 $refd_x $refd_y
 
-    set outp_y 3.6
-    set outn_y 4.4
+    set out_y 3.6
     set vocm_y 5.2
-    cm_vwire metal1 $xs(1) $bottom_end [expr {$outp_y - 0.2}] 0.3
-    cm_stack 1 3 $xs(1) $outp_y
-    cm_vwire metal1 $xs(13) $bottom_end [expr {$outn_y - 0.2}] 0.3
-    cm_stack 1 3 $xs(13) $outn_y
+    cm_vwire metal1 $xs(1) $bottom_end [expr {$out_y - 0.2}] 0.3
+    cm_stack 1 3 $xs(1) $out_y
+    cm_vwire metal1 $xs(13) $bottom_end [expr {$out_y - 0.2}] 0.3
+    cm_stack 1 3 $xs(13) $out_y
     cm_vwire metal2 $xr(1) $bottom_end [expr {$vocm_y - 0.2}] 0.3
     cm_vwire metal2 $xr(13) $bottom_end [expr {$vocm_y - 0.2}] 0.3
-    cm_hwire metal2 0.2 $xr(13) $vocm_y 0.4
+    cm_hwire metal2 [expr {$west + 0.2}] $xr(13) $vocm_y 0.4
     cm_vwire metal1 $xs(8) $bottom_end 2.5 0.3
     cm_vwire metal1 $xr(8) $bottom_end 2.5 0.3
 
@@ -165,34 +171,42 @@ proc draw_cmfb {} {
     cm_tap p [expr {$tap_right - 0.15}] 2.5 [expr {$tap_right + 0.15}] [expr {$row + 0.5}]
 
     # BYPASS CAPACITORS
-    set mim_x 67.0
-    set mimp_y 11.9
-    set mimn_y 27.3
-    cm_place $mim $mim_x $mimp_y XCsp
-    cm_place $mim $mim_x $mimn_y XCsn
-    cm_paint metal5 [expr {$mim_x - 7.65}] [expr {$mimp_y + 7.6}] [expr {$mim_x + 7.65}] [expr {$mimn_y - 7.6}]
-    set stack_x 78.0
-    foreach y [list $mimp_y $mimn_y] {
-        cm_paint metal6 [expr {$mim_x + 6.0}] [expr {$y - 1.0}] [expr {$stack_x + 1.0}] [expr {$y + 1.0}]
-        cm_via via5 $stack_x $y
-        cm_stack 3 5 $stack_x $y
+    # Mirrored about the axis, each beyond its own end of the strings. The
+    # output tracks run from the pads past the string ends to a tab on one
+    # plate, and the other plates meet over the strings at the sense node.
+    set mim_half 7.65                   ;# bottom plate, half width
+    set mim_y 11.5
+    set plate_metal [dict create bottom metal5 top metal6]
+    set sense_metal [dict get $plate_metal $sense_plate]
+    set out_metal [dict get $plate_metal [expr {$sense_plate eq "bottom" ? "top" : "bottom"}]]
+    set sense_width [expr {$sense_metal eq "metal6" ? 2.0 : 1.0}]
+    set reach [expr {$sense_y + $sense_width / 2.0}]
+    foreach side {p n} mirror {1 -1} {
+        set mim_x [expr {$axis - $mirror * ($axis - $west - $mim_half - 0.7)}]
+        set inner [expr {$mim_x + $mirror * ($mim_half - 3.0)}]
+        set tab_x [expr {$mim_x + $mirror * ($mim_half + 1.5)}]
+        set pad_x [expr {$axis - $mirror * $pad_offset}]
+        cm_place $mim $mim_x $mim_y XCs$side
+
+        # Output: pad, string end, then a tab on the output plate
+        cm_vwire metal3 $pad_x 0 $out_y 0.4
+        cm_hwire metal3 $pad_x $tab_x $out_y 0.4
+        set tab_end [expr {$tab_x + 1.1 * $mirror}]
+        cm_paint $out_metal [expr {min($inner, $tab_end)}] [expr {$out_y - 0.7}] \
+            [expr {max($inner, $tab_end)}] [expr {$out_y + 4.0}]
+        cm_stack 3 5 $tab_x $out_y
+        if {$out_metal eq "metal6"} {
+            cm_via via5 $tab_x [expr {$out_y + 0.6}]
+        }
+
+        # Sense: up from the sense plate and along to the axis
+        cm_vwire $sense_metal $mim_x [expr {$mim_y + 6.0}] $reach $sense_width
+        cm_hwire $sense_metal $mim_x $axis $sense_y $sense_width
     }
-
-    # Bottom plates reach the sense node through a Metal5 tab
-    set tab_x [expr {$mim_x - 5.0}]
-    cm_paint metal5 [expr {$tab_x - 1.0}] [expr {$mimn_y + 7.6}] [expr {$tab_x + 1.0}] [expr {$sense_y + 0.35}]
-    cm_via via4 $tab_x $sense_y
-    cm_hwire metal4 $sense_x $tab_x $sense_y 0.3
-
-    # Top plates to the east pads
-    cm_hwire metal3 $xs(1) $stack_x $outp_y 0.4
-    cm_vwire metal3 $stack_x $outp_y $mimp_y 0.4
-    set lane_x [expr {$stack_x - 2.0}]
-    cm_hwire metal3 $xs(13) $lane_x $outn_y 0.4
-    cm_vwire metal3 $lane_x $outn_y $mimn_y 0.4
-    cm_hwire metal3 $lane_x $stack_x $mimn_y 0.4
-    cm_hwire metal3 $stack_x [expr {$width - 0.2}] $mimp_y 0.4
-    cm_hwire metal3 $stack_x [expr {$width - 0.2}] $mimn_y 0.4
+    cm_via via4 $sense_x $sense_y
+    if {$sense_metal eq "metal6"} {
+        cm_via via5 $sense_x $sense_y
+    }
 
     # ERROR PAIR
     # Dummy, A, B, B, A, dummy with A on the sense side (XMs) and B on the
@@ -268,7 +282,7 @@ proc draw_cmfb {} {
     set gate_x [expr {$tail_x - 2.5}]
     cm_paint metal1 $gate_x [expr {$tail_y - 4.705}] [expr {$tail_x - 1.56}] [expr {$tail_y - 4.545}]
     cm_via via1 $gate_x [expr {$tail_y - 4.625}]
-    cm_hwire metal2 0.2 $gate_x [expr {$tail_y - 4.625}] 0.4
+    cm_hwire metal2 [expr {$west + 0.2}] $gate_x [expr {$tail_y - 4.625}] 0.4
     cm_ring n [expr {$tail_x - 3.4}] $ring_bottom [expr {$tail_x + 3.4}] $ring_top
     cm_paint nwell [expr {$tail_x - 4.02}] [expr {$ring_bottom - 0.62}] [expr {$tail_x + 4.02}] [expr {$ring_top + 0.62}]
     cm_paint metal1 [expr {$tail_x - 0.5}] $ring_top [expr {$tail_x + 0.5}] [expr {$height - 1.0}]
@@ -295,12 +309,12 @@ proc draw_cmfb {} {
     cm_via via2 $vcmc_x $vcmc_y
     cm_vwire metal3 $vcmc_x $vcmc_y [expr {$height - 3.4}] 0.4
     box 0 0 0 0
-    aw_port vdd metal2 0 [expr {$height - 2.5}] $width $height
-    aw_port vss metal2 0 0 $width 2.5
-    aw_port outp metal3 [expr {$width - 1.2}] [expr {$mimp_y - 0.6}] $width [expr {$mimp_y + 0.6}]
-    aw_port outn metal3 [expr {$width - 1.2}] [expr {$mimn_y - 0.6}] $width [expr {$mimn_y + 0.6}]
-    aw_port vocm metal2 0 [expr {$vocm_y - 0.6}] 1.2 [expr {$vocm_y + 0.6}]
-    aw_port vbcm metal2 0 [expr {$tail_y - 5.225}] 1.2 [expr {$tail_y - 4.025}]
+    aw_port vdd metal2 $west [expr {$height - 2.5}] $east $height
+    aw_port vss metal2 $west 0 $east 2.5
+    aw_port outp metal3 [expr {$axis - $pad_offset - 1.0}] 0 [expr {$axis - $pad_offset + 1.0}] 1.2
+    aw_port outn metal3 [expr {$axis + $pad_offset - 1.0}] 0 [expr {$axis + $pad_offset + 1.0}] 1.2
+    aw_port vocm metal2 $west [expr {$vocm_y - 0.6}] [expr {$west + 1.2}] [expr {$vocm_y + 0.6}]
+    aw_port vbcm metal2 $west [expr {$tail_y - 5.225}] [expr {$west + 1.2}] [expr {$tail_y - 4.025}]
     aw_port vcmc metal3 [expr {$vcmc_x - 0.6}] [expr {$height - 4.1}] [expr {$vcmc_x + 0.6}] [expr {$height - 2.9}]
     box 0 0 0 0
 }

@@ -256,12 +256,15 @@ proc draw_stage1 {} {
     }
 
     # Pair channel tracks
+    # Each pair of tracks has one length. fb runs longer by the 1.5 um that
+    # its drop from the folding row is shorter than fa's.
     set fa_x1 [expr {$x0 - $c1 - 1.4}]
+    set fb_x1 [expr {$fa_x1 - ($track_fb - $track_fa) / 2.0}]
     aw_rect m3 $fa_x1 [expr {$track_fa - 0.5}] [expr {$width - $fa_x1}] [expr {$track_fa + 0.5}]
-    set fb_x1 [expr {$x0 - $c1 + 0.6}]
     aw_rect m3 $fb_x1 [expr {$track_fb - 0.5}] [expr {$width - $fb_x1}] [expr {$track_fb + 0.5}]
-    aw_rect m3 0 [expr {$track_vgp - 0.25}] [expr {$x0 + $c1 + $main_half + 0.8}] [expr {$track_vgp + 0.25}]
-    aw_rect m3 0 [expr {$track_vgn - 0.25}] [expr {$x0 + $c1 - $main_half - 0.15}] [expr {$track_vgn + 0.25}]
+    set gate_end [expr {$x0 + $c1 + $main_half + 0.8}]
+    aw_rect m3 0 [expr {$track_vgp - 0.25}] $gate_end [expr {$track_vgp + 0.25}]
+    aw_rect m3 0 [expr {$track_vgn - 0.25}] $gate_end [expr {$track_vgn + 0.25}]
 
     # FOLDING ROW
     set na_west [expr {$x0 - $gap / 2.0 - 3.02}]

@@ -348,16 +348,6 @@ proc draw_stage2 {} {
         aw_port $name m3 [expr {$x - 0.5}] $pad_lo [expr {$x + 0.5}] $pad_hi
     }
 
-    # OUTPUTS
-    # Both columns span the same height so that the two outputs carry equal wiring
-    set column_top [expr {$axis + 14.55}]
-    aw_rect m2 108.0 2.8 110.0 $column_top
-    aw_rect m2 110.6 2.8 112.6 $column_top
-    aw_rect via2 108.2 [expr {$axis + 12.75}] 109.8 [expr {$axis + 14.35}]
-    aw_rect via2 110.8 [expr {$axis - 14.35}] 112.4 [expr {$axis - 12.75}]
-    aw_rect via2 108.2 3.0 109.8 3.8
-    aw_rect via2 110.8 3.0 112.4 3.8
-
     # PORTS
     aw_port vss m2 0 0 $width 2.4
     aw_port vdd m2 0 $vdd_lo $width $height
@@ -365,8 +355,6 @@ proc draw_stage2 {} {
     aw_port n1b m3 0 [expr {$axis - 1.25}] 1.2 [expr {$axis - 0.25}]
     aw_port outp m3 [expr {$width - 1.2}] [expr {$axis + 12.55}] $width [expr {$axis + 14.55}]
     aw_port outn m3 [expr {$width - 1.2}] [expr {$axis - 14.55}] $width [expr {$axis - 12.55}]
-    aw_port outp m3 108.0 2.8 110.0 4.0
-    aw_port outn m3 110.6 2.8 112.6 4.0
 
     units $saved_units
 }
