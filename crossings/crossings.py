@@ -340,7 +340,10 @@ def main():
     else:
         body, good = run_layout_cost(args.workers)
         written = ROOT / "doc" / "layout_cost.md"
-        written.write_text(body)
+        # The sections after the table come from layout/extraction_gaps.py
+        old = written.read_text() if written.exists() else ""
+        rest = old.find("\n## ")
+        written.write_text(body + ("\n" + old[rest + 1:] if rest >= 0 else ""))
     print(f"wrote {written.relative_to(ROOT)}")
     return 0 if good else 1
 

@@ -14,6 +14,21 @@ GDS = ROOT / "build" / "layout" / "aw_core.gds"
 OUT = ROOT / "build" / "extraction_gaps"
 DOCUMENT = ROOT / "doc" / "layout_cost.md"
 HEADING = "## Extraction gaps"
+DRAWN_HEADING = "## Drawn core"
+PIECES = ["aw_core_stage1", "aw_core_stage2", "aw_core_cmfb"]
+PAIRS = [  # label, the two nets of the extracted netlist
+    ("Outputs", "outp", "outn"),
+    ("CMFB sense inputs", "senp", "senn"),
+    ("CMFB pair gates", "xcmfb_sense", "xcmfb_refd"),
+    ("Virtual grounds", "vgp", "vgn"),
+    ("Folding nodes", "xota_fa", "xota_fb"),
+    ("First-stage outputs", "xota_n1a", "xota_n1b"),
+    ("Load cascode sources", "xota_ta", "xota_tb"),
+    ("Wide Miller zero", "xota_zwa", "xota_zwb"),
+    ("Narrow Miller zero", "xota_zna", "xota_znb"),
+    ("Narrow Miller switch", "xota_kna", "xota_knb"),
+    ("Second-stage switches", "xota_swa", "xota_swb"),
+]
 
 CORNERS = ["tt", "ss_1p08V_m40C", "ff_1p32V_85C"]
 FIGURES = [("pm_wide_deg", "Phase margin, wide"), ("pm_narrow_deg", "Phase margin, narrow"),
@@ -180,6 +195,40 @@ def well_estimates(layout_path, wells, scale, names):
     return estimates
 
 
+def floorplan(layout_path):
+    """Box of the top cell and the part of it that no piece covers."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(layout_path))
+    except RuntimeError as error:
+        raise GapError(f"cannot read {layout_path}: {error}") from None
+    top = layout.top_cells()[0]
+    pieces = 0.0
+    for instance in top.each_inst():
+        if instance.cell.name in PIECES:
+            pieces += instance.dbbox().area()
+    box = top.dbbox()
+    if pieces == 0:
+        raise GapError(f"{layout_path} places none of {', '.join(PIECES)}")
+    return box.width(), box.height(), 1 - pieces / box.area()
+
+
+def pair_capacitance(capacitors):
+    """Wiring capacitance of each pair's nets, couplings included."""
+    total = defaultdict(float)
+    for a, b, value in capacitors:
+        total[a] += value
+        total[b] += value
+    rows = []
+    for label, first, second in PAIRS:
+        if first not in total or second not in total:
+            raise GapError(f"the extracted netlist has no wiring on {first} or {second}")
+        rows.append((label, first, second, total[first], total[second]))
+    return rows
+
+
 def write_netlist(path, source, total, wells, supply):
     lines = []
     for line in source.read_text().splitlines():
@@ -227,6 +276,26 @@ def prepare(netlist=NETLIST, magic_run=MAGIC_RUN, layout=GDS, out=OUT):
     write_netlist(out / "aw_core.spice", netlist, total, estimates, "vdd")
     return {"bodies": len(bodies), "body_fF": body_total * 1e15, "wire_fF": wire_total * 1e15,
             "moved_fF": moved * 1e15, "wells": estimates}
+
+
+def drawn_report(layout=GDS, netlist=NETLIST):
+    width, height, empty = floorplan(layout)
+    _, capacitors, _ = read_devices(netlist)
+    lines = [DRAWN_HEADING, ""]
+    lines.append(
+        f"The drawn core is {width:.2f} um by {height:.1f} um ({width * height:,.0f} um2), and {100 * empty:.1f}% of "
+        f"that box lies outside the three pieces. The table gives the wiring capacitance of each "
+        f"differential pair in the netlist that `signoff extract` writes, couplings included and "
+        f"resistor bodies left where Magic puts them (`make extraction-gaps`)."
+    )
+    lines.append("")
+    lines.append("| Pair | Nets | First (fF) | Second (fF) | Difference |")
+    lines.append("|---|---|---|---|---|")
+    for label, first, second, a, b in pair_capacitance(capacitors):
+        lines.append(f"| {label} | {first}, {second} | {a * 1e15:.2f} | {b * 1e15:.2f} | "
+                     f"{100 * (a - b) / ((a + b) / 2):+.1f}% |")
+    lines.append("")
+    return "\n".join(lines)
 
 
 # LOOP RUNS
@@ -302,11 +371,11 @@ def report(summary, results):
     return "\n".join(lines)
 
 
-def replace_section(text, body):
-    start = text.find(HEADING + "\n")
+def replace_section(text, heading, body):
+    start = text.find(heading + "\n")
     if start < 0:
         return text.rstrip("\n") + "\n\n" + body
-    end = text.find("\n## ", start + len(HEADING))
+    end = text.find("\n## ", start + len(heading))
     rest = "" if end < 0 else "\n" + text[end + 1:]
     return text[:start] + body + rest
 
@@ -317,12 +386,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         summary = prepare()
+        drawn = drawn_report()
+        print(drawn)
         print(f"bodies = {summary['bodies']}")
         print(f"body_capacitance_fF = {summary['body_fF']:.1f}")
         print(f"wire_capacitance_fF = {summary['wire_fF']:.1f}")
         for net, (area, edge, value) in sorted(summary["wells"].items()):
             print(f"well_{net}_fF = {value * 1e15:.1f}")
         if arguments.no_runs:
+            DOCUMENT.write_text(replace_section(DOCUMENT.read_text(), DRAWN_HEADING, drawn))
             return 0
 
         config = OUT / "aw_core.toml"
@@ -338,7 +410,8 @@ def main(argv=None):
         print(f"extraction-gaps: {error}", file=sys.stderr)
         return 2
     print(body)
-    DOCUMENT.write_text(replace_section(DOCUMENT.read_text(), body))
+    text = replace_section(DOCUMENT.read_text(), DRAWN_HEADING, drawn)
+    DOCUMENT.write_text(replace_section(text, HEADING, body))
     print(f"wrote {DOCUMENT.relative_to(ROOT)}")
     return 0
 

@@ -171,16 +171,17 @@ proc draw_cmfb {} {
     cm_tap p [expr {$tap_right - 0.15}] 2.5 [expr {$tap_right + 0.15}] [expr {$row + 0.5}]
 
     # BYPASS CAPACITORS
-    # Mirrored about the axis, each beyond its own end of the strings. The
-    # output tracks run from the pads past the string ends to a tab on one
-    # plate, and the other plates meet over the strings at the sense node.
+    # Mirrored about the axis, each beside its own end of the strings and level
+    # with the sense node, so that the sense plates reach it by the shortest
+    # track. The output tracks run from the pads past the string ends and up
+    # to a tab on the other plates.
     set mim_half 7.65                   ;# bottom plate, half width
-    set mim_y 11.5
+    set mim_y [expr {$sense_y - $mim_half + 0.5}]
+    set tab_y [expr {$mim_y - 5.0}]
     set plate_metal [dict create bottom metal5 top metal6]
     set sense_metal [dict get $plate_metal $sense_plate]
     set out_metal [dict get $plate_metal [expr {$sense_plate eq "bottom" ? "top" : "bottom"}]]
     set sense_width [expr {$sense_metal eq "metal6" ? 2.0 : 1.0}]
-    set reach [expr {$sense_y + $sense_width / 2.0}]
     foreach side {p n} mirror {1 -1} {
         set mim_x [expr {$axis - $mirror * ($axis - $west - $mim_half - 0.7)}]
         set inner [expr {$mim_x + $mirror * ($mim_half - 3.0)}]
@@ -188,19 +189,19 @@ proc draw_cmfb {} {
         set pad_x [expr {$axis - $mirror * $pad_offset}]
         cm_place $mim $mim_x $mim_y XCs$side
 
-        # Output: pad, string end, then a tab on the output plate
+        # Output: pad, string end, then up to a tab on the output plate
         cm_vwire metal3 $pad_x 0 $out_y 0.4
         cm_hwire metal3 $pad_x $tab_x $out_y 0.4
+        cm_vwire metal3 $tab_x $out_y $tab_y 0.4
         set tab_end [expr {$tab_x + 1.1 * $mirror}]
-        cm_paint $out_metal [expr {min($inner, $tab_end)}] [expr {$out_y - 0.7}] \
-            [expr {max($inner, $tab_end)}] [expr {$out_y + 4.0}]
-        cm_stack 3 5 $tab_x $out_y
+        cm_paint $out_metal [expr {min($inner, $tab_end)}] [expr {$tab_y - 1.5}] \
+            [expr {max($inner, $tab_end)}] [expr {$tab_y + 1.5}]
+        cm_stack 3 5 $tab_x $tab_y
         if {$out_metal eq "metal6"} {
-            cm_via via5 $tab_x [expr {$out_y + 0.6}]
+            cm_via via5 $tab_x $tab_y
         }
 
-        # Sense: up from the sense plate and along to the axis
-        cm_vwire $sense_metal $mim_x [expr {$mim_y + 6.0}] $reach $sense_width
+        # Sense: straight along to the axis
         cm_hwire $sense_metal $mim_x $axis $sense_y $sense_width
     }
     cm_via via4 $sense_x $sense_y

@@ -155,3 +155,43 @@ def test_command_line_help():
     result = subprocess.run([sys.executable, str(ROOT / "layout" / "extraction_gaps.py"), "--help"],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0 and "--no-runs" in result.stdout
+
+
+# DRAWN CORE
+
+def test_pair_capacitance_counts_couplings_once_on_each_net(monkeypatch):
+    monkeypatch.setattr(gaps, "PAIRS", [("Outputs", "outp", "outn")])
+    wires = [("outp", "vss", 3 * FEMTO), ("outn", "vss", 2 * FEMTO), ("outp", "outn", 1 * FEMTO)]
+    (label, first, second, a, b), = gaps.pair_capacitance(wires)
+    assert (first, second) == ("outp", "outn")
+    assert (a / FEMTO, b / FEMTO) == pytest.approx((4, 3))
+    (_, _, _, a, b), = gaps.pair_capacitance([(n2, n1, v) for n1, n2, v in wires[::-1]])
+    assert (a / FEMTO, b / FEMTO) == pytest.approx((4, 3))
+
+
+def test_pair_capacitance_needs_both_nets(monkeypatch):
+    monkeypatch.setattr(gaps, "PAIRS", [("Outputs", "outp", "outn")])
+    with pytest.raises(gaps.GapError, match="outn"):
+        gaps.pair_capacitance([("outp", "vss", FEMTO)])
+
+
+def test_floorplan(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("aw_core")
+    for name, box, x in (("aw_core_stage1", (0, 0, 30, 20), 0), ("aw_core_stage2", (0, 0, 50, 40), 30)):
+        piece = layout.create_cell(name)
+        piece.shapes(layout.layer(8, 0)).insert(db.DBox(*box))
+        top.insert(db.DCellInstArray(piece.cell_index(), db.DTrans(db.DVector(x, 0))))
+    path = tmp_path / "core.gds"
+    layout.write(str(path))
+
+    # 80 x 40 box, 600 + 2000 um2 of pieces
+    width, height, empty = gaps.floorplan(path)
+    assert (width, height) == pytest.approx((80, 40))
+    assert empty == pytest.approx(1 - 2600 / 3200)
+
+
+def test_floorplan_without_pieces(tmp_path):
+    with pytest.raises(gaps.GapError, match="places none"):
+        gaps.floorplan(well_layout(tmp_path / "core.gds"))

@@ -126,3 +126,21 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: the kit's stock OpenROAD flow stopped in floorplanning with PDN-0185 on the mode control.
 - Cause: the platform's grid puts TopMetal straps that need about 54 um of core width, and this core is about 20 um wide.
 - Fix: flow/pdn.tcl draws Metal1 rails, Metal4 straps and a Metal4/Metal5 ring. The rest of the flow is stock.
+
+## Second-stage NMOS outside any ring
+
+- Symptom: the first run of the ring-closure check on the drawn core counted 37 NMOS diffusions outside a closed p-tap ring, all of them in the second stage.
+- Cause: the second stage's NMOS rows had the axis tie and a tap strip on their west side only, which LU.b accepts.
+- Fix: each half has a p-tap ring of its own, closed by the axis tie, on the free side of its NMOS rows.
+
+## Bypass capacitor plates and LVS
+
+- Symptom: with the bypass capacitors' top plates drawn on the sense node, LVS reported senp and senn with a top plate where the schematic has a bottom plate.
+- Cause: the sign-off LVS compares the plates of a MIM, and spice/aw_cmfb.sp lists XCsp and XCsn with outp and outn first, so the schematic itself puts the bottom plates on the sense node.
+- Fix: the CMFB script draws either plate on the sense node (sense_plate in layout/part_cmfb.tcl) and stays with the schematic's order, bottom plates on the sense node, until that netlist lists sense first.
+
+## TopMetal1 width at the capacitor tabs
+
+- Symptom: the kit's DRC reported TM1.a (1.64 um) where the output tab of each turned bypass capacitor met its top plate.
+- Cause: the error sat in the overlap of the tab and the generator's top plate (0.2 um inside the MIM edge), which was only 0.4 um wide.
+- Fix: the tab reaches 2.2 um into the top plate, and DRC is clean.
