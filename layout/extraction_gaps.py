@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Folds the capacitance of floating resistor bodies and the n-well junctions into the extracted aw_core."""
 import argparse
 import re
 import subprocess
@@ -9,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "aw_core.spice"
+# Magic's own .ext and netlist, which signoff extract leaves in its work folder.
+# The finished netlist no longer says which body belongs to which resistor.
 MAGIC_RUN = ROOT / "build" / "signoff" / "aw_core.extract" / "cells" / "aw_core"
 GDS = ROOT / "build" / "layout" / "aw_core.gds"
 OUT = ROOT / "build" / "extraction_gaps"
@@ -381,7 +382,8 @@ def replace_section(text, heading, body):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Fold resistor-body and n-well capacitance into the extracted aw_core and rerun the loop bench.")
     parser.add_argument("--no-runs", action="store_true", help="write the netlist only")
     arguments = parser.parse_args(argv)
     try:

@@ -67,9 +67,9 @@ The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow
 
 The model (`model/`) takes its parameters from block runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.05 dB in the run above and at every crossing (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
 
-Four planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow; the model's narrow corner moves from 0.49 to 0.85 MHz at tt), the first stage's NMOS tap ring left out of the layout (our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
+Five planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow; the model's narrow corner moves from 0.49 to 0.85 MHz at tt), the first stage's NMOS tap ring left out of the layout and one side of that ring left out (both by our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
 
-The drawn core has its own configuration, `signoff/aw_core.toml`. Its run on the same day gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 31,232 um2, and core_pm_wide met at every corner (66.9 deg worst at ff 1.32 V 85 C). Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it.
+The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages stand side by side, and the CMFB is turned by 90 degrees beside the second stage with its sense pads 1 um from the output pads. Its run after that redraw gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 25,089 um2 (12.0% of the box outside the three pieces), core_pm_wide met at every corner (67.0 deg worst at ff 1.32 V 85 C) and both layout faults caught. Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it, and every MOS device lies inside a closed tap ring of its own body's type. The bypass capacitors of the CMFB still have their bottom plates on the sense node, because the schematic orders their plates that way and LVS compares them.
 
 The layout cost is small. At the three corners the extracted core loses 0.4 to 1.0 deg of loop phase margin and up to 1.5 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.1% (`doc/layout_cost.md`).
 
@@ -98,6 +98,7 @@ Other targets:
 | `make crossings` | runs every bench at every crossing and writes `doc/crossings.md` (about 12 minutes on 8 cores) |
 | `make mismatch` | 30-sample runs of the offset bench at ss and ff and of the startup bench at tt, into the same document |
 | `make layout-cost` | the core's rows on its schematic against its extracted layout, into `doc/layout_cost.md` |
+| `make extraction-gaps` | the core's pair capacitances and floorplan, and the loop bench with resistor-body and n-well capacitance folded into the extracted core, into `doc/layout_cost.md` (after `make layout`) |
 | `make flow` | synthesises, places and routes `rtl/aw_modectl.sv` with the kit's OpenROAD flow into `build/flow`, and writes its SPICE netlist there |
 | `make flow-spice` | runs the flow and copies that netlist over `spice/aw_modectl.sp`, which the sign-off run compares with the built one |
 | `make flow-report` | the flow bench's slacks at the slow and fast Liberty corners and the route violations |

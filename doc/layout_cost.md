@@ -15,22 +15,6 @@ The core's rows on the schematic netlist of aw_core (with its wire-load estimate
 | CM loop phase margin, wide (deg) | 61.84 | 60.4 | 63.67 | 62.2 | 59.17 | 57.79 |
 | CM loop phase margin, narrow (deg) | 79.6 | 78.7 | 89.82 | 88.87 | 75.77 | 74.9 |
 
-## Extraction gaps
-
-Magic's netlist keeps each rppd and rhigh body as a floating node of its own. In the run below 293 fF of the 1019 fF of wiring sits on 74 bodies, and no n-well has a junction capacitance. `make extraction-gaps` folds each body's capacitance, half to each end of its resistor, adds a zero-bias n-well estimate on every well that is not on vdd, and runs the loop bench on that netlist (`build/extraction_gaps/aw_core.spice`) against the plain extracted one. The well figures are 70.13 aF/um2 and 471.3 aF/um, from the outer junction of the isolation box (model doutcaparea_mod of ddnwpsub) in the kit's ngspice diode library, because the kit has no model of a plain n-well. They overstate the capacitance at the wells' reverse bias.
-
-| Well net | Area (um2) | Edge (um) | Estimate (fF) |
-|---|---|---|---|
-| xcmfb_etail | 307 | 71 | 54.9 |
-| xota_ptail | 1375 | 149 | 166.9 |
-
-| Figure | tt ext. | tt folded | ss_1p08V_m40C ext. | ss_1p08V_m40C folded | ff_1p32V_85C ext. | ff_1p32V_85C folded | Worst change |
-|---|---|---|---|---|---|---|---|
-| Phase margin, wide (deg) | 69.62 | 69.58 | 72.24 | 72.19 | 66.98 | 66.97 | -0.05 |
-| Phase margin, narrow (deg) | 71.37 | 71.35 | 74.5 | 74.44 | 67.58 | 67.58 | -0.07 |
-| CM loop phase margin, wide (deg) | 59.6 | 58.95 | 61.78 | 61.12 | 56.96 | 55.98 | -0.98 |
-| CM loop phase margin, narrow (deg) | 77.7 | 76.39 | 86.68 | 85.32 | 74.02 | 72.69 | -1.36 |
-
 ## Drawn core
 
 The drawn core is 240.32 um by 104.4 um (25,089 um2), and 12.0% of that box lies outside the three pieces. The table gives the wiring capacitance of each differential pair in the netlist that `signoff extract` writes, couplings included and resistor bodies left where Magic puts them (`make extraction-gaps`).
@@ -38,7 +22,8 @@ The drawn core is 240.32 um by 104.4 um (25,089 um2), and 12.0% of that box lies
 | Pair | Nets | First (fF) | Second (fF) | Difference |
 |---|---|---|---|---|
 | Outputs | outp, outn | 36.60 | 36.80 | -0.5% |
-| CMFB sense inputs | senp, senn | 6.71 | 6.68 | +0.4% |
+| CMFB sense inputs | senp, senn | 8.06 | 8.05 | +0.1% |
+| CMFB pair gates | xcmfb_sense, xcmfb_refd | 23.90 | 10.22 | +80.2% |
 | Virtual grounds | vgp, vgn | 39.92 | 40.40 | -1.2% |
 | Folding nodes | xota_fa, xota_fb | 39.23 | 39.41 | -0.5% |
 | First-stage outputs | xota_n1a, xota_n1b | 35.61 | 35.96 | -1.0% |
@@ -47,3 +32,19 @@ The drawn core is 240.32 um by 104.4 um (25,089 um2), and 12.0% of that box lies
 | Narrow Miller zero | xota_zna, xota_znb | 22.67 | 22.57 | +0.4% |
 | Narrow Miller switch | xota_kna, xota_knb | 17.33 | 17.17 | +0.9% |
 | Second-stage switches | xota_swa, xota_swb | 16.05 | 16.05 | +0.0% |
+
+## Extraction gaps
+
+Magic's netlist keeps each rppd and rhigh body as a floating node of its own. In the run below 294 fF of the 1017 fF of wiring sits on 74 bodies, and no n-well has a junction capacitance. `make extraction-gaps` folds each body's capacitance, half to each end of its resistor, adds a zero-bias n-well estimate on every well that is not on vdd, and runs the loop bench on that netlist (`build/extraction_gaps/aw_core.spice`) against the plain extracted one. The well figures are 70.13 aF/um2 and 471.3 aF/um, from the outer junction of the isolation box (model doutcaparea_mod of ddnwpsub) in the kit's ngspice diode library, because the kit has no model of a plain n-well. They overstate the capacitance at the wells' reverse bias.
+
+| Well net | Area (um2) | Edge (um) | Estimate (fF) |
+|---|---|---|---|
+| xcmfb_etail | 307 | 71 | 54.9 |
+| xota_ptail | 1375 | 149 | 166.9 |
+
+| Figure | tt ext. | tt folded | ss_1p08V_m40C ext. | ss_1p08V_m40C folded | ff_1p32V_85C ext. | ff_1p32V_85C folded | Worst change |
+|---|---|---|---|---|---|---|---|
+| Phase margin, wide (deg) | 69.62 | 69.58 | 72.24 | 72.19 | 66.98 | 66.96 | -0.05 |
+| Phase margin, narrow (deg) | 71.37 | 71.34 | 74.5 | 74.43 | 67.58 | 67.57 | -0.07 |
+| CM loop phase margin, wide (deg) | 59.67 | 59.02 | 61.86 | 61.2 | 56.96 | 56.06 | -0.89 |
+| CM loop phase margin, narrow (deg) | 77.78 | 76.47 | 86.76 | 85.4 | 74.02 | 72.76 | -1.36 |
