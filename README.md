@@ -71,7 +71,7 @@ Five planted faults are each caught by the sign-off runs: the CMFB inputs swappe
 
 The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages stand side by side, and the CMFB is turned by 90 degrees beside the second stage with its sense pads 1 um from the output pads. Its run after that redraw gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 25,089 um2 (12.0% of the box outside the three pieces), core_pm_wide met at every corner (67.0 deg worst at ff 1.32 V 85 C) and both layout faults caught. Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it, and every MOS device lies inside a closed tap ring of its own body's type. The bypass capacitors of the CMFB still have their bottom plates on the sense node, because the schematic orders their plates that way and LVS compares them.
 
-The layout cost is small. At the three corners the extracted core loses 0.4 to 1.0 deg of loop phase margin and up to 1.5 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.1% (`doc/layout_cost.md`).
+The layout cost is small. At the three corners the redrawn core loses 0.4 to 1.0 deg of loop phase margin and up to 2.2 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.1%. Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance, and folding both into the netlist costs at most 0.07 deg more of loop margin and 1.4 deg more of CM loop margin (`make extraction-gaps`, a 'tool:' row in `signoff/pending`). Both runs and each differential pair's capacitance are in `doc/layout_cost.md`.
 
 The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`.
 

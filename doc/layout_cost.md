@@ -6,14 +6,14 @@ The core's rows on the schematic netlist of aw_core (with its wire-load estimate
 |---|---|---|---|---|---|---|
 | Gain, wide (dB) | 12 | 12 | 12.25 | 12.25 | 11.7 | 11.7 |
 | Gain, narrow (dB) | 12 | 12 | 12.25 | 12.25 | 11.71 | 11.71 |
-| Corner, wide (MHz) | 4.916 | 4.915 | 4.156 | 4.156 | 5.917 | 5.917 |
-| Corner, narrow (MHz) | 0.492 | 0.4919 | 0.4114 | 0.4114 | 0.5968 | 0.5967 |
-| Noise at 2 MHz, wide (nV/rtHz) | 11.71 | 11.71 | 10.28 | 10.28 | 12.8 | 12.8 |
-| Noise at 200 kHz, narrow (nV/rtHz) | 17.44 | 17.44 | 15.2 | 15.2 | 19.04 | 19.04 |
-| Phase margin, wide (deg) | 70.28 | 69.54 | 73.03 | 72.17 | 67.47 | 66.89 |
-| Phase margin, narrow (deg) | 71.91 | 71.4 | 73.92 | 72.88 | 68.03 | 67.59 |
-| CM loop phase margin, wide (deg) | 61.84 | 60.4 | 63.67 | 62.2 | 59.17 | 57.79 |
-| CM loop phase margin, narrow (deg) | 79.6 | 78.7 | 89.82 | 88.87 | 75.77 | 74.9 |
+| Corner, wide (MHz) | 4.916 | 4.916 | 4.157 | 4.156 | 5.917 | 5.917 |
+| Corner, narrow (MHz) | 0.492 | 0.4919 | 0.4115 | 0.4115 | 0.5968 | 0.5967 |
+| Noise at 2 MHz, wide (nV/rtHz) | 11.72 | 11.72 | 10.29 | 10.29 | 12.81 | 12.81 |
+| Noise at 200 kHz, narrow (nV/rtHz) | 17.45 | 17.45 | 15.21 | 15.21 | 19.05 | 19.05 |
+| Phase margin, wide (deg) | 70.31 | 69.62 | 73.05 | 72.24 | 67.52 | 66.98 |
+| Phase margin, narrow (deg) | 71.84 | 71.37 | 75.5 | 74.5 | 67.98 | 67.58 |
+| CM loop phase margin, wide (deg) | 61.84 | 59.67 | 64.07 | 61.86 | 59.05 | 56.96 |
+| CM loop phase margin, narrow (deg) | 78.99 | 77.78 | 88.01 | 86.76 | 75.23 | 74.02 |
 
 ## Drawn core
 
