@@ -19,7 +19,9 @@ In narrow mode three quarters of the second stage are switched off at their sour
 
 ## Results
 
-The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. The verdict of that run is SIGNOFF PASS, and `signoff/pending` is empty.
+The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. The verdict of that run is SIGNOFF PASS, and `signoff/pending` was empty.
+
+aw_core has been redrawn since that run (below), so the table is not yet regenerated from a whole sign-off run. Every bench that the redraw can move (function, ac, noise, hd3, loop, startup, mode, supply and model, and offset with its 30 samples at tt) was rerun on the redrawn core, one bench at one corner at a time with `signoff sim`, and every row that these benches hold is met at the three corners, with the stretch row noise_wide_stretch missed at ff 1.32 V 85 C as before (12.8 nV/rtHz). The startup rows now read up to 8.5 mV (startup_wide at ss 1.08 V -40 C) since the CMFB tail line takes its gate from vicm, on the earlier core and the redrawn one alike. `signoff/pending` holds one 'tool:' row on the extraction of aw_core.
 
 <!-- BEGIN results: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Row | Limit | Worst | Unit | Where | Range | Status |
