@@ -342,7 +342,7 @@ def report(summary, results):
     lines = [HEADING, ""]
     lines.append(
         f"Magic's netlist keeps each rppd and rhigh body as a floating node of its own. In the run below "
-        f"{summary['body_fF']:.0f} fF of the {summary['wire_fF']:.0f} fF of wiring sits on {summary['bodies']} bodies, and no "
+        f"{summary['body_fF']:,.0f} fF of the {summary['wire_fF']:,.0f} fF of wiring sits on {summary['bodies']} bodies, and no "
         f"n-well has a junction capacitance. `make extraction-gaps` folds each body's capacitance, half to each "
         f"end of its resistor, adds a zero-bias n-well estimate on every well that is not on vdd, and runs "
         f"the loop bench on that netlist (`build/extraction_gaps/aw_core.spice`) against the plain extracted one. "

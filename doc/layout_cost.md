@@ -35,7 +35,7 @@ The drawn core is 240.32 um by 104.4 um (25,089 um2), and 12.0% of that box lies
 
 ## Extraction gaps
 
-Magic's netlist keeps each rppd and rhigh body as a floating node of its own. In the run below 294 fF of the 1017 fF of wiring sits on 74 bodies, and no n-well has a junction capacitance. `make extraction-gaps` folds each body's capacitance, half to each end of its resistor, adds a zero-bias n-well estimate on every well that is not on vdd, and runs the loop bench on that netlist (`build/extraction_gaps/aw_core.spice`) against the plain extracted one. The well figures are 70.13 aF/um2 and 471.3 aF/um, from the outer junction of the isolation box (model doutcaparea_mod of ddnwpsub) in the kit's ngspice diode library, because the kit has no model of a plain n-well. They overstate the capacitance at the wells' reverse bias.
+Magic's netlist keeps each rppd and rhigh body as a floating node of its own. In the run below 294 fF of the 1,017 fF of wiring sits on 74 bodies, and no n-well has a junction capacitance. `make extraction-gaps` folds each body's capacitance, half to each end of its resistor, adds a zero-bias n-well estimate on every well that is not on vdd, and runs the loop bench on that netlist (`build/extraction_gaps/aw_core.spice`) against the plain extracted one. The well figures are 70.13 aF/um2 and 471.3 aF/um, from the outer junction of the isolation box (model doutcaparea_mod of ddnwpsub) in the kit's ngspice diode library, because the kit has no model of a plain n-well. They overstate the capacitance at the wells' reverse bias.
 
 | Well net | Area (um2) | Edge (um) | Estimate (fF) |
 |---|---|---|---|
@@ -48,3 +48,7 @@ Magic's netlist keeps each rppd and rhigh body as a floating node of its own. In
 | Phase margin, narrow (deg) | 71.37 | 71.34 | 74.5 | 74.43 | 67.58 | 67.57 | -0.07 |
 | CM loop phase margin, wide (deg) | 59.67 | 59.02 | 61.86 | 61.2 | 56.96 | 56.06 | -0.89 |
 | CM loop phase margin, narrow (deg) | 77.78 | 76.47 | 86.76 | 85.4 | 74.02 | 72.76 | -1.36 |
+
+## Bypass capacitor plates
+
+The CMFB's bypass capacitors still have their bottom plates on the sense node, because `spice/aw_cmfb.sp` lists outp and outn first on XCsp and XCsn and the sign-off LVS compares the plates of a MIM. The CMFB script draws the other order from one setting (sense_plate in `layout/part_cmfb.tcl`). In a copy with that setting and the two capacitor lines reversed in the schematic, DRC and LVS were clean and the sense node's wiring fell from 23.9 to 23.0 fF against 10.2 fF on refd. Most of the difference between the two gates is the track that joins the two capacitors to the sense node over the strings. No bench was run on that copy.
