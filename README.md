@@ -132,7 +132,7 @@ The project needs these tools, which it does not install itself:
 | Path | Content |
 |---|---|
 | `spice/` | one subcircuit a file: aw_rcnet, aw_ota, aw_cmfb, aw_bias, aw_modectl, and the two levels that only instantiate (aw_core, autumn_wren) |
-| `layout/` | the Magic script of aw_core (`aw_core.tcl`, which places and wires the three pieces drawn by `part_*.tcl` with the helpers of `common.tcl`), the resistor marker step, our rule script and the picture script |
+| `layout/` | the Magic script of aw_core (`aw_core.tcl`, which places and wires the three pieces drawn by `part_*.tcl` with the helpers of `common.tcl`), the resistor marker step, our rule script, the extraction-gap script and the picture script |
 | `benches/` | plain ngspice decks, the shared fixture and the post scripts |
 | `rtl/` | the mode control in SystemVerilog; its testbenches are in `tests/logic/` |
 | `flow/` | the flow's design configuration, constraints, grid and track settings, the script that runs it, the timing report and the SPICE writer |
