@@ -199,7 +199,14 @@ proc s2_half {half} {
     set md [s2_fet sg13_lv_nmos XMd$half 3 0.3 2 84.83 2.2 1 0.6]
     set mw [s2_fet sg13_lv_nmos XMw$half 3 0.3 6 89.69 9.05 1 strap]
     set sn [s2_fet sg13_lv_nmos XSn$half 2.5 0.13 4 95.47 9.05 1 strap]
-    s2_htap p 82.2 0 82.8 12.5
+
+    # P-tap ring of the NMOS rows, closed by the axis tie
+    set ring_w 82.2
+    set ring_e 98.6
+    set ring_top 13.2
+    s2_htap p $ring_w 0 [expr {$ring_w + 0.6}] $ring_top
+    s2_htap p [expr {$ring_e - 0.6}] 0 $ring_e $ring_top
+    s2_htap p $ring_w [expr {$ring_top - 0.6}] $ring_e $ring_top
 
     # Tail node strap
     set x1 [expr {[lindex [dict get $sw even] 0] - 0.1}]
@@ -341,16 +348,6 @@ proc draw_stage2 {} {
         aw_port $name m3 [expr {$x - 0.5}] $pad_lo [expr {$x + 0.5}] $pad_hi
     }
 
-    # OUTPUTS
-    # Both columns span the same height so that the two outputs carry equal wiring
-    set column_top [expr {$axis + 14.55}]
-    aw_rect m2 108.0 2.8 110.0 $column_top
-    aw_rect m2 110.6 2.8 112.6 $column_top
-    aw_rect via2 108.2 [expr {$axis + 12.75}] 109.8 [expr {$axis + 14.35}]
-    aw_rect via2 110.8 [expr {$axis - 14.35}] 112.4 [expr {$axis - 12.75}]
-    aw_rect via2 108.2 3.0 109.8 3.8
-    aw_rect via2 110.8 3.0 112.4 3.8
-
     # PORTS
     aw_port vss m2 0 0 $width 2.4
     aw_port vdd m2 0 $vdd_lo $width $height
@@ -358,8 +355,6 @@ proc draw_stage2 {} {
     aw_port n1b m3 0 [expr {$axis - 1.25}] 1.2 [expr {$axis - 0.25}]
     aw_port outp m3 [expr {$width - 1.2}] [expr {$axis + 12.55}] $width [expr {$axis + 14.55}]
     aw_port outn m3 [expr {$width - 1.2}] [expr {$axis - 14.55}] $width [expr {$axis - 12.55}]
-    aw_port outp m3 108.0 2.8 110.0 4.0
-    aw_port outn m3 110.6 2.8 112.6 4.0
 
     units $saved_units
 }

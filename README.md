@@ -19,7 +19,9 @@ In narrow mode three quarters of the second stage are switched off at their sour
 
 ## Results
 
-The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. The verdict of that run is SIGNOFF PASS, and `signoff/pending` is empty.
+The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. The verdict of that run is SIGNOFF PASS, and `signoff/pending` was empty.
+
+aw_core has been redrawn since that run (below), so the table is not yet regenerated from a whole sign-off run. Every bench that the redraw can move (function, ac, noise, hd3, loop, startup, mode, supply and model, and offset with its 30 samples at tt) was rerun on the redrawn core, one bench at one corner at a time with `signoff sim`, and every row that these benches hold is met at the three corners, with the stretch row noise_wide_stretch missed at ff 1.32 V 85 C as before (12.8 nV/rtHz). The startup rows now read up to 8.5 mV (startup_wide at ss 1.08 V -40 C) since the CMFB tail line takes its gate from vicm, on the earlier core and the redrawn one alike. `signoff/pending` holds one 'tool:' row on the extraction of aw_core.
 
 <!-- BEGIN results: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Row | Limit | Worst | Unit | Where | Range | Status |
@@ -67,11 +69,11 @@ The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow
 
 The model (`model/`) takes its parameters from block runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.05 dB in the run above and at every crossing (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
 
-Four planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow; the model's narrow corner moves from 0.49 to 0.85 MHz at tt), the first stage's NMOS tap ring left out of the layout (our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
+Five planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow; the model's narrow corner moves from 0.49 to 0.85 MHz at tt), the first stage's NMOS tap ring left out of the layout and one side of that ring left out (both by our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
 
-The drawn core has its own configuration, `signoff/aw_core.toml`. Its run on the same day gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 31,232 um2, and core_pm_wide met at every corner (66.9 deg worst at ff 1.32 V 85 C). Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it.
+The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages stand side by side, and the CMFB is turned by 90 degrees beside the second stage with its sense pads 1 um from the output pads. Its run after that redraw gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 25,089 um2 (12.0% of the box outside the three pieces), core_pm_wide met at every corner (67.0 deg worst at ff 1.32 V 85 C) and both layout faults caught. Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it, and every MOS device lies inside a closed tap ring of its own body's type. The bypass capacitors of the CMFB still have their bottom plates on the sense node, because the schematic orders their plates that way and LVS compares them.
 
-The layout cost is small. At the three corners the extracted core loses 0.4 to 1.0 deg of loop phase margin and up to 1.5 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.1% (`doc/layout_cost.md`).
+The layout cost is small. At the three corners the redrawn core loses 0.4 to 1.0 deg of loop phase margin and up to 2.2 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.1%. Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance, and folding both into the netlist costs at most 0.07 deg more of loop margin and 1.4 deg more of CM loop margin (`make extraction-gaps`, a 'tool:' row in `signoff/pending`). Both runs and each differential pair's capacitance are in `doc/layout_cost.md`.
 
 The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`.
 
@@ -93,11 +95,12 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws aw_core in Magic and writes `build/layout/aw_core.gds` |
-| `make rules` | measures LU.b and the wide-line spacing rules on that GDS |
+| `make rules` | measures LU.b, the wide-line spacing rules and the closure of every tap ring on that GDS |
 | `make picture` | writes `doc/aw_core_layout.png` from that GDS |
 | `make crossings` | runs every bench at every crossing and writes `doc/crossings.md` (about 12 minutes on 8 cores) |
 | `make mismatch` | 30-sample runs of the offset bench at ss and ff and of the startup bench at tt, into the same document |
 | `make layout-cost` | the core's rows on its schematic against its extracted layout, into `doc/layout_cost.md` |
+| `make extraction-gaps` | the core's pair capacitances and floorplan, and the loop bench with resistor-body and n-well capacitance folded into the extracted core, into `doc/layout_cost.md` (after `make layout`) |
 | `make flow` | synthesises, places and routes `rtl/aw_modectl.sv` with the kit's OpenROAD flow into `build/flow`, and writes its SPICE netlist there |
 | `make flow-spice` | runs the flow and copies that netlist over `spice/aw_modectl.sp`, which the sign-off run compares with the built one |
 | `make flow-report` | the flow bench's slacks at the slow and fast Liberty corners and the route violations |
@@ -129,7 +132,7 @@ The project needs these tools, which it does not install itself:
 | Path | Content |
 |---|---|
 | `spice/` | one subcircuit a file: aw_rcnet, aw_ota, aw_cmfb, aw_bias, aw_modectl, and the two levels that only instantiate (aw_core, autumn_wren) |
-| `layout/` | the Magic script of aw_core (`aw_core.tcl`, which places and wires the three pieces drawn by `part_*.tcl` with the helpers of `common.tcl`), the resistor marker step, our rule script and the picture script |
+| `layout/` | the Magic script of aw_core (`aw_core.tcl`, which places and wires the three pieces drawn by `part_*.tcl` with the helpers of `common.tcl`), the resistor marker step, our rule script, the extraction-gap script and the picture script |
 | `benches/` | plain ngspice decks, the shared fixture and the post scripts |
 | `rtl/` | the mode control in SystemVerilog; its testbenches are in `tests/logic/` |
 | `flow/` | the flow's design configuration, constraints, grid and track settings, the script that runs it, the timing report and the SPICE writer |
