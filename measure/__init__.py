@@ -1,5 +1,5 @@
 from .loopgain import common, differential, phase_margin, tian_loop_gain
-from .settling import peak_excursion, settling_time
+from .settling import peak_excursion, recovery_time, settling_time
 from .spectrum import harmonic_dbc
 from .wrdata import WrdataError, read_wrdata
 
@@ -11,6 +11,7 @@ __all__ = [
     "peak_excursion",
     "phase_margin",
     "read_wrdata",
+    "recovery_time",
     "settling_time",
     "tian_loop_gain",
 ]

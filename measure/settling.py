@@ -46,11 +46,40 @@ def settling_time(time, signal, t_edge, t_end, tolerance, relative=False, final_
     if half_width == 0:
         raise ValueError("final value is zero, so a relative band is empty")
 
-    # LAST SAMPLE OUTSIDE
+    return _time_to_stay_inside(time, signal, t_edge, t_end, final, half_width)
+
+
+def recovery_time(time, signal, t_step, t_release, t_end, tolerance, before=1e-6):
+    """Time from t_release until the signal stays within +/-tolerance of its level before t_step.
+
+    The level is the time average over [t_step - before, t_step], and the band
+    is relative to it. As in settling_time, the result runs to the sample after
+    the last one outside the band in (t_release, t_end].
+    """
+    time, signal = waveform(time, signal)
+    if not (tolerance > 0 and before > 0):
+        raise ValueError("tolerance and averaging time must be positive")
+    start = t_step - before
+    if not (time[0] <= start and t_step < t_release < t_end <= time[-1]):
+        raise ValueError(
+            f"times {start:g}, {t_step:g}, {t_release:g}, {t_end:g} s are not rising inside "
+            f"the data ({time[0]:g} s to {time[-1]:g} s)"
+        )
+
+    # LEVEL BEFORE THE STEP
+    level = window_average(time, signal, start, t_step)
+    half_width = tolerance * abs(level)
+    if half_width == 0:
+        raise ValueError("level before the step is zero, so a relative band is empty")
+
+    return _time_to_stay_inside(time, signal, t_release, t_end, level, half_width)
+
+
+def _time_to_stay_inside(time, signal, t_edge, t_end, centre, half_width):
     window = np.nonzero((time > t_edge) & (time <= t_end))[0]
     if window.size == 0:
         raise ValueError(f"no sample between {t_edge:g} s and {t_end:g} s")
-    outside = window[np.abs(signal[window] - final) > half_width]
+    outside = window[np.abs(signal[window] - centre) > half_width]
     if outside.size == 0:
         return 0.0
     last = outside[-1]
