@@ -7,6 +7,8 @@ from .aw_model import ModeParams, loaded_gain
 
 # CREDIBILITY BOUNDS
 NETWORK_MISFIT = 0.01  # RMS of |fit - data| / |data| over the band
+LEAD_TOLERANCE = 1e-4  # phase lead of y1 taken as zero, in rad
+Y1_POLE_MARGIN = 5  # least ratio of the pole of y1 to the top of the band, which the model leaves out
 GAIN_MISFIT = 0.08  # RMS of the complex log error, about 0.7 dB and 4.6 deg
 GAIN_PLATEAU_DEG = 10  # phase at the lowest frequency, where a0 is read
 NOISE_MISFIT_DB = 1.0  # RMS over the band
@@ -36,8 +38,11 @@ def _band(freq, low, high, what):
 def fit_network(freq, y1, y2, f_high):
     """R1, R2 and C of one side from the admittances seen from the virtual ground.
 
-    y1 is the admittance into R1 and y2 into R2 || C (the narrow bank and its
-    switch included), both with the far ends at AC ground. Weighted by 1/|y|,
+    y1 is the current out of the far end of R1 and y2 the admittance into
+    R2 || C (the narrow bank and its switch included), both with the far ends
+    at AC ground. The stopband capacitor at R1's midpoint makes y1 equal
+    1/(R1 + jwL), with L = C R1a R1b. L is fitted for the misfit check only,
+    because its pole lies far above either corner. y2 is weighted by 1/|y2|,
     so that R2 comes from the low frequencies and C from the high ones.
     """
     band = _band(freq, 0, f_high, "network")
@@ -45,7 +50,9 @@ def fit_network(freq, y1, y2, f_high):
     y1 = np.asarray(y1)[band]
     y2 = np.asarray(y2)[band]
 
-    g1 = np.mean(y1.real)
+    z1 = 1 / y1
+    r1 = np.mean(z1.real)
+    inductance = np.sum(omega * z1.imag) / np.sum(omega ** 2)
     weight = 1 / np.abs(y2)
     matrix = np.concatenate([
         np.column_stack([weight, np.zeros_like(omega)]),
@@ -53,16 +60,21 @@ def fit_network(freq, y1, y2, f_high):
     ])
     target = np.concatenate([y2.real * weight, y2.imag * weight])
     (g2, c), *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    if not (g1 > 0 and g2 > 0 and c > 0):
-        raise FitError(f"network: G1 {g1:g} S, G2 {g2:g} S, C {c:g} F are not all positive")
+    if not (r1 > 0 and g2 > 0 and c > 0):
+        raise FitError(f"network: R1 {r1:g} ohm, G2 {g2:g} S, C {c:g} F are not all positive")
+    # A capacitance across R1 would show as a negative L.
+    if omega[-1] * inductance < -LEAD_TOLERANCE * r1:
+        raise FitError(f"network: y1 leads ({omega[-1] * inductance / r1:.3g} rad at the top of the band)")
+    if inductance * Y1_POLE_MARGIN * omega[-1] > r1:
+        raise FitError(f"network: the pole of y1 at {r1 / (2 * math.pi * inductance):.3g} Hz is too close to the band")
 
     misfit = max(
-        math.sqrt(np.mean(np.abs(y1 - g1) ** 2 / np.abs(y1) ** 2)),
+        math.sqrt(np.mean(np.abs(y1 - 1 / (r1 + 1j * omega * inductance)) ** 2 / np.abs(y1) ** 2)),
         math.sqrt(np.mean(np.abs(y2 - (g2 + 1j * omega * c)) ** 2 / np.abs(y2) ** 2)),
     )
     if misfit > NETWORK_MISFIT:
         raise FitError(f"network: misfit {misfit:.3g} over {NETWORK_MISFIT}")
-    return 1 / g1, 1 / g2, c
+    return r1, 1 / g2, c
 
 
 # OTA GAIN

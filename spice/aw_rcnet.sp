@@ -1,8 +1,12 @@
 .subckt aw_rcnet inp inn vgp vgn outp outn sel_n sel_nb vicm vss
 
 * INPUT RESISTORS
-XR1P inp vgp vss rppd w=4u l=15.16u b=0  ; 1.000 kohm at tt 27 C with both contacts, wide for low flicker noise at 33 uA
-XR1N inn vgn vss rppd w=4u l=15.16u b=0  ; same as XR1P
+* R1 is split in two equal halves, 1.000 kohm in all, with the stopband
+* capacitors across the midpoints.
+XR1PA inp midp vss rppd w=4u l=7.44u b=0  ; 500 ohm at tt 27 C with both contacts (17.6 ohm of them), wide for low flicker noise at 33 uA
+XR1PB midp vgp vss rppd w=4u l=7.44u b=0  ; same as XR1PA
+XR1NA inn midn vss rppd w=4u l=7.44u b=0  ; same as XR1PA
+XR1NB midn vgn vss rppd w=4u l=7.44u b=0  ; same as XR1PA
 
 * FEEDBACK RESISTORS
 XR2P vgp outn vss rppd w=4u l=92.32u b=0  ; 6.000 kohm at tt 27 C, width of R1 for ratio tracking
@@ -14,6 +18,10 @@ XC2N vgn outp cap_cmim w=55.86u l=55.86u  ; same as XC2P
 
 * NARROW BANK P SIDE
 * Ten equal units, all in one orientation, so that the bank tracks C2 over process.
+* The idle plate is kept at the input CM (vicm), within a few mV of the virtual
+* ground, so that a mode edge connects it at the right voltage. Charge that an
+* overload leaves on it bleeds through vicm into both virtual grounds equally,
+* where the differential output does not see it.
 XCNP1 cnp_top outn cap_cmim w=55.11u l=55.11u  ; 4.57 pF unit, 45.7 pF in all, narrow RC at 0.527 MHz
 XCNP2 cnp_top outn cap_cmim w=55.11u l=55.11u  ; unit
 XCNP3 cnp_top outn cap_cmim w=55.11u l=55.11u  ; unit
@@ -25,7 +33,7 @@ XCNP8 cnp_top outn cap_cmim w=55.11u l=55.11u  ; unit
 XCNP9 cnp_top outn cap_cmim w=55.11u l=55.11u  ; unit
 XCNP10 cnp_top outn cap_cmim w=55.11u l=55.11u  ; unit
 XSWP vgp sel_n cnp_top vss sg13_lv_nmos w=48u l=0.13u ng=16  ; 79 ohm at ss 1.08 V -40 C, drain (smaller diffusion) on vgp
-XRKP cnp_top vgp vss rhigh w=0.5u l=64u b=9  ; 2.1 Mohm at tt 27 C, 1.37 Mohm at bcs 85 C
+XRKP cnp_top vicm vss rhigh w=0.5u l=64u b=9  ; 2.1 Mohm at tt 27 C, 1.37 Mohm at bcs 85 C
 
 * NARROW BANK N SIDE
 XCNN1 cnn_top outp cap_cmim w=55.11u l=55.11u  ; unit
@@ -39,7 +47,20 @@ XCNN8 cnn_top outp cap_cmim w=55.11u l=55.11u  ; unit
 XCNN9 cnn_top outp cap_cmim w=55.11u l=55.11u  ; unit
 XCNN10 cnn_top outp cap_cmim w=55.11u l=55.11u  ; unit
 XSWN vgn sel_n cnn_top vss sg13_lv_nmos w=48u l=0.13u ng=16  ; same as XSWP
-XRKN cnn_top vgn vss rhigh w=0.5u l=64u b=9  ; same as XRKP
+XRKN cnn_top vicm vss rhigh w=0.5u l=64u b=9  ; same as XRKP
+
+* STOPBAND CAPACITORS
+* A pole ahead of the virtual ground, so that the input no longer reaches the
+* output through C2 above the loop's unity-gain frequency. Each pair is drawn
+* in both orientations to keep the bottom plates balanced.
+XCFP midp midn cap_cmim w=31.6u l=31.6u  ; 1.5 pF, 3.0 pF differential, pole near 60 MHz in wide mode
+XCFN midn midp cap_cmim w=31.6u l=31.6u  ; same as XCFP
+XCSP midp stp cap_cmim w=77.4u l=77.4u  ; 9.0 pF, 18 pF differential with XCSN, pole near 8 MHz in narrow mode
+XCSN midn stn cap_cmim w=77.4u l=77.4u  ; same as XCSP
+XSSP stp sel_n midn vss sg13_lv_nmos w=24u l=0.13u ng=8  ; at the input CM, where it has gate drive
+XSSN stn sel_n midp vss sg13_lv_nmos w=24u l=0.13u ng=8  ; same as XSSP
+XRSP stp vicm vss rhigh w=0.5u l=64u b=9  ; 2.1 Mohm keeper, as XRKP
+XRSN stn vicm vss rhigh w=0.5u l=64u b=9  ; same as XRSP
 
 * INPUT CM SENSE
 * Midpoint of the virtual grounds for the CMFB tail line. At 2 Mohm a side it
@@ -57,6 +78,12 @@ XCBNP outn vss cparasitic c=153f  ; ten bank bottom plates
 XCBNN outp vss cparasitic c=153f  ; ten bank bottom plates
 XCWGP vgp vss cparasitic c=30f  ; virtual-ground wiring
 XCWGN vgn vss cparasitic c=30f  ; virtual-ground wiring
+XCBFP midn vss cparasitic c=5f  ; XCFP bottom plate
+XCBFN midp vss cparasitic c=5f  ; XCFN bottom plate
+XCBSP stp vss cparasitic c=30f  ; XCSP bottom plate
+XCBSN stn vss cparasitic c=30f  ; XCSN bottom plate
+XCWMP midp vss cparasitic c=20f  ; midpoint wiring
+XCWMN midn vss cparasitic c=20f  ; midpoint wiring
 XCWOP outp vss cparasitic c=40f  ; output wiring across the bank
 XCWON outn vss cparasitic c=40f  ; output wiring across the bank
 

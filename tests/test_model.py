@@ -222,6 +222,31 @@ def test_network_fit_refuses_a_series_resistance():
         fit_network(freq, np.full_like(freq, 1e-3), 1 / 6e3 + bank, 10e6)
 
 
+def test_network_fit_keeps_r1_of_a_split_input_resistor():
+    # 500 + 500 ohm with 42 pF from the midpoint to ground: L = C R1a R1b,
+    # pole at 15 MHz
+    freq = np.logspace(4, 6, 21)
+    y1 = 1 / (1e3 + 2j * np.pi * freq * 42e-12 * 500 * 500)
+    y2 = 1 / 6e3 + 2j * np.pi * freq * 50e-12
+    r1, r2, c = fit_network(freq, y1, y2, 1e6)
+    assert (r1, r2, c) == pytest.approx((1e3, 6e3, 50e-12), rel=1e-9)
+
+
+def test_network_fit_refuses_a_pole_of_y1_near_the_band():
+    # pole at 1e3 / (2 pi 420 pF * 250 ohm) = 1.5 MHz, top of the band 10 MHz
+    freq = np.logspace(4, 7, 31)
+    y1 = 1 / (1e3 + 2j * np.pi * freq * 420e-12 * 500 * 500)
+    with pytest.raises(FitError, match="too close"):
+        fit_network(freq, y1, 1 / 6e3 + 2j * np.pi * freq * 5e-12, 10e6)
+
+
+def test_network_fit_refuses_a_capacitor_across_r1():
+    freq = np.logspace(4, 7, 31)
+    y1 = 1e-3 + 2j * np.pi * freq * 2e-12
+    with pytest.raises(FitError, match="leads"):
+        fit_network(freq, y1, 1 / 6e3 + 2j * np.pi * freq * 5e-12, 10e6)
+
+
 @pytest.mark.parametrize("wide, narrow", [(1.0e-12, 50.4e-12), (4.69e-12, 210e-12)])
 def test_network_out_of_bounds_is_refused(wide, narrow):
     with pytest.raises(FitError, match="c_farad"):

@@ -197,3 +197,68 @@ def test_loop_name_twice(post):
     post.copy(*LOOP_FILES)
     assert "twice" in post.fails("loop_post.py", "--loop", "loop_dm=dm", "--loop", "loop_dm=dm")
 
+
+
+# OVERLOAD RECOVERY
+
+def overload_run(path, level, error, tau):
+    # The differential output holds level, clips from 10 us to 15.02 us, and
+    # comes back with a relative error decaying by tau. The common mode is 0.6 V.
+    time = np.arange(0, 35e-6 + 2.5e-9, 5e-9)
+    back = level * (1 + error * np.exp(-(time - 15.02e-6) / tau))
+    differential = np.where(time <= 10.01e-6, level, np.where(time <= 15.02e-6, 1.1, back))
+    write_wrdata(path, {"time": time, "v(outp)": 0.6 + differential / 2, "v(outn)": 0.6 - differential / 2})
+
+
+OVERLOAD_ARGUMENTS = ["--step", "10e-6", "--release", "15.02e-6", "--end", "35e-6"]
+
+
+def test_overload(post):
+    overload_run(post.folder / "wide.txt", 0.1, 0.04, 0.3e-6)
+    overload_run(post.folder / "narrow.txt", 0.1, -0.2, 1.5e-6)
+    figures = post.figures("overload_post.py", "--run", "wide=wide.txt", "--run", "narrow=narrow.txt",
+                           *OVERLOAD_ARGUMENTS)
+    assert list(figures) == ["wide_us", "narrow_us"]
+    assert figures["wide_us"] == pytest.approx(0.3 * math.log(4), abs=0.01)
+    assert figures["narrow_us"] == pytest.approx(1.5 * math.log(20), abs=0.01)
+    backward = post.figures("overload_post.py", "--run", "narrow=narrow.txt", "--run", "wide=wide.txt",
+                            *OVERLOAD_ARGUMENTS)
+    assert backward == figures
+
+
+def test_overload_tolerance_argument(post):
+    overload_run(post.folder / "wide.txt", 0.1, 0.04, 0.3e-6)
+    figures = post.figures("overload_post.py", "--run", "wide=wide.txt", "--tolerance", "0.02",
+                           *OVERLOAD_ARGUMENTS)
+    assert figures["wide_us"] == pytest.approx(0.3 * math.log(2), abs=0.01)
+
+
+def test_overload_not_back_by_the_end(post):
+    overload_run(post.folder / "wide.txt", 0.1, 0.5, 10e-6)
+    assert "still outside" in post.fails("overload_post.py", "--run", "wide=wide.txt", *OVERLOAD_ARGUMENTS)
+
+
+def test_overload_missing_file(post):
+    overload_run(post.folder / "wide.txt", 0.1, 0.04, 0.3e-6)
+    message = post.fails("overload_post.py", "--run", "wide=wide.txt", "--run", "narrow=narrow.txt",
+                         *OVERLOAD_ARGUMENTS)
+    assert "narrow.txt" in message
+
+
+def test_overload_missing_column(post):
+    write_wrdata(post.folder / "wide.txt", {"time": np.linspace(0, 35e-6, 100), "v(outp)": np.ones(100)})
+    message = post.fails("overload_post.py", "--run", "wide=wide.txt", *OVERLOAD_ARGUMENTS)
+    assert "no vector v(outn)" in message
+
+
+@pytest.mark.parametrize("argument", ["wide", "wide=", "=wide.txt", "2x=wide.txt"])
+def test_overload_bad_run_argument(post, argument):
+    overload_run(post.folder / "wide.txt", 0.1, 0.04, 0.3e-6)
+    assert "NAME=FILE" in post.fails("overload_post.py", "--run", argument, *OVERLOAD_ARGUMENTS)
+
+
+def test_overload_name_twice(post):
+    overload_run(post.folder / "wide.txt", 0.1, 0.04, 0.3e-6)
+    message = post.fails("overload_post.py", "--run", "wide=wide.txt", "--run", "wide=wide.txt",
+                         *OVERLOAD_ARGUMENTS)
+    assert "twice" in message

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import peak_excursion, settling_time
+from measure import peak_excursion, recovery_time, settling_time
 
 EDGE = 2e-6
 END = 12e-6
@@ -164,3 +164,80 @@ def test_excursion_nan_fails():
     signal[5000] = np.nan
     with pytest.raises(ValueError):
         peak_excursion(time, signal, EDGE, END, 1e-6)
+
+
+# RECOVERY AFTER AN OVERLOAD
+
+STEP, RELEASE = 2e-6, 7e-6
+
+
+def overload(level, error, tau=TAU, offset=0.0, step=1e-9):
+    """level up to a 10 ns edge after STEP, 1.2 until RELEASE, then back with a relative error decaying by tau."""
+    time = np.arange(0, END + step / 2, step)
+    after = level * (1 + offset + error * np.exp(-(time - RELEASE) / tau))
+    signal = np.where(time <= STEP + 10e-9, level, np.where(time <= RELEASE, 1.2, after))
+    return time, signal
+
+
+@pytest.mark.parametrize("level, error", [(0.1, 0.05), (0.1, -0.05), (-0.1, 0.05)])
+def test_recovery_of_a_decaying_error(level, error):
+    time, signal = overload(level, error)
+    expected = TAU * math.log(0.05 / 0.01)
+    assert recovery_time(time, signal, STEP, RELEASE, END, 0.01) == pytest.approx(expected, abs=2e-9)
+
+
+def test_recovery_band_is_around_the_level_before_the_step():
+    # The signal ends 0.5% high, so the error must fall to 0.5% of the level
+    # before the step, not to 1% of the final value.
+    time, signal = overload(0.1, 0.045, offset=0.005)
+    expected = TAU * math.log(0.045 / 0.005)
+    assert recovery_time(time, signal, STEP, RELEASE, END, 0.01) == pytest.approx(expected, abs=2e-9)
+
+
+@pytest.mark.parametrize("early, late", [(0.3, -0.05), (-0.05, 0.3)])
+def test_recovery_late_excursion_wins_over_early_one(early, late):
+    time = np.arange(0, END, 10e-9)
+    signal = np.where((time > STEP + 10e-9) & (time <= RELEASE), 1.2, 1.0)
+    signal[(time > 8e-6) & (time < 8.5e-6)] += early
+    signal[(time > 9e-6) & (time < 9.2e-6)] += late
+    result = recovery_time(time, signal, STEP, RELEASE, END - 10e-9, 0.02)
+    assert result == pytest.approx(9.2e-6 - RELEASE, abs=11e-9)
+
+
+def test_recovery_nothing_outside_gives_zero():
+    time, signal = overload(0.1, 0.005)
+    assert recovery_time(time, signal, STEP, RELEASE, END, 0.01) == 0.0
+
+
+def test_recovery_never_back_is_refused():
+    time, signal = overload(0.1, 0.05, offset=0.02)
+    with pytest.raises(ValueError, match="still outside"):
+        recovery_time(time, signal, STEP, RELEASE, END, 0.01)
+
+
+@pytest.mark.parametrize(
+    "step, release, end, before, message",
+    [
+        (0.5e-6, RELEASE, END, 1e-6, "not rising inside"),
+        (STEP, STEP, END, 1e-6, "not rising inside"),
+        (STEP, RELEASE, END + 1e-6, 1e-6, "not rising inside"),
+        (STEP, RELEASE, END, 0.0, "must be positive"),
+    ],
+)
+def test_recovery_bad_windows_are_refused(step, release, end, before, message):
+    time, signal = overload(0.1, 0.05)
+    with pytest.raises(ValueError, match=message):
+        recovery_time(time, signal, step, release, end, 0.01, before)
+
+
+def test_recovery_zero_level_is_refused():
+    time, signal = overload(0.0, 0.05)
+    with pytest.raises(ValueError, match="relative band"):
+        recovery_time(time, signal, STEP, RELEASE, END, 0.01)
+
+
+def test_recovery_garbled_waveform_is_refused():
+    time, signal = overload(0.1, 0.05)
+    signal[9000] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        recovery_time(time, signal, STEP, RELEASE, END, 0.01)
