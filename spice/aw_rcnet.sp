@@ -53,14 +53,17 @@ XRKN cnn_top vicm vss rhigh w=0.5u l=64u b=9  ; same as XRKP
 * A pole ahead of the virtual ground, so that the input no longer reaches the
 * output through C2 above the loop's unity-gain frequency. Each pair is drawn
 * in both orientations to keep the bottom plates balanced.
+* The idle plates are kept at the DC of the node that their switch connects,
+* not at vicm like the bank, because the midpoints carry a third of the
+* differential input. Held at vicm they kicked the output at the narrow edge.
 XCFP midp midn cap_cmim w=31.6u l=31.6u  ; 1.5 pF, 3.0 pF differential, pole near 60 MHz in wide mode
 XCFN midn midp cap_cmim w=31.6u l=31.6u  ; same as XCFP
 XCSP midp stp cap_cmim w=77.4u l=77.4u  ; 9.0 pF, 18 pF differential with XCSN, pole near 8 MHz in narrow mode
 XCSN midn stn cap_cmim w=77.4u l=77.4u  ; same as XCSP
 XSSP stp sel_n midn vss sg13_lv_nmos w=24u l=0.13u ng=8  ; at the input CM, where it has gate drive
 XSSN stn sel_n midp vss sg13_lv_nmos w=24u l=0.13u ng=8  ; same as XSSP
-XRSP stp vicm vss rhigh w=0.5u l=64u b=9  ; 2.1 Mohm keeper, as XRKP
-XRSN stn vicm vss rhigh w=0.5u l=64u b=9  ; same as XRSP
+XRSP stp midn vss rhigh w=0.5u l=128u b=9  ; 4.2 Mohm keeper to midn, twice the bank's so that an overload leaves a quarter of the error
+XRSN stn midp vss rhigh w=0.5u l=128u b=9  ; same as XRSP
 
 * INPUT CM SENSE
 * Midpoint of the virtual grounds for the CMFB tail line. At 2 Mohm a side it

@@ -2,7 +2,7 @@
 
 autumn-wren is a fully differential baseband amplifier for one I or Q path of a low-power receiver, placed after the downconversion mixer. It is built on IHP SG13G2 sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. It gives 12 dB of gain from the mixer's Thevenin voltage with a first-order low-pass corner, and a static mode pin selects a wide mode (5 MHz corner) or a narrow low-current mode (0.5 MHz corner).
 
-The amplifier is an active-RC stage around a two-stage OTA. The OTA has a PMOS-input folded-cascode first stage, a common-source second stage with switched RC Miller compensation, and continuous-time CMFB that steers part of the folding sinks. The narrow-mode capacitor bank stays precharged to its own virtual ground through a linear rhigh keeper while it is idle, so a mode edge connects a bank that is already at the right voltage.
+The amplifier is an active-RC stage around a two-stage OTA. The OTA has a PMOS-input folded-cascode first stage, a common-source second stage with switched RC Miller compensation, and continuous-time CMFB that steers part of the folding sinks. The narrow-mode capacitor bank stays precharged to the input common mode, within a few mV of its virtual ground, through a linear rhigh keeper while it is idle, so a mode edge connects a bank that is already at the right voltage. R1 is split in two halves with a capacitor across the midpoints, a fixed part for wide mode and a part switched in for narrow mode, so the response keeps falling above the loop's unity-gain frequency.
 
 In narrow mode three quarters of the second stage are switched off at their sources, so the stage keeps its wide-mode current density and the first stage's output, and every cascode, stays where it is in wide mode. The core (aw_core, the OTA with its CMFB) is drawn in Magic from the kit's device generators and extracted. Every bench runs on that extracted core, with the other blocks as schematics.
 

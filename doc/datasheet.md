@@ -76,7 +76,7 @@ The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/
 
 ## Mode change
 
-A mode edge switches the narrow bank in or out, switches three quarters of the second stage at their sources, changes the Miller capacitance and moves every bias line to the other mode's current. The idle bank is held at its own virtual ground by a linear rhigh keeper, so it is connected at the right voltage. The differential output still moves for a few ns as the switches and bias lines change, at tt by -6% into narrow mode and +8% into wide mode with a held 0.2 V output (mode bench waveform).
+A mode edge switches the narrow bank in or out, switches three quarters of the second stage at their sources, changes the Miller capacitance and moves every bias line to the other mode's current. The idle bank is held at the input common mode, and the idle stopband capacitor at the DC of its midpoint, by linear rhigh keepers, so both are connected at the right voltage. The differential output still moves for a few ns as the switches and bias lines change, at tt by -6% into narrow mode and +8% into wide mode with a held 0.2 V output (mode bench waveform).
 
 - With a held DC input, the differential output is within 1% of its final value in under 0.07 us after an edge in either direction, and the output common mode is within 10 mV in under 0.13 us, over the corners and the crossings (rows "DM settling" and "CM settling" above for the corners, doc/crossings.md for the crossings, transistors, extracted core).
 - The output common mode jumps for about 20 ns after an edge, because the bias lines switch with the mode: at tt by +146 mV into narrow mode and -110 mV into wide mode with a held input (mode bench). A 1 MHz tone at 0.6 Vppd present during the edge adds nothing to this: +147 and -110 mV at tt (bench mode_tone of crossings/crossings.toml). Over the corners and crossings the jump with the tone is at most +168 mV and -127 mV (ff devices with high R and C), and the output CM is back within 10 mV in 0.13 us at most (`make crossings`, transistors, extracted core).
@@ -110,7 +110,7 @@ A numpy/scipy model (model/aw_model.py) describes the closed loop with a two-pol
 | Difference (dB) | 0.033 | 0.040 | 0.024 | 0.018 | 0.042 | 0.023 |
 <!-- END model -->
 
-The model leaves out the capacitance at the virtual ground and the network's parasitics, which takes about 1% off the wide corner. The OTA is fitted up to 50 MHz. Above that, a third pole and the compensation zero, which the model leaves out, make it read the wide-mode input noise 4 dB high at 100 MHz (tt). Below 50 MHz the model's response and noise stay within 1.5 dB of the transistors in both modes, which the plots above show.
+The model leaves out the capacitance at the virtual ground, the stopband capacitor at R1's midpoint and the network's parasitics, which takes about 2% off the wide corner. The OTA is fitted up to 50 MHz. Above that, a third pole and the compensation zero, which the model leaves out, make it read the wide-mode input noise 4 dB high at 100 MHz (tt). Below 50 MHz the model's response and noise stay within 1.5 dB of the transistors in both modes, which the plots above show.
 
 ## Output common mode and offset
 

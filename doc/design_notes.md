@@ -126,3 +126,29 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: the kit's stock OpenROAD flow stopped in floorplanning with PDN-0185 on the mode control.
 - Cause: the platform's grid puts TopMetal straps that need about 54 um of core width, and this core is about 20 um wide.
 - Fix: flow/pdn.tcl draws Metal1 rails, Metal4 straps and a Metal4/Metal5 ring. The rest of the flow is stock.
+
+## Stopband floor in narrow mode
+
+- Symptom: the new stopband bench gave 18.5 to 20.7 dB of rejection in narrow mode from 30 MHz to 1 GHz, against 30 dB, and 32.2 to 33.6 dB in wide mode at 300 MHz (transistors, extracted core, three corners).
+- Cause: above the loop's unity-gain frequency C2 ties the virtual ground to the output, so the input reaches the output through R1 and divides against the OTA's output resistance (about 730 ohm narrow, 200 ohm wide). The response stops falling there.
+- Fix: R1 is split into two 500 ohm halves, with a capacitor across the two midpoints. A fixed 3 pF (differential) puts a pole near 60 MHz in wide mode, and 18 pF more are switched in for narrow mode by NMOS switches at the input CM, for a pole near 8 MHz. The idle switched plates are held at the DC of the node their switch connects by 2 Mohm rhigh keepers. At 15 pF the narrow rejection was 29.8 dB at ff 1.32 V 85 C, so the switched part was raised to 18 pF.
+- Cost, against the same benches before the change, three corners, transistors with the extracted core:
+  - corner: up by 0.3 to 1.1%, to 4.19 to 5.98 MHz (wide) and 0.413 to 0.600 MHz (narrow). At tt the stopband capacitors add 1.3% to the wide corner and the bank keepers' move to vicm (next note) takes 0.3% off it (separate ac runs).
+  - noise: up by 0.06 nV/rtHz in both modes at every corner.
+  - phase margin: the loop crosses over lower (67 against 89 MHz wide, 13.5 against 20 MHz narrow at tt), so the margin rises, by 12 deg (wide) and 3 to 14 deg (narrow).
+  - area: 14,000 um2 more cap_cmim (2 x 1,000 and 2 x 6,000 um2), about 21% of the network's 67,000 um2, plus two 24 um switches and two keepers.
+- The model's network fit now reads the split R1 as 1/(R1 + jwL). L is checked, and its pole must lie at least 5 times above the fit band, but the model keeps R1 alone. Its corner and noise leave out the stopband pole.
+
+## Overload recovery in wide mode
+
+- Symptom: after a 0.4 V differential Thevenin step held for 5 us, the wide-mode output stayed out of 1% of its earlier level for 6.4 us at ff 1.32 V 85 C (new overload bench, extracted core).
+- Cause, in two parts (probed on the schematic netlists at ff):
+  - The idle bank's plates (cnp_top, cnn_top) follow the clipped outputs. cnp_top goes below ground, where the off switch conducts, and both plates also charge through their keepers during the hold. They end about 0.1 V high and 0.05 V low and bleed back into their own virtual grounds for 60 to 90 us, which is a differential error of about 0.45% at ff.
+  - The OTA's idle narrow Miller branch is worse. Its switch terminals (kna, knb) are pushed to 1.39 V and -0.27 V at the end of the step, beyond both rails at ff, and come back through the 2 Mohm keepers with a time constant of about 3.5 us. While they do, current flows through Cn into the first stage's output. With the network mended as below, the differential output is still 3.4% high 0.5 us after the step and 1.1% high 4 us after it.
+- Fix, in aw_rcnet: the bank's keepers go to the input CM (vicm) instead of each plate's virtual ground. Charge left on a plate then reaches both virtual grounds equally and only moves the output CM. With it the wide figure is 4.2 us at ff. In a scratch copy of the schematic netlists without the narrow Miller capacitors, the same run gives 0.19 to 0.21 us, so what remains belongs to aw_ota (doc/attempts/overload_wide.md).
+
+## Mode edge slowed by the stopband keepers
+
+- Symptom: with the idle stopband plates kept at vicm, the differential output took 0.33 us to settle within 1% after the edge into narrow mode at tt, against 0.05 us before.
+- Cause: the midpoints carry a third of the differential input and sit about 20 mV away from vicm. A plate held at vicm is connected about 10 to 30 mV away from its narrow-mode voltage, and the charge it takes settles with the narrow corner.
+- Fix: each keeper goes to the node that its switch connects (midn for stp, midp for stn), and the edge settles in 0.054 us at tt. The keepers then charge the idle plates during an overload, which adds 0.02 us to the wide recovery once the OTA's branch is left out (scratch copy, ff). With the OTA as it is, the wide figure at ff is 5.5 us instead of 4.2 us, because that small offset lengthens the OTA's slow tail. We kept the fast mode edge.
