@@ -131,7 +131,7 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 
 - Symptom: the new stopband bench gave 18.5 to 20.7 dB of rejection in narrow mode from 30 MHz to 1 GHz, against 30 dB, and 32.2 to 33.6 dB in wide mode at 300 MHz (transistors, extracted core, three corners).
 - Cause: above the loop's unity-gain frequency C2 ties the virtual ground to the output, so the input reaches the output through R1 and divides against the OTA's output resistance (about 730 ohm narrow, 200 ohm wide). The response stops falling there.
-- Fix: R1 is split into two 500 ohm halves, with a capacitor across the two midpoints. A fixed 3 pF (differential) puts a pole near 60 MHz in wide mode, and 18 pF more are switched in for narrow mode by NMOS switches at the input CM, for a pole near 8 MHz. The idle switched plates are held at the DC of the node their switch connects by 2 Mohm rhigh keepers. At 15 pF the narrow rejection was 29.8 dB at ff 1.32 V 85 C, so the switched part was raised to 18 pF.
+- Fix: R1 is split into two 500 ohm halves, with a capacitor across the two midpoints. A fixed 3 pF (differential) puts a pole near 60 MHz in wide mode, and 18 pF more are switched in for narrow mode by NMOS switches at the input CM, for a pole near 8 MHz. The idle switched plates are held at the DC of the node their switch connects by 4 Mohm rhigh keepers (next notes). At 15 pF the narrow rejection was 29.8 dB at ff 1.32 V 85 C, so the switched part was raised to 18 pF.
 - Cost, against the same benches before the change, three corners, transistors with the extracted core:
   - corner: up by 0.3 to 1.1%, to 4.19 to 5.98 MHz (wide) and 0.413 to 0.600 MHz (narrow). At tt the stopband capacitors add 1.3% to the wide corner and the bank keepers' move to vicm (next note) takes 0.3% off it (separate ac runs).
   - noise: up by 0.06 nV/rtHz in both modes at every corner.
@@ -151,4 +151,4 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 
 - Symptom: with the idle stopband plates kept at vicm, the differential output took 0.33 us to settle within 1% after the edge into narrow mode at tt, against 0.05 us before.
 - Cause: the midpoints carry a third of the differential input and sit about 20 mV away from vicm. A plate held at vicm is connected about 10 to 30 mV away from its narrow-mode voltage, and the charge it takes settles with the narrow corner.
-- Fix: each keeper goes to the node that its switch connects (midn for stp, midp for stn), and the edge settles in 0.054 us at tt. The keepers then charge the idle plates during an overload, which adds 0.02 us to the wide recovery once the OTA's branch is left out (scratch copy, ff). With the OTA as it is, the wide figure at ff is 5.5 us instead of 4.2 us, because that small offset lengthens the OTA's slow tail. We kept the fast mode edge.
+- Fix: each keeper goes to the node that its switch connects (midn for stp, midp for stn), and the edge settles in 0.054 us at tt. These keepers charge the idle plates during an overload, and the charge then flows back into the midpoints. With 2 Mohm keepers the wide overload figure at ff rose from 4.2 to 5.5 us, because that small offset lengthens the OTA's slow tail. The keepers are now 4 Mohm, which leaves half the charge and a quarter of the current. The figure is then 4.35 us at ff, and the edge still settles in 0.054 us at tt.
