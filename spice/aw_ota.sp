@@ -50,7 +50,10 @@ XSna kna sel_n outp vss sg13_lv_nmos w=80u l=0.13u ng=16   ; transmission gate o
 XSnb knb sel_n outn vss sg13_lv_nmos w=80u l=0.13u ng=16
 XPna kna sel_nb outp kna sg13_lv_pmos w=160u l=0.13u ng=32 ; own well on kna
 XPnb knb sel_nb outn knb sg13_lv_pmos w=160u l=0.13u ng=32
-XKna kna outp vss rhigh w=0.5u l=64u b=9                   ; 2 Mohm keeper holds the idle branch at the output DC
-XKnb knb outn vss rhigh w=0.5u l=64u b=9
+* The idle branch is held with both plates of its capacitor at n1a, so that an overload
+* that swings n1a rail to rail moves zna and kna with it, inside the rails, and no charge
+* is left on the capacitor. A keeper to the output would have let kna pass both rails.
+XQna zna sel_nb n1a vss sg13_lv_nmos w=2u l=0.13u           ; keeper, only has to beat junction leakage
+XQnb znb sel_nb n1b vss sg13_lv_nmos w=2u l=0.13u
 
 .ends aw_ota
