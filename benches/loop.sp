@@ -70,7 +70,7 @@ foreach mode wide narrow
     * VOLTAGE INJECTION
     alter vprobe_p acmag=1
     alter vprobe_n acmag=$side
-    ac dec 40 10k 2g
+    ac dec 40 10 2g
     wrdata {$loop}_v.txt v(probe_p) v(probe_n) i(vprobe_p) i(vprobe_n)
     alter vprobe_p acmag=0
     alter vprobe_n acmag=0
@@ -78,7 +78,7 @@ foreach mode wide narrow
     * CURRENT INJECTION
     alter iprobe_p acmag=1
     alter iprobe_n acmag=$side
-    ac dec 40 10k 2g
+    ac dec 40 10 2g
     wrdata {$loop}_i.txt v(probe_p) v(probe_n) i(vprobe_p) i(vprobe_n)
     alter iprobe_p acmag=0
     alter iprobe_n acmag=0

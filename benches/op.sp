@@ -71,8 +71,17 @@ foreach mode wide narrow
   end
 
   * CMFB PMOS
-  foreach dev xmt xms xmr
+  foreach dev xmt xms xmr xmit xmis xmir
     let margin = 1000*(abs(@n.xcmfb.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xcmfb.{$dev}.nsg13_lv_pmos[vdss]))
+    echo "{$dev}_{$mode}_mv = $&margin"
+    if margin < worst
+      let worst = margin
+    end
+  end
+
+  * CMFB NMOS
+  foreach dev xmio xmiv
+    let margin = 1000*(abs(@n.xcmfb.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xcmfb.{$dev}.nsg13_lv_nmos[vdss]))
     echo "{$dev}_{$mode}_mv = $&margin"
     if margin < worst
       let worst = margin
