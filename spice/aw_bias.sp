@@ -20,7 +20,7 @@ XMcn vcn vcn cmid vss sg13_lv_nmos w=4u l=0.3u            ; cascode replica at 1
 XMcr cmid vbn vss vss sg13_lv_nmos w=2.82u l=2u           ; sink replica forced to about 0.86 of its saturation current, so the fold node follows the sink's Vov
 XMfp vcp ibias vss vss sg13_lv_nmos w=4u l=1u ng=2         ; 20 uA in both modes, two units of the reference's size
 XMfw vcp wide vss vss sg13_lv_nmos w=2u l=1u              ; 10 uA more in wide mode, so vcp rises in narrow mode and the PMOS cascodes keep their room
-XMcp vcp vcp vdd vdd sg13_lv_pmos w=5.1u l=1u              ; low density, balances the top sources against the PMOS cascodes at ss 85 C
+XMcp vcp vcp vdd vdd sg13_lv_pmos w=5.1u l=1u              ; 6.4 uA/um wide at tt, the densest PMOS diode here, balances the top sources against the PMOS cascodes at ss 85 C
 
 * TOP SOURCE LINE
 XMft vbt vbn vss vss sg13_lv_nmos w=2.5u l=2u              ; 11 uA wide, 5 uA narrow
@@ -37,21 +37,19 @@ XMb2d vb2 vb2 vdd vdd sg13_lv_pmos w=2.86u l=0.5u          ; load density, 21 uA
 XMrt rtail vbp vdd vdd sg13_lv_pmos w=12u l=0.4u             ; one finger of XMtail, 23 uA wide, 9 uA narrow at tt
 XMri rd vicm rtail rtail sg13_lv_pmos w=26.7u l=1u ng=3      ; input pair density, gate near the input CM so the finger sees the tail's Vsd
 XMrd rd rd vss vss sg13_lv_nmos w=32u l=8u ng=8              ; long, so the mirror holds its ratio with the drain 0.1 V off
-XMc1 cx rd vss vss sg13_lv_nmos w=56.2u l=8u ng=14           ; 1.76 times the finger in both modes, centres the narrow-mode CM error
-XMc2 cx gw vss vss sg13_lv_nmos w=4.3u l=8u                  ; 0.13 more in wide mode, centres the wide-mode CM error
+XMc1 cx rd vss vss sg13_lv_nmos w=59.6u l=8u ng=14           ; 1.86 times the finger in both modes, centres the narrow-mode integrating path
+XMc2 cx gw vss vss sg13_lv_nmos w=3.3u l=8u                  ; 0.10 more in wide mode, centres the wide-mode integrating path
 XMgon rd sel_w gw vss sg13_lv_nmos w=1u l=0.13u
 XMgoff gw sel_wb vss vss sg13_lv_nmos w=1u l=0.13u
-XMck vbcm vcn cx vss sg13_lv_nmos w=44u l=0.3u ng=8          ; cascode from vcn, holds cx within about 50 mV of rd. Without it the ratio moved by 13% over supply, process and temperature
-XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=24u l=0.4u ng=4   ; tail density, the CMFB tail is 1.5 times this line
+XMck vbcm vcn cx vss sg13_lv_nmos w=44u l=0.3u ng=8          ; cascode from vcn, holds cx 92 to 119 mV above rd in narrow mode and within 16 mV in wide mode. Without it the ratio moved by 13% over supply, process and temperature
+XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=24u l=0.4u ng=4   ; tail density, the CMFB tail is 2.05 times this line
 
 * CM REFERENCE
 XRtop vdd vocm vss rppd w=1u l=32.55u b=3                  ; 34.7 kohm
-XRmid vocm vtap vss rppd w=1u l=40.18u b=3                 ; 43 kohm
-XRbot vtap vss vss rppd w=1u l=42.95u b=3                  ; 45 kohm, the CMFB reference string (44 kohm) completes the leg for 0.458 vdd, 0.236 vdd at the tap
+XRbot vocm vss vss rppd w=1u l=41.44u b=7                  ; 88 kohm, the CMFB reference string (44 kohm) completes the leg for 0.458 vdd
 
 * WIRE LOADS
 XWw wide vss cparasitic c=10f
 XWo vocm vss cparasitic c=10f
-XWt vtap vss cparasitic c=10f
 
 .ends aw_bias
