@@ -82,6 +82,16 @@ The plan was reviewed before design work by reading it against the specification
      - low
      - The top level (autumn_wren, and the loop bench that wires the blocks itself) carries a 20 fF estimate on each sel line.
      - The mode bench at every corner in CI, and the mode_tone bench at every crossing in doc/crossings.md.
+   * - DR-13
+     - Output CM under mismatch: 30 samples of the startup bench at tt gave a sigma of 11.0 mV (wide) and 12.8 mV (narrow) on the extracted core. The diode-loaded CMFB pair copies its current straight into the steering sinks, so each percent of fold or tail current moved the output CM by about 2 mV. The largest single terms were the vcn line's XMfc and XMcr.
+     - medium
+     - An integrating path in aw_cmfb takes current out of the vcmc diode, with about 20 times the fast path's gain at DC. A percent of tail current now moves the output CM by 0.16 mV, and the sigma is 1.66 mV (wide) and 1.65 mV (narrow) on the schematic, set by the integrating pair, its mirror and the sense strings.
+     - Rows cm_sigma_wide and cm_sigma_narrow (at most 3.3 mV, 30 samples at tt), with cmfb_pm_wide and cmfb_pm_narrow at the three corners.
+   * - DR-15
+     - CMFB tail line: with XMri's gate moved to vicm, the tt start-up CM error went from 0.74 to 4.3 mV (wide). The comments of XMck and XMcp disagreed with the operating point.
+     - low
+     - XMc1 and XMc2 are centred again, now on the integrating path's share of the vcmc current, and the start-up CM error is below 0.8 mV at the three corners and at ss 1.32 V. The comments give the measured operating point, and the unused tap of the Vocm divider is gone with vocm unchanged.
+     - startup rows and the ss 1.32 V rows.
 
 The vbcm line of R-2's fix was checked by running, not by reading: the startup bench over the grid and the passive crossings, every bench at the locked corners, and the mismatch runs of doc/crossings.md.
 

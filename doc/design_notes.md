@@ -81,6 +81,36 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Cause: the CM loop's low transconductance (previous note) turns every current mismatch of the fold and the CMFB tail into CM error. The CMFB tail line had 0.77 um by 1 um mirror devices.
 - Fix tried: the CMFB tail line uses four fingers of the same unit (same nominal currents), which took the sigma to 10.3 and 12.1 mV on the schematic (11.0 and 12.8 mV with the core extracted, doc/crossings.md). The rest comes from the core's mirrors and goes to the datasheet. Raising the steering share of the sinks would cut it further, at the cost of the fold node's headroom at ff and the CM loop's phase margin, and was not done.
 
+## Output CM error set by the bias lines
+
+- Symptom: 30 mismatch samples of the startup bench at tt gave an output CM sigma of 10.7 mV (wide) and 12.9 mV (narrow) on the schematic, after the CMFB tail line took its gate from vicm.
+- Cause: a DC sweep that moved each MOS threshold and current factor by its own mismatch sigma, one device at a time (tt, schematic, both modes), added up to 10.8 and 12.3 mV and put the vcn line first. XMfc (6.7 mV a sigma) and XMcr (5.0 mV) move vcn by about 37 mV a sigma, because the sink replica sits close to its saturation edge, and the fold node and the sinks' currents follow. XMrt, XMds, XMfn, XMbn, XMcd, XMt and XMft came next at 1.7 to 2.8 mV each. The CM loop takes about 0.3 mS from output CM to steering current, so each percent of tail current moved the CM by 3.8 mV and each percent of the sinks by 2.6 mV.
+- Fix: an integrating path in aw_cmfb (XMit, XMis, XMir, XMim, XMio, XMiv) takes current out of the vcmc diode, with about 20 times the fast path's gain at DC and a crossover with it near 0.26 MHz (wide) and 0.18 MHz (narrow). A percent of tail current now moves the CM by 0.16 mV and a percent of the sinks by 0.11 mV. The startup bench's 30 samples at tt then give a sigma of 1.66 mV (wide) and 1.65 mV (narrow) on the schematic. The same sweep puts 0.88 mV of it on the integrating pair and 0.70 mV on its mirror, and 30 samples of the sense and reference strings alone give 0.67 mV.
+
+## CM phase margin lost to the integrating pair's gates
+
+- Symptom: with the integrating pair's gates on sense and refd, cmfb_pm_wide fell from 61.8 to 51.8 deg at tt.
+- Cause: the pair's gate capacitance on the sense node cancels much of the lift of the 0.3 pF bypass capacitors, which give the CM loop its phase lead above 15 MHz.
+- Fix: each gate is fed through 40 kohm (XRgs, XRgr), and cmfb_pm_wide is 66.3 deg at tt.
+
+## Integrating path at the end of its range
+
+- Symptom: one of 30 samples at tt gave -8.2 mV in narrow mode, against a sigma of 1.4 mV for the rest.
+- Cause: XMiv carried 2.1 uA in narrow mode, and that sample needed less than zero, so islow fell to 0.1 V and the path stopped.
+- Fix: XMiv carries 13 uA (wide) and 5.7 uA (narrow) at tt, and the CMFB tail is 26 uA larger so the vcmc diode keeps its 33 uA.
+
+## Integrating amplifier short of room at ff
+
+- Symptom: the op bench gave XMio 9 mV past its Vdsat in narrow mode at ff 1.32 V 85 C. With a denser mirror, XMis went into triode in wide mode at ff.
+- Cause: a weak-inversion mirror put islow near 0.2 V in narrow mode when hot. A dense mirror raised im to 0.44 V, above what the wide, weakly inverted pair left under its source at ff.
+- Fix: the mirror is 2 um by 20 um and the pair 8 um by 5 um, so the pair's Vsg rises with the mirror's Vgs. XMio keeps 75 mV and XMis 100 mV at ff (scratch operating points, schematic).
+
+## CM loop bench refused the new loop
+
+- Symptom: the loop bench's post script stopped on cmfb_pm_narrow with "phase of T is -92.2 deg at 10000 Hz, not a negative feedback loop".
+- Cause: the integrating path puts a pole at a few kHz, so at 10 kHz the CM loop gain is already near -90 deg.
+- Fix: the loop bench sweeps from 10 Hz.
+
 ## Layout pieces
 
 - Symptom: the first LVS of the first-stage piece split the vss net in two.
