@@ -2,8 +2,8 @@
 
 * INPUT PAIR AND TAIL
 XMtail ptail vbp vdd vdd sg13_lv_pmos w=144u l=0.4u ng=12  ; 280 uA wide, 113 uA narrow at tt, 1.9 uA/um so the tail keeps 0.2 V at ss cold
-XMinp fa vgp ptail ptail sg13_lv_pmos w=160u l=1u ng=16    ; gm/Id near 12, large area for PMOS flicker, well on the common source
-XMinn fb vgn ptail ptail sg13_lv_pmos w=160u l=1u ng=16
+XMinp fa vgp ptail ptail sg13_lv_pmos w=240u l=1u ng=24    ; gm/Id near 14 for the wide noise at ff, large area for PMOS flicker, well on the common source
+XMinn fb vgn ptail ptail sg13_lv_pmos w=240u l=1u ng=24
 
 * FOLDING SINKS
 XMsa fa vbn vss vss sg13_lv_nmos w=19.6u l=2u ng=4        ; fixed part, 92 uA at tt, sized to centre the CM error over the corners

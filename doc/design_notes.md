@@ -111,6 +111,12 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Cause: the integrating path puts a pole at a few kHz, so at 10 kHz the CM loop gain is already near -90 deg.
 - Fix: the loop bench sweeps from 10 Hz.
 
+## Wide noise above the stretch row at ff
+
+- Symptom: noise_wide_stretch read 12.81 nV/rtHz at ff 1.32 V 85 C against 12.
+- Cause: the input pair gave 39% of the noise power and the folding sinks and top sources another 30%, while the first stage could take no more current without pushing the top sources out of saturation (4.3 mV of margin at ff with 25% more current).
+- Fix: the input pair is 240 um wide (gm/Id about 14 at tt), which gives 11.80 nV/rtHz at ff. The wider pair costs about 8 deg of phase margin in both modes. A 320 um pair took pm_wide below 55 deg at ff (doc/attempts/noise_wide_stretch.md).
+
 ## Layout pieces
 
 - Symptom: the first LVS of the first-stage piece split the vss net in two.
