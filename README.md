@@ -2,7 +2,7 @@
 
 autumn-wren is a fully differential baseband amplifier for one I or Q path of a low-power receiver, placed after the downconversion mixer. It is built on IHP SG13G2 sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. It gives 12 dB of gain from the mixer's Thevenin voltage with a first-order low-pass corner, and a static mode pin selects a wide mode (5 MHz corner) or a narrow low-current mode (0.5 MHz corner).
 
-The amplifier is an active-RC stage around a two-stage OTA. The OTA has a PMOS-input folded-cascode first stage, a common-source second stage with switched RC Miller compensation, and continuous-time CMFB that steers part of the folding sinks. The narrow-mode capacitor bank stays precharged to its own virtual ground through a linear rhigh keeper while it is idle, so a mode edge connects a bank that is already at the right voltage.
+The amplifier is an active-RC stage around a two-stage OTA. The OTA has a PMOS-input folded-cascode first stage, a common-source second stage with switched RC Miller compensation, and continuous-time CMFB that steers part of the folding sinks. A slow integrating amplifier in the CMFB takes current out of the steering diode, so the output CM error under mismatch is set by that amplifier's own offset and not by the bias mirrors. The narrow-mode capacitor bank stays precharged to its own virtual ground through a linear rhigh keeper while it is idle, so a mode edge connects a bank that is already at the right voltage.
 
 In narrow mode three quarters of the second stage are switched off at their sources, so the stage keeps its wide-mode current density and the first stage's output, and every cascode, stays where it is in wide mode. The core (aw_core, the OTA with its CMFB) is drawn in Magic from the kit's device generators and extracted. Every bench runs on that extracted core, with the other blocks as schematics.
 
@@ -62,6 +62,8 @@ The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25
 | startup_wide_ss_1p32V | at most 10 | 2.691 | mV | ss_1p08V_m40C vdd=1.32 | 2.691 | met |
 | startup_narrow_ss_1p32V | at most 10 | 5.667 | mV | ss_1p08V_m40C vdd=1.32 | 5.667 | met |
 <!-- END results -->
+
+Since that run the CMFB has an integrating path ahead of its steering sinks, the CMFB tail line is centred for it, and the input pair is 240 um wide. These changes were run on the schematics of aw_core only, bench by bench at the three corners, and the drawn core does not hold them yet, so `signoff/pending` lists what fails on the old extracted core. On the schematics every row above is met, noise_wide_stretch included (11.80 nV/rtHz at ff 1.32 V 85 C), and the output CM sigma of 30 samples at tt is 1.66 mV (wide) and 1.65 mV (narrow), held by the configuration's own rows cm_sigma_wide and cm_sigma_narrow (at most 3.3 mV).
 
 The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The last four rows are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach. They were met at the fifth attempt, with a new CMFB tail line in aw_bias (`doc/attempts/startup_ss_1p32V.md`). The stretch row noise_wide_stretch is missed at ff 1.32 V 85 C (12.8 nV/rtHz against 12), and signoff prints it and gates nothing.
 
