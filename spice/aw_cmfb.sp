@@ -3,8 +3,8 @@
 * CM SENSE
 XRsp outp sense vss rppd w=1u l=37.7u b=3                   ; 40 kohm, light load on the 10 kohm per side
 XRsn outn sense vss rppd w=1u l=37.7u b=3
-XCsp outp sense cap_cmim w=14.1u l=14.1u                   ; 0.3 pF bypass, lifts the sense ratio from 0.55 to 0.83 above 15 MHz for CM phase lead
-XCsn outn sense cap_cmim w=14.1u l=14.1u
+XCsp sense outp cap_cmim w=14.1u l=14.1u                   ; 0.3 pF bypass, top plate on the sense node, lifts the sense ratio from 0.55 to 0.83 above 15 MHz for CM phase lead
+XCsn sense outn cap_cmim w=14.1u l=14.1u
 XRst sense vss vss rppd w=1u l=45.7u b=1                     ; 24 kohm tap, 0.55 V CM to 0.30 V
 
 * REFERENCE TAP
