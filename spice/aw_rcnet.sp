@@ -18,9 +18,9 @@ XC2N vgn outp cap_cmim w=55.86u l=55.86u  ; same as XC2P
 
 * NARROW BANK P SIDE
 * Ten equal units, all in one orientation, so that the bank tracks C2 over process.
-* The idle plate is kept at the input CM (vicm), within a few mV of the virtual
+* The idle plate is kept at the input CM (kcm), within a few mV of the virtual
 * ground, so that a mode edge connects it at the right voltage. Charge that an
-* overload leaves on it bleeds through vicm into both virtual grounds equally,
+* overload leaves on it bleeds through kcm into both virtual grounds equally,
 * where the differential output does not see it.
 XCNP1 cnp_top outn cap_cmim w=55.11u l=55.11u  ; 4.57 pF unit, 45.7 pF in all, narrow RC at 0.527 MHz
 XCNP2 cnp_top outn cap_cmim w=55.11u l=55.11u  ; unit
@@ -33,7 +33,7 @@ XCNP8 cnp_top outn cap_cmim w=55.11u l=55.11u  ; unit
 XCNP9 cnp_top outn cap_cmim w=55.11u l=55.11u  ; unit
 XCNP10 cnp_top outn cap_cmim w=55.11u l=55.11u  ; unit
 XSWP vgp sel_n cnp_top vss sg13_lv_nmos w=48u l=0.13u ng=16  ; 79 ohm at ss 1.08 V -40 C, drain (smaller diffusion) on vgp
-XRKP cnp_top vicm vss rhigh w=0.5u l=64u b=9  ; 2.1 Mohm at tt 27 C, 1.37 Mohm at bcs 85 C
+XRKP cnp_top kcm vss rhigh w=0.5u l=64u b=9  ; 2.1 Mohm at tt 27 C, 1.37 Mohm at bcs 85 C
 
 * NARROW BANK N SIDE
 XCNN1 cnn_top outp cap_cmim w=55.11u l=55.11u  ; unit
@@ -47,15 +47,16 @@ XCNN8 cnn_top outp cap_cmim w=55.11u l=55.11u  ; unit
 XCNN9 cnn_top outp cap_cmim w=55.11u l=55.11u  ; unit
 XCNN10 cnn_top outp cap_cmim w=55.11u l=55.11u  ; unit
 XSWN vgn sel_n cnn_top vss sg13_lv_nmos w=48u l=0.13u ng=16  ; same as XSWP
-XRKN cnn_top vicm vss rhigh w=0.5u l=64u b=9  ; same as XRKP
+XRKN cnn_top kcm vss rhigh w=0.5u l=64u b=9  ; same as XRKP
 
 * STOPBAND CAPACITORS
 * A pole ahead of the virtual ground, so that the input no longer reaches the
 * output through C2 above the loop's unity-gain frequency. Each pair is drawn
 * in both orientations to keep the bottom plates balanced.
 * The idle plates are kept at the DC of the node that their switch connects,
-* not at vicm like the bank, because the midpoints carry a third of the
-* differential input. Held at vicm they kicked the output at the narrow edge.
+* not at the input CM like the bank, because the midpoints carry a third of the
+* differential input. Held at the input CM they kicked the output at the
+* narrow edge.
 XCFP midp midn cap_cmim w=31.6u l=31.6u  ; 1.5 pF, 3.0 pF differential, pole near 60 MHz in wide mode
 XCFN midn midp cap_cmim w=31.6u l=31.6u  ; same as XCFP
 XCSP midp stp cap_cmim w=77.4u l=77.4u  ; 9.0 pF, 18 pF differential with XCSN, pole near 8 MHz in narrow mode
@@ -70,6 +71,12 @@ XRSN stn midp vss rhigh w=0.5u l=128u b=9  ; same as XRSP
 * adds 0.1% to the noise gain and loads nothing else.
 XRMP vgp vicm vss rhigh w=0.5u l=64u b=9  ; 2.1 Mohm at tt 27 C
 XRMN vgn vicm vss rhigh w=0.5u l=64u b=9  ; same as XRMP
+
+* KEEPER CM
+* A midpoint of its own for the bank keepers. On vicm, the bank's slow settling
+* after power-up (about 100 us) moved the CMFB tail line.
+XRCP vgp kcm vss rhigh w=0.5u l=64u b=9  ; 2.1 Mohm at tt 27 C
+XRCN vgn kcm vss rhigh w=0.5u l=64u b=9  ; same as XRCP
 
 * sel_nb has no load in this block because the keepers are always connected.
 

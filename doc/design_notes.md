@@ -133,7 +133,7 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Cause: above the loop's unity-gain frequency C2 ties the virtual ground to the output, so the input reaches the output through R1 and divides against the OTA's output resistance (about 730 ohm narrow, 200 ohm wide). The response stops falling there.
 - Fix: R1 is split into two 500 ohm halves, with a capacitor across the two midpoints. A fixed 3 pF (differential) puts a pole near 60 MHz in wide mode, and 18 pF more are switched in for narrow mode by NMOS switches at the input CM, for a pole near 8 MHz. The idle switched plates are held at the DC of the node their switch connects by 4 Mohm rhigh keepers (next notes). At 15 pF the narrow rejection was 29.8 dB at ff 1.32 V 85 C, so the switched part was raised to 18 pF.
 - Cost, against the same benches before the change, three corners, transistors with the extracted core:
-  - corner: up by 0.3 to 1.1%, to 4.19 to 5.98 MHz (wide) and 0.413 to 0.600 MHz (narrow). At tt the stopband capacitors add 1.3% to the wide corner and the bank keepers' move to vicm (next note) takes 0.3% off it (separate ac runs).
+  - corner: up by 0.3 to 1.1%, to 4.19 to 5.98 MHz (wide) and 0.413 to 0.600 MHz (narrow). At tt the stopband capacitors add 1.3% to the wide corner and the bank keepers' move to the input CM (next note) takes 0.3% off it (separate ac runs).
   - noise: up by 0.06 nV/rtHz in both modes at every corner.
   - phase margin: the loop crosses over lower (67 against 89 MHz wide, 13.5 against 20 MHz narrow at tt), so the margin rises, by 12 deg (wide) and 3 to 14 deg (narrow).
   - area: 14,000 um2 more cap_cmim (2 x 1,000 and 2 x 6,000 um2), about 21% of the network's 67,000 um2, plus two 24 um switches and two keepers.
@@ -145,10 +145,16 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Cause, in two parts (probed on the schematic netlists at ff):
   - The idle bank's plates (cnp_top, cnn_top) follow the clipped outputs. cnp_top goes below ground, where the off switch conducts, and both plates also charge through their keepers during the hold. They end about 0.1 V high and 0.05 V low and bleed back into their own virtual grounds for 60 to 90 us, which is a differential error of about 0.45% at ff.
   - The OTA's idle narrow Miller branch is worse. Its switch terminals (kna, knb) are pushed to 1.39 V and -0.27 V at the end of the step, beyond both rails at ff, and come back through the 2 Mohm keepers with a time constant of about 3.5 us. While they do, current flows through Cn into the first stage's output. With the network mended as below, the differential output is still 3.4% high 0.5 us after the step and 1.1% high 4 us after it.
-- Fix, in aw_rcnet: the bank's keepers go to the input CM (vicm) instead of each plate's virtual ground. Charge left on a plate then reaches both virtual grounds equally and only moves the output CM. With it the wide figure is 4.2 us at ff. In a scratch copy of the schematic netlists without the narrow Miller capacitors, the same run gives 0.19 to 0.21 us, so what remains belongs to aw_ota (doc/attempts/overload_wide.md).
+- Fix, in aw_rcnet: the bank's keepers go to the input CM instead of each plate's virtual ground, first to vicm and then to a midpoint of their own (kcm, see the note on the supply ramp below). Charge left on a plate then reaches both virtual grounds equally and only moves the output CM. With it the wide figure is 4.2 us at ff. In a scratch copy of the schematic netlists without the narrow Miller capacitors, the same run gives 0.19 to 0.21 us, so what remains belongs to aw_ota (doc/attempts/overload_wide.md).
 
 ## Mode edge slowed by the stopband keepers
 
 - Symptom: with the idle stopband plates kept at vicm, the differential output took 0.33 us to settle within 1% after the edge into narrow mode at tt, against 0.05 us before.
 - Cause: the midpoints carry a third of the differential input and sit about 20 mV away from vicm. A plate held at vicm is connected about 10 to 30 mV away from its narrow-mode voltage, and the charge it takes settles with the narrow corner.
 - Fix: each keeper goes to the node that its switch connects (midn for stp, midp for stn), and the edge settles in 0.054 us at tt. These keepers charge the idle plates during an overload, and the charge then flows back into the midpoints. With 2 Mohm keepers the wide overload figure at ff rose from 4.2 to 5.5 us, because that small offset lengthens the OTA's slow tail. The keepers are now 4 Mohm, which leaves half the charge and a quarter of the current. The figure is then 4.35 us at ff, and the edge still settles in 0.054 us at tt.
+
+## Output CM after the supply ramp with the bank keepers on vicm
+
+- Symptom: with the bank's keepers on vicm, startup_wide was missed at every corner (11.3 mV at tt, 20.0 mV at ss 1.08 V -40 C, 10.9 mV at ff 1.32 V 85 C, against 10 mV), while narrow mode stayed within 8.3 mV.
+- Cause: vicm also sets the replica gate of the CMFB tail line in aw_bias. After the ramp the idle bank's plates settle through their keepers with a time constant of about 100 us, and in wide mode their current went into vicm and moved the tail line while the bench measured, 20 us after the ramp.
+- Fix: the keepers have a midpoint of their own (kcm, two more 2 Mohm rhigh from the virtual grounds), and vicm carries no keeper current. The startup figures are then those of the network before the change within 0.01 mV at ss (8.47 mV wide), and the overload figures are unchanged.

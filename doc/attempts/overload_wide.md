@@ -13,8 +13,8 @@ The output clips at about 1.1 Vppd during the step. Every idle capacitor whose p
 
 Figures from `signoff sim signoff/autumn_wren.toml overload`, transistors with the extracted core, unless a scratch copy is named. The scratch copies were runs of the schematic netlists (`--schematic`) outside the project.
 
-1. Bank keepers to the input CM (vicm) instead of each plate's virtual ground. The residual charge then reaches both virtual grounds equally and moves only the output CM. Wide figure at ff: 6.43 us before, 4.21 us after. At tt 3.61 us, at ss 0.33 us.
-2. Stopband keepers. The idle stopband plates added with the same change were first kept at vicm too (4.21 us at ff), but then slowed the edge into narrow mode from 0.05 to 0.33 us at tt (doc/design_notes.md). Kept at the DC of the node that their switch connects, with 2 Mohm, the edge was fast again but the wide figure at ff rose to 5.47 us. With 4 Mohm keepers it is 4.35 us at ff and the edge stays at 0.054 us. The design keeps 4 Mohm.
+1. Bank keepers to the input CM instead of each plate's virtual ground. The residual charge then reaches both virtual grounds equally and moves only the output CM. Wide figure at ff: 6.43 us before, 4.21 us after. At tt 4.13 us before and 3.61 us after, at ss 0.33 us both. The keepers first went to vicm, which broke startup_wide (doc/design_notes.md), and now go to a midpoint of their own (kcm) with the same overload figures.
+2. Stopband keepers. The idle stopband plates added with the same change were first kept at the input CM too (4.21 us at ff), but then slowed the edge into narrow mode from 0.05 to 0.33 us at tt (doc/design_notes.md). Kept at the DC of the node that their switch connects, with 2 Mohm, the edge was fast again but the wide figure at ff rose to 5.47 us. With 4 Mohm keepers it is 4.35 us at ff and the edge stays at 0.054 us. The design keeps 4 Mohm.
 3. The OTA's share. A scratch copy with the narrow Miller capacitors XCna and XCnb left out of aw_ota (which removes the branch from the wide-mode loop) gives 0.19 us at ff and 0.22 us at tt with the network of attempt 2. With the OTA as it is, a scratch run with the network of attempt 1 gives 4.22 us at ff, and kna and knb still hold the differential output 3.4% high 0.5 us after the step and 1.1% high 4 us after it.
 
 ## Result
