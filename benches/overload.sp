@@ -9,7 +9,7 @@ Vsrcn srcn 0 pwl(0 0.2875 10u 0.2875 10.01u 0.1 15u 0.1 15.01u 0.2875)
 Vmode modesrc 0 {vdd}
 
 .options method=gear
-.save v(outp) v(outn) v(xdut.xrcnet.cnp_top) v(xdut.xrcnet.cnn_top)
+.save v(outp) v(outn)
 .control
 set wr_singlescale
 set wr_vecnames

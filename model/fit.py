@@ -38,12 +38,13 @@ def _band(freq, low, high, what):
 def fit_network(freq, y1, y2, f_high):
     """R1, R2 and C of one side from the admittances seen from the virtual ground.
 
-    y1 is the current out of the far end of R1 and y2 the admittance into
-    R2 || C (the narrow bank and its switch included), both with the far ends
-    at AC ground. The stopband capacitor at R1's midpoint makes y1 equal
-    1/(R1 + jwL), with L = C R1a R1b. L is fitted for the misfit check only,
-    because its pole lies far above either corner. y2 is weighted by 1/|y2|,
-    so that R2 comes from the low frequencies and C from the high ones.
+    y1 is the current out of the far end of R1 per volt at the virtual ground,
+    and y2 the admittance into R2 || C (the narrow bank and its switch
+    included), both with the far ends at AC ground. The stopband capacitor at
+    R1's midpoint makes y1 equal 1/(R1 + jwL), with L = C R1a R1b. L is fitted
+    for the misfit check only, because its pole lies far above either corner.
+    y2 is weighted by 1/|y2|, so that R2 comes from the low frequencies and C
+    from the high ones.
     """
     band = _band(freq, 0, f_high, "network")
     omega = 2 * np.pi * np.asarray(freq, dtype=float)[band]

@@ -136,7 +136,7 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
   - corner: up by 0.3 to 1.1%, to 4.19 to 5.98 MHz (wide) and 0.413 to 0.600 MHz (narrow). At tt the stopband capacitors add 1.3% to the wide corner and the bank keepers' move to the input CM (next note) takes 0.3% off it (separate ac runs).
   - noise: up by 0.06 nV/rtHz in both modes at every corner.
   - phase margin: the loop crosses over lower (67 against 89 MHz wide, 13.5 against 20 MHz narrow at tt), so the margin rises, by 12 deg (wide) and 3 to 14 deg (narrow).
-  - area: 14,000 um2 more cap_cmim (2 x 1,000 and 2 x 6,000 um2), about 21% of the network's 67,000 um2, plus two 24 um switches and two keepers.
+  - area: 14,000 um2 more cap_cmim (2 x 1,000 and 2 x 6,000 um2), about 21% of the network's 67,000 um2, plus two 24 um switches and four rhigh resistors (the stopband keepers and the kcm midpoint).
 - The model's network fit now reads the split R1 as 1/(R1 + jwL). L is checked, and its pole must lie at least 5 times above the fit band, but the model keeps R1 alone. Its corner and noise leave out the stopband pole.
 
 ## Overload recovery in wide mode
