@@ -212,3 +212,15 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: with the bank's keepers on vicm, startup_wide was missed at every corner (11.3 mV at tt, 20.0 mV at ss 1.08 V -40 C, 10.9 mV at ff 1.32 V 85 C, against 10 mV), while narrow mode stayed within 8.3 mV.
 - Cause: vicm also sets the replica gate of the CMFB tail line in aw_bias. After the ramp the idle bank's plates settle through their keepers with a time constant of about 100 us, and in wide mode their current went into vicm and moved the tail line while the bench measured, 20 us after the ramp.
 - Fix: the keepers have a midpoint of their own (kcm, two more 2 Mohm rhigh from the virtual grounds), and vicm carries no keeper current. The startup figures are then those of the network before the change within 0.01 mV at ss (8.47 mV wide), and the overload figures are unchanged.
+
+## Idle narrow Miller branch in an overload
+
+- Symptom: after the 0.4 V overload step the wide-mode output stayed more than 1% off for 3.7 us (tt) and 4.4 us (ff 1.32 V 85 C), with the network's own share already mended.
+- Cause: the idle branch's switch terminals kna and knb followed n1a through Cn to 1.39 V and -0.27 V, past both rails, so the off switch and its junctions conducted and charged Cn. The charge then bled through the 2 Mohm keepers to the outputs, and that current came out of n1a through Cn (about 3.5 us).
+- Fix: the keepers go from zna to n1a through a small NMOS on sel_nb, so both plates of Cn sit at n1a in wide mode. The branch follows n1a inside the rails and keeps no charge. Cn then connects with no charge at the edge into narrow mode, and the DM output settles in about 0.5 us instead of 0.05 us there.
+
+## Narrow Miller switch at ss cold
+
+- Symptom: at ss 1.08 V -40 C the transmission gate in series with the narrow Rz read 3.9 kohm at rest and 0.7 to 8.9 kohm over 0.40 to 0.60 V, against the 1.2 kohm Rz, in a DC sweep of the switch alone.
+- Cause: the gate sits at the output CM (about 0.5 V), where the NMOS has 20 mV of overdrive and the PMOS, with its well on vdd, is 0.1 V below threshold.
+- Fix: both devices are eight times wider and the PMOS well is on kna, which removes its body effect. The sweep then gives 35 to 220 ohm. HD3 in narrow mode was -82 dBc at ss cold before and -84 dBc after (hd3_narrow bench), so the old switch cost no linearity at 100 kHz; the change is for the zero's position, and narrow mode now crosses over near 20 MHz at every corner as planned, where the old switch's resistance had pushed it to 29 MHz at ss.
