@@ -223,4 +223,4 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 
 - Symptom: at ss 1.08 V -40 C the transmission gate in series with the narrow Rz read 3.9 kohm at rest and 0.7 to 8.9 kohm over 0.40 to 0.60 V, against the 1.2 kohm Rz, in a DC sweep of the switch alone.
 - Cause: the gate sits at the output CM (about 0.5 V), where the NMOS has 20 mV of overdrive and the PMOS, with its well on vdd, is 0.1 V below threshold.
-- Fix: both devices are eight times wider and the PMOS well is on kna, which removes its body effect. The sweep then gives 35 to 220 ohm. HD3 in narrow mode was -82 dBc at ss cold before and -84 dBc after (hd3_narrow bench), so the old switch cost no linearity at 100 kHz; the change is for the zero's position, and narrow mode now crosses over near 20 MHz at every corner as planned, where the old switch's resistance had pushed it to 29 MHz at ss.
+- Fix: both devices are eight times wider and the PMOS well is on kna, which removes its body effect. The sweep then gives 35 to 220 ohm. HD3 in narrow mode was -82 dBc at ss cold before and -84 dBc after (hd3_narrow bench), so the old switch cost no linearity at 100 kHz; the change is for the zero's position. In loop runs before the stopband network was added, the old switch had moved the narrow crossover at ss from the planned 20 MHz to 29 MHz.
