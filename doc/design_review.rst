@@ -82,16 +82,41 @@ The plan was reviewed before design work by reading it against the specification
      - low
      - The top level (autumn_wren, and the loop bench that wires the blocks itself) carries a 20 fF estimate on each sel line.
      - The mode bench at every corner in CI, and the mode_tone bench at every crossing in doc/crossings.md.
+   * - DR-12
+     - Stopband: narrow mode rejected only 17.3 to 20.8 dB anywhere from 5 MHz to 1 GHz, and wide mode 31.1 to 34.7 dB at 300 MHz. Above the loop's unity-gain frequency the input reached the output through R1t and C2 and divided against the OTA's output resistance.
+     - high
+     - R1 is split in two 500 ohm halves with a capacitor across the midpoints: 3 pF fixed (a pole near 60 MHz) and 18 pF switched in for narrow mode (near 8 MHz) by NMOS switches at the input CM. The idle plates are held at the DC of the node their switch connects. Cost: the corners rise by 0.3 to 1.1%, noise by 0.06 nV/rtHz, about 14,000 um2 of MIM, and the loop crosses over lower, so the phase margins rise.
+     - Rows rej10_wide, rej10_narrow (at least 17 dB) and rej60_wide, rej60_narrow (at least 30 dB to 1 GHz) from the stopband bench at the three corners, and at every crossing in doc/crossings.md.
    * - DR-13
      - Output CM under mismatch: 30 samples of the startup bench at tt gave a sigma of 11.0 mV (wide) and 12.8 mV (narrow) on the extracted core. The diode-loaded CMFB pair copies its current straight into the steering sinks, so each percent of fold or tail current moved the output CM by about 2 mV. The largest single terms were the vcn line's XMfc and XMcr.
      - medium
      - An integrating path in aw_cmfb takes current out of the vcmc diode, with about 20 times the fast path's gain at DC. A percent of tail current now moves the output CM by 0.16 mV, and the sigma is 1.66 mV (wide) and 1.65 mV (narrow) on the schematic, set by the integrating pair, its mirror and the sense strings.
      - Rows cm_sigma_wide and cm_sigma_narrow (at most 3.3 mV, 30 samples at tt), with cmfb_pm_wide and cmfb_pm_narrow at the three corners.
+   * - DR-14
+     - Narrow-mode Miller switch at ss 1.08 V -40 C: 3.9 kohm at rest and 0.7 to 8.9 kohm over 0.40 to 0.60 V, in series with the 1.2 kohm Rz, so the zero moved with the signal.
+     - medium
+     - The switch is eight times wider and the PMOS well is on its own kna side: 35 to 220 ohm over the same swing at ss cold. The comment beside the switch gives these figures.
+     - Row hd3_narrow (100 kHz, 0.6 Vppd, at most -50 dBc) at the three corners, beside pm_narrow.
    * - DR-15
      - CMFB tail line: with XMri's gate moved to vicm, the tt start-up CM error went from 0.74 to 4.3 mV (wide). The comments of XMck and XMcp disagreed with the operating point.
      - low
      - XMc1 and XMc2 are centred again, now on the integrating path's share of the vcmc current, and the start-up CM error is below 0.8 mV at the three corners and at ss 1.32 V. The comments give the measured operating point, and the unused tap of the Vocm divider is gone with vocm unchanged.
      - startup rows and the ss 1.32 V rows.
+   * - DR-16
+     - The model's OTA is measured in the closed loop, so model_noise_wide and model_noise_narrow compare the circuit with its own noise referred back.
+     - medium
+     - Open. The model still takes its OTA from the whole circuit; a block bench of the open-loop OTA is later work.
+     - None yet. The model rows run as before and are printed.
+   * - DR-17
+     - Overload recovery: after a 0.4 V differential step held for 5 us, wide mode stayed more than 1% off for up to 6.4 us (ff 1.32 V 85 C). The idle bank plate and the idle narrow Miller branch were pushed past the rails, charged through their off switches and bled back through 2 Mohm keepers into a high-impedance node.
+     - medium
+     - The bank keepers go to an input-CM midpoint of their own (kcm), so residual charge moves only the output CM. The idle Miller branch is held with both plates of Cn at n1a through a small NMOS, so it follows n1a inside the rails and keeps no charge (doc/attempts/overload_wide.md). The DM settling into narrow mode then takes about 0.5 us instead of 0.05 us.
+     - Rows overload_wide (at most 0.5 us) and overload_narrow (at most 3 us) at the three corners, the mode rows, and every crossing in doc/crossings.md.
+   * - DR-18
+     - Drawn core: bypass MIM bottom plates on the sense node, unequal differential tracks (senp 84 um against senn 50 um), 31.6% of the box empty with the sense resistors far from the outputs, no check that a guard ring is closed, and extraction that leaves resistor-body and n-well capacitance out.
+     - medium
+     - The core is redrawn with the CMFB beside the second stage, its sense resistors at the outputs, the bypass top plates on the sense node and mirrored equal-length tracks (doc/layout_cost.md gives each pair's capacitance). layout/rules.py checks that every MOS sits inside a closed ring of its body's tap. The extraction gap is a 'tool:' row in signoff/pending, with make extraction-gaps folding that capacitance onto the terminals.
+     - aw_core DRC, LVS and core_pm_wide; make rules and its tests; the planted fault fold_ring_side_left_out, caught by make rules; the PM change of make extraction-gaps in doc/layout_cost.md.
 
 The vbcm line of R-2's fix was checked by running, not by reading: the startup bench over the grid and the passive crossings, every bench at the locked corners, and the mismatch runs of doc/crossings.md.
 
