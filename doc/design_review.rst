@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and the locked rows (DR-1 to DR-7). The first cut was then reviewed again by simulation (DR-8 to DR-11), and the bias changes that followed were reviewed by reading (R-1 onwards). Each finding below is a failing case with its fix and the bench or run that covers it now. "Met" means met in the sign-off run named in the README, and the crossing figures come from doc/crossings.md.
+The plan was reviewed before design work by reading it against the specification and the locked rows (DR-1 to DR-7). The first cut was then reviewed again by simulation (DR-8 to DR-11), and the bias changes that followed were reviewed by reading (R-1 onwards). The built amplifier, with its core drawn, was reviewed once more by simulation on the extracted core (DR-12 to DR-18). Each finding below is a failing case with its fix and the bench or run that covers it now. "Met" means met in the sign-off run named in the README, and the crossing figures come from doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
