@@ -100,7 +100,7 @@ foreach {name low} {vb2 82.1 sel_nb 99.3 sel_n 101.0} {
 }
 aw_port senp m3 $cmfb_x [expr {$stage2_axis + 12.55}] [expr {$cmfb_x + 1.2}] [expr {$stage2_axis + 14.55}]
 aw_port senn m3 $cmfb_x [expr {$stage2_axis - 14.55}] [expr {$cmfb_x + 1.2}] [expr {$stage2_axis - 12.55}]
-foreach {name y} {vocm 5.2 vbcm 44.075} {
+foreach {name y} {vocm 5.2 vbcm 43.625} {
     lassign [cmfb_at [expr {$cmfb_low + 0.6}] $y] x_pad y_pad
     aw_port $name m2 [expr {$x_pad - 0.6}] [expr {$y_pad - 0.6}] [expr {$x_pad + 0.6}] [expr {$y_pad + 0.6}]
 }

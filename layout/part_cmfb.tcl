@@ -64,7 +64,7 @@ proc draw_cmfb {} {
     set resistor [magic::gencell_makecell sg13g2::rppd w 1 l 30.7 bar 0 guard 0 vias 0]
     set pair [magic::gencell_makecell sg13g2::sg13_lv_pmos w 8 l 0.4 nf 2 \
         conn_gates 1 viagate 0 viasrc 0 viadrn 0 topc 1 botc 0]
-    set tail [magic::gencell_makecell sg13g2::sg13_lv_pmos w 9 l 0.4 nf 4 \
+    set tail [magic::gencell_makecell sg13g2::sg13_lv_pmos w 12.3 l 0.4 nf 4 \
         conn_gates 1 viagate 0 viasrc 0 viadrn 0 topc 0 botc 1]
     set diode [magic::gencell_makecell sg13g2::sg13_lv_nmos w 5.63 l 1.5 nf 1 \
         conn_gates 1 viagate 0 viasrc 0 viadrn 0 topc 1 botc 0]
@@ -82,7 +82,7 @@ proc draw_cmfb {} {
     set row 42.5                        ;# base of the transistor row
     set height [expr {$row + 19.1}]
     set pad_offset 13.55                ;# second-stage outputs from its axis
-    set sense_plate bottom              ;# bypass capacitor plate on the sense node, as the schematic orders it
+    set sense_plate top                 ;# bypass capacitor plate on the sense node, as the schematic orders it
 
     # POWER STRAPS
     foreach layer {metal1 metal2} {
@@ -270,10 +270,11 @@ proc draw_cmfb {} {
 
     # TAIL
     set tail_x 21.0
-    set tail_y [expr {$row + 6.2}]
+    set tail_y [expr {$row + 7.4}]
+    set tail_half 6.15                  ;# half the finger width
     cm_place $tail $tail_x $tail_y XMt
     foreach dx {-0.78 0.78} {
-        cm_vwire metal1 [expr {$tail_x + $dx}] [expr {$tail_y + 4.525}] $ring_top 0.26
+        cm_vwire metal1 [expr {$tail_x + $dx}] [expr {$tail_y + $tail_half + 0.025}] $ring_top 0.26
     }
     foreach dx {-1.56 0 1.56} {
         cm_via via1 [expr {$tail_x + $dx}] $etail_y
@@ -281,9 +282,9 @@ proc draw_cmfb {} {
     cm_hwire metal2 [expr {$tail_x - 1.56}] $ring_left $etail_y 0.4
     cm_label etail metal2 [expr {$tail_x + 5.0}] $etail_y
     set gate_x [expr {$tail_x - 2.5}]
-    cm_paint metal1 $gate_x [expr {$tail_y - 4.705}] [expr {$tail_x - 1.56}] [expr {$tail_y - 4.545}]
-    cm_via via1 $gate_x [expr {$tail_y - 4.625}]
-    cm_hwire metal2 [expr {$west + 0.2}] $gate_x [expr {$tail_y - 4.625}] 0.4
+    cm_paint metal1 $gate_x [expr {$tail_y - $tail_half - 0.205}] [expr {$tail_x - 1.56}] [expr {$tail_y - $tail_half - 0.045}]
+    cm_via via1 $gate_x [expr {$tail_y - $tail_half - 0.125}]
+    cm_hwire metal2 [expr {$west + 0.2}] $gate_x [expr {$tail_y - $tail_half - 0.125}] 0.4
     cm_ring n [expr {$tail_x - 3.4}] $ring_bottom [expr {$tail_x + 3.4}] $ring_top
     cm_paint nwell [expr {$tail_x - 4.02}] [expr {$ring_bottom - 0.62}] [expr {$tail_x + 4.02}] [expr {$ring_top + 0.62}]
     cm_paint metal1 [expr {$tail_x - 0.5}] $ring_top [expr {$tail_x + 0.5}] [expr {$height - 1.0}]
@@ -315,7 +316,7 @@ proc draw_cmfb {} {
     aw_port outp metal3 [expr {$axis - $pad_offset - 1.0}] 0 [expr {$axis - $pad_offset + 1.0}] 1.2
     aw_port outn metal3 [expr {$axis + $pad_offset - 1.0}] 0 [expr {$axis + $pad_offset + 1.0}] 1.2
     aw_port vocm metal2 $west [expr {$vocm_y - 0.6}] [expr {$west + 1.2}] [expr {$vocm_y + 0.6}]
-    aw_port vbcm metal2 $west [expr {$tail_y - 5.225}] [expr {$west + 1.2}] [expr {$tail_y - 4.025}]
+    aw_port vbcm metal2 $west [expr {$tail_y - $tail_half - 0.725}] [expr {$west + 1.2}] [expr {$tail_y - $tail_half + 0.475}]
     aw_port vcmc metal3 [expr {$vcmc_x - 0.6}] [expr {$height - 4.1}] [expr {$vcmc_x + 0.6}] [expr {$height - 2.9}]
     box 0 0 0 0
 }

@@ -181,8 +181,8 @@ proc draw_stage1 {} {
     set vdd_lo 73.0
 
     # DEVICES
-    set cell_pair [s1_device sg13_lv_pmos 10 1 4 0 odd]
-    set cell_pair_flip [s1_device sg13_lv_pmos 10 1 4 1 odd]
+    set cell_pair [s1_device sg13_lv_pmos 10 1 6 0 odd]
+    set cell_pair_flip [s1_device sg13_lv_pmos 10 1 6 1 odd]
     set cell_dummy [s1_device sg13_lv_pmos 10 1 2 0 none]
     set cell_dummy_flip [s1_device sg13_lv_pmos 10 1 2 1 none]
     set cell_sink [s1_device sg13_lv_nmos 4.9 2 4 1 odd]
@@ -196,7 +196,7 @@ proc draw_stage1 {} {
     # INPUT PAIR
     # Columns D A B B A D over D B A A B D. Both rows face the channel
     # between them, so their sources go out to the ring.
-    set main_half 2.91
+    set main_half 4.29
     set dummy_half 1.53
     set c2 [expr {$gap / 2.0 + $main_half}]
     set c1 [expr {$c2 + 2 * $main_half + $gap}]
@@ -239,7 +239,7 @@ proc draw_stage1 {} {
                 continue
             }
             set cell [expr {$flip ? $cell_pair_flip : $cell_pair}]
-            set dev [s1_fet $cell [dict get $names $kind]_$n 10 1 4 $cx $ab $flip odd $far]
+            set dev [s1_fet $cell [dict get $names $kind]_$n 10 1 6 $cx $ab $flip odd $far]
 
             # Lower row taps gate and drain on the outer side, upper row on the inner
             if {$row eq "lower"} {
