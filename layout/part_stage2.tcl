@@ -127,8 +127,7 @@ proc s2_half {half} {
     set cap_w $s2_frame(cap_w)
     set res_n $s2_frame(res_n)
     set res_w $s2_frame(res_w)
-    set keeper $s2_frame(keeper)
-
+    
     # COMPENSATION CAPACITORS
     box values 0 0 0 0
     getcell $cap_n child 0 0 parent 23.6 [aw_snap [s2_y 22.1]]
@@ -161,32 +160,23 @@ proc s2_half {half} {
         s2_stack $x [expr {$dc + $reach}] 1 3
     }
 
-    # KEEPER
-    # Straight segments in series, joined alternately at the top and bottom ends
-    set segments 22
-    set length 29.27
-    set pitch 1.2
-    set x0 47.5
-    set dc 18.515
-    set top [expr {$dc - $length / 2.0 - 0.28}]
-    set bottom [expr {$dc + $length / 2.0 + 0.28}]
-    for {set k 0} {$k < $segments} {incr k} {
-        set x [expr {$x0 + $k * $pitch}]
-        box values 0 0 0 0
-        getcell $keeper child 0 0 parent [aw_snap $x] [aw_snap [s2_y $dc]]
-        identify XKn${half}_$k
-        s2_hrect m1 [expr {$x - 0.25}] [expr {$top - 0.15}] [expr {$x + 0.25}] [expr {$top + 0.15}]
-        s2_hrect m1 [expr {$x - 0.25}] [expr {$bottom - 0.15}] [expr {$x + 0.25}] [expr {$bottom + 0.15}]
-        if {$k < $segments - 1} {
-            set end [expr {$k % 2 ? $top : $bottom}]
-            s2_hrect m1 [expr {$x - 0.25}] [expr {$end - 0.15}] [expr {$x + $pitch + 0.25}] [expr {$end + 0.15}]
-        }
-    }
-    set keeper_out [expr {$x0 + ($segments - 1) * $pitch}]
-    s2_stack $x0 $top 1 3
-    s2_stack $keeper_out $top 1 3
-    s2_hrect m3 [expr {$x0 - 0.2}] $top [expr {$x0 + 0.2}] 21.6
-    s2_hrect m3 [expr {$keeper_out - 0.2}] $top [expr {$keeper_out + 0.2}] 12.55
+    # IDLE KEEPER
+    # XQn sits under the wide capacitor in a ring closed by the resistors'
+    # tie and the axis tie. Its drain goes to zna on Metal2, its source to
+    # n1a on Metal4 and its gate to sel_nb on Metal3.
+    set qn [s2_fet sg13_lv_nmos XQn$half 2 0.13 1 48.0 3.0 1 2.2]
+    s2_htap p 50.0 0 50.6 9.0
+    s2_htap p 44.2 8.4 50.6 9.0
+    set zna_x [lindex [dict get $qn even] 0]
+    s2_hrect m2 [expr {$zna_x - 0.1}] 5.5 [expr {$zna_x + 0.1}] 11.89
+    s2_hrect m2 41.0 11.59 [expr {$zna_x + 0.1}] 11.89
+    set n1a_x [lindex [dict get $qn odd] 0]
+    s2_stack $n1a_x 2.2 1 4
+    s2_hrect m4 [expr {$n1a_x - 0.2}] 2.2 [expr {$n1a_x + 0.2}] 9.0
+    s2_hrect m4 $n1a_x 8.8 80.6 9.2
+    set xg [s2_gate $qn e]
+    s2_hrect m3 $xg [expr {[dict get $qn bar] - 0.15}] 99.8 [expr {[dict get $qn bar] + 0.15}]
+    s2_stack 99.8 [dict get $qn bar] 3 4
 
     # Substrate ties beside the resistors
     s2_htap p 44.2 0 44.8 23.5
@@ -198,7 +188,6 @@ proc s2_half {half} {
     set sw [s2_fet sg13_lv_nmos XSw$half 5 0.13 12 89.69 2.2 1 0.6]
     set md [s2_fet sg13_lv_nmos XMd$half 3 0.3 2 84.83 2.2 1 0.6]
     set mw [s2_fet sg13_lv_nmos XMw$half 3 0.3 6 89.69 9.05 1 strap]
-    set sn [s2_fet sg13_lv_nmos XSn$half 2.5 0.13 4 95.47 9.05 1 strap]
 
     # P-tap ring of the NMOS rows, closed by the axis tie
     set ring_w 82.2
@@ -217,9 +206,6 @@ proc s2_half {half} {
     # Output strap on Metal2 and Metal3, shared by the NMOS and PMOS drains
     s2_hrect m2 [dict get $md west] 5.7 [dict get $md east] 12.55
     s2_hrect m2 [dict get $md west] 12.55 97.0 14.55
-    foreach x [dict get $sn even] {
-        s2_hrect m2 [expr {$x - 0.1}] 11.9 [expr {$x + 0.1}] 12.6
-    }
     s2_hrect m3 72.4 12.55 114.4 14.55
     s2_hrect via2 [expr {[dict get $md west] + 0.2}] 12.8 96.4 14.3
 
@@ -236,36 +222,19 @@ proc s2_half {half} {
     set xg [s2_gate $sw e]
     s2_hrect m3 $xg [expr {[dict get $sw bar] - 0.15}] 100.1 [expr {[dict get $sw bar] + 0.15}]
     s2_stack 99.8 [dict get $sw bar] 3 4
-    set xg [s2_gate $sn e]
-    s2_hrect m3 $xg [expr {[dict get $sn bar] - 0.15}] 101.8 [expr {[dict get $sn bar] + 0.15}]
-    s2_stack 101.5 [dict get $sn bar] 3 4
-
-    # Transmission gate node on Metal4 down to the PMOS side
-    set kx 96.9
-    set kd [dict get $sn far_mid]
-    s2_hrect m1 [lindex [dict get $sn odd] end] [expr {$kd - 0.5}] [expr {$kx + 0.21}] [expr {$kd + 0.5}]
-    s2_stack $kx $kd 1 4
 
     # PMOS ROW
     set ml [s2_fet sg13_lv_pmos XMl$half 10 0.5 10 89.0 15.5 0 26.5]
-    set pn [s2_fet sg13_lv_pmos XPn$half 5 0.13 4 95.77 15.5 0 strap]
-    foreach dev [list $ml $pn] {
-        foreach x [dict get $dev even] {
-            s2_hrect m2 [expr {$x - 0.1}] 14.5 [expr {$x + 0.1}] 15.8
-        }
+    foreach x [dict get $ml even] {
+        s2_hrect m2 [expr {$x - 0.1}] 14.5 [expr {$x + 0.1}] 15.8
     }
     set xg [s2_gate $ml w]
     s2_hrect m3 82.3 [expr {[dict get $ml bar] - 0.15}] $xg [expr {[dict get $ml bar] + 0.15}]
     s2_stack 82.6 [dict get $ml bar] 3 4
-    set xg [s2_gate $pn e]
-    s2_hrect m3 $xg [expr {[dict get $pn bar] - 0.15}] 100.1 [expr {[dict get $pn bar] + 0.15}]
-    s2_stack 99.8 [dict get $pn bar] 3 4
-
-    set kd2 [dict get $pn far_mid]
-    s2_hrect m1 [lindex [dict get $pn odd] end] [expr {$kd2 - 0.5}] [expr {$kx + 0.21}] [expr {$kd2 + 0.5}]
-    s2_stack $kx $kd2 1 4
-    s2_hrect m4 [expr {$kx - 0.3}] $kd [expr {$kx + 0.3}] $kd2
-    s2_hrect m3 40.8 21.0 [expr {$kx + 0.2}] 21.6
+    # kna from the zero resistor out to the transmission gate's well
+    s2_hrect m3 40.8 21.0 81.4 21.6
+    s2_stack 81.1 21.3 3 4
+    s2_hrect m4 80.8 21.3 81.4 30.0
 
     # Well and its ring; the outer side carries the supply
     s2_hrect nwell 81.7 13.6 99.4 27.3
@@ -279,6 +248,66 @@ proc s2_half {half} {
     s2_hrect via3 102.6 26.1 104.4 26.9
     s2_hrect m3 102.5 26.0 104.5 27.0
     s2_hrect m4 102.5 26.0 104.5 27.0
+
+    # TRANSMISSION GATE
+    # XPn in a well of its own on kna, XSn in a p-tap ring beside it. Each is
+    # two rows facing an outp strap between them, with kna on the outer straps.
+    set base 29.1                       ;# 1.8 um from the supply well
+    set px 87.0
+    set nx 98.0
+    set p1 [s2_fet sg13_lv_pmos XPn${half}_0 5 0.13 16 $px [expr {$base + 2.0}] 1 strap]
+    set p2 [s2_fet sg13_lv_pmos XPn${half}_1 5 0.13 16 $px [expr {$base + 10.0}] 0 strap]
+    set n1 [s2_fet sg13_lv_nmos XSn${half}_0 5 0.13 8 $nx [expr {$base + 2.0}] 1 strap]
+    set n2 [s2_fet sg13_lv_nmos XSn${half}_1 5 0.13 8 $nx [expr {$base + 10.0}] 0 strap]
+
+    # outp straps, joined on Metal3 and taken to the output track
+    set strap_lo [expr {$base + 7.5}]
+    set strap_hi [expr {$base + 9.5}]
+    set strap_mid [expr {$base + 8.5}]
+    foreach dev [list $p1 $n1] {
+        set x1 [expr {[lindex [dict get $dev even] 0] - 0.1}]
+        set x2 [expr {[lindex [dict get $dev even] end] + 0.1}]
+        s2_hrect m2 $x1 $strap_lo $x2 $strap_hi
+        s2_stack [dict get $dev cx] $strap_mid 2 3
+    }
+    s2_hrect m3 $px [expr {$strap_mid - 0.25}] 106.0 [expr {$strap_mid + 0.25}]
+    s2_stack 106.0 $strap_mid 3 4
+    s2_hrect m4 105.7 13.55 106.3 $strap_mid
+    s2_stack 106.0 13.55 3 4
+
+    # Gates out to the control lines
+    foreach dev [list $p1 $p2] {
+        set xg [s2_gate $dev e]
+        s2_hrect m3 $xg [expr {[dict get $dev bar] - 0.15}] 99.8 [expr {[dict get $dev bar] + 0.15}]
+        s2_stack 99.8 [dict get $dev bar] 3 4
+    }
+    foreach dev [list $n1 $n2] {
+        set xg [s2_gate $dev e]
+        s2_hrect m3 $xg [expr {[dict get $dev bar] - 0.15}] 101.5 [expr {[dict get $dev bar] + 0.15}]
+        s2_stack 101.5 [dict get $dev bar] 3 4
+    }
+
+    # kna well and its ring, which the PMOS straps join
+    s2_hrect nwell 80.3 $base 93.7 [expr {$base + 17.1}]
+    s2_htap n 80.6 [expr {$base + 0.3}] 93.4 [expr {$base + 1.1}]
+    s2_htap n 80.6 [expr {$base + 16.0}] 93.4 [expr {$base + 16.8}]
+    s2_htap n 80.6 [expr {$base + 0.3}] 81.6 [expr {$base + 16.8}]
+    s2_htap n 92.4 [expr {$base + 0.3}] 93.4 [expr {$base + 16.8}]
+    s2_stack 81.1 30.0 1 4
+
+    # NMOS kna straps over to the ring on Metal2
+    foreach dev [list $n1 $n2] {
+        set d [dict get $dev far_mid]
+        s2_hrect m2 92.9 [expr {$d - 0.2}] [lindex [dict get $dev odd] 0] [expr {$d + 0.2}]
+        s2_stack 92.9 $d 1 2
+        s2_stack [lindex [dict get $dev odd] 0] $d 1 2
+    }
+
+    # P-tap ring of XSn
+    s2_htap p 94.4 [expr {$base - 0.4}] 102.0 [expr {$base + 0.2}]
+    s2_htap p 94.4 [expr {$base + 16.8}] 102.0 [expr {$base + 17.4}]
+    s2_htap p 94.4 [expr {$base - 0.4}] 95.0 [expr {$base + 17.4}]
+    s2_htap p 101.4 [expr {$base - 0.4}] 102.0 [expr {$base + 17.4}]
 }
 
 proc draw_stage2 {} {
@@ -301,8 +330,6 @@ proc draw_stage2 {} {
     set s2_frame(cap_w) [magic::gencell_makecell sg13g2::cap_cmim w 32.6 l 32.6]
     set s2_frame(res_w) [magic::gencell_makecell sg13g2::rppd w 2 l 2.2 bar 0 guard 0 vias 0]
     set s2_frame(res_n) [magic::gencell_makecell sg13g2::rppd w 2 l 9 bar 0 guard 0 vias 0]
-    # 22 segments of 29.27 um match the bent 64 um keeper within 0.02% at tt
-    set s2_frame(keeper) [magic::gencell_makecell sg13g2::rhigh w 0.5 l 29.27 bar 0 guard 0 vias 0]
     load aw_core_stage2
 
     s2_half b
@@ -341,8 +368,8 @@ proc draw_stage2 {} {
     # CONTROL AND BIAS LINES
     set pad_lo [expr {$height - 3.7}]
     set pad_hi [expr {$height - 2.7}]
-    foreach {name x lowest} [list vb2 82.6 [expr {$axis - 15.4}] sel_nb 99.8 [expr {$axis - 15.4}] \
-                                 sel_n 101.5 [expr {$axis - 11.9}]] {
+    foreach {name x lowest} [list vb2 82.6 [expr {$axis - 15.4}] sel_nb 99.8 [expr {$axis - 39.2}] \
+                                 sel_n 101.5 [expr {$axis - 39.2}]] {
         aw_rect m4 [expr {$x - 0.3}] $lowest [expr {$x + 0.3}] $pad_hi
         aw_rect via3 [expr {$x - 0.15}] [expr {$pad_lo + 0.35}] [expr {$x + 0.15}] [expr {$pad_hi - 0.35}]
         aw_port $name m3 [expr {$x - 0.5}] $pad_lo [expr {$x + 0.5}] $pad_hi
