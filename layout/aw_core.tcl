@@ -28,7 +28,8 @@ set cmfb_x [expr {$stage2_east + 1.0}]
 set cmfb_y [expr {$stage2_axis + 29.0}]
 set cmfb_low -17.0                      ;# the CMFB's own x range
 set cmfb_high 75.0
-set cmfb_height 61.6
+set cmfb_height 61.6                    ;# out to the CMFB's supply strap
+set cmfb_band 92.1                      ;# out to the integrating path's ground strap
 
 # A point of the turned CMFB, from its own coordinates
 proc cmfb_at {x y} {
@@ -62,10 +63,12 @@ aw_rect m3 29.41 [expr {$track - 0.25}] 29.91 3.3
 # the second stage and meets them at the bottom.
 set cmfb_bottom [expr {$cmfb_y - $cmfb_high}]
 set cmfb_top [expr {$cmfb_y - $cmfb_low}]
+set band_east [expr {$cmfb_x + $cmfb_band}]
 foreach layer {m1 m2} {
     aw_rect $layer 59.32 0 $x_stage2 2.4
-    aw_rect $layer $stage2_east 0 [expr {$cmfb_x + 2.5}] 2.4
+    aw_rect $layer $stage2_east 0 $band_east 2.4
     aw_rect $layer $cmfb_x 0 [expr {$cmfb_x + 2.5}] $cmfb_bottom
+    aw_rect $layer [expr {$band_east - 2.5}] 0 $band_east $cmfb_bottom
 }
 
 # SUPPLY

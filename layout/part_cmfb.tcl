@@ -69,6 +69,10 @@ proc draw_cmfb {} {
     set diode [magic::gencell_makecell sg13g2::sg13_lv_nmos w 5.63 l 1.5 nf 1 \
         conn_gates 1 viagate 0 viasrc 0 viadrn 0 topc 1 botc 0]
     set mim [magic::gencell_makecell sg13g2::cap_cmim w 14.1 l 14.1]
+    set slow_pair [s1_device sg13_lv_pmos 4 5 1 0 odd]
+    set slow_tail [s1_device sg13_lv_pmos 2 0.8 1 0 odd]
+    set mirror_cell [s1_device sg13_lv_nmos 2 20 1 0 odd]
+    set integrator [s1_device sg13_lv_nmos 8.5 20 1 1 odd]
     load $cell
     box 0 0 0 0
 
@@ -306,6 +310,15 @@ proc draw_cmfb {} {
     cm_label eref metal2 [expr {$ring_right + 0.6}] $eref_y
     cm_ring p [expr {$ds_x - 2.2}] $ring_bottom [expr {$dr_x + 2.2}] [expr {$row + 11.5}]
 
+    # INTEGRATING PATH
+    # A band beyond the supply strap, closed by a ground strap of its own:
+    # the slow pair and its tail source in wells next to the supply strap,
+    # the NMOS mirror and the integrating device next to the ground strap,
+    # and the gate resistors at the east end, fed from the sense and
+    # reference nodes by tracks under the band.
+    draw_integrator $height $west $east $sense_x $refd_x $slow_pair $slow_tail $mirror_cell $integrator \
+        [expr {$tail_y - $tail_half - 0.125}] [expr {$ds_x - 1.5}] [expr {$height - 3.4}] $resistor
+
     # PORTS
     set vcmc_x [expr {$ds_x - 1.5}]
     cm_via via2 $vcmc_x $vcmc_y
@@ -319,4 +332,199 @@ proc draw_cmfb {} {
     aw_port vbcm metal2 $west [expr {$tail_y - $tail_half - 0.725}] [expr {$west + 1.2}] [expr {$tail_y - $tail_half + 0.475}]
     aw_port vcmc metal3 [expr {$vcmc_x - 0.6}] [expr {$height - 4.1}] [expr {$vcmc_x + 0.6}] [expr {$height - 2.9}]
     box 0 0 0 0
+}
+
+proc draw_integrator {base west east sense_x refd_x slow_pair slow_tail mirror integrator vbcm_y vcmc_x vcmc_y resistor} {
+    set top [expr {$base + 30.5}]
+
+    # GROUND STRAP
+    foreach layer {metal1 metal2} {
+        cm_paint $layer $west [expr {$top - 2.5}] $east $top
+    }
+    cm_paint via1 [expr {$west + 0.5}] [expr {$top - 0.7}] [expr {$east - 0.5}] [expr {$top - 0.3}]
+    cm_tap p [expr {$west + 0.5}] [expr {$top - 1.6}] [expr {$east - 0.5}] [expr {$top - 0.9}]
+    set tie_y [expr {$top - 1.25}]
+
+    # SLOW PAIR
+    # Columns A B B A, A being XMis (gate gs, drain im) and B XMir (gate gr,
+    # drain islow), sources on the itail ring.
+    set pair_ab [expr {$base + 1.6}]
+    set ring_lo [expr {$base + 0.5}]
+    set ring_hi [expr {$base + 9.2}]
+    set im_y [expr {$base + 6.3}]
+    set islow_y [expr {$base + 7.0}]
+    set gs_y [expr {$base + 7.7}]
+    set gr_y [expr {$base + 8.5}]
+    set roles {A B B A}
+    set names {A XMis B XMir}
+    set count [dict create A 0 B 0]
+    for {set i 0} {$i < 4} {incr i} {
+        set cx [expr {10.0 + ($i - 1.5) * 7.5}]
+        set role [lindex $roles $i]
+        set n [dict get $count $role]
+        dict incr count $role
+        set dev [s1_fet $slow_pair [dict get $names $role]_$n 4 5 1 $cx $pair_ab 0 odd $ring_lo]
+        set drain_x [lindex [dict get $dev gate_x] 0]
+        if {$role eq "A"} {
+            set end [expr {$i == 0 ? "w" : "e"}]
+            set gate_track $gs_y
+            set drain_track $im_y
+        } else {
+            set end [expr {$i == 1 ? "e" : "w"}]
+            set gate_track $gr_y
+            set drain_track $islow_y
+            cm_paint metal2 [expr {$drain_x - 0.1}] [dict get $dev strap_far] [expr {$drain_x + 0.1}] [expr {$islow_y + 0.21}]
+        }
+        set riser [s1_gate $dev $end $gate_track]
+        if {$i == 0} {set track_west $riser}
+        s1_stack $drain_x $drain_track 2 4
+    }
+    set pair_west -5.4
+    set pair_east 25.6
+    cm_ring n $pair_west $ring_lo $pair_east $ring_hi
+    cm_paint nwell [expr {$pair_west - 0.62}] [expr {$ring_lo - 0.62}] [expr {$pair_east + 0.62}] [expr {$ring_hi + 0.62}]
+
+    # Drain tracks over the same span, im on Metal4 and islow on Metal3 so
+    # that im can drop across islow at the east end
+    set span_west 1.24
+    set span_east 29.15
+    cm_hwire metal4 $span_west $span_east $im_y 0.3
+    cm_hwire metal3 $span_west $span_east $islow_y 0.3
+
+    # TAIL SOURCE
+    # In a well of its own on the supply strap, its gate from the vbcm line.
+    set tail_cx -12.0
+    set tail_ring_lo [expr {$base - 0.2}]
+    set tail_ring_hi [expr {$base + 6.0}]
+    set tail [s1_fet $slow_tail XMit 2 0.8 1 $tail_cx $pair_ab 0 odd [expr {$tail_ring_lo - 0.05}]]
+    set riser [s1_gate $tail w [expr {$base + 4.9}]]
+    cm_vwire metal3 $riser $vbcm_y [expr {$base + 4.9}] 0.3
+    s1_stack $riser $vbcm_y 2 3
+    cm_ring n [expr {$tail_cx - 2.5}] $tail_ring_lo [expr {$tail_cx + 2.5}] $tail_ring_hi
+    cm_paint nwell [expr {$tail_cx - 3.12}] [expr {$tail_ring_lo - 0.62}] [expr {$tail_cx + 3.12}] [expr {$tail_ring_hi + 0.62}]
+    set tail_drain [lindex [dict get $tail gate_x] 0]
+    set itail_y [expr {$base + 4.6}]
+    cm_hwire metal2 $tail_drain $pair_west $itail_y 0.4
+    s1_stack $pair_west $itail_y 1 2
+
+    # MIRROR AND INTEGRATING DEVICE
+    # XMio and XMim side by side with their gates joined, XMiv in two halves
+    # above them with its gates joined; drains face each other.
+    set ring_south [expr {$base + 10.9}]
+    set mirror_ab [expr {$base + 12.4}]
+    set integ_ab [expr {$base + 18.4}]
+    set left_cx -5.0
+    set right_cx 18.0
+    set mio [s1_fet $mirror XMio 2 20 1 $left_cx $mirror_ab 0 odd $ring_south]
+    set mim [s1_fet $mirror XMim 2 20 1 $right_cx $mirror_ab 0 odd $ring_south]
+    set iv0 [s1_fet $integrator XMiv_0 8.5 20 1 $left_cx $integ_ab 1 odd [expr {$top - 2.3}]]
+    set iv1 [s1_fet $integrator XMiv_1 8.5 20 1 $right_cx $integ_ab 1 odd [expr {$top - 2.3}]]
+    set gap_west [expr {$left_cx + 10.19}]
+    set gap_east [expr {$right_cx - 10.19}]
+    foreach dev [list $mio $iv0] {
+        set bar [dict get $dev bar]
+        cm_paint metal1 $gap_west [expr {$bar - 0.08}] $gap_east [expr {$bar + 0.08}]
+    }
+    cm_tap p [expr {$west + 0.25}] [expr {$ring_south - 0.15}] [expr {30.0 + 0.15}] [expr {$ring_south + 0.15}]
+    cm_tap p [expr {$west + 0.25}] [expr {$ring_south - 0.15}] [expr {$west + 0.55}] $tie_y
+    cm_tap p [expr {30.0 - 0.15}] [expr {$ring_south - 0.15}] [expr {30.0 + 0.15}] $tie_y
+
+    # im: XMim's drain to its own gate, then down to the pair
+    set link_y [expr {$mirror_ab + 3.0}]
+    set im_x [s1_gate $mim e $link_y]
+    set drain_x [lindex [dict get $mim gate_x] 0]
+    cm_paint metal2 [expr {$drain_x - 0.1}] [expr {$link_y - 0.2}] $im_x [expr {$link_y + 0.2}]
+    s1_stack $im_x $link_y 3 4
+    cm_vwire metal4 $im_x $im_y $link_y 0.3
+
+    # islow: XMio's drain up to XMiv's gates and down to the pair
+    set islow_x 6.5
+    set drain_x [lindex [dict get $mio gate_x] 0]
+    set bar [dict get $iv0 bar]
+    cm_paint metal2 [expr {$drain_x - 0.1}] [expr {$link_y - 0.2}] [expr {$islow_x + 0.1}] [expr {$link_y + 0.2}]
+    cm_vwire metal2 $islow_x $link_y $bar 0.2
+    s1_stack $islow_x $bar 1 2
+    s1_stack $islow_x $link_y 2 4
+    cm_vwire metal4 $islow_x $islow_y $link_y 0.3
+    s1_stack $islow_x $islow_y 3 4
+
+    # vcmc: both XMiv drains on Metal4 over to the vcmc line
+    set vcmc_track [expr {$integ_ab - 1.0}]
+    foreach dev [list $iv0 $iv1] {
+        s1_stack [lindex [dict get $dev gate_x] 0] $vcmc_track 2 4
+    }
+    cm_hwire metal4 [lindex [dict get $iv0 gate_x] 0] $vcmc_x $vcmc_track 0.4
+    cm_vwire metal4 $vcmc_x $vcmc_y $vcmc_track 0.4
+    s1_stack $vcmc_x $vcmc_y 3 4
+
+    # GATE RESISTORS
+    # Ten 30.7 um segments turned along the band, gs (S) and gr (R) rows
+    # alternating, linked as the strings are: S on Metal1 beyond the ends,
+    # R on Metal2 at the ends. Both start at the west end and finish at the east.
+    set centre 57.0
+    set row0 [expr {$base + 1.9}]
+    set end_w [expr {$centre - 15.63}]
+    set end_e [expr {$centre + 15.63}]
+    for {set k 0} {$k < 10} {incr k} {
+        set y [expr {$row0 + 2.0 * $k}]
+        set ry($k) $y
+        set role [expr {$k % 2 ? "Rgr" : "Rgs"}]
+        box 0 0 0 0
+        getcell $resistor 90 child 0 0 parent $centre $y
+        identify X${role}_$k
+        foreach x [list $end_w $end_e] {
+            cm_paint metal1 [expr {$x - 0.15}] [expr {$y - 0.48}] [expr {$x + 0.15}] [expr {$y + 0.48}]
+            if {$k % 2} {cm_via via1 $x $y}
+        }
+    }
+    foreach {a b side} {0 2 e 2 4 w 4 6 e 6 8 w} {
+        set x [expr {$side eq "e" ? $end_e : $end_w}]
+        set out [expr {$side eq "e" ? $x + 0.92 : $x - 0.92}]
+        foreach k [list $a $b] {
+            cm_hwire metal1 $x $out $ry($k) 0.3
+        }
+        cm_vwire metal1 $out [expr {$ry($a) - 0.15}] [expr {$ry($b) + 0.15}] 0.3
+    }
+    foreach {a b side} {1 3 e 3 5 w 5 7 e 7 9 w} {
+        set x [expr {$side eq "e" ? $end_e : $end_w}]
+        cm_vwire metal2 $x $ry($a) $ry($b) 0.3
+    }
+    cm_tap p [expr {$end_w - 2.92}] [expr {$base + 1.0}] [expr {$end_w - 2.62}] $tie_y
+
+    # Feeds from the sense node (Metal3) and the reference node (Metal4)
+    set feed_s [expr {$base + 1.0}]
+    set feed_r [expr {$base + 1.3}]
+    set x [expr {$end_w - 0.92}]
+    cm_hwire metal1 $end_w $x $ry(0) 0.3
+    s1_stack $x $ry(0) 1 3
+    cm_vwire metal3 $x $feed_s $ry(0) 0.3
+    cm_hwire metal3 $sense_x $x $feed_s 0.3
+    cm_vwire metal3 $sense_x 50.0 $feed_s 0.3
+    s1_stack $end_w $ry(1) 2 4
+    cm_vwire metal4 $end_w $feed_r $ry(1) 0.3
+    cm_hwire metal4 $refd_x $end_w $feed_r 0.3
+    set drop [expr {$base - 4.1}]
+    cm_vwire metal3 $refd_x 50.0 $drop 0.3
+    s1_stack $refd_x $drop 3 4
+    cm_vwire metal4 $refd_x $drop $feed_r 0.3
+
+    # gs and gr back over the resistors to the pair's gate tracks
+    set gs_x 34.5
+    set gr_x 33.5
+    set gs_top [expr {$base + 21.7}]
+    set gr_top [expr {$base + 22.5}]
+    set x [expr {$end_e + 0.92}]
+    cm_hwire metal1 $end_e $x $ry(8) 0.3
+    s1_stack $x $ry(8) 1 3
+    cm_vwire metal3 $x $ry(8) $gs_top 0.3
+    cm_hwire metal3 $gs_x $x $gs_top 0.3
+    cm_vwire metal3 $gs_x $gs_y $gs_top 0.3
+    cm_hwire metal3 $track_west $gs_x $gs_y 0.3
+    set x [expr {$end_e + 2.0}]
+    cm_hwire metal2 $end_e $x $ry(9) 0.3
+    s1_stack $x $ry(9) 2 3
+    cm_vwire metal3 $x $ry(9) $gr_top 0.3
+    cm_hwire metal3 $gr_x $x $gr_top 0.3
+    cm_vwire metal3 $gr_x $gr_y $gr_top 0.3
+    cm_hwire metal3 $track_west $gr_x $gr_y 0.3
 }
