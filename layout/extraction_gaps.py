@@ -21,6 +21,8 @@ PAIRS = [  # label, the two nets of the extracted netlist
     ("Outputs", "outp", "outn"),
     ("CMFB sense inputs", "senp", "senn"),
     ("CMFB pair gates", "xcmfb_sense", "xcmfb_refd"),
+    ("Integrating pair gates", "xcmfb_gs", "xcmfb_gr"),
+    ("Integrating pair drains", "xcmfb_im", "xcmfb_islow"),
     ("Virtual grounds", "vgp", "vgn"),
     ("Folding nodes", "xota_fa", "xota_fb"),
     ("First-stage outputs", "xota_n1a", "xota_n1b"),
