@@ -325,7 +325,7 @@ post = "python3 benches/loop_post.py --loop pm_wide=dm --loop pm_narrow=dm --loo
 
 
 def loop_figures(config, corner, out):
-    words = ["signoff", "sim", config, "loop", "--corner", corner, "--out", out]
+    words = ["signoff", "sim", config, "loop", "--corner", corner, "-j", "2", "--out", out]
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     figures = {}
     for log in sorted((ROOT / out).glob("spec/loop/*/*.log")):

@@ -174,6 +174,7 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: with the bypass capacitors' top plates drawn on the sense node, LVS reported senp and senn with a top plate where the schematic has a bottom plate.
 - Cause: the sign-off LVS compares the plates of a MIM, and spice/aw_cmfb.sp lists XCsp and XCsn with outp and outn first, so the schematic itself puts the bottom plates on the sense node.
 - Fix: the CMFB script draws either plate on the sense node (sense_plate in layout/part_cmfb.tcl) and stays with the schematic's order, bottom plates on the sense node, until that netlist lists sense first.
+- Since spice/aw_cmfb.sp lists sense first, the layout draws the top plates on the sense node, and LVS matches.
 
 ## TopMetal1 width at the capacitor tabs
 
@@ -206,3 +207,17 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: with the idle stopband plates kept at vicm, the differential output took 0.33 us to settle within 1% after the edge into narrow mode at tt, against 0.05 us before.
 - Cause: the midpoints carry a third of the differential input and sit about 20 mV away from vicm. A plate held at vicm is connected about 10 to 30 mV away from its narrow-mode voltage, and the charge it takes settles with the narrow corner.
 - Fix: each keeper goes to the node that its switch connects (midn for stp, midp for stn), and the edge settles in 0.054 us at tt. These keepers charge the idle plates during an overload, and the charge then flows back into the midpoints. With 2 Mohm keepers the wide overload figure at ff rose from 4.2 to 5.5 us, because that small offset lengthens the OTA's slow tail. The keepers are now 4 Mohm, which leaves half the charge and a quarter of the current. The figure is then 4.35 us at ff, and the edge still settles in 0.054 us at tt.
+
+## Layout of the integrating path
+
+- Symptom: Magic printed "Cell -1 couldn't be read" while drawing the CMFB, and LVS found 20 NMOS devices against 21, with im and islow unmatched.
+- Cause: the bypass-capacitor loop in draw_cmfb uses `mirror` as its loop variable (1 and -1), which overwrote the generated cell name of the XMim/XMio device before the integrating path was placed.
+- Fix: the cell name is held in its own variable (mirror_cell).
+
+- Symptom: with both mirror devices placed, LVS still merged im and islow and left XMio as a second diode beside XMim.
+- Cause: im drops from XMim on Metal4 across the islow track, which was drawn on Metal4 too.
+- Fix: the islow track is on Metal3 over the same span as the im track on Metal4.
+
+- Symptom: the kit's DRC reported M1.b (0.18 um) under the CMFB tail once XMt had 12.3 um fingers.
+- Cause: the tail's gate via sat 0.175 um from the tap ring below it.
+- Fix: the tail is placed 0.1 um higher in its ring.

@@ -17,38 +17,47 @@ The core's rows on the schematic netlist of aw_core (with its wire-load estimate
 
 ## Drawn core
 
-The drawn core is 240.32 um by 104.4 um (25,089 um2), and 12.0% of that box lies outside the three pieces. The table gives the wiring capacitance of each differential pair in the netlist that `signoff extract` writes, couplings included and resistor bodies left where Magic puts them (`make extraction-gaps`).
+The drawn core is 270.82 um by 104.4 um (28,274 um2), and 12.0% of that box lies outside the three pieces. The table gives the wiring capacitance of each differential pair in the netlist that `signoff extract` writes, couplings included and resistor bodies left where Magic puts them (`make extraction-gaps`).
 
 | Pair | Nets | First (fF) | Second (fF) | Difference |
 |---|---|---|---|---|
-| Outputs | outp, outn | 36.60 | 36.80 | -0.5% |
-| CMFB sense inputs | senp, senn | 8.06 | 8.05 | +0.1% |
-| CMFB pair gates | xcmfb_sense, xcmfb_refd | 23.90 | 10.22 | +80.2% |
-| Virtual grounds | vgp, vgn | 39.92 | 40.40 | -1.2% |
-| Folding nodes | xota_fa, xota_fb | 39.23 | 39.41 | -0.5% |
-| First-stage outputs | xota_n1a, xota_n1b | 35.61 | 35.96 | -1.0% |
+| Outputs | outp, outn | 85.17 | 85.06 | +0.1% |
+| CMFB sense inputs | senp, senn | 9.55 | 9.55 | +0.0% |
+| CMFB pair gates | xcmfb_sense, xcmfb_refd | 25.23 | 12.33 | +68.7% |
+| Integrating pair gates | xcmfb_gs, xcmfb_gr | 21.99 | 20.02 | +9.4% |
+| Integrating pair drains | xcmfb_im, xcmfb_islow | 21.87 | 50.07 | -78.4% |
+| Virtual grounds | vgp, vgn | 57.52 | 57.83 | -0.5% |
+| Folding nodes | xota_fa, xota_fb | 50.46 | 50.66 | -0.4% |
+| First-stage outputs | xota_n1a, xota_n1b | 42.88 | 43.24 | -0.8% |
 | Load cascode sources | xota_ta, xota_tb | 12.30 | 12.27 | +0.3% |
-| Wide Miller zero | xota_zwa, xota_zwb | 22.18 | 22.13 | +0.2% |
-| Narrow Miller zero | xota_zna, xota_znb | 22.67 | 22.57 | +0.4% |
-| Narrow Miller switch | xota_kna, xota_knb | 17.33 | 17.17 | +0.9% |
-| Second-stage switches | xota_swa, xota_swb | 16.05 | 16.05 | +0.0% |
+| Wide Miller zero | xota_zwa, xota_zwb | 25.61 | 25.59 | +0.1% |
+| Narrow Miller zero | xota_zna, xota_znb | 24.56 | 24.47 | +0.4% |
+| Narrow Miller switch | xota_kna, xota_knb | 63.15 | 62.40 | +1.2% |
+| Second-stage switches | xota_swa, xota_swb | 16.36 | 16.36 | +0.0% |
 
 ## Extraction gaps
 
-Magic's netlist keeps each rppd and rhigh body as a floating node of its own. In the run below 294 fF of the 1,017 fF of wiring sits on 74 bodies, and no n-well has a junction capacitance. `make extraction-gaps` folds each body's capacitance, half to each end of its resistor, adds a zero-bias n-well estimate on every well that is not on vdd, and runs the loop bench on that netlist (`build/extraction_gaps/aw_core.spice`) against the plain extracted one. The well figures are 70.13 aF/um2 and 471.3 aF/um, from the outer junction of the isolation box (model doutcaparea_mod of ddnwpsub) in the kit's ngspice diode library, because the kit has no model of a plain n-well. They overstate the capacitance at the wells' reverse bias.
+Magic's netlist keeps each rppd and rhigh body as a floating node of its own. In the run below 192 fF of the 1,226 fF of wiring sits on 40 bodies, and no n-well has a junction capacitance. `make extraction-gaps` folds each body's capacitance, half to each end of its resistor, adds a zero-bias n-well estimate on every well that is not on vdd, and runs the loop bench on that netlist (`build/extraction_gaps/aw_core.spice`) against the plain extracted one. The well figures are 70.13 aF/um2 and 471.3 aF/um, from the outer junction of the isolation box (model doutcaparea_mod of ddnwpsub) in the kit's ngspice diode library, because the kit has no model of a plain n-well. They overstate the capacitance at the wells' reverse bias.
 
 | Well net | Area (um2) | Edge (um) | Estimate (fF) |
 |---|---|---|---|
 | xcmfb_etail | 307 | 71 | 54.9 |
-| xota_ptail | 1375 | 149 | 166.9 |
+| xcmfb_itail | 320 | 84 | 62.2 |
+| xota_kna | 229 | 61 | 44.8 |
+| xota_knb | 229 | 61 | 44.8 |
+| xota_ptail | 1738 | 171 | 202.7 |
 
 | Figure | tt ext. | tt folded | ss_1p08V_m40C ext. | ss_1p08V_m40C folded | ff_1p32V_85C ext. | ff_1p32V_85C folded | Worst change |
 |---|---|---|---|---|---|---|---|
-| Phase margin, wide (deg) | 69.62 | 69.58 | 72.24 | 72.19 | 66.98 | 66.96 | -0.05 |
-| Phase margin, narrow (deg) | 71.37 | 71.34 | 74.5 | 74.43 | 67.58 | 67.57 | -0.07 |
-| CM loop phase margin, wide (deg) | 59.67 | 59.02 | 61.86 | 61.2 | 56.96 | 56.06 | -0.89 |
-| CM loop phase margin, narrow (deg) | 77.78 | 76.47 | 86.76 | 85.4 | 74.02 | 72.76 | -1.36 |
+| Phase margin, wide (deg) | 74.33 | 74.13 | 76.21 | 75.97 | 72.09 | 71.94 | -0.24 |
+| Phase margin, narrow (deg) | 68.78 | 68.7 | 72.15 | 72.08 | 66.06 | 65.98 | -0.08 |
+| CM loop phase margin, wide (deg) | 65.3 | 65.71 | 67.75 | 68.39 | 61.84 | 61.96 | +0.11 |
+| CM loop phase margin, narrow (deg) | 70.62 | 68.97 | 73.76 | 72.04 | 67.16 | 65.55 | -1.72 |
 
 ## Bypass capacitor plates
 
-The CMFB's bypass capacitors still have their bottom plates on the sense node, because `spice/aw_cmfb.sp` lists outp and outn first on XCsp and XCsn and the sign-off LVS compares the plates of a MIM. The CMFB script draws the other order from one setting (sense_plate in `layout/part_cmfb.tcl`). In a copy with that setting and the two capacitor lines reversed in the schematic, DRC and LVS were clean and the sense node's wiring fell from 23.9 to 23.0 fF against 10.2 fF on refd. Most of the difference between the two gates is the track that joins the two capacitors to the sense node over the strings. No bench was run on that copy.
+The CMFB's bypass capacitors have their top plates on the sense node, as `spice/aw_cmfb.sp` lists them, and the sense track runs on TopMetal1. The sense node carries 25.2 fF of wiring against 12.3 fF on refd. Most of that difference is the track that joins the two capacitors to the sense node over the strings.
+
+## Integrating path
+
+The integrating path of the CMFB is drawn in a band beyond the CMFB's supply strap, closed by a ground strap of its own, and this band makes the core 30.5 um wider. The slow pair is placed A B B A with its gate tracks and drain tracks each over one span, and its gate resistors are ten 30.7 um segments with gs and gr rows alternating. gs carries 2.0 fF more than gr, because its feed leaves the east end of the resistors one track further out. islow carries 28 fF more than im. It is the only one of the two that reaches XMiv's gates, and 28 fF is about 1% of XMiv's 2.7 pF gate, which is the integrating capacitor.
