@@ -73,9 +73,9 @@ The model (`model/`) takes its parameters from block runs at each corner and agr
 
 Five planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow; the model's narrow corner moves from 0.49 to 0.85 MHz at tt), the first stage's NMOS tap ring left out of the layout and one side of that ring left out (both by our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
 
-The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages stand side by side, and the CMFB is turned by 90 degrees beside the second stage with its sense pads 1 um from the output pads. Its run after that redraw gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 25,089 um2 (12.0% of the box outside the three pieces), core_pm_wide met at every corner (67.0 deg worst at ff 1.32 V 85 C) and both layout faults caught. Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it, and every MOS device lies inside a closed tap ring of its own body's type. The bypass capacitors of the CMFB still have their bottom plates on the sense node, because the schematic orders their plates that way and LVS compares them.
+The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages stand side by side, and the CMFB is turned by 90 degrees beside the second stage with its sense pads 1 um from the output pads. The CMFB's integrating path lies in a band of its own beyond the CMFB's supply strap, with the slow pair placed A B B A and its gate resistors interleaved. The core now holds the schematics of aw_ota and aw_cmfb as they stand, with the 240 um input pair, the larger narrow Miller switches in their own kna and knb wells, the keepers XQna and XQnb and the integrating path. Its run gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 28,274 um2 (270.82 um by 104.4 um, 12.0% of the box outside the three pieces), core_pm_wide met at every corner (72.1 deg worst at ff 1.32 V 85 C) and both layout faults caught. Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it, and every MOS device lies inside a closed tap ring of its own body's type. The bypass capacitors of the CMFB have their top plates on the sense node, as the schematic orders them.
 
-The layout cost is small. At the three corners the redrawn core loses 0.4 to 1.0 deg of loop phase margin and up to 2.2 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.1%. Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance, and folding both into the netlist costs at most 0.07 deg more of loop margin and 1.4 deg more of CM loop margin (`make extraction-gaps`, a 'tool:' row in `signoff/pending`). Both runs and each differential pair's capacitance are in `doc/layout_cost.md`.
+The layout cost below was measured on the core before the integrating path was drawn. At the three corners that core lost 0.4 to 1.0 deg of loop phase margin and up to 2.2 deg of CM loop margin against its bare schematic, while gain, corner and noise moved by less than 0.1%. Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance, and on the present core folding both into the netlist costs at most 0.24 deg more of loop margin and 1.7 deg more of CM loop margin (`make extraction-gaps`, a 'tool:' row in `signoff/pending`). Both runs and each differential pair's capacitance are in `doc/layout_cost.md`.
 
 The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`.
 

@@ -143,7 +143,7 @@ Every binding row holds at every crossing. The stretch row for wide-mode noise (
 
 ## Layout
 
-The core (the OTA and its CMFB) is drawn in Magic from the kit's device generators and occupies 25,089 um2 (`signoff run signoff/aw_core.toml`, zero DRC errors, LVS match). The capacitor network and the bias block are not drawn. The mode control is placed and routed by the kit's OpenROAD flow in 26.88 x 22.68 um.
+The core (the OTA and its CMFB) is drawn in Magic from the kit's device generators and occupies 28,274 um2 (`signoff run signoff/aw_core.toml`, zero DRC errors, LVS match). The capacitor network and the bias block are not drawn. The mode control is placed and routed by the kit's OpenROAD flow in 26.88 x 22.68 um.
 
 ![aw_core layout](aw_core_layout.png)
 
