@@ -67,6 +67,8 @@ aw_core has been redrawn since that run (below), so the table is not yet regener
 
 Since that run the CMFB has an integrating path ahead of its steering sinks, the CMFB tail line is centred for it, and the input pair is 240 um wide. These changes were run on the schematics of aw_core only, bench by bench at the three corners, and the drawn core does not hold them yet, so `signoff/pending` lists what fails on the old extracted core. On the schematics every row above is met, noise_wide_stretch included (11.80 nV/rtHz at ff 1.32 V 85 C), and the output CM sigma of 30 samples at tt is 1.66 mV (wide) and 1.65 mV (narrow), held by the configuration's own rows cm_sigma_wide and cm_sigma_narrow (at most 3.3 mV).
 
+The drawn core now holds these changes. On the present extracted core, with `signoff sim` one bench at one corner, the function, ac, noise, loop and startup benches were rerun at the three corners, and every row they hold is met. noise_wide_stretch is met at ff 1.32 V 85 C too (11.85 nV/rtHz), and the output CM sigma of 30 samples is 1.40 to 1.47 mV over the three corners. The hd3, mode, supply, op, offset, model, stopband and overload benches have not been rerun on this core.
+
 The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The last four rows are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach. They were met at the fifth attempt, with a new CMFB tail line in aw_bias (`doc/attempts/startup_ss_1p32V.md`). The stretch row noise_wide_stretch is missed at ff 1.32 V 85 C (12.8 nV/rtHz against 12), and signoff prints it and gates nothing.
 
 The model (`model/`) takes its parameters from block runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.05 dB in the run above and at every crossing (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
