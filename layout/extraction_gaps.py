@@ -21,6 +21,8 @@ PAIRS = [  # label, the two nets of the extracted netlist
     ("Outputs", "outp", "outn"),
     ("CMFB sense inputs", "senp", "senn"),
     ("CMFB pair gates", "xcmfb_sense", "xcmfb_refd"),
+    ("Integrating pair gates", "xcmfb_gs", "xcmfb_gr"),
+    ("Integrating pair drains", "xcmfb_im", "xcmfb_islow"),
     ("Virtual grounds", "vgp", "vgn"),
     ("Folding nodes", "xota_fa", "xota_fb"),
     ("First-stage outputs", "xota_n1a", "xota_n1b"),
@@ -323,7 +325,7 @@ post = "python3 benches/loop_post.py --loop pm_wide=dm --loop pm_narrow=dm --loo
 
 
 def loop_figures(config, corner, out):
-    words = ["signoff", "sim", config, "loop", "--corner", corner, "--out", out]
+    words = ["signoff", "sim", config, "loop", "--corner", corner, "-j", "2", "--out", out]
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     figures = {}
     for log in sorted((ROOT / out).glob("spec/loop/*/*.log")):

@@ -67,15 +67,17 @@ aw_core has been redrawn since that run (below), so the table is not yet regener
 
 Since that run the CMFB has an integrating path ahead of its steering sinks, the CMFB tail line is centred for it, and the input pair is 240 um wide. These changes were run on the schematics of aw_core only, bench by bench at the three corners, and the drawn core does not hold them yet, so `signoff/pending` lists what fails on the old extracted core. On the schematics every row above is met, noise_wide_stretch included (11.80 nV/rtHz at ff 1.32 V 85 C), and the output CM sigma of 30 samples at tt is 1.66 mV (wide) and 1.65 mV (narrow), held by the configuration's own rows cm_sigma_wide and cm_sigma_narrow (at most 3.3 mV).
 
+The drawn core now holds these changes. On the present extracted core, with `signoff sim` one bench at one corner, the function, ac, noise, loop and startup benches were rerun at the three corners, and every row they hold is met. noise_wide_stretch is met at ff 1.32 V 85 C too (11.85 nV/rtHz), and the output CM sigma of 30 samples is 1.40 to 1.47 mV over the three corners. The hd3, mode, supply, op, offset, model, stopband and overload benches have not been rerun on this core.
+
 The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The last four rows are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach. They were met at the fifth attempt, with a new CMFB tail line in aw_bias (`doc/attempts/startup_ss_1p32V.md`). The stretch row noise_wide_stretch is missed at ff 1.32 V 85 C (12.8 nV/rtHz against 12), and signoff prints it and gates nothing.
 
 The model (`model/`) takes its parameters from block runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.05 dB in the run above and at every crossing (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
 
 Five planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow; the model's narrow corner moves from 0.49 to 0.85 MHz at tt), the first stage's NMOS tap ring left out of the layout and one side of that ring left out (both by our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
 
-The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages stand side by side, and the CMFB is turned by 90 degrees beside the second stage with its sense pads 1 um from the output pads. Its run after that redraw gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 25,089 um2 (12.0% of the box outside the three pieces), core_pm_wide met at every corner (67.0 deg worst at ff 1.32 V 85 C) and both layout faults caught. Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it, and every MOS device lies inside a closed tap ring of its own body's type. The bypass capacitors of the CMFB still have their bottom plates on the sense node, because the schematic orders their plates that way and LVS compares them.
+The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages stand side by side, and the CMFB is turned by 90 degrees beside the second stage with its sense pads 1 um from the output pads. The CMFB's integrating path lies in a band of its own beyond the CMFB's supply strap, with the slow pair placed A B B A and its gate resistors interleaved. The core now holds the schematics of aw_ota and aw_cmfb as they stand, with the 240 um input pair, the larger narrow Miller switches in their own kna and knb wells, the keepers XQna and XQnb and the integrating path. Its run gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 28,274 um2 (270.82 um by 104.4 um, 12.0% of the box outside the three pieces), core_pm_wide met at every corner (72.1 deg worst at ff 1.32 V 85 C) and both layout faults caught. Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it, and every MOS device lies inside a closed tap ring of its own body's type. The bypass capacitors of the CMFB have their top plates on the sense node, as the schematic orders them.
 
-The layout cost is small. At the three corners the redrawn core loses 0.4 to 1.0 deg of loop phase margin and up to 2.2 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.1%. Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance, and folding both into the netlist costs at most 0.07 deg more of loop margin and 1.4 deg more of CM loop margin (`make extraction-gaps`, a 'tool:' row in `signoff/pending`). Both runs and each differential pair's capacitance are in `doc/layout_cost.md`.
+The layout cost below was measured on the core before the integrating path was drawn. At the three corners that core lost 0.4 to 1.0 deg of loop phase margin and up to 2.2 deg of CM loop margin against its bare schematic, while gain, corner and noise moved by less than 0.1%. Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance, and on the present core folding both into the netlist costs at most 0.24 deg more of loop margin and 1.7 deg more of CM loop margin (`make extraction-gaps`, a 'tool:' row in `signoff/pending`). Both runs and each differential pair's capacitance are in `doc/layout_cost.md`.
 
 The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`.
 

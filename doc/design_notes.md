@@ -174,6 +174,7 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: with the bypass capacitors' top plates drawn on the sense node, LVS reported senp and senn with a top plate where the schematic has a bottom plate.
 - Cause: the sign-off LVS compares the plates of a MIM, and spice/aw_cmfb.sp lists XCsp and XCsn with outp and outn first, so the schematic itself puts the bottom plates on the sense node.
 - Fix: the CMFB script draws either plate on the sense node (sense_plate in layout/part_cmfb.tcl) and stays with the schematic's order, bottom plates on the sense node, until that netlist lists sense first.
+- Since spice/aw_cmfb.sp lists sense first, the layout draws the top plates on the sense node, and LVS matches.
 
 ## TopMetal1 width at the capacitor tabs
 
@@ -224,3 +225,17 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: at ss 1.08 V -40 C the transmission gate in series with the narrow Rz read 3.9 kohm at rest and 0.7 to 8.9 kohm over 0.40 to 0.60 V, against the 1.2 kohm Rz, in a DC sweep of the switch alone.
 - Cause: the gate sits at the output CM (about 0.5 V), where the NMOS has 20 mV of overdrive and the PMOS, with its well on vdd, is 0.1 V below threshold.
 - Fix: both devices are eight times wider and the PMOS well is on kna, which removes its body effect. The sweep then gives 35 to 220 ohm. HD3 in narrow mode was -82 dBc at ss cold before and -84 dBc after (hd3_narrow bench), so the old switch cost no linearity at 100 kHz; the change is for the zero's position. In loop runs before the stopband network was added, the old switch had moved the narrow crossover at ss from the planned 20 MHz to 29 MHz.
+
+## Layout of the integrating path
+
+- Symptom: Magic printed "Cell -1 couldn't be read" while drawing the CMFB, and LVS found 20 NMOS devices against 21, with im and islow unmatched.
+- Cause: the bypass-capacitor loop in draw_cmfb uses `mirror` as its loop variable (1 and -1), which overwrote the generated cell name of the XMim/XMio device before the integrating path was placed.
+- Fix: the cell name is held in its own variable (mirror_cell).
+
+- Symptom: with both mirror devices placed, LVS still merged im and islow and left XMio as a second diode beside XMim.
+- Cause: im drops from XMim on Metal4 across the islow track, which was drawn on Metal4 too.
+- Fix: the islow track is on Metal3 over the same span as the im track on Metal4.
+
+- Symptom: the kit's DRC reported M1.b (0.18 um) under the CMFB tail once XMt had 12.3 um fingers.
+- Cause: the tail's gate via sat 0.175 um from the tap ring below it.
+- Fix: the tail is placed 0.1 um higher in its ring.
