@@ -2,26 +2,27 @@
 
 autumn-wren is a fully differential baseband amplifier for one I or Q path of a low-power receiver, placed after the downconversion mixer. It is built on IHP SG13G2 sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. It gives 12 dB of gain from the mixer's Thevenin voltage with a first-order low-pass corner, and a static mode pin selects a wide mode (5 MHz corner) or a narrow low-current mode (0.5 MHz corner).
 
-The amplifier is an active-RC stage around a two-stage OTA. The OTA has a PMOS-input folded-cascode first stage, a common-source second stage with switched RC Miller compensation, and continuous-time CMFB that steers part of the folding sinks. A slow integrating amplifier in the CMFB takes current out of the steering diode, so the output CM error under mismatch is set by that amplifier's own offset and not by the bias mirrors. The narrow-mode capacitor bank stays precharged to the input common mode, within a few mV of its virtual ground, through a linear rhigh keeper while it is idle, so a mode edge connects a bank that is already at the right voltage. R1 is split in two halves with a capacitor across the midpoints, a fixed part for wide mode and a part switched in for narrow mode, so the response keeps falling above the loop's unity-gain frequency.
+The amplifier is an active-RC stage around a two-stage OTA. The OTA has a PMOS-input folded-cascode first stage, a common-source second stage with switched RC Miller compensation, and continuous-time CMFB that steers part of the folding sinks. A slow integrating amplifier in the CMFB takes current out of the steering diode, so the output CM error under mismatch is set by that amplifier's own offset and not by the bias mirrors. The narrow-mode capacitor bank stays precharged to the input common mode through a linear rhigh keeper while it is idle, so a mode edge connects a bank that is already at the right voltage.
 
-In narrow mode three quarters of the second stage are switched off at their sources, so the stage keeps its wide-mode current density and the first stage's output, and every cascode, stays where it is in wide mode. The core (aw_core, the OTA with its CMFB) is drawn in Magic from the kit's device generators and extracted. Every bench runs on that extracted core, with the other blocks as schematics.
+R1 is split in two halves with a capacitor across the midpoints, a fixed part for wide mode and a part switched in for narrow mode. Above the loop's unity-gain frequency the input would otherwise reach the output through R1 and C2, so this passive pole keeps the response falling to 1 GHz.
+
+In narrow mode three quarters of the second stage are switched off at their sources, so the stage keeps its wide-mode current density and the first stage's output, and every cascode, stays where it is in wide mode. The idle narrow Miller branch is held with both plates of its capacitor at the first stage's output, so an overload leaves no charge on it. The core (aw_core, the OTA with its CMFB) is drawn in Magic from the kit's device generators and extracted. Every bench runs on that extracted core, with the other blocks as schematics.
 
 ```
  mixer (500 ohm per side, 0.3 V CM)
-   |                          +---- C2 bank (C2 | Cn by switch) -----+
-   |                          +---------------- R2 ------------------+
-   +--- R1 ---+-- vgp -->[ aw_ota: folded cascode + CS + RC Miller ]-+-- outp
-   +--- R1 ---+-- vgn -->[                                         ]-+-- outn
-                               ^ vcmc          ^ bias lines           |
-                            [ aw_cmfb: rppd sense + error amp ] <-----+
+   |                                     +---- C2 bank (C2 | Cn by switch) -----+
+   |                                     +---------------- R2 ------------------+
+   +-- R1/2 --+-- R1/2 --+-- vgp -->[ aw_ota: folded cascode + CS + RC Miller ]-+-- outp
+   |          = Cs (3 pF | 18 pF by switch)                                     |
+   +-- R1/2 --+-- R1/2 --+-- vgn -->[                                         ]-+-- outn
+                                          ^ vcmc          ^ bias lines          |
+                                       [ aw_cmfb: rppd sense + error amp ] <----+
   ibias --> [ aw_bias ] <-- sel lines <-- [ aw_modectl ] <-- mode
 ```
 
 ## Results
 
-The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. The verdict of that run is SIGNOFF PASS, and `signoff/pending` was empty.
-
-aw_core has been redrawn since that run (below), so the table is not yet regenerated from a whole sign-off run. Every bench that the redraw can move (function, ac, noise, hd3, loop, startup, mode, supply and model, and offset with its 30 samples at tt) was rerun on the redrawn core, one bench at one corner at a time with `signoff sim`, and every row that these benches hold is met at the three corners, with the stretch row noise_wide_stretch missed at ff 1.32 V 85 C as before (12.8 nV/rtHz). The startup rows now read up to 8.5 mV (startup_wide at ss 1.08 V -40 C) since the CMFB tail line takes its gate from vicm, on the earlier core and the redrawn one alike. `signoff/pending` holds one 'tool:' row on the extraction of aw_core.
+The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes, on a clean clone of the final tree), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. @VERDICT@
 
 <!-- BEGIN results: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Row | Limit | Worst | Unit | Where | Range | Status |
@@ -65,21 +66,24 @@ aw_core has been redrawn since that run (below), so the table is not yet regener
 | startup_narrow_ss_1p32V | at most 10 | 5.667 | mV | ss_1p08V_m40C vdd=1.32 | 5.667 | met |
 <!-- END results -->
 
-Since that run the CMFB has an integrating path ahead of its steering sinks, the CMFB tail line is centred for it, and the input pair is 240 um wide. These changes were run on the schematics of aw_core only, bench by bench at the three corners, and the drawn core does not hold them yet, so `signoff/pending` lists what fails on the old extracted core. On the schematics every row above is met, noise_wide_stretch included (11.80 nV/rtHz at ff 1.32 V 85 C), and the output CM sigma of 30 samples at tt is 1.66 mV (wide) and 1.65 mV (narrow), held by the configuration's own rows cm_sigma_wide and cm_sigma_narrow (at most 3.3 mV).
+The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The rows after offset_sigma are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach (`doc/attempts/startup_ss_1p32V.md`). The other own rows hold the repairs of the built amplifier's review (DR-12 to DR-17 in `doc/design_review.rst`):
 
-The drawn core now holds these changes. On the present extracted core, with `signoff sim` one bench at one corner, the function, ac, noise, loop and startup benches were rerun at the three corners, and every row they hold is met. noise_wide_stretch is met at ff 1.32 V 85 C too (11.85 nV/rtHz), and the output CM sigma of 30 samples is 1.40 to 1.47 mV over the three corners. The hd3, mode, supply, op, offset, model, stopband and overload benches have not been rerun on this core.
+- Stopband (rej10_*, rej60_*): the 20 kHz gain less the gain at 10 times the nominal corner (at least 17 dB), and less the largest gain from 60 times the nominal corner to 1 GHz (at least 30 dB), from the stopband bench.
+- Narrow-mode linearity (hd3_narrow): HD3 at 100 kHz and 0.6 Vppd output, with the narrow Miller switch eight times wider and its PMOS well on its own side (35 to 220 ohm over the swing at ss cold).
+- Overload recovery (overload_*): the time until the differential output is back within 1% after a 0.4 V differential Thevenin step held for 5 us (`doc/attempts/overload_wide.md`).
+- Output CM accuracy (cm_sigma_*): the sigma of the output CM error over 30 fixed-seed mismatch samples at tt, at most 3.3 mV. It was 11.0 and 12.8 mV before the CMFB's integrating path.
 
-The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The last four rows are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach. They were met at the fifth attempt, with a new CMFB tail line in aw_bias (`doc/attempts/startup_ss_1p32V.md`). The stretch row noise_wide_stretch is missed at ff 1.32 V 85 C (12.8 nV/rtHz against 12), and signoff prints it and gates nothing.
+The stretch row noise_wide_stretch is now met at the three corners, with the input pair at 240 um (the third of three attempts in `doc/attempts/noise_wide_stretch.md`). It is still missed at the hot crossings (up to 12.7 nV/rtHz at ss 1.08 V 85 C), and signoff prints it and gates nothing.
 
-The model (`model/`) takes its parameters from block runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.05 dB in the run above and at every crossing (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
+The model (`model/`) takes its parameters from runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.08 dB at the corners and every crossing (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). Its OTA is still measured inside the closed loop, so these rows compare the circuit with its own noise referred back (DR-16, open). The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
 
-Five planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow; the model's narrow corner moves from 0.49 to 0.85 MHz at tt), the first stage's NMOS tap ring left out of the layout and one side of that ring left out (both by our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
+Five planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow, 0.86 MHz at tt on transistors), the first stage's NMOS tap ring left out of the layout and one side of the folding row's ring left out (both by our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
 
-The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages stand side by side, and the CMFB is turned by 90 degrees beside the second stage with its sense pads 1 um from the output pads. The CMFB's integrating path lies in a band of its own beyond the CMFB's supply strap, with the slow pair placed A B B A and its gate resistors interleaved. The core now holds the schematics of aw_ota and aw_cmfb as they stand, with the 240 um input pair, the larger narrow Miller switches in their own kna and knb wells, the keepers XQna and XQnb and the integrating path. Its run gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match, an area of 28,274 um2 (270.82 um by 104.4 um, 12.0% of the box outside the three pieces), core_pm_wide met at every corner (72.1 deg worst at ff 1.32 V 85 C) and both layout faults caught. Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it, and every MOS device lies inside a closed tap ring of its own body's type. The bypass capacitors of the CMFB have their top plates on the sense node, as the schematic orders them.
+The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages stand side by side, and the CMFB is turned by 90 degrees beside the second stage with its sense resistors 1 um from the output pads and the bypass capacitors' top plates on the sense node. The CMFB's integrating path lies in a band of its own, with the slow pair placed A B B A. The core is 28,274 um2 (270.82 um by 104.4 um, 12.0% of the box outside the three pieces), against 31,232 um2 with 31.6% empty before the redraw, although the input pair, the narrow Miller switches and the integrating path have grown since. The differential pairs' wiring capacitances match within 1.2% (`doc/layout_cost.md`). The gates of the CMFB's two pairs and the integrating pair's drains differ by more, because each of those pairs sets a CM sense node or a high-impedance output against a DC reference, not two halves of a signal. Its sign-off run gives zero DRC errors in the kit's KLayout deck, an LVS match and core_pm_wide met at every corner. Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it, and every MOS device lies inside a closed tap ring of its own body's type.
 
-The layout cost below was measured on the core before the integrating path was drawn. At the three corners that core lost 0.4 to 1.0 deg of loop phase margin and up to 2.2 deg of CM loop margin against its bare schematic, while gain, corner and noise moved by less than 0.1%. Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance, and on the present core folding both into the netlist costs at most 0.24 deg more of loop margin and 1.7 deg more of CM loop margin (`make extraction-gaps`, a 'tool:' row in `signoff/pending`). Both runs and each differential pair's capacitance are in `doc/layout_cost.md`.
+The layout cost is small. At the three corners the extracted core loses up to 0.8 deg of loop phase margin and up to 1.9 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.5% (`make layout-cost`). Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance; folding both into the netlist costs at most 0.24 deg more of loop margin and 1.7 deg more of CM loop margin (`make extraction-gaps`). That is the one row of `signoff/pending`, a 'tool:' row on the extraction of aw_core.
 
-The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`.
+The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`. Every binding row and every own row is met at every crossing.
 
 ![aw_core layout](doc/aw_core_layout.png)
 

@@ -76,17 +76,19 @@ The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/
 
 ## Mode change
 
-A mode edge switches the narrow bank in or out, switches three quarters of the second stage at their sources, changes the Miller capacitance and moves every bias line to the other mode's current. The idle bank is held at the input common mode, and the idle stopband capacitor at the DC of its midpoint, by linear rhigh keepers, so both are connected at the right voltage. The differential output still moves for a few ns as the switches and bias lines change, at tt by -6% into narrow mode and +8% into wide mode with a held 0.2 V output (mode bench waveform).
+A mode edge switches the narrow bank in or out, switches three quarters of the second stage at their sources, changes the Miller capacitance and moves every bias line to the other mode's current. The idle bank is held at the input common mode, and the idle stopband capacitor at the DC of its midpoint, by linear rhigh keepers, so both are connected at the right voltage. The idle narrow Miller capacitor is held with both plates at the first stage's output, so it connects uncharged, and the differential output takes longer to settle into narrow mode than into wide mode.
 
-- With a held DC input, the differential output is within 1% of its final value in under 0.07 us after an edge in either direction, and the output common mode is within 10 mV in under 0.13 us, over the corners and the crossings (rows "DM settling" and "CM settling" above for the corners, doc/crossings.md for the crossings, transistors, extracted core).
-- The output common mode jumps for about 20 ns after an edge, because the bias lines switch with the mode: at tt by +146 mV into narrow mode and -110 mV into wide mode with a held input (mode bench). A 1 MHz tone at 0.6 Vppd present during the edge adds nothing to this: +147 and -110 mV at tt (bench mode_tone of crossings/crossings.toml). Over the corners and crossings the jump with the tone is at most +168 mV and -127 mV (ff devices with high R and C), and the output CM is back within 10 mV in 0.13 us at most (`make crossings`, transistors, extracted core).
-- The mode control decodes the pin in 1.2 to 1.3 ns at the slow Liberty corner and 0.5 to 0.6 ns at the fast one, with output edges of 0.24 to 0.74 ns into the switch gates (routed netlist, OpenSTA). This is small against the analog settling. A system that must not see the CM jump should ignore the following stage's output for 0.2 us after a mode edge.
+- With a held DC input, the differential output is within 1% of its final value within 0.02 us after an edge into wide mode and within 0.58 us after an edge into narrow mode, over the corners and the crossings (rows "DM settling" above for the corners, doc/crossings.md for the crossings, transistors, extracted core).
+- The output common mode jumps after an edge, because the bias lines switch with the mode, and the CMFB's slow integrating path then brings it back within 10 mV in 0.66 to 1.68 us over the corners and crossings. With a 1 MHz tone at 0.6 Vppd present during the edge (bench mode_tone of crossings/crossings.toml) the jump is +143 mV into narrow mode and -122 mV into wide mode at tt, and at most +178 mV (ss 1.08 V 85 C) and -143 mV (ff 1.32 V 85 C) over the corners and crossings (`make crossings`, transistors, extracted core).
+- The mode control decodes the pin in 1.2 to 1.3 ns at the slow Liberty corner and 0.5 to 0.6 ns at the fast one, with output edges of 0.24 to 0.74 ns into the switch gates (routed netlist, OpenSTA). This is small against the analog settling. A system that must not see the CM jump should ignore the following stage's output for 2 us after a mode edge.
 
 ![Mode edges](plots/mode_edges.png)
 
 ## Typical curves
 
 The curves are drawn by `make plots` (plots/plots.py) at tt from transistors with the extracted core, with the model's curves dashed where they are shown.
+
+The response runs to 1 GHz. The marks give the most gain that the stopband rows allow: the gain at 10 times the nominal corner must be at least 17 dB below the 20 kHz gain, and every gain from 60 times the nominal corner to 1 GHz at least 30 dB below it. A capacitor across the midpoints of the split R1 (3 pF, and 18 pF more in narrow mode) keeps the response falling above the loop's unity-gain frequency, where the input would otherwise reach the output through R1 and C2.
 
 ![Response](plots/response.png)
 
@@ -110,17 +112,17 @@ A numpy/scipy model (model/aw_model.py) describes the closed loop with a two-pol
 | Difference (dB) | 0.033 | 0.040 | 0.024 | 0.018 | 0.042 | 0.023 |
 <!-- END model -->
 
-The model leaves out the capacitance at the virtual ground, the stopband capacitor at R1's midpoint and the network's parasitics, which takes about 2% off the wide corner. The OTA is fitted up to 50 MHz. Above that, a third pole and the compensation zero, which the model leaves out, make it read the wide-mode input noise 4 dB high at 100 MHz (tt). Below 50 MHz the model's response and noise stay within 1.5 dB of the transistors in both modes, which the plots above show.
+The model leaves out the capacitance at the virtual ground, the stopband capacitor at R1's midpoint and the network's parasitics, which takes about 2% off the wide corner. The OTA is fitted up to 50 MHz. Above that, a third pole and the compensation zero, which the model leaves out, make it read the wide-mode input noise 4 dB high at 100 MHz (tt). Because it leaves out the stopband capacitor, the model's response stops falling near 10 MHz in narrow mode and runs up to 10 dB above the transistors' from there (response plot), while the transistors keep falling. Up to about twice the corner, and in its noise, the model stays within 1.5 dB of the transistors in both modes, which the plots above show.
 
 ## Output common mode and offset
 
 - The output CM error after a supply ramp is in the table above (rows "Output CM error", without mismatch).
-- Under mismatch, 30 fixed-seed samples at tt give an output CM error with a sigma of 11.0 mV (wide) and 12.7 mV (narrow), worst 30.8 mV (`make mismatch`, doc/crossings.md, transistors, extracted core). The CMFB pair's offset reaches the output multiplied by the sense ratio of about 1.8.
-- The untrimmed input-referred offset has a sigma of 1.02 mV at tt (row offset_sigma), and 1.02 and 1.00 mV at ss and ff (`make mismatch`).
+- Under mismatch, 30 fixed-seed samples at tt give an output CM error with a sigma of 1.40 mV (wide) and 1.41 mV (narrow), worst 3.2 mV (`make mismatch`, doc/crossings.md, transistors, extracted core), and the sign-off rows "Output CM error, sigma" hold it at tt. The offset of the CMFB's slow integrating pair, its mirror and the sense strings set it, and the bias mirrors barely move it.
+- The untrimmed input-referred offset has a sigma given by row offset_sigma at tt, and 0.79 and 0.76 mV at ss and ff (`make mismatch`).
 
 ## Supply current
 
-The supply current is in the table above (rows "Supply current", tt). It follows the supply and temperature: in narrow mode it reaches 0.826 mA at ff 1.32 V 85 C and in wide mode 2.39 mA at ff 1.32 V -40 C (doc/crossings.md). The specification holds it at tt only.
+The supply current is in the table above (rows "Supply current", tt). It follows the supply and temperature: in narrow mode it reaches 0.841 mA at ff 1.32 V 85 C and in wide mode 2.43 mA at ff 1.32 V -40 C (doc/crossings.md). The specification holds it at tt only.
 
 ## Crossings
 
@@ -128,18 +130,21 @@ The supply current is in the table above (rows "Supply current", tt). It follows
 
 | Figure | Worst | Where |
 |---|---|---|
-| Corner, wide | 3.93 to 6.26 MHz | ss 1.08 V 85 C, ff 1.32 V -40 C |
-| Corner, narrow | 0.397 to 0.620 MHz | ss 1.08 V 85 C, ff 1.32 V -40 C |
-| Noise, wide at 2 MHz | 13.6 nV/rtHz | ss 1.08 V 85 C |
-| Noise, narrow at 200 kHz | 20.1 nV/rtHz | ss 1.08 V 85 C |
-| HD3, wide | -74.5 dBc | ss 1.08 V 85 C |
-| Loop phase margin | 65.0 deg | ff 1.32 V -40 C, narrow |
-| CM loop phase margin | 56.5 deg | ff 1.32 V -40 C, wide |
-| Output CM error after the supply ramp | 7.1 mV | ff devices with high R and C, narrow |
-| Supply current, narrow | 0.826 mA | ff 1.32 V 85 C |
-| Saturation margin | 31.6 mV (wide), 44.6 mV (narrow) | ff 1.08 V 85 C, ff 1.32 V -40 C |
+| Corner, wide | 4.06 to 6.43 MHz | ss 1.08 V 85 C, ff 1.32 V -40 C |
+| Corner, narrow | 0.402 to 0.626 MHz | ss 1.08 V 85 C, ff 1.32 V -40 C |
+| Noise, wide at 2 MHz | 12.7 nV/rtHz | ss 1.08 V 85 C |
+| Noise, narrow at 200 kHz | 18.2 nV/rtHz | ss 1.08 V 85 C |
+| HD3, wide and narrow | -74.6 dBc and -77.6 dBc | ss 1.08 V 85 C |
+| Loop phase margin | 66.0 deg | ff 1.32 V 85 C, narrow |
+| CM loop phase margin | 61.8 deg | ff 1.32 V 85 C, wide |
+| Stopband rejection at 10 times the corner | 17.6 dB | ff 1.08 V 85 C, narrow |
+| Stopband rejection from 60 times the corner | 30.6 dB | ff 1.32 V 85 C, narrow |
+| Overload recovery | 0.27 us (wide), 2.75 us (narrow) | ff devices with high R and C |
+| Output CM error after the supply ramp | 0.69 mV | ff 1.32 V 85 C, wide |
+| Supply current, narrow | 0.841 mA | ff 1.32 V 85 C |
+| Saturation margin | 31.5 mV (wide), 45.0 mV (narrow) | ff 1.08 V 85 C, ff 1.32 V -40 C |
 
-Every binding row holds at every crossing. The stretch row for wide-mode noise (12 nV/rtHz) is missed at every hot crossing.
+Every binding row and every own row holds at every crossing. The stretch row for wide-mode noise (12 nV/rtHz) is missed at the three hot crossings (12.1 to 12.7 nV/rtHz).
 
 ## Layout
 

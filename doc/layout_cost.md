@@ -1,19 +1,19 @@
 # Cost of the layout
 
-The core's rows on the schematic netlist of aw_core (with its wire-load estimates removed, as it is drawn) and on the netlist extracted from its layout (capacitance only), with the other blocks as schematics. From `make layout-cost` (`signoff sim ... --schematic` against the same run without it), no mismatch. This table comes from the core as drawn before the integrating path, the 240 um input pair and the larger narrow Miller switches, and `make layout-cost` has not been run on the present core.
+The core's rows on the schematic netlist of aw_core (with its wire-load estimates removed, as it is drawn) and on the netlist extracted from its layout (capacitance only), with the other blocks as schematics. From `make layout-cost` (`signoff sim ... --schematic` against the same run without it), no mismatch.
 
 | Figure | tt sch. | tt ext. | ss_1p08V_m40C sch. | ss_1p08V_m40C ext. | ff_1p32V_85C sch. | ff_1p32V_85C ext. |
 |---|---|---|---|---|---|---|
-| Gain, wide (dB) | 12 | 12 | 12.25 | 12.25 | 11.7 | 11.7 |
-| Gain, narrow (dB) | 12 | 12 | 12.25 | 12.25 | 11.71 | 11.71 |
-| Corner, wide (MHz) | 4.916 | 4.916 | 4.157 | 4.156 | 5.917 | 5.917 |
-| Corner, narrow (MHz) | 0.492 | 0.4919 | 0.4115 | 0.4115 | 0.5968 | 0.5967 |
-| Noise at 2 MHz, wide (nV/rtHz) | 11.72 | 11.72 | 10.29 | 10.29 | 12.81 | 12.81 |
-| Noise at 200 kHz, narrow (nV/rtHz) | 17.45 | 17.45 | 15.21 | 15.21 | 19.05 | 19.05 |
-| Phase margin, wide (deg) | 70.31 | 69.62 | 73.05 | 72.24 | 67.52 | 66.98 |
-| Phase margin, narrow (deg) | 71.84 | 71.37 | 75.5 | 74.5 | 67.98 | 67.58 |
-| CM loop phase margin, wide (deg) | 61.84 | 59.67 | 64.07 | 61.86 | 59.05 | 56.96 |
-| CM loop phase margin, narrow (deg) | 78.99 | 77.78 | 88.01 | 86.76 | 75.23 | 74.02 |
+| Gain, wide (dB) | 12.03 | 12.03 | 12.28 | 12.28 | 11.73 | 11.73 |
+| Gain, narrow (dB) | 12.01 | 12.01 | 12.26 | 12.26 | 11.72 | 11.72 |
+| Corner, wide (MHz) | 5.074 | 5.056 | 4.274 | 4.262 | 6.144 | 6.117 |
+| Corner, narrow (MHz) | 0.4978 | 0.4978 | 0.4161 | 0.4161 | 0.6049 | 0.6048 |
+| Noise at 2 MHz, wide (nV/rtHz) | 10.86 | 10.86 | 9.541 | 9.541 | 11.85 | 11.85 |
+| Noise at 200 kHz, narrow (nV/rtHz) | 15.7 | 15.7 | 13.65 | 13.65 | 17.19 | 17.19 |
+| Phase margin, wide (deg) | 74.78 | 74.33 | 76.97 | 76.2 | 72.08 | 72.09 |
+| Phase margin, narrow (deg) | 69.24 | 68.74 | 72.71 | 72.11 | 66.48 | 66.03 |
+| CM loop phase margin, wide (deg) | 66.09 | 65.27 | 68.68 | 67.74 | 62.57 | 61.81 |
+| CM loop phase margin, narrow (deg) | 72.47 | 70.64 | 75.68 | 73.81 | 69 | 67.16 |
 
 ## Drawn core
 
