@@ -22,7 +22,7 @@ In narrow mode three quarters of the second stage are switched off at their sour
 
 ## Results
 
-The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes, on a clean clone of the final tree), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. @VERDICT@
+The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes, on a clean clone of the final tree), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. The verdict of that run is SIGNOFF PASS, and `signoff/pending` holds only the 'tool:' row named below.
 
 <!-- BEGIN results: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Row | Limit | Worst | Unit | Where | Range | Status |
