@@ -27,32 +27,32 @@ The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25
 <!-- BEGIN results: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Row | Limit | Worst | Unit | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 11, at most 13 | 11.98 | dB | tt | 11.98 | met |
-| function_corners | at least 11, at most 13 | 11.67 | dB | ff_1p32V_85C | 11.67 to 12.24 | met |
-| gain_wide | at least 11, at most 13 | 11.7 | dB | ff_1p32V_85C | 11.7 to 12.25 | met |
-| gain_narrow | at least 11, at most 13 | 11.71 | dB | ff_1p32V_85C | 11.71 to 12.25 | met |
-| gain_wide_mismatch | at least 11, at most 13 | 11.98 | dB | tt sample 3 | 11.98 to 12 | met |
-| corner_wide | at least 3.3, at most 7.5 | 4.156 | MHz | ss_1p08V_m40C | 4.156 to 5.917 | met |
-| corner_narrow | at least 0.33, at most 0.75 | 0.4114 | MHz | ss_1p08V_m40C | 0.4114 to 0.5967 | met |
-| noise_wide | at most 16 | 12.8 | nV/rtHz | ff_1p32V_85C | 10.28 to 12.8 | met |
-| noise_narrow | at most 22 | 19.04 | nV/rtHz | ff_1p32V_85C | 15.2 to 19.04 | met |
-| noise_wide_stretch | at most 12 | 12.8 | nV/rtHz | ff_1p32V_85C | 10.28 to 12.8 | missed (stretch) |
-| hd3_wide | at most -50 | -85.47 | dBc | ss_1p08V_m40C | -85.98 to -85.47 | met |
-| pm_wide | at least 55 | 66.89 | deg | ff_1p32V_85C | 66.89 to 72.17 | met |
-| pm_narrow | at least 55 | 67.59 | deg | ff_1p32V_85C | 67.59 to 72.88 | met |
-| cmfb_pm_wide | at least 45 | 57.79 | deg | ff_1p32V_85C | 57.79 to 62.2 | met |
-| cmfb_pm_narrow | at least 45 | 74.9 | deg | ff_1p32V_85C | 74.9 to 88.87 | met |
-| startup_wide | at most 10 | 3.313 | mV | ff_1p32V_85C | 0.739 to 3.313 | met |
-| startup_narrow | at most 10 | 7.043 | mV | ff_1p32V_85C | 0.3406 to 7.043 | met |
-| mode_dm_to_narrow | at most 5 | 0.05906 | us | ff_1p32V_85C | 0.02449 to 0.05906 | met |
-| mode_dm_to_wide | at most 5 | 0.04371 | us | ss_1p08V_m40C | 0.03411 to 0.04371 | met |
-| mode_cm_to_narrow | at most 5 | 0.1191 | us | ff_1p32V_85C | 0.01974 to 0.1191 | met |
-| mode_cm_to_wide | at most 5 | 0.09191 | us | ff_1p32V_85C | 0.07065 to 0.09191 | met |
-| idd_wide | at most 3 | 2.172 | mA | tt | 2.172 | met |
-| idd_narrow | at most 0.8 | 0.7369 | mA | tt | 0.7369 | met |
-| offset_sigma | at most 2 | 1.02 | mV | tt, sigma of 30 samples | 1.02 | met (stretch) |
-| model_noise_wide | at most 1.5 | 0.04015 | dB | ss_1p08V_m40C | 0.02447 to 0.04015 | met |
-| model_noise_narrow | at most 1.5 | 0.04228 | dB | ss_1p08V_m40C | 0.01775 to 0.04228 | met |
+| function_tt | at least 11, at most 13 | 12.02 | dB | tt | 12.02 | met |
+| function_corners | at least 11, at most 13 | 11.73 | dB | ff_1p32V_85C | 11.73 to 12.27 | met |
+| gain_wide | at least 11, at most 13 | 12.28 | dB | ss_1p08V_m40C | 11.73 to 12.28 | met |
+| gain_narrow | at least 11, at most 13 | 11.72 | dB | ff_1p32V_85C | 11.72 to 12.26 | met |
+| gain_wide_mismatch | at least 11, at most 13 | 12.05 | dB | tt sample 4 | 12 to 12.05 | met |
+| corner_wide | at least 3.3, at most 7.5 | 4.262 | MHz | ss_1p08V_m40C | 4.262 to 6.117 | met |
+| corner_narrow | at least 0.33, at most 0.75 | 0.4161 | MHz | ss_1p08V_m40C | 0.4161 to 0.6048 | met |
+| noise_wide | at most 16 | 11.85 | nV/rtHz | ff_1p32V_85C | 9.541 to 11.85 | met |
+| noise_narrow | at most 22 | 17.19 | nV/rtHz | ff_1p32V_85C | 13.65 to 17.19 | met |
+| noise_wide_stretch | at most 12 | 11.85 | nV/rtHz | ff_1p32V_85C | 9.541 to 11.85 | met (stretch) |
+| hd3_wide | at most -50 | -84.59 | dBc | ff_1p32V_85C | -85.86 to -84.59 | met |
+| pm_wide | at least 55 | 72.09 | deg | ff_1p32V_85C | 72.09 to 76.2 | met |
+| pm_narrow | at least 55 | 66.03 | deg | ff_1p32V_85C | 66.03 to 72.11 | met |
+| cmfb_pm_wide | at least 45 | 61.81 | deg | ff_1p32V_85C | 61.81 to 67.74 | met |
+| cmfb_pm_narrow | at least 45 | 67.16 | deg | ff_1p32V_85C | 67.16 to 73.81 | met |
+| startup_wide | at most 10 | 0.6899 | mV | ff_1p32V_85C | 0.0125 to 0.6899 | met |
+| startup_narrow | at most 10 | 0.4611 | mV | ss_1p08V_m40C | 0.0881 to 0.4611 | met |
+| mode_dm_to_narrow | at most 5 | 0.4921 | us | ss_1p08V_m40C | 0.3855 to 0.4921 | met |
+| mode_dm_to_wide | at most 5 | 0.01672 | us | tt | 0.01187 to 0.01672 | met |
+| mode_cm_to_narrow | at most 5 | 1.661 | us | ff_1p32V_85C | 0.8871 to 1.661 | met |
+| mode_cm_to_wide | at most 5 | 1.231 | us | ff_1p32V_85C | 0.7019 to 1.231 | met |
+| idd_wide | at most 3 | 2.204 | mA | tt | 2.204 | met |
+| idd_narrow | at most 0.8 | 0.7507 | mA | tt | 0.7507 | met |
+| offset_sigma | at most 2 | 0.7776 | mV | tt, sigma of 30 samples | 0.7776 | met (stretch) |
+| model_noise_wide | at most 1.5 | 0.07248 | dB | ff_1p32V_85C | 0.02294 to 0.07248 | met |
+| model_noise_narrow | at most 1.5 | 0.02601 | dB | tt | 0.02234 to 0.02601 | met |
 | logic_bench | at most 0 | 0 | count | tt | 0 | met |
 | logic_reset | at most 0 | 0 | count | tt | 0 | met |
 | flow_setup_slow | at least 0 | 1.719 | ns | tt | 1.719 | met |
@@ -60,10 +60,19 @@ The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25
 | flow_hold_slow | at least 0 | 0.9742 | ns | tt | 0.9742 | met |
 | flow_hold_fast | at least 0 | 0.4148 | ns | tt | 0.4148 | met |
 | flow_route | at most 0 | 0 | count | tt | 0 | met |
-| sat_margin_wide | at least 25 | 34.18 | mV | ff_1p32V_85C | 34.18 to 38.64 | met |
-| sat_margin_narrow | at least 25 | 63.52 | mV | tt | 63.52 to 68.59 | met |
-| startup_wide_ss_1p32V | at most 10 | 2.691 | mV | ss_1p08V_m40C vdd=1.32 | 2.691 | met |
-| startup_narrow_ss_1p32V | at most 10 | 5.667 | mV | ss_1p08V_m40C vdd=1.32 | 5.667 | met |
+| sat_margin_wide | at least 25 | 34.15 | mV | ff_1p32V_85C | 34.15 to 38.64 | met |
+| sat_margin_narrow | at least 25 | 63.55 | mV | tt | 63.55 to 67.24 | met |
+| startup_wide_ss_1p32V | at most 10 | 0.1517 | mV | ss_1p08V_m40C vdd=1.32 | 0.1517 | met |
+| startup_narrow_ss_1p32V | at most 10 | 0.1534 | mV | ss_1p08V_m40C vdd=1.32 | 0.1534 | met |
+| hd3_narrow | at most -50 | -84.84 | dBc | ff_1p32V_85C | -85.19 to -84.84 | met |
+| rej10_wide | at least 17 | 18.82 | dB | ff_1p32V_85C | 18.82 to 23.12 | met |
+| rej10_narrow | at least 17 | 17.64 | dB | ff_1p32V_85C | 17.64 to 21.33 | met |
+| rej60_wide | at least 30 | 45.87 | dB | ff_1p32V_85C | 45.87 to 49.26 | met |
+| rej60_narrow | at least 30 | 30.59 | dB | ff_1p32V_85C | 30.59 to 35.36 | met |
+| overload_wide | at most 0.5 | 0.2525 | us | ss_1p08V_m40C | 0.1829 to 0.2525 | met |
+| overload_narrow | at most 3 | 2.648 | us | ss_1p08V_m40C | 1.873 to 2.648 | met |
+| cm_sigma_wide | at most 3.3 | 1.403 | mV | tt, sigma of 30 samples | 1.403 | met |
+| cm_sigma_narrow | at most 3.3 | 1.414 | mV | tt, sigma of 30 samples | 1.414 | met |
 <!-- END results -->
 
 The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The rows after offset_sigma are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach (`doc/attempts/startup_ss_1p32V.md`). The other own rows hold the repairs of the built amplifier's review (DR-12 to DR-17 in `doc/design_review.rst`):

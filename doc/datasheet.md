@@ -38,33 +38,42 @@ The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/
 <!-- BEGIN characteristics: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Parameter | Mode | Conditions | Min | Typ | Max | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|---|
-| Gain | wide | from the Thevenin source, 20 kHz | 11.7 | 12 | 12.25 | at least 11, at most 13 | dB | transistors, extracted core |
-| Gain | narrow | from the Thevenin source, 20 kHz | 11.71 | 12 | 12.25 | at least 11, at most 13 | dB | transistors, extracted core |
-| Gain, transient | wide | 200 kHz tone, 0.6 Vppd output | 11.67 | 11.98 | 12.24 | at least 11, at most 13 | dB | transistors, extracted core |
-| -3 dB corner | wide |  | 4.156 | 4.915 | 5.917 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
-| -3 dB corner | narrow |  | 0.4114 | 0.4919 | 0.5967 | at least 0.33, at most 0.75 | MHz | transistors, extracted core |
-| Input-referred noise | wide | 2 MHz, source resistor excluded | 10.28 | 11.71 | 12.8 | at most 16 | nV/rtHz | transistors, extracted core |
-| Input-referred noise | narrow | 200 kHz, source resistor excluded | 15.2 | 17.44 | 19.04 | at most 22 | nV/rtHz | transistors, extracted core |
-| HD3 | wide | 1 MHz, 0.6 Vppd output | -85.98 | -85.63 | -85.47 | at most -50 | dBc | transistors, extracted core |
-| Loop phase margin | wide | differential, in the filter | 66.89 | 69.54 | 72.17 | at least 55 | deg | transistors, extracted core |
-| Loop phase margin | narrow | differential, in the filter | 67.59 | 71.4 | 72.88 | at least 55 | deg | transistors, extracted core |
-| CM loop phase margin | wide |  | 57.79 | 60.4 | 62.2 | at least 45 | deg | transistors, extracted core |
-| CM loop phase margin | narrow |  | 74.9 | 78.7 | 88.87 | at least 45 | deg | transistors, extracted core |
-| Output CM error | wide | 20 us after a 10 us supply ramp | 0.739 | 0.739 | 3.313 | at most 10 | mV | transistors, extracted core |
-| Output CM error | narrow | 20 us after a 10 us supply ramp | 0.3406 | 0.3406 | 7.043 | at most 10 | mV | transistors, extracted core |
-| Output CM error, ss devices at 1.32 V -40 C | wide | 20 us after a 10 us supply ramp, shown as Typ |  | 2.691 |  | at most 10 | mV | transistors, extracted core |
-| Output CM error, ss devices at 1.32 V -40 C | narrow | 20 us after a 10 us supply ramp, shown as Typ |  | 5.667 |  | at most 10 | mV | transistors, extracted core |
-| DM settling after a mode change | wide | to 1%, held DC input, into the mode named | 0.03411 | 0.03828 | 0.04371 | at most 5 | us | transistors, extracted core |
-| DM settling after a mode change | narrow | to 1%, held DC input, into the mode named | 0.02449 | 0.03665 | 0.05906 | at most 5 | us | transistors, extracted core |
-| CM settling after a mode change | wide | to 10 mV, held DC input, into the mode named | 0.07065 | 0.08286 | 0.09191 | at most 5 | us | transistors, extracted core |
-| CM settling after a mode change | narrow | to 10 mV, held DC input, into the mode named | 0.01974 | 0.02822 | 0.1191 | at most 5 | us | transistors, extracted core |
-| Supply current | wide |  |  | 2.172 |  | at most 3 | mA | transistors, extracted core |
-| Supply current | narrow |  |  | 0.7369 |  | at most 0.8 | mA | transistors, extracted core |
-| Offset, sigma | wide | untrimmed, input-referred, 30 mismatch samples |  | 1.02 |  | at most 2 | mV | transistors, extracted core |
-| Saturation margin | wide | worst Vds - Vdsat in the OTA and CMFB | 34.18 | 38.61 | 38.64 | at least 25 | mV | transistors, extracted core |
-| Saturation margin | narrow | worst Vds - Vdsat in the OTA and CMFB | 63.52 | 63.52 | 68.59 | at least 25 | mV | transistors, extracted core |
-| Integrated noise, model error | wide | 10 kHz to the corner | 0.02447 | 0.03329 | 0.04015 | at most 1.5 | dB | model against transistors |
-| Integrated noise, model error | narrow | 10 kHz to the corner | 0.01775 | 0.01775 | 0.04228 | at most 1.5 | dB | model against transistors |
+| Gain | wide | from the Thevenin source, 20 kHz | 11.73 | 12.03 | 12.28 | at least 11, at most 13 | dB | transistors, extracted core |
+| Gain | narrow | from the Thevenin source, 20 kHz | 11.72 | 12.01 | 12.26 | at least 11, at most 13 | dB | transistors, extracted core |
+| Gain, transient | wide | 200 kHz tone, 0.6 Vppd output | 11.73 | 12.02 | 12.27 | at least 11, at most 13 | dB | transistors, extracted core |
+| -3 dB corner | wide |  | 4.262 | 5.056 | 6.117 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
+| -3 dB corner | narrow |  | 0.4161 | 0.4978 | 0.6048 | at least 0.33, at most 0.75 | MHz | transistors, extracted core |
+| Input-referred noise | wide | 2 MHz, source resistor excluded | 9.541 | 10.86 | 11.85 | at most 16 | nV/rtHz | transistors, extracted core |
+| Input-referred noise | narrow | 200 kHz, source resistor excluded | 13.65 | 15.7 | 17.19 | at most 22 | nV/rtHz | transistors, extracted core |
+| Stopband rejection | wide | 50 MHz, 20 kHz gain less the gain at 10 times the nominal corner | 18.82 | 21.04 | 23.12 | at least 17 | dB | transistors, extracted core |
+| Stopband rejection | narrow | 5 MHz, 20 kHz gain less the gain at 10 times the nominal corner | 17.64 | 19.5 | 21.33 | at least 17 | dB | transistors, extracted core |
+| Stopband rejection | wide | from 300 MHz, 20 kHz gain less the largest gain from there to 1 GHz | 45.87 | 47.6 | 49.26 | at least 30 | dB | transistors, extracted core |
+| Stopband rejection | narrow | from 30 MHz, 20 kHz gain less the largest gain from there to 1 GHz | 30.59 | 33 | 35.36 | at least 30 | dB | transistors, extracted core |
+| HD3 | wide | 1 MHz, 0.6 Vppd output | -85.86 | -85.62 | -84.59 | at most -50 | dBc | transistors, extracted core |
+| HD3 | narrow | 100 kHz, 0.6 Vppd output | -85.19 | -84.84 | -84.84 | at most -50 | dBc | transistors, extracted core |
+| Overload recovery | wide | to 1%, after a 0.4 V differential step held for 5 us | 0.1829 | 0.2179 | 0.2525 | at most 0.5 | us | transistors, extracted core |
+| Overload recovery | narrow | to 1%, after a 0.4 V differential step held for 5 us | 1.873 | 2.249 | 2.648 | at most 3 | us | transistors, extracted core |
+| Loop phase margin | wide | differential, in the filter | 72.09 | 74.33 | 76.2 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin | narrow | differential, in the filter | 66.03 | 68.74 | 72.11 | at least 55 | deg | transistors, extracted core |
+| CM loop phase margin | wide |  | 61.81 | 65.27 | 67.74 | at least 45 | deg | transistors, extracted core |
+| CM loop phase margin | narrow |  | 67.16 | 70.64 | 73.81 | at least 45 | deg | transistors, extracted core |
+| Output CM error | wide | 20 us after a 10 us supply ramp | 0.0125 | 0.0125 | 0.6899 | at most 10 | mV | transistors, extracted core |
+| Output CM error | narrow | 20 us after a 10 us supply ramp | 0.0881 | 0.0907 | 0.4611 | at most 10 | mV | transistors, extracted core |
+| Output CM error, ss devices at 1.32 V -40 C | wide | 20 us after a 10 us supply ramp, shown as Typ |  | 0.1517 |  | at most 10 | mV | transistors, extracted core |
+| Output CM error, ss devices at 1.32 V -40 C | narrow | 20 us after a 10 us supply ramp, shown as Typ |  | 0.1534 |  | at most 10 | mV | transistors, extracted core |
+| Output CM error, sigma | wide | 30 mismatch samples at tt, after the supply ramp |  | 1.403 |  | at most 3.3 | mV | transistors, extracted core |
+| Output CM error, sigma | narrow | 30 mismatch samples at tt, after the supply ramp |  | 1.414 |  | at most 3.3 | mV | transistors, extracted core |
+| DM settling after a mode change | wide | to 1%, held DC input, into the mode named | 0.01187 | 0.01672 | 0.01672 | at most 5 | us | transistors, extracted core |
+| DM settling after a mode change | narrow | to 1%, held DC input, into the mode named | 0.3855 | 0.4001 | 0.4921 | at most 5 | us | transistors, extracted core |
+| CM settling after a mode change | wide | to 10 mV, held DC input, into the mode named | 0.7019 | 0.948 | 1.231 | at most 5 | us | transistors, extracted core |
+| CM settling after a mode change | narrow | to 10 mV, held DC input, into the mode named | 0.8871 | 1.24 | 1.661 | at most 5 | us | transistors, extracted core |
+| Supply current | wide |  |  | 2.204 |  | at most 3 | mA | transistors, extracted core |
+| Supply current | narrow |  |  | 0.7507 |  | at most 0.8 | mA | transistors, extracted core |
+| Offset, sigma | wide | untrimmed, input-referred, 30 mismatch samples |  | 0.7776 |  | at most 2 | mV | transistors, extracted core |
+| Saturation margin | wide | worst Vds - Vdsat in the OTA and CMFB | 34.15 | 38.62 | 38.64 | at least 25 | mV | transistors, extracted core |
+| Saturation margin | narrow | worst Vds - Vdsat in the OTA and CMFB | 63.55 | 63.55 | 67.24 | at least 25 | mV | transistors, extracted core |
+| Integrated noise, model error | wide | 10 kHz to the corner | 0.02294 | 0.04387 | 0.07248 | at most 1.5 | dB | model against transistors |
+| Integrated noise, model error | narrow | 10 kHz to the corner | 0.02234 | 0.02601 | 0.02601 | at most 1.5 | dB | model against transistors |
 | Logic bench failures | both |  |  | 0 |  | at most 0 | count | RTL in Icarus |
 | Unknown outputs after power-up | both |  |  | 0 |  | at most 0 | count | RTL in Icarus |
 | Setup slack, slow Liberty | both | 5% derate |  | 1.719 |  | at least 0 | ns | routed mode control |
@@ -103,13 +112,13 @@ A numpy/scipy model (model/aw_model.py) describes the closed loop with a two-pol
 <!-- BEGIN model: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Figure | tt, wide | ss_1p08V_m40C, wide | ff_1p32V_85C, wide | tt, narrow | ss_1p08V_m40C, narrow | ff_1p32V_85C, narrow |
 |---|---|---|---|---|---|---|
-| Gain at 20 kHz (dB) | 12.00 | 12.25 | 11.70 | 11.99 | 12.23 | 11.71 |
-| Corner, model (MHz) | 4.868 | 4.121 | 5.852 | 0.494 | 0.4142 | 0.5984 |
-| Corner, transistors (MHz) | 4.912 | 4.153 | 5.914 | 0.4917 | 0.4111 | 0.5964 |
-| OTA GBW (MHz) | 139.1 | 134.1 | 145.5 | 31.96 | 28.57 | 33.69 |
-| Noise 10 kHz to the corner, model (uV) | 27.88 | 22.9 | 32.85 | 13.55 | 11.23 | 15.7 |
-| Noise 10 kHz to the corner, transistors (uV) | 27.78 | 22.79 | 32.76 | 13.52 | 11.18 | 15.66 |
-| Difference (dB) | 0.033 | 0.040 | 0.024 | 0.018 | 0.042 | 0.023 |
+| Gain at 20 kHz (dB) | 12.03 | 12.28 | 11.74 | 12.00 | 12.24 | 11.71 |
+| Corner, model (MHz) | 4.932 | 4.179 | 5.924 | 0.4979 | 0.4187 | 0.6035 |
+| Corner, transistors (MHz) | 5.054 | 4.261 | 6.112 | 0.4976 | 0.4158 | 0.6044 |
+| OTA GBW (MHz) | 156.9 | 153.9 | 162.7 | 36.33 | 35 | 38.12 |
+| Noise 10 kHz to the corner, model (uV) | 25.72 | 21.03 | 30.44 | 12.07 | 9.898 | 14.1 |
+| Noise 10 kHz to the corner, transistors (uV) | 25.85 | 21.09 | 30.69 | 12.1 | 9.923 | 14.14 |
+| Difference (dB) | 0.044 | 0.023 | 0.072 | 0.026 | 0.022 | 0.025 |
 <!-- END model -->
 
 The model leaves out the capacitance at the virtual ground, the stopband capacitor at R1's midpoint and the network's parasitics, which takes about 2% off the wide corner. The OTA is fitted up to 50 MHz. Above that, a third pole and the compensation zero, which the model leaves out, make it read the wide-mode input noise 4 dB high at 100 MHz (tt). Because it leaves out the stopband capacitor, the model's response stops falling near 10 MHz in narrow mode and runs up to 10 dB above the transistors' from there (response plot), while the transistors keep falling. Up to about twice the corner, and in its noise, the model stays within 1.5 dB of the transistors in both modes, which the plots above show.
@@ -157,7 +166,5 @@ The core (the OTA and its CMFB) is drawn in Magic from the kit's device generato
 Every row that the sign-off run misses, with its worst figure and the reason from `signoff/pending`. Stretch rows gate nothing.
 
 <!-- BEGIN unmet: written by doc/datasheet.py from a sign-off run, do not edit -->
-| Row | Worst figure | Limit | Where | Kind | Reason |
-|---|---|---|---|---|---|
-| noise_wide_stretch | 12.8 nV/rtHz | at most 12 | ff_1p32V_85C | stretch | a stretch row, which gates nothing |
+Every row is met.
 <!-- END unmet -->
