@@ -44,15 +44,16 @@ XRna zna kna vss rppd w=2u l=9u b=0                       ; about 1.2 kohm, well
 XRnb znb knb vss rppd w=2u l=9u b=0
 * The switch sits at the output CM, where neither device has much gate drive at
 * ss cold. The PMOS well is on its own kna side, which takes the body effect off,
-* and the widths keep the gate at 35 to 220 ohm over 0.40 to 0.60 V at ss 1.08 V
+* and the widths keep the switch at 35 to 220 ohm over 0.40 to 0.60 V at ss 1.08 V
 * -40 C (3.9 kohm at rest, up to 8.9 kohm, with 10 um and 20 um and the well on vdd).
 XSna kna sel_n outp vss sg13_lv_nmos w=80u l=0.13u ng=16   ; transmission gate on the low-impedance side
 XSnb knb sel_n outn vss sg13_lv_nmos w=80u l=0.13u ng=16
 XPna kna sel_nb outp kna sg13_lv_pmos w=160u l=0.13u ng=32 ; own well on kna
 XPnb knb sel_nb outn knb sg13_lv_pmos w=160u l=0.13u ng=32
-* The idle branch is held with both plates of its capacitor at n1a, so that an overload
-* that swings n1a rail to rail moves zna and kna with it, inside the rails, and no charge
-* is left on the capacitor. A keeper to the output would have let kna pass both rails.
+* The idle branch is held with both plates of its capacitor at n1a, so that in an overload
+* zna and kna follow n1a inside the rails and no charge is left on the capacitor. The
+* keeper's current closes through the capacitor, not through n1a. A keeper to the output
+* let kna pass both rails, and its current came out of n1a.
 XQna zna sel_nb n1a vss sg13_lv_nmos w=2u l=0.13u           ; keeper, only has to beat junction leakage
 XQnb znb sel_nb n1b vss sg13_lv_nmos w=2u l=0.13u
 

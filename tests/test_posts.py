@@ -202,15 +202,15 @@ def test_loop_name_twice(post):
 # OVERLOAD RECOVERY
 
 def overload_run(path, level, error, tau):
-    # The differential output holds level, clips from 10 us to 15.02 us, and
+    # The differential output holds level, clips from 10 us to 15.01 us, and
     # comes back with a relative error decaying by tau. The common mode is 0.6 V.
     time = np.arange(0, 35e-6 + 2.5e-9, 5e-9)
-    back = level * (1 + error * np.exp(-(time - 15.02e-6) / tau))
-    differential = np.where(time <= 10.01e-6, level, np.where(time <= 15.02e-6, 1.1, back))
+    back = level * (1 + error * np.exp(-(time - 15.01e-6) / tau))
+    differential = np.where(time <= 10.01e-6, level, np.where(time <= 15.01e-6, 1.1, back))
     write_wrdata(path, {"time": time, "v(outp)": 0.6 + differential / 2, "v(outn)": 0.6 - differential / 2})
 
 
-OVERLOAD_ARGUMENTS = ["--step", "10e-6", "--release", "15.02e-6", "--end", "35e-6"]
+OVERLOAD_ARGUMENTS = ["--step", "10e-6", "--release", "15.01e-6", "--end", "35e-6"]
 
 
 def test_overload(post):

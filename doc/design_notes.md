@@ -218,7 +218,7 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 
 - Symptom: after the 0.4 V overload step the wide-mode output stayed more than 1% off for 3.7 us (tt) and 4.4 us (ff 1.32 V 85 C), with the network's own share already mended.
 - Cause: the idle branch's switch terminals kna and knb followed n1a through Cn to 1.39 V and -0.27 V, past both rails, so the off switch and its junctions conducted and charged Cn. The charge then bled through the 2 Mohm keepers to the outputs, and that current came out of n1a through Cn (about 3.5 us).
-- Fix: the keepers go from zna to n1a through a small NMOS on sel_nb, so both plates of Cn sit at n1a in wide mode. The branch follows n1a inside the rails and keeps no charge. Cn then connects with no charge at the edge into narrow mode, and the DM output settles in about 0.5 us instead of 0.05 us there.
+- Fix: the keepers go from zna to n1a through a small NMOS on sel_nb, so both plates of Cn sit at n1a in wide mode. The branch follows n1a inside the rails and keeps no charge: in the overload bench at ff 1.32 V 85 C on the extracted core, kna stays between 0.43 and 0.51 V during the step and the voltage on Cn is back under 1 uV 0.5 us after it (a copy of the bench with those nodes saved). Cn then connects with no charge at the edge into narrow mode, and the DM output settles in about 0.5 us instead of 0.05 us there.
 
 ## Narrow Miller switch at ss cold
 
