@@ -78,9 +78,9 @@ The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25
 The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The rows after offset_sigma are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach (`doc/attempts/startup_ss_1p32V.md`). The other own rows hold the repairs of the built amplifier's review (DR-12 to DR-17 in `doc/design_review.rst`):
 
 - Stopband (rej10_*, rej60_*): the 20 kHz gain less the gain at 10 times the nominal corner (at least 17 dB), and less the largest gain from 60 times the nominal corner to 1 GHz (at least 30 dB), from the stopband bench.
-- Narrow-mode linearity (hd3_narrow): HD3 at 100 kHz and 0.6 Vppd output, with the narrow Miller switch eight times wider and its PMOS well on its own side (35 to 220 ohm over the swing at ss cold).
+- Narrow-mode linearity (hd3_narrow): HD3 at 100 kHz and 0.6 Vppd output, with the narrow Miller switch eight times wider and its PMOS well on its own side (35 to 220 ohm over 0.40 to 0.60 V at ss 1.08 V -40 C, from a DC sweep of the switch alone on its schematic).
 - Overload recovery (overload_*): the time until the differential output is back within 1% after a 0.4 V differential Thevenin step held for 5 us (`doc/attempts/overload_wide.md`).
-- Output CM accuracy (cm_sigma_*): the sigma of the output CM error over 30 fixed-seed mismatch samples at tt, at most 3.3 mV. It was 11.0 and 12.8 mV before the CMFB's integrating path.
+- Output CM accuracy (cm_sigma_*): the sigma of the output CM error over 30 fixed-seed mismatch samples at tt, at most 3.3 mV. It was 11.0 and 12.8 mV before the CMFB's integrating path (30 fixed-seed samples on the earlier extracted core, `make mismatch`).
 
 The stretch row noise_wide_stretch is now met at the three corners, with the input pair at 240 um (the third of three attempts in `doc/attempts/noise_wide_stretch.md`). It is still missed at the hot crossings (up to 12.7 nV/rtHz at ss 1.08 V 85 C), and signoff prints it and gates nothing.
 
