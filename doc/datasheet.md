@@ -148,7 +148,7 @@ The supply current is in the table above (rows "Supply current", tt). It follows
 | CM loop phase margin | 61.8 deg | ff 1.32 V 85 C, wide |
 | Stopband rejection at 10 times the corner | 17.6 dB | ff 1.08 V 85 C, narrow |
 | Stopband rejection from 60 times the corner | 30.6 dB | ff 1.32 V 85 C, narrow |
-| Overload recovery | 0.27 us (wide), 2.75 us (narrow) | ff devices with high R and C |
+| Overload recovery | 0.28 us (wide), 2.76 us (narrow) | ff devices with high R and C |
 | Output CM error after the supply ramp | 0.69 mV | ff 1.32 V 85 C, wide |
 | Supply current, narrow | 0.841 mA | ff 1.32 V 85 C |
 | Saturation margin | 31.5 mV (wide), 45.0 mV (narrow) | ff 1.08 V 85 C, ff 1.32 V -40 C |

@@ -24,3 +24,5 @@ The network's own part is mended: without the OTA's idle Miller branch the row w
 ## Fix in the OTA
 
 4. The idle narrow Miller branch is held with both plates of Cn at n1a. The 2 Mohm keepers from kna and knb to the outputs are replaced by a 2 um NMOS from zna to n1a (znb to n1b) with its gate on sel_nb. In an overload n1a swings rail to rail and zna and kna follow it inside the rails, so the off switch never conducts and no charge is left on Cn. The keeper's current closes through Cn itself, so it does not enter n1a either. With the network of attempt 2, the schematic gives 0.21 us (tt), 0.25 us (ss_1p08V_m40C) and 0.18 us (ff_1p32V_85C) from `signoff sim signoff/autumn_wren.toml overload --schematic`, and the row is met. The cost is at the edge into narrow mode: Cn now connects with no charge instead of the output's DC less n1a's, and the DM settling into narrow mode takes 0.39 to 0.51 us instead of 0.03 to 0.07 us, against the 5 us row.
+
+The figures above were taken from 15.02 us, 10 ns after the end of the return edge. The bench now measures from the end of the edge (15.01 us), which adds 0.01 us to each of them; the sign-off run named in the README gives the present figures.
