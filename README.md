@@ -69,8 +69,8 @@ The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25
 | rej10_narrow | at least 17 | 17.64 | dB | ff_1p32V_85C | 17.64 to 21.33 | met |
 | rej60_wide | at least 30 | 45.87 | dB | ff_1p32V_85C | 45.87 to 49.26 | met |
 | rej60_narrow | at least 30 | 30.59 | dB | ff_1p32V_85C | 30.59 to 35.36 | met |
-| overload_wide | at most 0.5 | 0.2525 | us | ss_1p08V_m40C | 0.1829 to 0.2525 | met |
-| overload_narrow | at most 3 | 2.648 | us | ss_1p08V_m40C | 1.873 to 2.648 | met |
+| overload_wide | at most 0.5 | 0.2625 | us | ss_1p08V_m40C | 0.1929 to 0.2625 | met |
+| overload_narrow | at most 3 | 2.658 | us | ss_1p08V_m40C | 1.883 to 2.658 | met |
 | cm_sigma_wide | at most 3.3 | 1.403 | mV | tt, sigma of 30 samples | 1.403 | met |
 | cm_sigma_narrow | at most 3.3 | 1.414 | mV | tt, sigma of 30 samples | 1.414 | met |
 <!-- END results -->

@@ -51,8 +51,8 @@ The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/
 | Stopband rejection | narrow | from 30 MHz, 20 kHz gain less the largest gain from there to 1 GHz | 30.59 | 33 | 35.36 | at least 30 | dB | transistors, extracted core |
 | HD3 | wide | 1 MHz, 0.6 Vppd output | -85.86 | -85.62 | -84.59 | at most -50 | dBc | transistors, extracted core |
 | HD3 | narrow | 100 kHz, 0.6 Vppd output | -85.19 | -84.84 | -84.84 | at most -50 | dBc | transistors, extracted core |
-| Overload recovery | wide | to 1%, after a 0.4 V differential step held for 5 us | 0.1829 | 0.2179 | 0.2525 | at most 0.5 | us | transistors, extracted core |
-| Overload recovery | narrow | to 1%, after a 0.4 V differential step held for 5 us | 1.873 | 2.249 | 2.648 | at most 3 | us | transistors, extracted core |
+| Overload recovery | wide | to 1%, after a 0.4 V differential step held for 5 us | 0.1929 | 0.2279 | 0.2625 | at most 0.5 | us | transistors, extracted core |
+| Overload recovery | narrow | to 1%, after a 0.4 V differential step held for 5 us | 1.883 | 2.259 | 2.658 | at most 3 | us | transistors, extracted core |
 | Loop phase margin | wide | differential, in the filter | 72.09 | 74.33 | 76.2 | at least 55 | deg | transistors, extracted core |
 | Loop phase margin | narrow | differential, in the filter | 66.03 | 68.74 | 72.11 | at least 55 | deg | transistors, extracted core |
 | CM loop phase margin | wide |  | 61.81 | 65.27 | 67.74 | at least 45 | deg | transistors, extracted core |
