@@ -24,6 +24,13 @@ def loop_argument(text):
     return match.group(1), match.group(2)
 
 
+def worst_argument(text):
+    match = re.fullmatch(r"(\w+)=(\w+(?:,\w+)*)", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"expected NAME=LOOP,LOOP,..., got {text!r}")
+    return match.group(1), match.group(2).split(",")
+
+
 def probe_run(name, combine):
     data = read_wrdata(run_file(name), PROBE_VECTORS)
     freq = next(iter(data.values()))
@@ -39,13 +46,29 @@ def main():
         "--loop", type=loop_argument, action="append", required=True, metavar="NAME=KIND",
         help="reads NAME_v.txt and NAME_i.txt, KIND is dm or cm",
     )
+    parser.add_argument(
+        "--worst", type=worst_argument, action="append", default=[], metavar="NAME=LOOP,LOOP",
+        help="prints NAME_deg, the lowest phase margin of the loops named, each given by --loop",
+    )
     args = parser.parse_args()
     names = [name for name, _ in args.loop]
     if len(set(names)) != len(names):
         parser.error("a loop name is given twice")
+    worst_names = [name for name, _ in args.worst]
+    if len(set(worst_names)) != len(worst_names):
+        parser.error("a --worst name is given twice")
+    for name, loops in args.worst:
+        if name in names:
+            parser.error(f"--worst name {name} is also a loop name")
+        unknown = [loop for loop in loops if loop not in names]
+        if unknown:
+            parser.error(f"--worst {name} names {', '.join(unknown)}, not given by --loop")
+        if len(set(loops)) != len(loops):
+            parser.error(f"--worst {name} names a loop twice")
 
     def measure():
         figures = []
+        margins = {}
         for name, kind in args.loop:
             freq, v_vrun, i_vrun = probe_run(f"{name}_v.txt", COMBINE[kind])
             freq_irun, v_irun, i_irun = probe_run(f"{name}_i.txt", COMBINE[kind])
@@ -56,7 +79,11 @@ def main():
                 crossing, margin = phase_margin(freq, gain)
             except ValueError as error:
                 raise ValueError(f"{name}: {error}") from None
+            margins[name] = margin
             figures += [(f"{name}_deg", margin), (f"{name}_ugf_mhz", crossing / 1e6)]
+
+        for name, loops in args.worst:
+            figures.append((f"{name}_deg", min(margins[loop] for loop in loops)))
         return figures
 
     return report(measure)

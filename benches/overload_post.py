@@ -8,14 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import read_wrdata, recovery_time  # noqa: E402
-from measure.post import report, run_file  # noqa: E402
-
-
-def named_file(text):
-    name, separator, file = text.partition("=")
-    if not (separator and name.isidentifier() and file):
-        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=FILE")
-    return name, file
+from measure.post import named_file, report, run_file  # noqa: E402
 
 
 def main():

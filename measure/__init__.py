@@ -1,5 +1,5 @@
 from .loopgain import common, differential, phase_margin, tian_loop_gain
-from .settling import peak_excursion, recovery_time, settling_time
+from .settling import peak_excursion, recovery_time, settling_time, time_to_stay_near
 from .spectrum import harmonic_dbc
 from .wrdata import WrdataError, read_wrdata
 
@@ -14,4 +14,5 @@ __all__ = [
     "recovery_time",
     "settling_time",
     "tian_loop_gain",
+    "time_to_stay_near",
 ]

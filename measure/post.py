@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -27,6 +28,14 @@ def report(measure):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def named_file(text):
+    """NAME=FILE argument of a post script, NAME a Python identifier."""
+    name, separator, file = text.partition("=")
+    if not (separator and name.isidentifier() and file):
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=FILE")
+    return name, file
 
 
 def add_output_arguments(parser):

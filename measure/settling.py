@@ -75,6 +75,29 @@ def recovery_time(time, signal, t_step, t_release, t_end, tolerance, before=1e-6
     return _time_to_stay_inside(time, signal, t_release, t_end, level, half_width)
 
 
+def time_to_stay_near(time, signal, reference, t_edge, t_end, tolerance):
+    """Time from t_edge until the signal stays within +/-tolerance of the reference waveform.
+
+    The two are compared sample by sample, so the band moves with the
+    reference. As in settling_time, the result runs to the sample after the
+    last one outside the band in (t_edge, t_end], and is 0 when none is.
+    """
+    time, signal = waveform(time, signal)
+    _, reference = waveform(time, reference)
+    if not tolerance > 0:
+        raise ValueError("tolerance must be positive")
+    if not time[0] <= t_edge < time[-1]:
+        raise ValueError(f"edge at {t_edge:g} s is outside the data ({time[0]:g} s to {time[-1]:g} s)")
+
+    # Same slack for an eight-digit stop time as in settling_time
+    if t_end > time[-1] + 1e-9 * (time[-1] - time[0]):
+        raise ValueError(f"window end {t_end:g} s is after the last sample at {time[-1]:g} s")
+    if t_end <= t_edge:
+        raise ValueError(f"window end {t_end:g} s is not after the edge at {t_edge:g} s")
+
+    return _time_to_stay_inside(time, signal - reference, t_edge, t_end, 0.0, tolerance)
+
+
 def _time_to_stay_inside(time, signal, t_edge, t_end, centre, half_width):
     window = np.nonzero((time > t_edge) & (time <= t_end))[0]
     if window.size == 0:

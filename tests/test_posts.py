@@ -198,6 +198,34 @@ def test_loop_name_twice(post):
     assert "twice" in post.fails("loop_post.py", "--loop", "loop_dm=dm", "--loop", "loop_dm=dm")
 
 
+@pytest.mark.parametrize("loops", ["loop_cm,loop_dm", "loop_dm,loop_cm"])
+def test_loop_worst(post, loops):
+    post.copy(*LOOP_FILES)
+    figures = post.figures("loop_post.py", "--loop", "loop_dm=dm", "--loop", "loop_cm=cm",
+                           "--worst", f"lowest={loops}", "--worst", "dm_only=loop_dm")
+    assert list(figures) == ["loop_dm_deg", "loop_dm_ugf_mhz", "loop_cm_deg", "loop_cm_ugf_mhz",
+                             "lowest_deg", "dm_only_deg"]
+    assert figures["lowest_deg"] == figures["loop_cm_deg"] == pytest.approx(42.62, abs=0.1)
+    assert figures["dm_only_deg"] == figures["loop_dm_deg"] == pytest.approx(65.09, abs=0.1)
+
+
+@pytest.mark.parametrize(
+    "worst, message",
+    [
+        (["--worst", "lowest=loop_dm,loop_x"], "loop_x, not given by --loop"),
+        (["--worst", "loop_cm=loop_dm,loop_cm"], "also a loop name"),
+        (["--worst", "lowest=loop_dm", "--worst", "lowest=loop_cm"], "given twice"),
+        (["--worst", "lowest=loop_dm,loop_dm"], "names a loop twice"),
+        (["--worst", "lowest"], "NAME=LOOP"),
+        (["--worst", "lowest=loop_dm,,loop_cm"], "NAME=LOOP"),
+        (["--worst", "=loop_dm"], "NAME=LOOP"),
+    ],
+)
+def test_loop_worst_refusals(post, worst, message):
+    post.copy(*LOOP_FILES)
+    assert message in post.fails("loop_post.py", "--loop", "loop_dm=dm", "--loop", "loop_cm=cm", *worst)
+
+
 
 # OVERLOAD RECOVERY
 
@@ -261,4 +289,164 @@ def test_overload_name_twice(post):
     overload_run(post.folder / "wide.txt", 0.1, 0.04, 0.3e-6)
     message = post.fails("overload_post.py", "--run", "wide=wide.txt", "--run", "wide=wide.txt",
                          *OVERLOAD_ARGUMENTS)
+    assert "twice" in message
+
+
+# GAIN-CODE EDGES
+
+GAIN_EDGES = [10e-6, 20e-6, 30e-6, 40e-6, 50e-6, 60e-6]
+GAIN_EDGE_ARGUMENTS = ["--edges", ",".join(f"{edge:g}" for edge in GAIN_EDGES), "--end", "70e-6"]
+GAIN_STEP = 10e-9
+
+# Differential output levels before and after each edge, the time constant
+# of each differential step, and the common-mode kick at each edge with its
+# time constant. The common mode wins on edges 2 and 4, the differential
+# output on the others, and edge 1 is the worst for both.
+GAIN_LEVELS = [0.1, 0.2, 0.4, 0.8, 0.4, 0.2, 0.1]
+GAIN_DM_TAUS = [0.8e-6, 0.3e-6, 0.5e-6, 0.2e-6, 0.6e-6, 0.4e-6]
+GAIN_CM_KICKS = [0.06, 0.05, 0.0, 0.04, 0.008, -0.03]
+GAIN_CM_TAUS = [1.0e-6, 0.9e-6, 0.5e-6, 0.9e-6, 0.5e-6, 0.6e-6]
+
+
+def gain_edge_run(path, levels, dm_taus, cm_kicks, cm_taus, columns=("v(outp)", "v(outn)", "v(xdut.vocm)")):
+    # The reference swings 20 mV at 100 kHz, twice the common-mode band, and
+    # the output common mode tracks it apart from the kicks.
+    time = np.arange(0, 70e-6 + GAIN_STEP / 2, GAIN_STEP)
+    reference = 0.6 + 0.02 * np.sin(2 * np.pi * 100e3 * time)
+    differential = np.full_like(time, levels[0])
+    common = reference.copy()
+    for edge, before, after, dm_tau, kick, cm_tau in zip(GAIN_EDGES, levels, levels[1:], dm_taus, cm_kicks, cm_taus):
+        since = np.clip(time - edge, 0, None)
+        differential += np.where(time > edge, (after - before) * (1 - np.exp(-since / dm_tau)), 0.0)
+        common += np.where(time > edge, kick * np.exp(-since / cm_tau), 0.0)
+    waveforms = {"v(outp)": common + differential / 2, "v(outn)": common - differential / 2,
+                 "v(xdut.vocm)": reference}
+    write_wrdata(path, {"time": time, **{name: waveforms[name] for name in columns}})
+
+
+def gain_edge_expected(levels, dm_taus, cm_kicks, cm_taus, dm_tolerance=0.01, cm_tolerance=0.01):
+    """Differential and common-mode times per edge in us."""
+    dm = [tau * math.log(abs(after - before) / (dm_tolerance * abs(after))) * 1e6
+          for before, after, tau in zip(levels, levels[1:], dm_taus)]
+    cm = [max(0.0, tau * math.log(abs(kick) / cm_tolerance) * 1e6) if kick else 0.0
+          for kick, tau in zip(cm_kicks, cm_taus)]
+    return dm, cm
+
+
+GAIN_CASE = (GAIN_LEVELS, GAIN_DM_TAUS, GAIN_CM_KICKS, GAIN_CM_TAUS)
+GAIN_CASE_REVERSED = tuple(values[::-1] for values in GAIN_CASE)
+
+
+@pytest.mark.parametrize("case, worst", [(GAIN_CASE, 1), (GAIN_CASE_REVERSED, 6)])
+def test_gain_edge(post, case, worst):
+    gain_edge_run(post.folder / "wide.txt", *case)
+    halved = (case[0], [tau / 2 for tau in case[1]], case[2], [tau / 2 for tau in case[3]])
+    gain_edge_run(post.folder / "narrow.txt", *halved)
+    figures = post.figures("gain_edge_post.py", "--run", "wide=wide.txt", "--run", "narrow=narrow.txt",
+                           *GAIN_EDGE_ARGUMENTS)
+
+    names = []
+    for run, values in (("wide", case), ("narrow", halved)):
+        dm, cm = gain_edge_expected(*values)
+        edge_times = [max(pair) for pair in zip(dm, cm)]
+        assert edge_times != dm and edge_times != cm
+        assert max(dm) == dm[worst - 1] and max(cm) == cm[worst - 1]
+        for number, expected in enumerate(edge_times, start=1):
+            name = f"{run}_edge{number}_us"
+            assert figures[name] == pytest.approx(expected, abs=GAIN_STEP * 1e6 * 1.1), name
+            names.append(name)
+        assert figures[f"{run}_dm_us"] == pytest.approx(max(dm), abs=GAIN_STEP * 1e6 * 1.1)
+        assert figures[f"{run}_cm_us"] == pytest.approx(max(cm), abs=GAIN_STEP * 1e6 * 1.1)
+        assert figures[f"{run}_us"] == figures[f"{run}_edge{worst}_us"]
+        names += [f"{run}_dm_us", f"{run}_cm_us", f"{run}_us"]
+    assert list(figures) == names
+
+
+def test_gain_edge_tolerance_arguments(post):
+    gain_edge_run(post.folder / "wide.txt", *GAIN_CASE)
+    figures = post.figures("gain_edge_post.py", "--run", "wide=wide.txt", *GAIN_EDGE_ARGUMENTS,
+                           "--dm-tolerance", "0.02", "--cm-tolerance", "0.02")
+    dm, cm = gain_edge_expected(*GAIN_CASE, dm_tolerance=0.02, cm_tolerance=0.02)
+    assert figures["wide_dm_us"] == pytest.approx(max(dm), abs=GAIN_STEP * 1e6 * 1.1)
+    assert figures["wide_cm_us"] == pytest.approx(max(cm), abs=GAIN_STEP * 1e6 * 1.1)
+
+
+def test_gain_edge_named_columns(post):
+    gain_edge_run(post.folder / "wide.txt", *GAIN_CASE)
+    data = np.loadtxt(post.folder / "wide.txt", skiprows=1)
+    write_wrdata(post.folder / "wide.txt", {"time": data[:, 0], "v(op)": data[:, 1], "v(on)": data[:, 2],
+                                            "v(cmref)": data[:, 3]})
+    figures = post.figures("gain_edge_post.py", "--run", "wide=wide.txt", *GAIN_EDGE_ARGUMENTS,
+                           "--plus", "v(op)", "--minus", "v(on)", "--reference", "v(cmref)")
+    dm, cm = gain_edge_expected(*GAIN_CASE)
+    assert figures["wide_us"] == pytest.approx(max(dm + cm), abs=GAIN_STEP * 1e6 * 1.1)
+
+
+def test_gain_edge_common_mode_not_back_by_the_next_edge(post):
+    gain_edge_run(post.folder / "wide.txt", GAIN_LEVELS, GAIN_DM_TAUS, [0, 0, 0.05, 0, 0, 0],
+                  [1e-6, 1e-6, 8e-6, 1e-6, 1e-6, 1e-6])
+    message = post.fails("gain_edge_post.py", "--run", "wide=wide.txt", *GAIN_EDGE_ARGUMENTS)
+    assert "wide, edge 3 at 3e-05 s: still outside" in message
+
+
+@pytest.mark.parametrize(
+    "edges, message",
+    [
+        (["--edges", "10e-6,30e-6,20e-6,40e-6,50e-6,60e-6", "--end", "70e-6"], "not strictly rising"),
+        (["--edges", "10e-6,20e-6,20e-6,40e-6,50e-6,60e-6", "--end", "70e-6"], "not strictly rising"),
+        (["--edges", "10e-6,20e-6,30e-6,40e-6,50e-6,60e-6", "--end", "60e-6"], "after the last edge"),
+        (["--edges=-1e-6,20e-6,30e-6,40e-6,50e-6,60e-6", "--end", "70e-6"], "outside the data"),
+        (["--edges", "10e-6,20e-6,30e-6,40e-6,50e-6,60e-6", "--end", "75e-6"], "after the last sample"),
+        (["--edges", "10e-6,20e-6,30e-6,40e-6,50e-6,75e-6", "--end", "80e-6"], "after the last sample"),
+        (["--edges", "10e-6,,30e-6", "--end", "70e-6"], "comma-separated"),
+        (["--edges", "10e-6,nan,30e-6", "--end", "70e-6"], "not finite"),
+    ],
+)
+def test_gain_edge_bad_edges(post, edges, message):
+    gain_edge_run(post.folder / "wide.txt", *GAIN_CASE)
+    assert message in post.fails("gain_edge_post.py", "--run", "wide=wide.txt", *edges)
+
+
+@pytest.mark.parametrize("missing", ["v(outn)", "v(xdut.vocm)"])
+def test_gain_edge_missing_column(post, missing):
+    columns = [name for name in ("v(outp)", "v(outn)", "v(xdut.vocm)") if name != missing]
+    gain_edge_run(post.folder / "wide.txt", *GAIN_CASE, columns=columns)
+    message = post.fails("gain_edge_post.py", "--run", "wide=wide.txt", *GAIN_EDGE_ARGUMENTS)
+    assert f"no vector {missing}" in message
+
+
+@pytest.mark.parametrize(
+    "garble, message",
+    [
+        (lambda line: line[:30], "2 values for 4 columns"),
+        (lambda line: line.replace(line.split()[2], "nan"), "not a number: 'nan'"),
+    ],
+)
+def test_gain_edge_garbled_file(post, garble, message):
+    path = post.folder / "narrow.txt"
+    gain_edge_run(path, *GAIN_CASE)
+    lines = path.read_text().splitlines()
+    lines[3000] = garble(lines[3000])
+    path.write_text("\n".join(lines) + "\n")
+    assert message in post.fails("gain_edge_post.py", "--run", "narrow=narrow.txt", *GAIN_EDGE_ARGUMENTS)
+
+
+def test_gain_edge_missing_file(post):
+    gain_edge_run(post.folder / "wide.txt", *GAIN_CASE)
+    message = post.fails("gain_edge_post.py", "--run", "wide=wide.txt", "--run", "narrow=narrow.txt",
+                         *GAIN_EDGE_ARGUMENTS)
+    assert "narrow.txt" in message
+
+
+def test_gain_edge_ac_file(post):
+    frequency = np.logspace(3, 8, 50)
+    write_wrdata(post.folder / "wide.txt", {"frequency": frequency, "v(outp)": np.ones(50),
+                                            "v(outn)": np.ones(50), "v(xdut.vocm)": np.ones(50)})
+    assert "not time" in post.fails("gain_edge_post.py", "--run", "wide=wide.txt", *GAIN_EDGE_ARGUMENTS)
+
+
+def test_gain_edge_run_named_twice(post):
+    gain_edge_run(post.folder / "wide.txt", *GAIN_CASE)
+    message = post.fails("gain_edge_post.py", "--run", "wide=wide.txt", "--run", "wide=wide.txt",
+                         *GAIN_EDGE_ARGUMENTS)
     assert "twice" in message

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import peak_excursion, recovery_time, settling_time
+from measure import peak_excursion, recovery_time, settling_time, time_to_stay_near
 
 EDGE = 2e-6
 END = 12e-6
@@ -241,3 +241,78 @@ def test_recovery_garbled_waveform_is_refused():
     signal[9000] = np.nan
     with pytest.raises(ValueError, match="not finite"):
         recovery_time(time, signal, STEP, RELEASE, END, 0.01)
+
+
+# STAYING NEAR A REFERENCE
+
+def tracking(kick, tau=TAU, step=1e-9):
+    """A reference ramping 40 mV and swinging 20 mV at 200 kHz, with a kick at EDGE decaying by tau."""
+    time = np.arange(0, END + step / 2, step)
+    reference = 0.6 + 4e3 * time + 0.02 * np.sin(2 * np.pi * 200e3 * time)
+    signal = reference + np.where(time > EDGE, kick * np.exp(-(time - EDGE) / tau), 0.0)
+    return time, signal, reference
+
+
+@pytest.mark.parametrize("kick", [0.05, -0.05])
+def test_near_reference_decaying_kick(kick):
+    time, signal, reference = tracking(kick)
+    expected = TAU * math.log(0.05 / 0.01)
+    assert time_to_stay_near(time, signal, reference, EDGE, END, 0.01) == pytest.approx(expected, abs=1e-9)
+
+
+def test_near_reference_band_moves_with_the_reference():
+    # The signal holds still while the reference swings 30 mV away and back,
+    # so it is outside until the swing ends at 6 us.
+    time = np.arange(0, END + 0.5e-9, 1e-9)
+    reference = 0.6 + np.where((time > 4e-6) & (time < 6e-6), 0.03 * np.sin(np.pi * (time - 4e-6) / 2e-6), 0.0)
+    signal = np.full_like(time, 0.6)
+    result = time_to_stay_near(time, signal, reference, EDGE, END, 0.01)
+    expected = 6e-6 - 2e-6 * math.asin(1 / 3) / math.pi - EDGE
+    assert result == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("early, late", [(0.3, -0.05), (-0.05, 0.3)])
+def test_near_reference_late_excursion_wins_over_early_one(early, late):
+    time = np.arange(0, END, 10e-9)
+    reference = 0.6 + 0.01 * np.cos(2 * np.pi * 300e3 * time)
+    signal = reference.copy()
+    signal[(time > 3e-6) & (time < 3.5e-6)] += early
+    signal[(time > 5e-6) & (time < 5.2e-6)] += late
+    result = time_to_stay_near(time, signal, reference, EDGE, END - 10e-9, 0.02)
+    assert result == pytest.approx(5.2e-6 - EDGE, abs=11e-9)
+
+
+def test_near_reference_nothing_outside_gives_zero():
+    time, signal, reference = tracking(0.009)
+    assert time_to_stay_near(time, signal, reference, EDGE, END, 0.01) == 0.0
+
+
+def test_near_reference_still_outside_is_refused():
+    time, signal, reference = tracking(0.05, tau=10e-6)
+    with pytest.raises(ValueError, match="still outside"):
+        time_to_stay_near(time, signal, reference, EDGE, END, 0.01)
+
+
+@pytest.mark.parametrize(
+    "edge, end, tolerance, message",
+    [
+        (-1e-6, END, 0.01, "outside the data"),
+        (END, END, 0.01, "outside the data"),
+        (EDGE, END + 1e-6, 0.01, "after the last sample"),
+        (EDGE, EDGE, 0.01, "not after the edge"),
+        (EDGE, END, 0.0, "must be positive"),
+    ],
+)
+def test_near_reference_bad_windows_are_refused(edge, end, tolerance, message):
+    time, signal, reference = tracking(0.05)
+    with pytest.raises(ValueError, match=message):
+        time_to_stay_near(time, signal, reference, edge, end, tolerance)
+
+
+def test_near_reference_garbled_reference_is_refused():
+    time, signal, reference = tracking(0.05)
+    with pytest.raises(ValueError, match="same length"):
+        time_to_stay_near(time, signal, reference[:-1], EDGE, END, 0.01)
+    reference[7000] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        time_to_stay_near(time, signal, reference, EDGE, END, 0.01)
