@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 FLOW_PATH = Path("ihp-sg13g2") / "aw_modectl" / "base"
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
-PORTS = ("sel_w", "sel_wb", "sel_n", "sel_nb")
+PORTS = ("sel_w", "sel_wb", "sel_n", "sel_nb", "sel_a", "sel_b")
 CORNERS = ("slow", "fast")
 CHECKS = {"max": "setup", "min": "hold"}
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 FLOW_PATH = Path("ihp-sg13g2") / "aw_modectl" / "base"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PORTS = ["vdd", "vss", "mode", "sel_w", "sel_wb", "sel_n", "sel_nb"]
+PORTS = ["vdd", "vss", "mode", "gain1", "gain0", "sel_w", "sel_wb", "sel_n", "sel_nb", "sel_a", "sel_b"]
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 INSTANCE = re.compile(r"(\w+)\s+(\\\S+|\w+)\s*\((.*)\)\s*;", re.DOTALL)

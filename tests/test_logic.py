@@ -53,10 +53,10 @@ def test_parse_clean_run():
         (("failures = 3", "failures ="), "last figure is checks"),
         (("failures = 3", "failures = 2"), "3 lines start with FAIL"),
         (("failures = 3", "failures = 4"), "3 lines start with FAIL"),
-        (("checks = 199\n", ""), "no checks"),
-        (("checks = 199", "checks = 0"), "no checks"),
-        (("checks = 199", "failures = 3"), "printed twice"),
-        (("checks = 199", "ERROR: aw_modectl_tb.sv:60: bad index\nchecks = 199"), "simulator reported"),
+        (("checks = 770\n", ""), "no checks"),
+        (("checks = 770", "checks = 0"), "no checks"),
+        (("checks = 770", "failures = 3"), "printed twice"),
+        (("checks = 770", "ERROR: aw_modectl_tb.sv:60: bad index\nchecks = 770"), "simulator reported"),
     ],
 )
 def test_parse_garbled_bench_listing(change, message):
@@ -96,6 +96,11 @@ def test_reset_passes(tmp_path):
         ("assign sel_nb = mode;", "assign sel_nb = ~mode;"),
         ("assign sel_w  = mode;", "assign sel_w  = ~mode;"),
         ("assign sel_wb = ~mode;\n  assign sel_n  = ~mode;", "assign sel_wb = ~mode;\n  assign sel_n  = mode;"),
+        ("assign sel_a = ~gain1 & gain0;", "assign sel_a = gain0;"),
+        ("assign sel_b = ~gain1 & ~gain0;", "assign sel_b = ~gain0;"),
+        ("assign sel_a = ~gain1 & gain0;", "assign sel_a = ~gain1 & gain0 & ~mode;"),
+        ("assign sel_a = ~gain1 & gain0;\n  assign sel_b = ~gain1 & ~gain0;",
+         "assign sel_a = ~gain1 & ~gain0;\n  assign sel_b = ~gain1 & gain0;"),
     ],
 )
 def test_bench_catches_a_wrong_line(tmp_path, old, new):
@@ -104,17 +109,25 @@ def test_bench_catches_a_wrong_line(tmp_path, old, new):
     assert int(result.stdout.split(" = ")[1]) > 0
 
 
-def test_bench_catches_a_masked_unknown(tmp_path):
-    # An if/else turns an unknown mode into narrow mode in simulation.
-    masked = "always_comb if (mode) sel_nb = 1'b1; else sel_nb = 1'b0;"
-    result = run(tmp_path, "bench", "--rtl", variant(tmp_path, "assign sel_nb = mode;", masked))
-    assert result.stdout == "failures = 4\n"
+# An if/else turns an unknown pin into a known level in simulation.
+@pytest.mark.parametrize(
+    "old, masked",
+    [
+        ("assign sel_nb = mode;", "always_comb if (mode) sel_nb = 1'b1; else sel_nb = 1'b0;"),
+        ("assign sel_a = ~gain1 & gain0;",
+         "always_comb if (gain1) sel_a = 1'b0; else if (gain0) sel_a = 1'b1; else sel_a = 1'b0;"),
+    ],
+)
+def test_bench_catches_a_masked_unknown(tmp_path, old, masked):
+    result = run(tmp_path, "bench", "--rtl", variant(tmp_path, old, masked))
+    assert result.stdout == "failures = 5\n"
 
 
-def test_reset_catches_an_undriven_output(tmp_path):
-    result = run(tmp_path, "reset", "--rtl", variant(tmp_path, "assign sel_nb = mode;", ""))
+@pytest.mark.parametrize("line", ["assign sel_nb = mode;", "assign sel_b = ~gain1 & ~gain0;"])
+def test_reset_catches_an_undriven_output(tmp_path, line):
+    result = run(tmp_path, "reset", "--rtl", variant(tmp_path, line, ""))
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "unknown_outputs = 20\n"
+    assert result.stdout == "unknown_outputs = 40\n"
 
 
 # REFUSALS
@@ -143,16 +156,25 @@ def test_fatal_in_the_design_fails(tmp_path):
 
 # TESTBENCHES ON A GATE NETLIST
 
-def test_bench_on_a_gate_netlist(tmp_path):
-    result = run(tmp_path, "bench", "--netlist", CASES / "logic_flow.v")
+@pytest.mark.parametrize("bench, figure", [("bench", "failures"), ("reset", "unknown_outputs")])
+def test_benches_on_a_gate_netlist(tmp_path, bench, figure):
+    result = run(tmp_path, bench, "--netlist", CASES / "logic_flow.v")
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "failures = 0\n"
+    assert result.stdout == f"{figure} = 0\n"
 
 
-def test_bench_on_a_miswired_gate_netlist(tmp_path):
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("sg13g2_buf_4 out_nb (.X(sel_nb),\n    .A(net1));", "sg13g2_buf_4 out_nb (.X(sel_nb),\n    .A(\\held[0] ));"),
+        ("sg13g2_buf_8 out_a (.X(sel_a),\n    .A(net5));", "sg13g2_buf_8 out_a (.X(sel_a),\n    .A(net4));"),
+        ("sg13g2_nor2b_2 _2_ (.A(net3),\n    .B_N(net2),", "sg13g2_nor2b_2 _2_ (.A(net2),\n    .B_N(net3),"),
+    ],
+)
+def test_bench_on_a_miswired_gate_netlist(tmp_path, old, new):
     netlist = tmp_path / "miswired.v"
     text = (CASES / "logic_flow.v").read_text()
-    netlist.write_text(text.replace("sg13g2_buf_4 out_nb (.X(sel_nb),\n    .A(net1));",
-                                    "sg13g2_buf_4 out_nb (.X(sel_nb),\n    .A(\\held[0] ));"))
+    assert old in text
+    netlist.write_text(text.replace(old, new))
     result = run(tmp_path, "bench", "--netlist", netlist)
     assert int(result.stdout.split(" = ")[1]) > 0
