@@ -10,13 +10,14 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 
-main:
+# Every bench runs on the drawn core, so both targets draw it first.
+main: layout
 	signoff sim $(CONFIG) function --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff:

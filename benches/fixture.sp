@@ -1,5 +1,6 @@
 * Shared fixture around the whole circuit. Each bench adds the supply source
 * on node supply, the Thevenin voltages srcp and srcn, and modesrc.
+* The gain pins are driven from Vgain1 and Vgain0.
 .include $ROOT/spice/autumn_wren.sp
 
 * SUPPLY AND REFERENCE
@@ -15,8 +16,15 @@ Rsn srcn inn 500 noisy=0
 * MODE DRIVER
 Rmode modesrc mode 1k
 
+* GAIN PINS
+* Tied low (12 dB) unless a bench alters the sources.
+Vgain1 gain1src 0 dc 0
+Vgain0 gain0src 0 dc 0
+Rgain1 gain1src gain1 1k
+Rgain0 gain0src gain0 1k
+
 * LOAD
 Rload outp outn 20k
 Cload outp outn 1p
 
-Xdut vdd 0 inp inn outp outn ibias mode autumn_wren
+Xdut vdd 0 inp inn outp outn ibias mode gain1 gain0 autumn_wren

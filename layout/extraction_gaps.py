@@ -320,7 +320,7 @@ options = "reltol=1e-4"
 [[bench]]
 name = "loop"
 deck = "benches/loop.sp"
-post = "python3 benches/loop_post.py --loop pm_wide=dm --loop pm_narrow=dm --loop cmfb_pm_wide=cm --loop cmfb_pm_narrow=cm"
+post = "python3 benches/loop_post.py --loop pm_wide=dm --loop pm_narrow=dm --loop pm_6db_wide=dm --loop pm_6db_narrow=dm --loop pm_0db_wide=dm --loop pm_0db_narrow=dm --loop cmfb_pm_12db_wide=cm --loop cmfb_pm_12db_narrow=cm --loop cmfb_pm_6db_wide=cm --loop cmfb_pm_6db_narrow=cm --loop cmfb_pm_0db_wide=cm --loop cmfb_pm_0db_narrow=cm --worst cmfb_pm_wide=cmfb_pm_12db_wide,cmfb_pm_6db_wide,cmfb_pm_0db_wide --worst cmfb_pm_narrow=cmfb_pm_12db_narrow,cmfb_pm_6db_narrow,cmfb_pm_0db_narrow"
 """
 
 

@@ -13,7 +13,7 @@ Vmode modesrc 0 @MODE@
 Rmode modesrc mode 1k
 
 * BLOCKS
-Xmodectl vdd 0 mode sel_w sel_wb sel_n sel_nb aw_modectl
+Xmodectl vdd 0 mode 0 0 sel_w sel_wb sel_n sel_nb sel_a sel_b aw_modectl
 Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm aw_bias
 Xcore vdd 0 vgp vgn outp outn outp outn vocm sel_n sel_nb vbp vbt vbn vcp vcn vb2 vbcm aw_core
 

@@ -7,14 +7,15 @@
 * of Rs + R1 to Rs + R1 + R2.
 .param vocm={0.458*vdd} vvg={0.3 + 0.2*(0.458*vdd - 0.3)}
 
-* SUPPLY AND MODE
+* SUPPLY, MODE AND GAIN
+* The gain pins are tied low, the 12 dB step.
 Vsupply vdd 0 {vdd}
 Vmode mode 0 {vdd}
-Xmodectl vdd 0 mode sel_w sel_wb sel_n sel_nb aw_modectl
+Xmodectl vdd 0 mode 0 0 sel_w sel_wb sel_n sel_nb sel_a sel_b aw_modectl
 
 * NETWORK
 * The far ends are held at AC ground, so each source current is one branch.
-Xrcnet inp inn vgp vgn outp outn sel_n sel_nb vicm 0 aw_rcnet
+Xrcnet inp inn vgp vgn outp outn sel_n sel_nb sel_a sel_b vicm 0 aw_rcnet
 Vinp inp 0 dc 0.3
 Vinn inn 0 dc 0.3
 Vvgp vgp 0 dc {vvg} ac 0.5

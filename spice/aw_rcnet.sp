@@ -1,11 +1,25 @@
-.subckt aw_rcnet inp inn vgp vgn outp outn sel_n sel_nb vicm vss
+.subckt aw_rcnet inp inn vgp vgn outp outn sel_n sel_nb sel_a sel_b vicm vss
+
+* GAIN SEGMENTS
+* With the 500 ohm source the input branch is 1.5, 3 or 6 kohm (12, 6 or 0 dB).
+* The switches sit on the source side, near the mixer's 0.3 V CM, where an NMOS
+* has about 0.24 V of overdrive at ss 1.08 V -40 C. R2 and C2 do not change, so
+* neither does the corner.
+XRAP inp sap vss rppd w=4u l=46.0u b=0  ; 3.000 kohm at tt 27 C, width of R1 for ratio tracking
+XRBP sap sbp vss rppd w=4u l=22.86u b=0  ; 1.500 kohm at tt 27 C
+XRAN inn san vss rppd w=4u l=46.0u b=0  ; same as XRAP
+XRBN san sbn vss rppd w=4u l=22.86u b=0  ; same as XRBP
+XSAP inp sel_a sap vss sg13_lv_nmos w=100u l=0.13u ng=20  ; 6 dB, 33 ohm at ss 1.08 V -40 C, 0.09 dB on 3.2 kohm
+XSAN inn sel_a san vss sg13_lv_nmos w=100u l=0.13u ng=20  ; same as XSAP
+XSBP inp sel_b sbp vss sg13_lv_nmos w=200u l=0.13u ng=40  ; 12 dB, 15 ohm at ss 1.08 V -40 C, 0.08 dB on 1.6 kohm
+XSBN inn sel_b sbn vss sg13_lv_nmos w=200u l=0.13u ng=40  ; same as XSBP
 
 * INPUT RESISTORS
 * R1 is split in two equal halves, 1.000 kohm in all, with the stopband
 * capacitors across the midpoints.
-XR1PA inp midp vss rppd w=4u l=7.44u b=0  ; 500 ohm at tt 27 C with both contacts (17.6 ohm of them), wide for low flicker noise at 33 uA
+XR1PA sbp midp vss rppd w=4u l=7.44u b=0  ; 500 ohm at tt 27 C with both contacts (17.6 ohm of them), wide for low flicker noise at 33 uA
 XR1PB midp vgp vss rppd w=4u l=7.44u b=0  ; same as XR1PA
-XR1NA inn midn vss rppd w=4u l=7.44u b=0  ; same as XR1PA
+XR1NA sbn midn vss rppd w=4u l=7.44u b=0  ; same as XR1PA
 XR1NB midn vgn vss rppd w=4u l=7.44u b=0  ; same as XR1PA
 
 * FEEDBACK RESISTORS
@@ -96,5 +110,9 @@ XCWMP midp vss cparasitic c=20f  ; midpoint wiring
 XCWMN midn vss cparasitic c=20f  ; midpoint wiring
 XCWOP outp vss cparasitic c=40f  ; output wiring across the bank
 XCWON outn vss cparasitic c=40f  ; output wiring across the bank
+XCWAP sap vss cparasitic c=10f  ; segment wiring
+XCWAN san vss cparasitic c=10f  ; segment wiring
+XCWBP sbp vss cparasitic c=15f  ; segment wiring to R1
+XCWBN sbn vss cparasitic c=15f  ; segment wiring to R1
 
 .ends aw_rcnet
