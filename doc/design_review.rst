@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading it against the specification
      - CMFB error pair at ss, 1.08 V, -40 C with both inputs at Vocm (0.495 V): a PMOS pair leaves its tail about 0.04 V and an NMOS pair has no source room, so the CM loop gain collapses and a stuck start-up state is reachable.
      - high
      - Sense node and vocm divided to about 0.30 V by matched rppd taps into a PMOS pair with its n-well on its source.
-     - startup_wide, startup_narrow, cmfb_pm_wide and cmfb_pm_narrow, met at every corner on the extracted core. The loop bench prints the tail Vsd (cmfb_tail_vsd_wide_v, 0.30 V at ss cold in doc/crossings.md).
+     - startup_wide, startup_narrow, cmfb_pm_wide and cmfb_pm_narrow, met at every corner on the extracted core. The loop bench prints the tail Vsd at each gain step (cmfb_tail_vsd_12db_wide_v and the like, 0.28 V at ss cold in doc/crossings.md).
    * - DR-2
      - First-stage output CM has no loop: two mirrored currents meet at 0.25 to 1 Mohm, so a 1% sink mismatch rails the outputs, and the second-stage current follows nothing.
      - high
      - The CMFB steers part of the folding sinks, the second-stage loads are mode-switched mirror branches, and one CM loop through both stages is compensated by Cc.
-     - gain_wide_mismatch (10 samples) and offset_sigma (30 samples), met. Startup rows met at every corner. The op bench prints the first-stage output CM in both modes (stage1_cm_wide_v, stage1_cm_narrow_v).
+     - gain_wide_mismatch (10 samples) and offset_sigma (30 samples), met. Startup rows met at every corner. The op bench prints the first-stage output CM in both modes at each gain step (stage1_cm_12db_wide_v, stage1_cm_12db_narrow_v and the same at 6db and 0db).
    * - DR-3
      - Triode-MOS zero resistor at ss, 1.08 V, -40 C has under 0.1 V of overdrive, so Rz rails or opens and Cc loses its zero.
      - high

@@ -239,3 +239,15 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: the kit's DRC reported M1.b (0.18 um) under the CMFB tail once XMt had 12.3 um fingers.
 - Cause: the tail's gate via sat 0.175 um from the tap ring below it.
 - Fix: the tail is placed 0.1 um higher in its ring.
+
+## Gain-step names in the ac bench
+
+- Symptom: the first run of the ac bench over the gain codes printed `gain_6_db` and `fc_0_mhz`, so every step's row was not measured.
+- Cause: the figure name was built with ngspice's `set name = {$step}_{$mode}`, and `set` read the step names `6db` and `0db` as numbers with a unit suffix.
+- Fix: each figure is echoed with its name written out in full (`gain_{$step}_{$mode}_db`), and no name is kept in a variable.
+
+## Supply level lost after a noise run
+
+- Symptom: the noise bench stopped with "no such vector high" when it moved to the 6 dB step.
+- Cause: `let high = @vsupply[dc]` after the first analysis stores the vector in that analysis's plot, which the next `op` leaves.
+- Fix: the level is a `.csparam`, which ngspice keeps in the constant plot. The other benches set it before their first analysis, where it also lands in the constant plot.
