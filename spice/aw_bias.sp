@@ -44,6 +44,14 @@ XMgoff gw sel_wb vss vss sg13_lv_nmos w=1u l=0.13u
 XMck vbcm vcn cx vss sg13_lv_nmos w=44u l=0.3u ng=8          ; cascode from vcn, holds cx 92 to 119 mV above rd in narrow mode and within 16 mV in wide mode. Without it the ratio moved by 13% over supply, process and temperature
 XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=24u l=0.4u ng=4   ; tail density, the CMFB tail is 2.05 times this line
 
+* START-UP
+* With the input CM above the pair's range the replica carries no current, the fixed sinks
+* outweigh the top sources and the amplifier can hold both outputs at the top rail. start then
+* rises and XMkp pulls vbt down until the top sources lift the first stage's output.
+XMkm start rd vss vss sg13_lv_nmos w=8u l=8u ng=2           ; two fingers of XMrd, a quarter of the replica current
+XMkr start vbp vdd vdd sg13_lv_pmos w=1u l=2u               ; 0.24 to 0.79 uA, 7.0 to 9.4 times below XMkm, so start trips only with the replica nearly off
+XMkp vbt start vss vss sg13_lv_nmos w=1u l=8u               ; long, for under 4 nA of leakage at ff 85 C and a gentler kick
+
 * CM REFERENCE
 XRtop vdd vocm vss rppd w=1u l=32.55u b=3                  ; 34.7 kohm
 XRbot vocm vss vss rppd w=1u l=41.44u b=7                  ; 88 kohm, the CMFB reference string (44 kohm) completes the leg for 0.458 vdd

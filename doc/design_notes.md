@@ -239,3 +239,21 @@ Failures met while building the design, each with its symptom, cause and fix. Fi
 - Symptom: the kit's DRC reported M1.b (0.18 um) under the CMFB tail once XMt had 12.3 um fingers.
 - Cause: the tail's gate via sat 0.175 um from the tap ring below it.
 - Fix: the tail is placed 0.1 um higher in its ring.
+
+## Outputs held at the top rail after the supply ramp at 0 dB
+
+- Symptom: with a 4.5 kohm resistor per side between the source resistors and the inputs, standing in for the 0 dB segments (R1t 6 kohm), the startup bench at ss 1.08 V -40 C ended with both outputs at 1.06 V, an output CM error of +567 mV (wide) and +555 mV (narrow). The same ramp recovered with 1.5 kohm (6 dB) and at tt and ff.
+- Cause: while the supply ramps the input pair is off, the fixed folding sinks (92 uA) outweigh the top sources (44 uA), the first stage's output falls and the outputs rise with vdd. With R1t at 6 kohm the input CM follows the outputs to about 0.67 V, where neither the pair nor the CMFB tail replica (its gate on vicm) can turn on at ss cold. With no replica current the CM loop has no steering current either, so nothing pulls the outputs back.
+- Fix: a current comparator in aw_bias watches the replica. XMkm mirrors a quarter of the replica current against 0.24 to 0.79 uA from vbp (XMkr). When the replica is nearly off, start rises and XMkp pulls vbt down, so the top sources outweigh the fixed sinks, the outputs fall and the pair and the replica turn on. aw_core is unchanged, so the layout stands.
+- In normal operation XMkm could carry 7.0 to 9.4 times XMkr's current over the corners and crossings, start sits at 7 to 12 mV and XMkp leaks under 4 nA at ff 85 C, against the 11 uA of the vbt line. The aid adds 0.3 uA to idd_narrow at tt (0.7510 mA).
+- During a 10 us ramp at ss cold the comparator fires several times while the supply is between about 0.4 and 1.0 V, because below about 1 V the pair cannot hold the fold against the fixed sinks. The output CM is within 10 mV of its final value 1.0 us (wide) and 0.4 us (narrow) after the ramp. Ramps of 1 us and 100 us give the same figures.
+
+Output CM error 20 us after the ramp, from a copy of the startup bench with the series resistors added, extracted core:
+
+| Corner | 4.5 kohm, wide | 4.5 kohm, narrow | 1.5 kohm, wide | 1.5 kohm, narrow |
+|---|---|---|---|---|
+| ss 1.08 V -40 C | -0.57 mV | -0.40 mV | -0.63 mV | -0.43 mV |
+| tt 1.2 V 27 C | +0.07 mV | -0.04 mV | +0.02 mV | -0.07 mV |
+| ff 1.32 V 85 C | +0.78 mV | +0.14 mV | +0.73 mV | +0.11 mV |
+
+With 4.5 kohm the crossings give -0.15 to +0.55 mV (ss 85 C, ff -40 C, ss 1.32 V, ff 1.08 V, tt 1.08 and 1.32 V). Without the resistors the startup, op, loop, supply, noise, mode, overload, function and ac benches give figures within 2% of the earlier sign-off run at the three corners. The largest change is the CM settling after a mode edge (0.905 against 0.887 us into narrow mode at ss), and most of it comes from XMkm's gate on rd (0.901 us with XMkm alone, its drain on vss, in a copy of the netlist). At the edges start peaks at 24 mV, so the comparator does not fire. The three new devices shift the mismatch draws of every device after them, so the 30-sample CM sigma at tt now reads 1.79 mV (wide) and 1.77 mV (narrow) on a different set of samples. With XMkp's gate tied to vss, samples 2 and 20 of that set gave the same CM error within 0.1 uV.
