@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and the locked rows (DR-1 to DR-7). The first cut was then reviewed again by simulation (DR-8 to DR-11), and the bias changes that followed were reviewed by reading (R-1 onwards). The built amplifier, with its core drawn, was reviewed once more by simulation on the extracted core (DR-12 to DR-18). Each finding below is a failing case with its fix and the bench or run that covers it now. "Met" means met in the sign-off run named in the README, and the crossing figures come from doc/crossings.md.
+The plan was reviewed before design work by reading it against the specification and the locked rows (DR-1 to DR-7). The first cut was then reviewed again by simulation (DR-8 to DR-11), and the bias changes that followed were reviewed by reading (R-1 onwards). The built amplifier, with its core drawn, was reviewed once more by simulation on the extracted core (DR-12 to DR-18), and the plan for the gain steps by reading and by a simulation with series resistors standing in for the segments (GS-1). Each finding below is a failing case with its fix and the bench or run that covers it now. "Met" means met in the sign-off run named in the README, and the crossing figures come from doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,11 @@ The plan was reviewed before design work by reading it against the specification
      - medium
      - The core is redrawn with the CMFB beside the second stage, its sense resistors at the outputs, the bypass top plates on the sense node and mirrored equal-length tracks (doc/layout_cost.md gives each pair's capacitance). layout/rules.py checks that every MOS sits inside a closed ring of its body's tap. The extraction gap is a 'tool:' row in signoff/pending, with make extraction-gaps folding that capacitance onto the terminals.
      - aw_core DRC, LVS and core_pm_wide; make rules and its tests; the planted fault fold_ring_side_left_out, caught by make rules; the PM change of make extraction-gaps in doc/layout_cost.md.
+   * - GS-1
+     - Start-up at 0 dB. With a 4.5 kohm series resistor per side standing in for the 0 dB segments, a 10 us supply ramp at ss 1.08 V -40 C ended with both outputs at 1.06 V in both modes (output CM +567 mV wide, +555 mV narrow). The input pair is off during the ramp, the fixed folding sinks (92 uA) outweigh the top sources (44 uA), and with R1t at 6 kohm the input CM follows the outputs up to about 0.67 V, where neither the pair nor the CMFB tail replica can turn on.
+     - high
+     - A current comparator in aw_bias (XMkm, XMkr, XMkp) pulls vbt down while the replica carries almost no current, so the top sources outweigh the sinks and the loop comes up. It is off in normal operation (start at 7 to 12 mV, under 4 nA of leakage) and adds 0.3 uA. aw_core and its layout are unchanged. The stand-in runs are in doc/design_notes.md.
+     - Rows startup_steps_wide and startup_steps_narrow (worst output CM error after the ramp over gain codes 01, 10 and 11, at most 10 mV) at the three corners, beside startup_wide and startup_narrow at code 00. Both start-up benches at every crossing in doc/crossings.md. The steps' own rows (gain, corner, loop PM, HD3 at 6 and 0 dB, gain_edge_wide, gain_edge_narrow) and the stopband, CM loop and saturation-margin rows, now the worst over the three steps, hold the fix to the rest of the design.
 
 The vbcm line of R-2's fix was checked by running, not by reading: the startup bench over the grid and the passive crossings, every bench at the locked corners, and the mismatch runs of doc/crossings.md.
 
