@@ -19,34 +19,58 @@ MODEL = "model against transistors"
 LOGIC = "RTL in Icarus"
 ROUTED = "routed mode control"
 
-# Parameter, conditions, (mode, row) pairs, source
 BOTH = "both"
+PRINTED_UNITS = {"noise": "nV/rtHz"}  # figures that a bench prints outside its rows
+
+# Parameter, conditions, (mode, row) pairs, source
+# A pair may name BENCH.FIGURE in place of a row, a figure that the bench prints
+# at tt and no row holds. It is shown as Typ only.
 CHARACTERISTICS = [
     ("Gain", "from the Thevenin source, 20 kHz", [("wide", "gain_wide"), ("narrow", "gain_narrow")], EXTRACTED),
+    ("Gain, 6 dB step", "gain code 01, from the Thevenin source, 20 kHz",
+     [("wide", "gain_6db_wide"), ("narrow", "gain_6db_narrow")], EXTRACTED),
+    ("Gain, 0 dB step", "gain code 10, from the Thevenin source, 20 kHz",
+     [("wide", "gain_0db_wide"), ("narrow", "gain_0db_narrow")], EXTRACTED),
     ("Gain, transient", "200 kHz tone, 0.6 Vppd output", [("wide", "function_corners")], EXTRACTED),
     ("-3 dB corner", "", [("wide", "corner_wide"), ("narrow", "corner_narrow")], EXTRACTED),
+    ("-3 dB corner, 6 dB step", "gain code 01", [("wide", "corner_6db_wide"), ("narrow", "corner_6db_narrow")], EXTRACTED),
+    ("-3 dB corner, 0 dB step", "gain code 10", [("wide", "corner_0db_wide"), ("narrow", "corner_0db_narrow")], EXTRACTED),
     ("Input-referred noise", "source resistor excluded",
      [("wide", "noise_wide", "2 MHz"), ("narrow", "noise_narrow", "200 kHz")], EXTRACTED),
+    ("Input-referred noise, 6 dB step", "gain code 01, source resistor excluded, tt only, not held by a row",
+     [("wide", "noise.wide_6db_nv", "2 MHz"), ("narrow", "noise.narrow_6db_nv", "200 kHz")], EXTRACTED),
+    ("Input-referred noise, 0 dB step", "gain code 10, source resistor excluded, tt only, not held by a row",
+     [("wide", "noise.wide_0db_nv", "2 MHz"), ("narrow", "noise.narrow_0db_nv", "200 kHz")], EXTRACTED),
     ("Stopband rejection", "20 kHz gain less the gain at 10 times the nominal corner",
      [("wide", "rej10_wide", "50 MHz"), ("narrow", "rej10_narrow", "5 MHz")], EXTRACTED),
     ("Stopband rejection", "20 kHz gain less the largest gain from there to 1 GHz",
      [("wide", "rej60_wide", "from 300 MHz"), ("narrow", "rej60_narrow", "from 30 MHz")], EXTRACTED),
     ("HD3", "1 MHz, 0.6 Vppd output", [("wide", "hd3_wide")], EXTRACTED),
     ("HD3", "100 kHz, 0.6 Vppd output", [("narrow", "hd3_narrow")], EXTRACTED),
+    ("HD3, 6 dB step", "gain code 01, 1 MHz, 0.6 Vppd output", [("wide", "hd3_6db")], EXTRACTED),
+    ("HD3, 0 dB step", "gain code 10, 1 MHz, 0.6 Vppd output", [("wide", "hd3_0db")], EXTRACTED),
     ("Overload recovery", "to 1%, after a 0.4 V differential step held for 5 us",
      [("wide", "overload_wide"), ("narrow", "overload_narrow")], EXTRACTED),
     ("Loop phase margin", "differential, in the filter", [("wide", "pm_wide"), ("narrow", "pm_narrow")], EXTRACTED),
+    ("Loop phase margin, 6 dB step", "gain code 01, differential, in the filter",
+     [("wide", "pm_6db_wide"), ("narrow", "pm_6db_narrow")], EXTRACTED),
+    ("Loop phase margin, 0 dB step", "gain code 10, differential, in the filter",
+     [("wide", "pm_0db_wide"), ("narrow", "pm_0db_narrow")], EXTRACTED),
     ("CM loop phase margin", "", [("wide", "cmfb_pm_wide"), ("narrow", "cmfb_pm_narrow")], EXTRACTED),
     ("Output CM error", "20 us after a 10 us supply ramp",
      [("wide", "startup_wide"), ("narrow", "startup_narrow")], EXTRACTED),
     ("Output CM error, ss devices at 1.32 V -40 C", "20 us after a 10 us supply ramp, shown as Typ",
      [("wide", "startup_wide_ss_1p32V"), ("narrow", "startup_narrow_ss_1p32V")], EXTRACTED),
+    ("Output CM error, other gain codes", "worst of codes 01, 10 and 11, 20 us after a 10 us supply ramp",
+     [("wide", "startup_steps_wide"), ("narrow", "startup_steps_narrow")], EXTRACTED),
     ("Output CM error, sigma", "30 mismatch samples at tt, after the supply ramp",
      [("wide", "cm_sigma_wide"), ("narrow", "cm_sigma_narrow")], EXTRACTED),
     ("DM settling after a mode change", "to 1%, held DC input, into the mode named",
      [("wide", "mode_dm_to_wide"), ("narrow", "mode_dm_to_narrow")], EXTRACTED),
     ("CM settling after a mode change", "to 10 mV, held DC input, into the mode named",
      [("wide", "mode_cm_to_wide"), ("narrow", "mode_cm_to_narrow")], EXTRACTED),
+    ("Settling after a gain step change", "worst of the six changes, DM to 1% and CM to 10 mV, held DC input",
+     [("wide", "gain_edge_wide"), ("narrow", "gain_edge_narrow")], EXTRACTED),
     ("Supply current", "", [("wide", "idd_wide"), ("narrow", "idd_narrow")], EXTRACTED),
     ("Offset, sigma", "untrimmed, input-referred, 30 mismatch samples", [("wide", "offset_sigma")], EXTRACTED),
     ("Saturation margin", "worst Vds - Vdsat in the OTA and CMFB",
@@ -151,7 +175,27 @@ def spread(values, row):
     return least, typical[0] if typical else None, greatest, entries[0][2]
 
 
-def characteristics(values, limits):
+def printed_names():
+    return [row for _, _, pairs, _ in CHARACTERISTICS for _, row, *_ in pairs if "." in row]
+
+
+def read_printed(run, names):
+    """Figures by BENCH.FIGURE from each bench's log at tt in a sign-off run."""
+    figures = {}
+    for bench in dict.fromkeys(name.split(".")[0] for name in names):
+        log = Path(run) / "spec" / bench / "tt" / "run.log"
+        found = read_figures(log)
+        for name in names:
+            owner, _, figure = name.partition(".")
+            if owner != bench:
+                continue
+            if figure not in found:
+                raise DatasheetError(f"{log}: {figure} missing")
+            figures[name] = found[figure]
+    return figures
+
+
+def characteristics(values, limits, printed):
     lines = [
         "| Parameter | Mode | Conditions | Min | Typ | Max | Limit | Unit | From |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -159,10 +203,16 @@ def characteristics(values, limits):
     for parameter, conditions, pairs, source in CHARACTERISTICS:
         for mode, row, *own in pairs:
             where = ", ".join(own + [conditions]) if conditions else ", ".join(own)
-            least, typical, greatest, unit = spread(values, row)
-            cells = ["" if value is None else number(value) for value in (least, typical, greatest)]
-            lines.append(f"| {parameter} | {mode} | {where} | {' | '.join(cells)} | "
-                         f"{limit_text(limits[row])} | {unit} | {source} |")
+            if "." in row:
+                if row not in printed:
+                    raise DatasheetError(f"figure {row}: not read from the run")
+                cells = ["", number(printed[row]), ""]
+                limit, unit = "none", PRINTED_UNITS[row.split(".")[0]]
+            else:
+                least, typical, greatest, unit = spread(values, row)
+                cells = ["" if value is None else number(value) for value in (least, typical, greatest)]
+                limit = limit_text(limits[row])
+            lines.append(f"| {parameter} | {mode} | {where} | {' | '.join(cells)} | {limit} | {unit} | {source} |")
     return "\n".join(lines)
 
 
@@ -203,6 +253,8 @@ def read_figures(path):
             value = float(match.group(2))
         except ValueError:
             raise DatasheetError(f"{path}: {match.group(1)} = {match.group(2)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: {match.group(1)} = {match.group(2)!r} is not finite")
         figures[match.group(1)] = value
     return figures
 
@@ -276,7 +328,8 @@ def main():
         values = read_values(Path(args.run) / "spec" / "values.csv")
         limits = read_limits([ROOT / path for path in LIMITS])
         document = Path(args.document).read_text()
-        document = replace_section(document, "characteristics", characteristics(values, limits))
+        printed = read_printed(args.run, printed_names())
+        document = replace_section(document, "characteristics", characteristics(values, limits, printed))
         document = replace_section(document, "unmet", unmet(values, limits, read_pending(args.pending)))
         document = replace_section(document, "model", model_table(args.run))
         readme = replace_section(Path(args.readme).read_text(), "results", results(values, limits))

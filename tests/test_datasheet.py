@@ -15,7 +15,14 @@ LIMITS = {
     "noise_wide_stretch": {"name": "noise_wide_stretch", "max": 12, "stretch": True},
     "startup_wide_ss_1p32V": {"name": "startup_wide_ss_1p32V", "max": 10},
     "pm_wide": {"name": "pm_wide", "min": 55},
+    "gain_6db_wide": {"name": "gain_6db_wide", "min": 5, "max": 7},
+    "gain_0db_narrow": {"name": "gain_0db_narrow", "min": -1, "max": 1},
+    "hd3_6db": {"name": "hd3_6db", "max": -50},
+    "gain_edge_narrow": {"name": "gain_edge_narrow", "max": 3},
+    "startup_steps_wide": {"name": "startup_steps_wide", "max": 10},
 }
+NOISE_STEPS = {"noise.wide_6db_nv": 15.6538, "noise.narrow_6db_nv": 20.8171,
+               "noise.wide_0db_nv": 24.6752, "noise.narrow_0db_nv": 30.888}
 
 
 @pytest.fixture
@@ -111,3 +118,57 @@ def test_results_pick_the_worst_in_either_order(tmp_path):
         path.write_text("row,where,value,unit,netlist\n" + "".join(
             f"gain_wide,{corner},{value},dB,schematic\n" for corner, value in zip(["tt", "ff_1p32V_85C"], order)))
         assert "| gain_wide | at least 11, at most 13 | 12.9 | dB |" in datasheet.results(datasheet.read_values(path), LIMITS)
+
+
+# GAIN STEPS
+
+def noise_run(folder, text=None):
+    log = folder / "spec" / "noise" / "tt" / "run.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text((CASES / "datasheet_noise.log").read_text() if text is None else text)
+    return folder
+
+
+def test_printed_noise_of_the_lower_steps(tmp_path):
+    assert datasheet.printed_names() == ["noise.wide_6db_nv", "noise.narrow_6db_nv",
+                                         "noise.wide_0db_nv", "noise.narrow_0db_nv"]
+    assert datasheet.read_printed(noise_run(tmp_path), datasheet.printed_names()) == NOISE_STEPS
+
+
+def test_printed_noise_missing(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_printed(tmp_path, datasheet.printed_names())
+    text = (CASES / "datasheet_noise.log").read_text().replace("narrow_0db_nv = 30.888\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="narrow_0db_nv missing"):
+        datasheet.read_printed(noise_run(tmp_path, text), datasheet.printed_names())
+
+
+@pytest.mark.parametrize("line, message", [("narrow_0db_nv = 3o.888", "not a number"),
+                                           ("narrow_0db_nv = nan", "not finite"),
+                                           ("narrow_0db_nv 30.888", "narrow_0db_nv missing")])
+def test_printed_noise_garbled(tmp_path, line, message):
+    text = (CASES / "datasheet_noise.log").read_text().replace("narrow_0db_nv = 30.888", line)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_printed(noise_run(tmp_path, text), datasheet.printed_names())
+
+
+def test_characteristics_of_the_lower_steps(values, monkeypatch):
+    entries = []
+    for parameter, conditions, pairs, source in datasheet.CHARACTERISTICS:
+        kept = [pair for pair in pairs if "." in pair[1] or pair[1] in values]
+        if kept:
+            entries.append((parameter, conditions, kept, source))
+    shown = {row for _, _, pairs, _ in entries for _, row, *_ in pairs}
+    assert {"gain_6db_wide", "gain_0db_narrow", "hd3_6db", "gain_edge_narrow", "startup_steps_wide"} <= shown
+    monkeypatch.setattr(datasheet, "CHARACTERISTICS", entries)
+    table = datasheet.characteristics(values, LIMITS, NOISE_STEPS)
+    assert ("| Gain, 6 dB step | wide | gain code 01, from the Thevenin source, 20 kHz | 5.74 | 6.02 | 6.27 | "
+            "at least 5, at most 7 | dB | transistors, extracted core |") in table
+    assert "| Gain, 0 dB step | narrow | gain code 10, from the Thevenin source, 20 kHz | -0.28 | 0.01 | 0.25 |" in table
+    assert "| HD3, 6 dB step | wide | gain code 01, 1 MHz, 0.6 Vppd output | -84.6 | -83.9 | -82.7 | at most -50 | dBc |" in table
+    assert "| narrow | worst of the six changes, DM to 1% and CM to 10 mV, held DC input | 1.42 | 1.42 | 1.81 |" in table
+    assert "| Output CM error, other gain codes | wide | worst of codes 01, 10 and 11, " in table
+    assert ("| Input-referred noise, 0 dB step | narrow | 200 kHz, gain code 10, source resistor excluded, tt only, "
+            "not held by a row |  | 30.89 |  | none | nV/rtHz | transistors, extracted core |") in table
+    with pytest.raises(datasheet.DatasheetError, match="noise.wide_6db_nv"):
+        datasheet.characteristics(values, LIMITS, {})
