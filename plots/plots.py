@@ -42,6 +42,8 @@ RESPONSE_STOP = 1e9  # the stopband rows reach 1 GHz
 # Rejection rows against the 20 kHz gain: (mode, from, to, at least dB)
 REJECTION = [("wide", 50e6, 50e6, 17), ("wide", 300e6, 1e9, 30),
              ("narrow", 5e6, 5e6, 17), ("narrow", 30e6, 1e9, 30)]
+# Gain steps: name, code of gain1 gain0, prefix in the response run's files, line style
+STEPS = [("12 dB", "00", "", "-"), ("6 dB", "01", "6db_", "--"), ("0 dB", "10", "0db_", ":")]
 SPOTS = {"wide": (2e6, "wide_nv"), "narrow": (200e3, "narrow_nv")}  # noise bench's frequencies
 F0, PERIODS, HD3_STOP = 1e6, 10, 16e-6
 SWINGS = [0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2]  # nominal Vppd
@@ -77,6 +79,7 @@ HD3 = [Run(PLOTS, "hd3_sweep", f"build/plots/hd3_sweep/vppd_{swing}", f"vppd={sw
 
 NEEDS = {
     "response": [RESPONSE, MODEL],
+    "response_steps": [RESPONSE],
     "noise": [NOISE, MODEL],
     "hd3": HD3,
     "mode_edges": [MODE, MODE_TONE],
@@ -202,6 +205,25 @@ def draw_response(folders):
     return save(figure, "response.png")
 
 
+def draw_response_steps(folders):
+    folder = folders[RESPONSE]
+    figure, axes = setup()
+    for color, mode in zip(("C0", "C1"), ("wide", "narrow")):
+        for step, code, prefix, style in STEPS:
+            freq, gain = gain_db(folder / f"response_{prefix}{mode}.txt", f"gain_{prefix}{mode}", START, RESPONSE_STOP)
+            axes.semilogx(freq, gain, color=color, linestyle=style, label=f"{mode}, {step} (code {code})")
+    axes.set_xlim(START, RESPONSE_STOP)
+    axes.set_ylim(-60, 15)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Gain from the Thevenin source (dB)")
+    axes.set_title(f"Gain against frequency at every gain step, both modes, {corner_text(folder)}")
+    axes.legend(loc="lower left", fontsize=8)
+    figure.subplots_adjust(left=0.09, right=0.98, top=0.93, bottom=0.17)
+    caption(figure, [transistors(folder) + f" Run: {command(RESPONSE)}.",
+                     "Codes are gain1 gain0. Code 11 is the 0 dB step too and is not drawn."])
+    return save(figure, "response_steps.png")
+
+
 def draw_noise(folders):
     folder = folders[NOISE]
     spots = read_figures(folder / "run.log", [name for _, name in SPOTS.values()])
@@ -302,7 +324,7 @@ def draw_mode_edges(folders):
     return save(figure, "mode_edges.png")
 
 
-DRAW = {"response": draw_response, "noise": draw_noise, "hd3": draw_hd3, "mode_edges": draw_mode_edges}
+DRAW = {"response": draw_response, "response_steps": draw_response_steps, "noise": draw_noise, "hd3": draw_hd3, "mode_edges": draw_mode_edges}
 
 
 def main():

@@ -5,6 +5,7 @@ import pytest
 
 from conftest import CASES
 from measure import WrdataError
+from plots import plots
 from plots.curves import (
     CurveError, frequency_sweep, fundamental_vppd, gain_db, hd3_point, load_model, log_interpolate,
     model_bench, model_curves, noise_density, read_figures, run_corner, run_folder, settled_value, transient,
@@ -270,3 +271,48 @@ def test_model_bench(tmp_path):
     path.write_text('[[bench]\nname = "model"\n')
     with pytest.raises(CurveError, match="cannot read"):
         model_bench(path)
+
+
+# GAIN STEPS
+
+STEP_GAINS = {"": 4.0, "6db_": 2.0, "0db_": 1.1}
+
+
+def response_run(folder, freq=np.logspace(3, 9, 121)):
+    (folder / "run.sp").write_text("* run at tt, 1.2 V, 27 C\n.end\n")
+    for prefix, gain in STEP_GAINS.items():
+        for mode, corner in (("wide", 5e6), ("narrow", 5e5)):
+            write_wrdata(folder / f"response_{prefix}{mode}.txt",
+                         {"frequency": freq, f"gain_{prefix}{mode}": first_order(freq, gain, corner)})
+    return {plots.RESPONSE: folder}
+
+
+def test_response_steps_curves(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "save", lambda figure, name: (figure, name))
+    figure, name = plots.draw_response_steps(response_run(tmp_path))
+    lines = figure.axes[0].get_lines()
+    assert name == "response_steps.png"
+    assert [line.get_label() for line in lines] == [
+        "wide, 12 dB (code 00)", "wide, 6 dB (code 01)", "wide, 0 dB (code 10)",
+        "narrow, 12 dB (code 00)", "narrow, 6 dB (code 01)", "narrow, 0 dB (code 10)"]
+    assert [line.get_ydata()[0] for line in lines[:3]] == pytest.approx([12.041, 6.021, 0.828], abs=1e-3)
+    assert lines[5].get_ydata()[-1] == pytest.approx(20 * math.log10(1.1 / math.hypot(1, 2000)), abs=1e-3)
+    assert "signoff sim plots/plots.toml response --corner tt" in figure.texts[0].get_text()
+    plots.plt.close(figure)
+
+
+def test_response_steps_png_is_small(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "FIGURES", tmp_path / "figures")
+    path = plots.draw_response_steps(response_run(tmp_path))
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert path.stat().st_size < plots.MAX_BYTES
+
+
+def test_response_steps_refuse_a_missing_or_short_step(tmp_path):
+    folders = response_run(tmp_path)
+    (tmp_path / "response_0db_narrow.txt").unlink()
+    with pytest.raises(WrdataError, match="cannot read"):
+        plots.draw_response_steps(folders)
+    folders = response_run(tmp_path, np.logspace(3, 8, 101))
+    with pytest.raises(CurveError, match="not 1000 to 1e"):
+        plots.draw_response_steps(folders)
