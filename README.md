@@ -1,6 +1,6 @@
 # autumn-wren
 
-autumn-wren is a fully differential baseband amplifier for one I or Q path of a low-power receiver, placed after the downconversion mixer. It is built on IHP SG13G2 sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. It gives 12 dB of gain from the mixer's Thevenin voltage with a first-order low-pass corner, and a static mode pin selects a wide mode (5 MHz corner) or a narrow low-current mode (0.5 MHz corner).
+autumn-wren is a fully differential baseband amplifier for one I or Q path of a low-power receiver, placed after the downconversion mixer. It is built on IHP SG13G2 sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. It gives 12 dB of gain from the mixer's Thevenin voltage with a first-order low-pass corner, two static gain pins lower this to 6 or 0 dB, and a static mode pin selects a wide mode (5 MHz corner) or a narrow low-current mode (0.5 MHz corner).
 
 The amplifier is an active-RC stage around a two-stage OTA. The OTA has a PMOS-input folded-cascode first stage, a common-source second stage with switched RC Miller compensation, and continuous-time CMFB that steers part of the folding sinks. A slow integrating amplifier in the CMFB takes current out of the steering diode, so the output CM error under mismatch is set by that amplifier's own offset and not by the bias mirrors. The narrow-mode capacitor bank stays precharged to the input common mode through a linear rhigh keeper while it is idle, so a mode edge connects a bank that is already at the right voltage.
 
@@ -17,7 +17,7 @@ In narrow mode three quarters of the second stage are switched off at their sour
    +-- R1/2 --+-- R1/2 --+-- vgn -->[                                         ]-+-- outn
                                           ^ vcmc          ^ bias lines          |
                                        [ aw_cmfb: rppd sense + error amp ] <----+
-  ibias --> [ aw_bias ] <-- sel lines <-- [ aw_modectl ] <-- mode
+  ibias --> [ aw_bias ] <-- sel lines <-- [ aw_modectl ] <-- mode, gain1, gain0
 ```
 
 ## Results
@@ -143,6 +143,16 @@ The project needs these tools, which it does not install itself:
 | outp, outn | output | 1 pF in parallel with 20 kohm differential, CM at 0.458 vdd |
 | ibias | input | 10 uA reference current flowing into the pin |
 | mode | input | high selects wide mode, low selects narrow mode |
+| gain1, gain0 | input | static gain code at CMOS levels, both low for the specification's 12 dB |
+
+| gain1 | gain0 | Gain | R1t |
+|---|---|---|---|
+| 0 | 0 | 12 dB | 1.5 kohm |
+| 0 | 1 | 6 dB | 3 kohm |
+| 1 | 0 | 0 dB | 6 kohm |
+| 1 | 1 | 0 dB | 6 kohm |
+
+R1t is the input branch of one side with the mixer's 500 ohm source, against R2 of 6 kohm. NMOS switches short rppd segments ahead of R1. R2 and C2 do not change, so the corner is the same at every step (`doc/datasheet.md`, Gain steps).
 
 ## Tree
 

@@ -1,6 +1,6 @@
 # autumn-wren datasheet
 
-autumn-wren is a fully differential baseband amplifier for one I or Q path of a low-power receiver, placed after the downconversion mixer. It is built on IHP SG13G2 sg13_lv devices. It gives 12 dB of gain from the mixer's Thevenin voltage with a first-order low-pass response. A static mode pin selects a wide mode with a 5 MHz corner or a narrow low-current mode with a 0.5 MHz corner.
+autumn-wren is a fully differential baseband amplifier for one I or Q path of a low-power receiver, placed after the downconversion mixer. It is built on IHP SG13G2 sg13_lv devices. It gives 12 dB of gain from the mixer's Thevenin voltage with a first-order low-pass response, and two static gain pins lower this to 6 or 0 dB. A static mode pin selects a wide mode with a 5 MHz corner or a narrow low-current mode with a 0.5 MHz corner.
 
 The amplifier is an active-RC stage (input resistors R1, feedback R2 in parallel with C2, and a switched bank Cn for narrow mode) around a two-stage Miller OTA with continuous-time common-mode feedback. The output common mode is set to 0.458 vdd inside the block.
 
@@ -16,6 +16,7 @@ Every figure below names the run that made it and whether it comes from transist
 | outp, outn | analog output | CM at 0.458 vdd, drives 20 kohm in parallel with 1 pF differential |
 | ibias | analog input | 10 uA reference current into the pin |
 | mode | digital input | high selects wide mode, low selects narrow mode; static |
+| gain1, gain0 | digital input | static gain code at CMOS levels, both low for 12 dB (see Gain steps) |
 
 ## Operating conditions
 
@@ -27,13 +28,13 @@ Every figure below names the run that made it and whether it comes from transist
 | Source common mode | | 0.3 | | V |
 | Load, differential | | 20 kohm in parallel with 1 pF | | |
 | Reference current into ibias | | 10 | | uA |
-| Mode pin levels | | vss or vdd, CMOS | | |
+| Mode and gain pin levels | | vss or vdd, CMOS | | |
 
 The sign-off corners are tt at 1.2 V 27 C, ss at 1.08 V -40 C with high R and C, and ff at 1.32 V 85 C with low R and C.
 
 ## Electrical characteristics
 
-The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/autumn_wren/spec/values.csv` of the sign-off run named in the README's results. Min and Max are over the three corners and Typ is the tt run. Rows held at tt alone (supply current, the logic and the flow) have Typ only.
+The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/autumn_wren/spec/values.csv` of the sign-off run named in the README's results. Min and Max are over the three corners and Typ is the tt run. Rows held at tt alone (supply current, the logic and the flow) have Typ only. The input noise at the 6 and 0 dB steps is held by no row. The noise bench prints it beside its rows, and the table gives its tt figure from that bench's log in the same run (`spec/noise/tt/run.log`) as Typ, with no limit.
 
 <!-- BEGIN characteristics: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Parameter | Mode | Conditions | Min | Typ | Max | Limit | Unit | From |
@@ -83,6 +84,25 @@ The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/
 | Detailed-route violations | both |  |  | 0 |  | at most 0 | count | routed mode control |
 <!-- END characteristics -->
 
+## Gain steps
+
+Two static pins, gain1 and gain0, set the gain from the Thevenin source. With both pins tied low the amplifier keeps the 12 dB of the specification.
+
+| gain1 | gain0 | Gain | R1t |
+|---|---|---|---|
+| 0 | 0 | 12 dB | 1.5 kohm |
+| 0 | 1 | 6 dB | 3 kohm |
+| 1 | 0 | 0 dB | 6 kohm |
+| 1 | 1 | 0 dB | 6 kohm |
+
+R1t is the whole input branch of one side, including the mixer's 500 ohm source, against R2 of 6 kohm. Two rppd segments of 3 and 1.5 kohm per side are placed ahead of the first half of R1 in aw_rcnet. The mode control decodes the pins into two switch gates. At 12 dB one switch shorts both segments, at 6 dB another shorts the 3 kohm segment alone, and at 0 dB both switches are open.
+
+The switches are NMOS devices on the source side of the segments, near the mixer's 0.3 V common mode, where they keep their gate drive. They are sized at ss 1.08 V -40 C so that each moves its step's gain by less than 0.1 dB. The 6 dB switch is 100 um wide and the 12 dB switch 200 um, both at L 0.13 um.
+
+R2 and C2 do not change, so by design the corner is the same at every step. The measured corner still rises at the lower steps, most in wide mode. The feedback factor R1t/(R1t + R2) grows with R1t, so the OTA's finite bandwidth pulls the closed-loop corner less below the R2 C2 corner.
+
+The input-referred noise rises at the lower steps, because the thermal noise of R1t grows with it and the OTA's own noise reaches the input multiplied by 1 + R1t/R2. The gain, corner, loop phase margin and HD3 at each step, the settling after a change of code, and the output CM error after the supply ramp at codes 01, 10 and 11 are in the table above. The pins are meant to be static, and the settling row covers a system that changes them while running.
+
 ## Mode change
 
 A mode edge switches the narrow bank in or out, switches three quarters of the second stage at their sources, changes the Miller capacitance and moves every bias line to the other mode's current. The idle bank is held at the input common mode, and the idle stopband capacitor at the DC of its midpoint, by linear rhigh keepers, so both are connected at the right voltage. The idle narrow Miller capacitor is held with both plates at the first stage's output, so it connects uncharged, and the differential output takes longer to settle into narrow mode than into wide mode.
@@ -100,6 +120,10 @@ The curves are drawn by `make plots` (plots/plots.py) at tt from transistors wit
 The response runs to 1 GHz. The marks give the most gain that the stopband rows allow: the gain at 10 times the nominal corner must be at least 17 dB below the 20 kHz gain, and every gain from 60 times the nominal corner to 1 GHz at least 30 dB below it. A capacitor across the midpoints of the split R1 (3 pF, and 18 pF more in narrow mode) keeps the response falling above the loop's unity-gain frequency, where the input would otherwise reach the output through R1 and C2.
 
 ![Response](plots/response.png)
+
+The gain at the 12, 6 and 0 dB steps in both modes comes from the same run of the response deck (`python3 plots/plots.py --plot response_steps` draws it alone). Its line styles mark the steps, and it has no model curves.
+
+![Gain steps](plots/response_steps.png)
 
 ![Input noise](plots/noise.png)
 
