@@ -152,7 +152,7 @@ The project needs these tools, which it does not install itself:
 | 1 | 0 | 0 dB | 6 kohm |
 | 1 | 1 | 0 dB | 6 kohm |
 
-R1t is the input branch of one side with the mixer's 500 ohm source, against R2 of 6 kohm. NMOS switches short rppd segments ahead of R1. R2 and C2 do not change, so the corner is the same at every step (`doc/datasheet.md`, Gain steps).
+R1t is the input branch of one side with the mixer's 500 ohm source, against R2 of 6 kohm. NMOS switches short rppd segments ahead of R1. R2 and C2 do not change, and the corner rises only a little at the lower steps, where the larger feedback factor lets the OTA's finite bandwidth pull it down less (`doc/datasheet.md`, Gain steps).
 
 ## Tree
 
