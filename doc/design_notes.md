@@ -269,3 +269,10 @@ Output CM error 20 us after the ramp, from a copy of the startup bench with the 
 | ff 1.32 V 85 C | +0.78 mV | +0.14 mV | +0.73 mV | +0.11 mV |
 
 With 4.5 kohm the crossings give -0.15 to +0.55 mV (ss 85 C, ff -40 C, ss 1.32 V, ff 1.08 V, tt 1.08 and 1.32 V). Without the resistors the startup, op, loop, supply, noise, mode, overload, function and ac benches give figures within 2% of the earlier sign-off run at the three corners. The largest change is the CM settling after a mode edge (0.905 against 0.887 us into narrow mode at ss), and most of it comes from XMkm's gate on rd (0.901 us with XMkm alone, its drain on vss, in a copy of the netlist). At the edges start peaks at 24 mV, so the comparator does not fire. The three new devices shift the mismatch draws of every device after them, so the 30-sample CM sigma at tt now reads 1.79 mV (wide) and 1.77 mV (narrow) on a different set of samples. With XMkp's gate tied to vss, samples 2 and 20 of that set gave the same CM error within 0.1 uV.
+
+## Second DC operating point at 0 dB with low R and C
+
+- Symptom: in the crossing run, the op bench printed a saturation margin of -560 mV (XMiv of the CMFB's integrating path) and the loop bench a CM loop margin of -90 deg at ss 1.08 V -40 C with low R and C (ss_1p08V_m40C_bcs), at 0 dB in wide mode only.
+- Cause: ngspice's operating point, reached through gmin stepping, had both outputs at 0.98 V, the input CM at 0.64 V, the start-up aid's start node at 0.83 V and vbt pulled to 0.41 V. The aid and the input CM form a loop of their own, and its balance is a second solution of the DC equations. A transient started from that point left it within 2 us and settled at the normal state (outputs at 0.494 V), and the startup and startup_steps benches reach the normal state at that crossing, so the point is an unstable equilibrium and not a state that the amplifier holds.
+- A stronger pull-down on vbt (XMkp at 1u/2u, 2u/1u and 4u/1u in a copy of the op deck) did not remove the point in two of the three sizes and would raise the leakage in normal operation, so the aid stays as it is.
+- Fix: none in the circuit. The crossing summary in doc/crossings.md lists the two figures as misses of the DC benches at that crossing. At the three locked corners and the other crossings the op and loop benches start from the normal state at every step.
