@@ -12,20 +12,23 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.wrdata import read_wrdata  # noqa: E402
-from model import aw_model  # noqa: E402
-from model.fit import FitError, fit_network, fit_ota_gain, fit_ota_noise  # noqa: E402
+from model import aw_model, extract  # noqa: E402
+from model.extract import ExtractError, NetworkRun, OtaRun  # noqa: E402
 
 TEMPLATES = ROOT / "model"
 MODE_PIN = {"wide": "{vdd}", "narrow": "0"}
-NETWORK_FIRST_BAND_HZ = 1e6  # below every corner that either mode can have
-NETWORK_BAND_CORNERS = 2  # final band, in multiples of the network's own RC corner
+# Gain pins and R1t / (R1t + R2) of each step, R1t with the 500 ohm source.
+STEP_PINS = {"12db": ("0", "0"), "6db": ("0", "1"), "0db": ("1", "0")}
+STEP_BETA = {"12db": 1.5 / 7.5, "6db": 3 / 9, "0db": 6 / 12}
 SOURCE_OHM = 500.0  # per side, as in benches/fixture.sp
-# Per side to the differential ground: half of the 20 kohm || 1 pF load, and
-# the CMFB sense string's 40 kohm with its 0.3 pF bypass.
-LOAD_OHM = 8e3
-LOAD_FARAD = 2.3e-12
+LOAD_OHM = 10e3  # half of the 20 kohm load
+LOAD_FARAD = 2e-12  # twice the 1 pF load
+RESPONSE_BAND_HZ = {"wide": (1e3, 100e6), "narrow": (1e3, 10e6)}
 NOISE_FROM_HZ = 10e3
-SIDE_MISMATCH = 0.01
+SIDE_MISMATCH = extract.SIDE_MISMATCH
+# The input current that the output drives back is a few fF's worth, and the
+# extracted core's unequal output routing leaves up to about 10% of CM in it.
+REVERSE_MISMATCH = 0.25
 PARALLEL_RUNS = 2
 PLACEHOLDER = re.compile(r"@[A-Z0-9_]+@")
 NGSPICE_ERROR = re.compile(
@@ -108,35 +111,52 @@ def _checked_frequency(path, data, low, high):
     return freq
 
 
-def read_admittances(path):
-    """Frequency, y1 and y2 of one side (mean of both) from the rcnet deck's file."""
-    names = ["v(vgp)", "v(vgn)", "i(vinp)", "i(vinn)", "i(voutp)", "i(voutn)"]
-    data = read_wrdata(path, names)
-    freq = _checked_frequency(path, data, 10e3, 10e6)
+def _complex(path, data, names):
     for name in names:
         if not np.iscomplexobj(data[name]):
             raise BenchError(f"{path}: {name} is not complex (not an ac sweep)")
-    # R2 and C of the p side run from vgp to outn.
-    y1 = (data["i(vinp)"] / data["v(vgp)"], data["i(vinn)"] / data["v(vgn)"])
-    y2 = (data["i(voutn)"] / data["v(vgp)"], data["i(voutp)"] / data["v(vgn)"])
-    for name, (p, n) in (("y1", y1), ("y2", y2)):
-        if not np.all(np.isfinite(p) & np.isfinite(n)):
+        if not np.all(np.isfinite(data[name])):
             raise BenchError(f"{path}: {name} is not finite")
-        mismatch = np.max(np.abs(p - n) / np.abs(p + n) * 2)
-        if mismatch > SIDE_MISMATCH:
-            raise BenchError(f"{path}: {name} of the two sides differ by {mismatch:.3g}")
-    return freq, (y1[0] + y1[1]) / 2, (y2[0] + y2[1]) / 2
 
 
-def read_ota_gain(path):
-    """Frequency and OTA gain (outd over vgd) from the ota_gain deck's file."""
-    data = read_wrdata(path, ["outd", "vgd"])
-    freq = _checked_frequency(path, data, 1e3, 20e6)
-    if not (np.iscomplexobj(data["outd"]) and np.iscomplexobj(data["vgd"])):
-        raise BenchError(f"{path}: outd or vgd is not complex (not an ac sweep)")
-    if np.any(data["vgd"] == 0):
-        raise BenchError(f"{path}: vgd is zero")
-    return freq, data["outd"] / data["vgd"]
+def _sides(path, what, plus, minus, tolerance=SIDE_MISMATCH):
+    """The DM half of a pair of vectors, refused when the sides are not equal and opposite."""
+    mismatch = np.max(np.abs(plus + minus) / np.maximum(np.abs(plus - minus), 1e-300))
+    if mismatch > tolerance:
+        raise BenchError(f"{path}: {what} of the two sides differ by {mismatch:.3g}")
+    return (plus - minus) / 2
+
+
+NETWORK_VECTORS = ["v(srcp)", "v(inp)", "v(xrcnet.sap)", "v(xrcnet.sbp)", "v(xrcnet.midp)",
+                   "v(vgp)", "v(vgn)", "v(outn)", "i(voutn)"]
+
+
+def read_network(path):
+    """One run of the network deck, p side."""
+    data = read_wrdata(path, NETWORK_VECTORS)
+    freq = _checked_frequency(path, data, 1e3, 100e6)
+    _complex(path, data, NETWORK_VECTORS)
+    _sides(path, "vg", data["v(vgp)"], data["v(vgn)"])
+    return NetworkRun(frequency=freq, srcp=data["v(srcp)"], inp=data["v(inp)"], sap=data["v(xrcnet.sap)"],
+                      sbp=data["v(xrcnet.sbp)"], midp=data["v(xrcnet.midp)"], vgp=data["v(vgp)"],
+                      outn=data["v(outn)"], current=data["i(voutn)"])
+
+
+def read_ota(path, driven):
+    """One AC run of the block bench as DM halves, inputs driven or output current injected."""
+    names = ["v(outp)", "v(outn)", "i(vinp)", "i(vinn)", "i(voutp)", "i(voutn)"]
+    names += ["v(vgp)", "v(vgn)"] if driven else []
+    data = read_wrdata(path, names)
+    freq = _checked_frequency(path, data, 1e3, 100e6)
+    _complex(path, data, names)
+    return OtaRun(
+        frequency=freq,
+        vg=_sides(path, "vg", data["v(vgp)"], data["v(vgn)"]) if driven else np.zeros_like(freq, dtype=complex),
+        vo=_sides(path, "output voltage", data["v(outp)"], data["v(outn)"]),
+        into_input=_sides(path, "input current", data["i(vinp)"], data["i(vinn)"],
+                          SIDE_MISMATCH if driven else REVERSE_MISMATCH),
+        out_of_output=_sides(path, "output current", data["i(voutp)"], data["i(voutn)"]),
+    )
 
 
 def read_noise(path):
@@ -144,9 +164,20 @@ def read_noise(path):
     data = read_wrdata(path, ["inoise_spectrum", "onoise_spectrum"])
     freq = _checked_frequency(path, data, 1e3, 100e6)
     inoise, onoise = data["inoise_spectrum"], data["onoise_spectrum"]
-    if np.iscomplexobj(inoise) or np.any(inoise <= 0) or np.any(onoise <= 0):
+    if (np.iscomplexobj(inoise) or not np.all(np.isfinite(inoise) & np.isfinite(onoise))
+            or np.any(inoise <= 0) or np.any(onoise <= 0)):
         raise BenchError(f"{path}: noise densities are not positive real numbers")
     return freq, inoise, onoise
+
+
+def read_response(path):
+    """Frequency and transistor gain from the Thevenin source, one mode and step."""
+    data = read_wrdata(path, ["gain"])
+    freq = _checked_frequency(path, data, 1e3, 100e6)
+    _complex(path, data, ["gain"])
+    if np.any(data["gain"] == 0):
+        raise BenchError(f"{path}: gain is zero")
+    return freq, data["gain"]
 
 
 # BENCH
@@ -164,95 +195,99 @@ def run(settings):
     common = {"header": settings["SIGNOFF_HEADER"], "netlist": settings["SIGNOFF_NETLIST"]}
     fixture = write_fixture(folder)
 
-    # BLOCK AND WHOLE-CIRCUIT RUNS
-    first = [write_deck(folder, "rcnet.sp", "rcnet.sp", **common)]
+    # DECKS
+    decks = []
     for mode in aw_model.MODES:
-        first.append(write_deck(folder, "ota_gain.sp", f"ota_gain_{mode}.sp", fixture=fixture,
-                                mode=MODE_PIN[mode], file=f"ota_gain_{mode}.txt", **common))
-        first.append(write_deck(folder, "noise.sp", f"noise_{mode}.sp", fixture=fixture,
+        for step in aw_model.STEPS:
+            pins = STEP_PINS[step]
+            netlist_pins = {"gain1": "{vdd}" if pins[0] == "1" else "0", "gain0": "{vdd}" if pins[1] == "1" else "0"}
+            decks.append(write_deck(folder, "network.sp", f"network_{mode}_{step}.sp", mode=MODE_PIN[mode],
+                                    run=f"network_{mode}_{step}", **netlist_pins, **common))
+            decks.append(write_deck(folder, "ota_block.sp", f"ota_{mode}_{step}.sp", mode=MODE_PIN[mode],
+                                    beta=f"{STEP_BETA[step]:.9g}", run=f"ota_{mode}_{step}",
+                                    **netlist_pins, **common))
+            decks.append(write_deck(folder, "response.sp", f"response_{mode}_{step}.sp", mode=MODE_PIN[mode],
+                                    fixture=fixture, run=f"response_{mode}_{step}",
+                                    gain1="high" if pins[0] == "1" else "0",
+                                    gain0="high" if pins[1] == "1" else "0", **common))
+        decks.append(write_deck(folder, "noise.sp", f"noise_{mode}.sp", fixture=fixture,
                                 mode=MODE_PIN[mode], file=f"noise_{mode}.txt", **common))
-    simulate(first)
-
-    # NETWORK
-    networks = {}
-    for mode in aw_model.MODES:
-        freq, y1, y2 = read_admittances(folder / f"rcnet_{mode}.txt")
-        # The band follows the network found, not the mode asked for, so that a
-        # bank switched by the wrong line is still described.
-        _, r2, c = in_mode(mode, fit_network, freq, y1, y2, NETWORK_FIRST_BAND_HZ)
-        band = NETWORK_BAND_CORNERS / (2 * math.pi * r2 * c)
-        networks[mode] = in_mode(mode, fit_network, freq, y1, y2, band)
-    check_network(networks)
-
-    # OTA NOISE WITH THE MEASURED NETWORK
-    second = []
-    for mode in aw_model.MODES:
-        r1, r2, c = networks[mode]
-        second.append(write_deck(folder, "ota_noise.sp", f"ota_noise_{mode}.sp", mode=MODE_PIN[mode],
-                                 file=f"ota_noise_{mode}.txt", r1=f"{r1:.6g}", r2=f"{r2:.6g}",
-                                 c=f"{c:.6g}", **common))
-    simulate(second)
+    simulate(decks)
 
     # PARAMETERS
-    params = {}
-    for mode in aw_model.MODES:
-        r1, r2, c = networks[mode]
-        rc_corner = 1 / (2 * math.pi * r2 * c)
-        freq, gain = read_ota_gain(folder / f"ota_gain_{mode}.txt")
-        a0, gbw, p2, out_ohm = in_mode(mode, fit_ota_gain, freq, gain, rc_corner, r2, c, LOAD_OHM, LOAD_FARAD)
-        freq, density, _ = read_noise(folder / f"ota_noise_{mode}.txt")
-        gain_magnitude = np.abs(aw_model.two_pole_gain(freq, a0, gbw, p2))
-        white, flicker_corner, output = in_mode(mode, fit_ota_noise, freq, density, gain_magnitude)
-        params[mode] = aw_model.ModeParams(
-            source_ohm=SOURCE_OHM, r1_ohm=r1, r2_ohm=r2, c_farad=c, a0=a0, gbw_hz=gbw, p2_hz=p2,
-            ota_out_ohm=out_ohm, load_ohm=LOAD_OHM, load_farad=LOAD_FARAD,
-            ota_white_v2_hz=white, ota_flicker_corner_hz=flicker_corner, ota_output_v2_hz=output,
-            temp_c=float(settings["SIGNOFF_TEMP"]),
-        )
+    temp_c = float(settings["SIGNOFF_TEMP"])
+    params = build_params(folder, temp_c)
     aw_model.save_params(folder / "model_params.json", params,
                          f"by model/bench.py at corner {settings['SIGNOFF_CORNER']}, do not edit")
 
     # MODEL AGAINST TRANSISTORS
     figures = []
     for mode in aw_model.MODES:
-        figures += compare(mode, params[mode], folder / f"noise_{mode}.txt")
+        figures += compare_noise(mode, params[mode], folder / f"noise_{mode}.txt")
+        figures += compare_response(mode, params[mode], {
+            step: folder / f"response_{mode}_{step}.txt" for step in aw_model.STEPS})
     return figures
 
 
-def in_mode(mode, fit, *arguments):
-    try:
-        return fit(*arguments)
-    except FitError as error:
-        raise FitError(f"{mode} mode, {error}") from None
+def build_params(folder, temp_c):
+    """Model parameters of both modes from the network and block runs in folder."""
+    runs = {(mode, step, kind): read_network(folder / f"network_{mode}_{step}_{kind}.txt")
+            for mode in aw_model.MODES for step in aw_model.STEPS for kind in ("source", "output")}
+    params = {}
+    for mode in aw_model.MODES:
+        steps = {}
+        for step in aw_model.STEPS:
+            source = runs[mode, step, "source"]
+            wide = runs["wide", step, "source"], runs["wide", step, "output"]
+            narrow = (source, runs[mode, step, "output"]) if mode == "narrow" else None
+            network = extract.network(*wide, SOURCE_OHM, LOAD_OHM, LOAD_FARAD, narrow=narrow)
+            segments = extract.segments(step, source, runs[mode, "0db", "source"], SOURCE_OHM)
+            misfit = extract.network_misfit(network, segments, source, temp_c, RESPONSE_BAND_HZ[mode][1])
+            if misfit > extract.NETWORK_MISFIT:
+                raise ExtractError(f"network, {mode} {step}: lumped elements miss the deck by {misfit:.3g}")
+            drive = read_ota(folder / f"ota_{mode}_{step}_drive.txt", driven=True)
+            inject = read_ota(folder / f"ota_{mode}_{step}_inject.txt", driven=False)
+            noise_freq, density, _ = read_noise(folder / f"ota_{mode}_{step}_noise.txt")
+            steps[step] = aw_model.Step(network=network, segments=segments,
+                                        ota=extract.ota(drive, inject, noise_freq, density))
+        params[mode] = aw_model.ModeParams(temp_c=temp_c, steps=steps)
+    return params
 
 
-def check_network(networks):
-    # Bounds at half the least and twice the greatest drawn value. C is not
-    # held to its mode, so that the rows, not the model, judge a bank that is
-    # switched by the wrong line.
-    bounds = {"r1_ohm": (500, 2e3), "r2_ohm": (3e3, 12e3), "c_farad": (2.3e-12, 100e-12)}
-    for mode, (r1, r2, c) in networks.items():
-        for name, value in (("r1_ohm", r1), ("r2_ohm", r2), ("c_farad", c)):
-            low, high = bounds[name]
-            if not low <= value <= high:
-                raise FitError(f"network, {mode} mode: {name} {value:.4g} outside {low:g} to {high:g}")
-
-
-def compare(mode, params, noise_file):
+def compare_noise(mode, params, noise_file):
     freq, inoise, onoise = read_noise(noise_file)
     transistor_corner = aw_model.spectrum_corner_hz(freq, onoise / inoise)
     transistor = aw_model.spectrum_rms(freq, inoise, NOISE_FROM_HZ, transistor_corner)
     model = aw_model.integrated_noise(params, NOISE_FROM_HZ, transistor_corner)
-    gain = abs(aw_model.closed_loop_gain(aw_model.GAIN_FREQUENCY_HZ, params))
+    gain = abs(complex(aw_model.closed_loop_gain(aw_model.GAIN_FREQUENCY_HZ, params)))
     return [
         (f"gain_{mode}_db", 20 * math.log10(gain)),
         (f"fc_{mode}_mhz", aw_model.corner_hz(params) / 1e6),
-        (f"gbw_{mode}_mhz", params.gbw_hz / 1e6),
+        (f"gbw_{mode}_mhz", aw_model.unity_gain_hz(params.steps["12db"].ota) / 1e6),
         (f"fc_transistor_{mode}_mhz", transistor_corner / 1e6),
         (f"noise_model_{mode}_uv", model * 1e6),
         (f"noise_transistor_{mode}_uv", transistor * 1e6),
         (f"noise_{mode}_error_db", abs(20 * math.log10(model / transistor))),
     ]
+
+
+def response_error_db(params, step, freq, gain, band):
+    """Largest |model dB - transistor dB| over band."""
+    low, high = band
+    inside = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9) or np.count_nonzero(inside) < 2:
+        raise BenchError(f"response sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    model = aw_model.closed_loop_gain(freq[inside], params, step)
+    return float(np.max(np.abs(20 * np.log10(np.abs(model) / np.abs(gain[inside])))))
+
+
+def compare_response(mode, params, files):
+    errors = []
+    for step in aw_model.STEPS:
+        freq, gain = read_response(files[step])
+        errors.append((f"response_{step}_{mode}_error_db",
+                       response_error_db(params, step, freq, gain, RESPONSE_BAND_HZ[mode])))
+    return errors + [(f"response_{mode}_error_db", max(value for _, value in errors))]
 
 
 def main():
