@@ -81,7 +81,7 @@ flow-spice: flow
 .PHONY: model-cases
 
 model-cases:
-	cd tests/cases && ngspice -b model_cases.sp
+	cd tests/cases && ngspice -b model_cases.sp && ngspice -b model_block_case.sp
 
 
 # DATASHEET PLOTS

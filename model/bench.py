@@ -145,7 +145,7 @@ def read_network(path):
 def read_ota(path, driven):
     """One AC run of the block bench as DM halves, inputs driven or output current injected."""
     names = ["v(outp)", "v(outn)", "i(vinp)", "i(vinn)", "i(voutp)", "i(voutn)"]
-    names += ["v(vgp)", "v(vgn)"] if driven else []
+    names += ["v(vgp)", "v(vgn)"] if driven else ["i(vinjp)", "i(vinjn)"]
     data = read_wrdata(path, names)
     freq = _checked_frequency(path, data, 1e3, 100e6)
     _complex(path, data, names)
@@ -156,6 +156,8 @@ def read_ota(path, driven):
         into_input=_sides(path, "input current", data["i(vinp)"], data["i(vinn)"],
                           SIDE_MISMATCH if driven else REVERSE_MISMATCH),
         out_of_output=_sides(path, "output current", data["i(voutp)"], data["i(voutn)"]),
+        injected=np.zeros_like(freq, dtype=complex) if driven else
+        _sides(path, "injected current", data["i(vinjp)"], data["i(vinjn)"]),
     )
 
 
@@ -247,9 +249,9 @@ def build_params(folder, temp_c):
                 raise ExtractError(f"network, {mode} {step}: lumped elements miss the deck by {misfit:.3g}")
             drive = read_ota(folder / f"ota_{mode}_{step}_drive.txt", driven=True)
             inject = read_ota(folder / f"ota_{mode}_{step}_inject.txt", driven=False)
-            noise_freq, density, _ = read_noise(folder / f"ota_{mode}_{step}_noise.txt")
+            noise_freq, _, output_noise = read_noise(folder / f"ota_{mode}_{step}_noise.txt")
             steps[step] = aw_model.Step(network=network, segments=segments,
-                                        ota=extract.ota(drive, inject, noise_freq, density))
+                                        ota=extract.ota(drive, inject, noise_freq, output_noise))
         params[mode] = aw_model.ModeParams(temp_c=temp_c, steps=steps)
     return params
 

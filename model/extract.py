@@ -39,6 +39,7 @@ class OtaRun:
     vo: np.ndarray
     into_input: np.ndarray
     out_of_output: np.ndarray
+    injected: np.ndarray  # into the output node, zero when the inputs are driven
 
 
 # NETWORK
@@ -201,26 +202,36 @@ def network_misfit(net, step_segments, run, temp_c, top_hz):
 
 # OTA
 
-def ota(drive, inject, noise_freq, noise_density):
-    """The OTA's A, Zo, Yi and Yr from the driven-input and injected-output runs, with its input noise."""
+def ota(drive, inject, noise_freq, output_noise):
+    """The OTA's A, Zo, Yi and Yr from the driven-input and injected-output
+    runs, and En from the output noise of the block bench.
+
+    The bench's own input-referred noise divides by its whole gain, which
+    above the loop's crossover also holds the path from the driven inputs
+    through C2 to the outputs. En is therefore taken as the output noise over
+    A and over the share of the OTA's Thevenin voltage that reaches its
+    output with the inputs held, -io / Iinj of the injection run.
+    """
     if not (np.array_equal(drive.frequency, inject.frequency) and np.array_equal(drive.frequency, noise_freq)):
         raise ExtractError("ota: the three runs do not share one frequency axis")
     out_ohm = -inject.vo / inject.out_of_output
     reverse = inject.into_input / inject.vo
     gain = (drive.vo + out_ohm * drive.out_of_output) / drive.vg
     in_siemens = (drive.into_input - reverse * drive.vo) / drive.vg
-    for name, values in (("A", gain), ("Zo", out_ohm), ("Yi", in_siemens), ("Yr", reverse)):
+    share = -inject.out_of_output / inject.injected
+    for name, values in (("A", gain), ("Zo", out_ohm), ("Yi", in_siemens), ("Yr", reverse), ("share", share)):
         if not np.all(np.isfinite(values)):
             raise ExtractError(f"ota: {name} is not finite")
     if abs(gain[0]) < LEAST_GAIN:
         raise ExtractError(f"ota: open-loop gain {abs(gain[0]):.3g} at {drive.frequency[0]:g} Hz, under {LEAST_GAIN}")
-    noise_density = np.asarray(noise_density, dtype=float)
-    if not np.all(np.isfinite(noise_density) & (noise_density > 0)):
-        raise ExtractError("ota: input noise is not positive")
+    output_noise = np.asarray(output_noise, dtype=float)
+    if not np.all(np.isfinite(output_noise) & (output_noise > 0)):
+        raise ExtractError("ota: output noise is not positive")
+    input_noise = output_noise / np.abs(gain * share)
 
     def pairs(values):
         return tuple((float(value.real), float(value.imag)) for value in values)
 
     return Ota(frequency_hz=tuple(float(f) for f in drive.frequency), gain=pairs(gain), out_ohm=pairs(out_ohm),
                in_siemens=pairs(in_siemens), reverse_siemens=pairs(reverse),
-               noise_v2_hz=tuple(float(value) ** 2 for value in noise_density))
+               noise_v2_hz=tuple(float(value) ** 2 for value in input_noise))

@@ -52,8 +52,10 @@ Rload outp outn 20k noisy=0
 Cload outp outn 1p
 
 * OUTPUT INJECTION
-Iinjp 0 outp dc 0 ac 0
-Iinjn 0 outn dc 0 ac 0
+Iinjp 0 injp dc 0 ac 0
+Iinjn 0 injn dc 0 ac 0
+Vinjp injp outp dc 0
+Vinjn injn outn dc 0
 
 * ngspice runs no .noise when a .save line limits the vectors, so this deck saves all.
 .control
@@ -71,7 +73,7 @@ alter @iinjp[acmag] = 0.5
 alter @iinjn[acmag] = 0.5
 alter @iinjn[acphase] = 180
 ac dec 20 1k 1g
-wrdata @RUN@_inject.txt v(outp) v(outn) i(vinp) i(vinn) i(voutp) i(voutn)
+wrdata @RUN@_inject.txt v(outp) v(outn) i(vinp) i(vinn) i(voutp) i(voutn) i(vinjp) i(vinjn)
 
 * INPUT NOISE
 alter @vsig[acmag] = 1

@@ -11,23 +11,42 @@ import pytest
 
 from conftest import CASES, ROOT
 from measure import WrdataError, read_wrdata
-from model import aw_model, bench
-from model.aw_model import ModeParams, ParamsError
-from model import fit as fit_module
-from model.fit import FitError, fit_network, fit_ota_gain, fit_ota_noise
+from model import aw_model, bench, extract
+from model.aw_model import ModeParams, Network, Ota, ParamsError, Segments, Step
+from model.extract import ExtractError
 
 BOLTZMANN = 1.380649e-23
-
-# The filter of model_cases.sp, with an OTA noise of our own.
-CASE = ModeParams(
-    source_ohm=500.0, r1_ohm=1e3, r2_ohm=6e3, c_farad=5.30516e-12,
-    a0=1e3, gbw_hz=100e6, p2_hz=200e6, ota_out_ohm=200.0, load_ohm=8e3, load_farad=2.3e-12,
-    ota_white_v2_hz=5e-17, ota_flicker_corner_hz=300e3, ota_output_v2_hz=1.5e-16, temp_c=27.0,
-)
-IDEAL = replace(CASE, a0=1e12, gbw_hz=1e20, p2_hz=1e20, ota_out_ohm=0.0)
-NETWORK = (6e3, 5.30516e-12, 8e3, 2.3e-12)  # R2, C, load R and C of the case
-RC_CORNER = 1 / (2 * math.pi * 6e3 * 5.30516e-12)
+FOUR_KT = 4 * BOLTZMANN * 300.15
+AXIS = tuple(np.geomspace(100.0, 1e10, 9))
 KNOWN_ANSWER_TOLERANCE = 1e-4
+
+# SIMPLE CASE
+# Ideal OTA, no stopband capacitor and no parasitics: per side Rs 500, Ra 3k,
+# Rb 1.5k, R1 500 + 500, R2 6k, C2 5.30516p (RC corner 5 MHz).
+OTA_NOISE = 5e-17
+
+
+def flat_ota(gain=1e9, noise=OTA_NOISE):
+    return Ota(frequency_hz=AXIS, gain=tuple((gain, 0.0) for _ in AXIS), out_ohm=tuple((0.0, 0.0) for _ in AXIS),
+               in_siemens=tuple((0.0, 0.0) for _ in AXIS), reverse_siemens=tuple((0.0, 0.0) for _ in AXIS),
+               noise_v2_hz=tuple(noise for _ in AXIS))
+
+
+SIMPLE_NETWORK = Network(
+    source_ohm=500.0, r1a_ohm=500.0, r1b_ohm=500.0, midpoint_farad=0.0, stop_farad=0.0, stop_switch_ohm=0.0,
+    ground_farad=0.0, ground_siemens=0.0, r2_ohm=6e3, c2_farad=5.30516e-12, bank_farad=0.0, bank_switch_ohm=0.0,
+    output_farad=0.0, load_ohm=10e3, load_farad=0.0,
+)
+SIMPLE_SEGMENTS = {
+    "12db": Segments(3e3, 1.5e3, None, 2.0, 0.0, 0.0, 0.0),
+    "6db": Segments(3e3, 1.5e3, 4.0, None, 0.0, 0.0, 0.0),
+    "0db": Segments(3e3, 1.5e3, None, None, 0.0, 0.0, 0.0),
+}
+# Ra and Rb with their switches, per step
+SEGMENT_OHM = {"12db": 4.5e3 * 2 / 4502, "6db": 3e3 * 4 / 3004 + 1.5e3, "0db": 4.5e3}
+SIMPLE = ModeParams(temp_c=27.0, steps={
+    step: Step(network=SIMPLE_NETWORK, segments=SIMPLE_SEGMENTS[step], ota=flat_ota()) for step in aw_model.STEPS})
+RC_CORNER = 1 / (2 * math.pi * 6e3 * 5.30516e-12)
 
 
 def write_lines(folder, name, lines):
@@ -41,115 +60,91 @@ def corner_3db(f_rc):
     return f_rc * math.sqrt(10 ** 0.3 * (1 + (20e3 / f_rc) ** 2) - 1)
 
 
-# REFERENCE BY NODAL ANALYSIS
-# One side: the source and R1's noise in series with Z1 into the virtual
-# ground, R2's noise current into it, the OTA's noise in series with its
-# input, vo = -A (vg + vn) behind the output resistance, into Z2 and the
-# load. Each source's output is solved for on its own.
-
-def reference_density(freq, p):
-    s = 2j * np.pi * np.asarray(freq, dtype=float)
-    gains = p.a0 / ((1 + s * p.a0 / (2 * np.pi * p.gbw_hz)) * (1 + s / (2 * np.pi * p.p2_hz)))
-    z1 = p.source_ohm + p.r1_ohm
-    four_kt = 4 * BOLTZMANN * (p.temp_c + 273.15)
-    density = []
-    ro = p.ota_out_ohm
-    for f, a, y2, y_load in zip(freq, gains, 1 / p.r2_ohm + s * p.c_farad, 1 / p.load_ohm + s * p.load_farad):
-        # unknowns vg and vo, rows KCL at the virtual ground and at the output (times Ro)
-        matrix = np.array([[-(1 / z1 + y2), y2], [-a + ro * y2, -1 - ro * (y2 + y_load)]])
-
-        def output(source=0, current=0, series=0):
-            return np.linalg.solve(matrix, [-source / z1 - current, a * series + ro * current])[1]
-
-        signal = output(source=1)
-        resistors = 2 * four_kt * (p.r1_ohm * abs(output(source=1) / signal) ** 2
-                                   + abs(output(current=1) / signal) ** 2 / p.r2_ohm)
-        ota = p.ota_white_v2_hz * (1 + p.ota_flicker_corner_hz / f) + p.ota_output_v2_hz / abs(a) ** 2
-        density.append(math.sqrt(resistors + ota * abs(output(series=1) / signal) ** 2))
-    return np.array(density)
+def feedback(freq, network=SIMPLE_NETWORK):
+    return 1 / (1 / network.r2_ohm + 2j * np.pi * np.asarray(freq) * network.c2_farad)
 
 
-def known_answer_error(p):
-    """Worst relative error of the model against the ngspice filter case and the nodal reference."""
-    data = read_wrdata(CASES / "model_gain.txt", ["outd"])
-    freq, outd = data["frequency"], data["outd"]
-    gain_error = np.max(np.abs(-aw_model.closed_loop_gain(freq, p) / outd - 1))
-    noise_freq = np.logspace(3, 8, 26)
-    reference = reference_density(noise_freq, CASE)
-    noise_error = np.max(np.abs(aw_model.input_noise_density(noise_freq, p) / reference - 1))
-    return max(gain_error, noise_error)
+# CASE FROM NGSPICE
+# model_cases.sp and model_block_case.sp, read and extracted as model/bench.py does.
+
+def case_params(mode="wide"):
+    def network_run(run, kind):
+        return bench.read_network(CASES / f"model_network_{run}_{kind}.txt")
+
+    wide = network_run("wide_12db", "source"), network_run("wide_12db", "output")
+    narrow = (network_run("narrow_12db", "source"), network_run("narrow_12db", "output")) if mode == "narrow" else None
+    network = extract.network(*wide, 500.0, 10e3, 2e-12, narrow=narrow)
+    segments = extract.segments("12db", wide[0], network_run("wide_0db", "source"), 500.0)
+    freq, _, output_noise = bench.read_noise(CASES / "model_ota_noise.txt")
+    ota = extract.ota(bench.read_ota(CASES / "model_ota_drive.txt", driven=True),
+                      bench.read_ota(CASES / "model_ota_inject.txt", driven=False), freq, output_noise)
+    return ModeParams(temp_c=27.0, steps={step: Step(network=network, segments=segments, ota=ota)
+                                          for step in aw_model.STEPS})
+
+
+CASE = case_params()
+
+
+def case_error(params):
+    """Worst relative error of the model's gain and noise against the closed-loop ngspice case."""
+    freq, gain = bench.read_response(CASES / "model_response.txt")
+    noise_freq, inoise, _ = bench.read_noise(CASES / "model_noise.txt")
+    return max(float(np.max(np.abs(aw_model.closed_loop_gain(freq, params) / gain - 1))),
+               float(np.max(np.abs(aw_model.input_noise_density(noise_freq, params) / inoise - 1))))
 
 
 # CLOSED LOOP
 
-def test_ideal_ota_gives_the_resistor_ratio():
-    freq = np.array([20e3, 1e6, 5e6, 50e6])
-    z2 = 1 / (1 / 6e3 + 2j * np.pi * freq * 5.30516e-12)
-    np.testing.assert_allclose(aw_model.closed_loop_gain(freq, IDEAL), -z2 / 1.5e3, rtol=1e-9)
-    assert abs(aw_model.closed_loop_gain(1.0, IDEAL)) == pytest.approx(4.0, rel=1e-9)
+@pytest.mark.parametrize("step", aw_model.STEPS)
+def test_ideal_ota_gives_the_resistor_ratio(step):
+    freq = np.array([1e3, 20e3, 1e6, 5e6, 50e6])
+    r1t = 500 + SEGMENT_OHM[step] + 1e3
+    np.testing.assert_allclose(aw_model.closed_loop_gain(freq, SIMPLE, step), feedback(freq) / r1t, rtol=1e-7)
+
+
+def test_gain_steps_are_12_6_and_0_db():
+    gains = [20 * math.log10(abs(complex(aw_model.closed_loop_gain(1e3, SIMPLE, step)))) for step in aw_model.STEPS]
+    assert gains == pytest.approx([12.03, 6.01, 0.0], abs=0.01)
 
 
 def test_ideal_ota_gives_the_rc_corner():
-    assert aw_model.corner_hz(IDEAL) == pytest.approx(corner_3db(RC_CORNER), rel=1e-7)
-    assert aw_model.corner_hz(IDEAL) == pytest.approx(RC_CORNER, rel=3e-3)
+    assert aw_model.corner_hz(SIMPLE) == pytest.approx(corner_3db(RC_CORNER), rel=1e-7)
 
 
-def test_finite_ota_against_ngspice():
-    assert known_answer_error(CASE) < KNOWN_ANSWER_TOLERANCE
-    freq, gain = bench.read_ota_gain(CASES / "model_gain.txt")
-    np.testing.assert_allclose(aw_model.loaded_gain(freq, CASE), gain, rtol=1e-4)
+def test_stopband_capacitor_as_a_t_network():
+    # 6 pF from the midpoint: the current into the virtual ground is
+    # e / (Ro + R1b + s Cm Ro R1b), with Ro = Rs + segments + R1a.
+    network = replace(SIMPLE_NETWORK, midpoint_farad=6e-12)
+    params = replace(SIMPLE, steps={step: replace(SIMPLE.steps[step], network=network) for step in aw_model.STEPS})
+    freq = np.array([1e3, 1e6, 10e6, 100e6])
+    outer = 500 + SEGMENT_OHM["12db"] + 500
+    z1 = outer + 500 + 2j * np.pi * freq * 6e-12 * outer * 500
+    np.testing.assert_allclose(aw_model.closed_loop_gain(freq, params), feedback(freq) / z1, rtol=1e-7)
 
 
-def test_finite_gbw_lowers_the_corner_as_in_ngspice():
-    data = read_wrdata(CASES / "model_gain.txt", ["outd"])
-    transistor = aw_model.spectrum_corner_hz(data["frequency"], np.abs(data["outd"]))
-    # 20 points a decade, read between samples
-    assert aw_model.corner_hz(CASE) == pytest.approx(transistor, rel=3e-3)
-    assert aw_model.corner_hz(CASE) < 0.95 * aw_model.corner_hz(IDEAL)
+def test_noise_gain_of_the_ideal_ota():
+    freq = np.array([1e3, 1e6, 10e6])
+    r1t = 1.5e3 + SEGMENT_OHM["12db"]
+    np.testing.assert_allclose(aw_model.noise_gain(freq, SIMPLE), 1 + r1t / feedback(freq), rtol=1e-7)
 
 
-def test_dc_gain_with_finite_a0():
-    loaded = (1e3 - 200 / 6e3) / (1 + 200 * (1 / 6e3 + 1 / 8e3))
-    expected = 4 / (1 + 5 / loaded)
-    assert abs(aw_model.closed_loop_gain(1.0, CASE)) == pytest.approx(expected, rel=1e-6)
-
-
-def test_corner_missing_below_the_limit():
-    with pytest.raises(ValueError, match="within 3 dB"):
-        aw_model.corner_hz(IDEAL, f_max=1e6)
-
-
-# NOISE
-
-@pytest.mark.parametrize("ota", [{}, {"a0": 50.0}, {"gbw_hz": 5e6, "p2_hz": 20e6}, {"ota_out_ohm": 2e3}])
-def test_noise_against_nodal_analysis(ota):
-    params = replace(CASE, **ota)
-    freq = np.logspace(3, 8, 26)
-    np.testing.assert_allclose(aw_model.input_noise_density(freq, params),
-                               reference_density(freq, params), rtol=1e-9)
-
-
-def test_noise_without_output_resistance_does_not_depend_on_the_ota_gain():
-    stiff = replace(CASE, ota_out_ohm=0.0, ota_output_v2_hz=0.0)
-    freq = np.logspace(3, 8, 26)
-    for ota in ({"a0": 50.0}, {"gbw_hz": 5e6, "p2_hz": 20e6}):
-        np.testing.assert_allclose(aw_model.input_noise_density(freq, replace(stiff, **ota)),
-                                   aw_model.input_noise_density(freq, stiff), rtol=1e-12)
-
-
-def test_noise_of_the_resistors_alone():
-    quiet = replace(CASE, ota_white_v2_hz=0.0, ota_flicker_corner_hz=0.0, ota_output_v2_hz=0.0)
-    four_kt = 4 * BOLTZMANN * 300.15
-    expected = math.sqrt(2 * four_kt * (1e3 + 1.5e3 ** 2 / 6e3))
-    assert aw_model.input_noise_density(1e3, quiet) == pytest.approx(expected, rel=1e-12)
+@pytest.mark.parametrize("step", aw_model.STEPS)
+def test_noise_of_the_simple_case(step):
+    # Segments and R1 in series with the source, R2 through R1t / R2, the OTA
+    # through 1 + R1t / Z2, both sides.
+    freq = np.array([1e3, 1e6, 10e6])
+    segments, r1t = SEGMENT_OHM[step], 1.5e3 + SEGMENT_OHM[step]
+    resistors = 2 * FOUR_KT * (segments + 1e3 + r1t ** 2 / 6e3)
+    expected = np.sqrt(resistors + OTA_NOISE * np.abs(1 + r1t / feedback(freq)) ** 2)
+    np.testing.assert_allclose(aw_model.input_noise_density(freq, SIMPLE, step), expected, rtol=1e-7)
 
 
 def test_white_model_integrates_to_a_known_rms():
-    white = replace(CASE, c_farad=1e-30, ota_flicker_corner_hz=0.0, ota_out_ohm=0.0, ota_output_v2_hz=0.0)
-    four_kt = 4 * BOLTZMANN * 300.15
-    psd = 2 * four_kt * (1e3 + 1.5e3 ** 2 / 6e3) + 5e-17 * (1 + 1.5e3 / 6e3) ** 2
-    expected = math.sqrt(psd * (5e6 - 10e3))
-    assert aw_model.integrated_noise(white, 10e3, 5e6) == pytest.approx(expected, rel=1e-9)
+    network = replace(SIMPLE_NETWORK, c2_farad=1e-30)
+    white = replace(SIMPLE, steps={"12db": replace(SIMPLE.steps["12db"], network=network)})
+    r1t = 1.5e3 + SEGMENT_OHM["12db"]
+    psd = 2 * FOUR_KT * (SEGMENT_OHM["12db"] + 1e3 + r1t ** 2 / 6e3) + OTA_NOISE * (1 + r1t / 6e3) ** 2
+    assert aw_model.integrated_noise(white, 10e3, 5e6) == pytest.approx(math.sqrt(psd * (5e6 - 10e3)), rel=1e-9)
 
 
 def test_model_integral_agrees_with_its_sampled_spectrum():
@@ -160,15 +155,132 @@ def test_model_integral_agrees_with_its_sampled_spectrum():
 
 def test_integration_band_must_not_be_empty():
     with pytest.raises(ValueError, match="empty"):
-        aw_model.integrated_noise(CASE, 5e6, 10e3)
+        aw_model.integrated_noise(SIMPLE, 5e6, 10e3)
 
 
-# FACTOR OF TWO
+def test_corner_missing_below_the_limit():
+    with pytest.raises(ValueError, match="within 3 dB"):
+        aw_model.corner_hz(SIMPLE, f_max=1e6)
 
-@pytest.mark.parametrize("name", [field.name for field in fields(ModeParams)])
-def test_factor_of_two_in_each_parameter_is_caught(name):
-    doubled = replace(CASE, **{name: 2 * getattr(CASE, name)})
-    assert known_answer_error(doubled) > 10 * KNOWN_ANSWER_TOLERANCE
+
+def test_frequency_outside_the_ota_data_is_refused():
+    with pytest.raises(ValueError, match="outside the OTA's data"):
+        aw_model.closed_loop_gain(20e9, SIMPLE)
+
+
+def test_unknown_step_is_refused():
+    with pytest.raises(ValueError, match="no gain step"):
+        aw_model.closed_loop_gain(1e3, SIMPLE, "3db")
+
+
+def test_unity_gain_of_a_one_pole_ota():
+    freq = np.geomspace(1e3, 1e9, 121)
+    gain = 1e3 / (1 + 1j * freq / 1e5)
+    ota = replace(flat_ota(), frequency_hz=tuple(freq), gain=tuple((g.real, g.imag) for g in gain),
+                  out_ohm=((0.0, 0.0),) * 121, in_siemens=((0.0, 0.0),) * 121,
+                  reverse_siemens=((0.0, 0.0),) * 121, noise_v2_hz=(1.0,) * 121)
+    assert aw_model.unity_gain_hz(ota) == pytest.approx(1e8, rel=2e-3)
+
+
+# EXTRACTED CASE
+
+def test_case_extraction_recovers_the_network():
+    wide, narrow = CASE.steps["12db"].network, case_params("narrow").steps["12db"].network
+    assert (wide.r1a_ohm, wide.r1b_ohm, wide.r2_ohm) == pytest.approx((500, 500, 6e3), rel=1e-6)
+    # Capacitors across the midpoints count twice per side, and two 9 pF
+    # branches of 50 ohm make 36 pF through 12.5 ohm.
+    assert wide.midpoint_farad == pytest.approx(6e-12, rel=1e-6)
+    assert (wide.c2_farad, wide.ground_farad, wide.output_farad) == pytest.approx((4.69e-12, 0.1e-12, 0.2e-12), rel=1e-5)
+    assert wide.ground_siemens == pytest.approx(1 / 2e6, rel=1e-4)
+    assert (narrow.stop_farad, narrow.stop_switch_ohm) == pytest.approx((36e-12, 12.5), rel=1e-5)
+    assert (narrow.bank_farad, narrow.bank_switch_ohm) == pytest.approx((45e-12, 30), rel=1e-6)
+    assert wide.stop_farad == wide.bank_farad == 0
+
+
+def test_case_extraction_recovers_the_segments():
+    segments = CASE.steps["12db"].segments
+    assert (segments.segment_a_ohm, segments.segment_b_ohm, segments.switch_b_ohm) == pytest.approx(
+        (3e3, 1.5e3, 2.0), rel=1e-5)
+    assert segments.switch_a_ohm is None
+    # The 2 ohm switch joins the input and tap b, which share their 0.35 pF.
+    assert (segments.input_farad, segments.tap_a_farad, segments.tap_b_farad) == pytest.approx(
+        (0.175e-12, 0.1e-12, 0.175e-12), rel=1e-4)
+
+
+def test_case_extraction_recovers_the_ota():
+    ota = CASE.steps["12db"].ota
+    freq = np.array(ota.frequency_hz)
+    gain, out_ohm, in_siemens, reverse, noise = aw_model.ota_at(freq, ota)
+    # The 5 fF from each output to its held input shunts the 200 ohm and
+    # feeds the input forward to the Thevenin voltage.
+    feedthrough = 2j * np.pi * freq * 5e-15 * 200
+    np.testing.assert_allclose(gain, (1e3 / (1 + 1j * freq / 1e5) + feedthrough) / (1 + feedthrough), rtol=1e-5)
+    np.testing.assert_allclose(out_ohm, 200 / (1 + feedthrough), rtol=1e-5)
+    np.testing.assert_allclose(in_siemens, 2j * np.pi * freq * 2.005e-12, rtol=1e-5)
+    np.testing.assert_allclose(reverse, -2j * np.pi * freq * 5e-15, rtol=1e-5)
+    assert math.sqrt(noise[0]) == pytest.approx(math.sqrt(4 * BOLTZMANN * 300.15 * 1e9) / 1e3, rel=1e-4)
+
+
+def test_case_against_ngspice():
+    freq, gain = bench.read_response(CASES / "model_response.txt")
+    np.testing.assert_allclose(aw_model.closed_loop_gain(freq, CASE), gain, rtol=KNOWN_ANSWER_TOLERANCE)
+    # The block bench's network makes noise of its own, which En takes in
+    # as well, about 0.4% of the density at 100 MHz.
+    noise_freq, inoise, _ = bench.read_noise(CASES / "model_noise.txt")
+    band = noise_freq <= 100e6
+    np.testing.assert_allclose(aw_model.input_noise_density(noise_freq[band], CASE), inoise[band], rtol=5e-3)
+
+
+@pytest.mark.parametrize("name", ["r1a_ohm", "r1b_ohm", "midpoint_farad", "r2_ohm", "c2_farad", "output_farad",
+                                  "load_ohm", "load_farad", "ground_farad"])
+def test_factor_of_two_in_a_network_element_is_caught(name):
+    step = CASE.steps["12db"]
+    network = replace(step.network, **{name: 2 * getattr(step.network, name)})
+    assert case_error(replace(CASE, steps={"12db": replace(step, network=network)})) > 1e-3
+
+
+@pytest.mark.parametrize("name", ["segment_a_ohm", "segment_b_ohm", "switch_b_ohm", "tap_b_farad"])
+def test_factor_of_two_in_a_segment_is_caught(name):
+    step = CASE.steps["12db"]
+    segments = replace(step.segments, **{name: 2 * getattr(step.segments, name)})
+    assert case_error(replace(CASE, steps={"12db": replace(step, segments=segments)})) > 1e-3
+
+
+def test_response_error_of_the_case():
+    freq, gain = bench.read_response(CASES / "model_response.txt")
+    assert bench.response_error_db(CASE, "12db", freq, gain, (1e3, 100e6)) < 1e-3
+    assert bench.response_error_db(replace(CASE, steps={"12db": replace(
+        CASE.steps["12db"], network=replace(CASE.steps["12db"].network, midpoint_farad=0.0))}),
+        "12db", freq, gain, (1e3, 100e6)) > 3
+
+
+def test_response_band_outside_the_sweep_is_refused():
+    freq, gain = bench.read_response(CASES / "model_response.txt")
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.response_error_db(CASE, "12db", freq, gain, (100.0, 100e6))
+
+
+def test_network_misfit_of_the_case_is_small():
+    run = bench.read_network(CASES / "model_network_wide_12db_source.txt")
+    step = CASE.steps["12db"]
+    assert extract.network_misfit(step.network, step.segments, run, 27.0, 1e9) < 1e-4
+    wrong = replace(step.network, c2_farad=2 * step.network.c2_farad)
+    assert extract.network_misfit(wrong, step.segments, run, 27.0, 1e9) > extract.NETWORK_MISFIT
+
+
+def test_ota_runs_on_other_axes_are_refused():
+    drive = bench.read_ota(CASES / "model_ota_drive.txt", driven=True)
+    inject = bench.read_ota(CASES / "model_ota_inject.txt", driven=False)
+    freq, _, output_noise = bench.read_noise(CASES / "model_ota_noise.txt")
+    with pytest.raises(ExtractError, match="frequency axis"):
+        extract.ota(drive, inject, freq * 1.01, output_noise)
+    with pytest.raises(ExtractError, match="under"):
+        extract.ota(replace(drive, vo=drive.vo / 1e3), inject, freq, output_noise)
+
+
+def test_negative_branch_is_refused():
+    with pytest.raises(ExtractError, match="branch"):
+        extract._branch(-1e-3 + 1e-3j, 2 * math.pi * 1e7, "bank")
 
 
 # SAMPLED SPECTRA
@@ -186,15 +298,7 @@ def test_flicker_density_integrates_to_a_known_rms():
     assert aw_model.spectrum_rms(freq, density, 1e4, 1e6) == pytest.approx(expected, rel=1e-9)
 
 
-def test_noise_case_from_ngspice():
-    freq, inoise, onoise = bench.read_noise(CASES / "model_noise.txt")
-    thermal = math.sqrt(4 * BOLTZMANN * 300.15 * 1e3)
-    np.testing.assert_allclose(inoise, thermal, rtol=1e-5)
-    assert aw_model.spectrum_corner_hz(freq, onoise / inoise) == pytest.approx(corner_3db(1e6), rel=2e-4)
-    assert aw_model.spectrum_rms(freq, inoise, 10e3, 1e6) == pytest.approx(thermal * math.sqrt(990e3), rel=1e-5)
-
-
-@pytest.mark.parametrize("low, high", [(500.0, 1e6), (10e3, 200e6)])
+@pytest.mark.parametrize("low, high", [(500.0, 1e6), (10e3, 2e9)])
 def test_band_outside_the_data_is_refused(low, high):
     freq, inoise, _ = bench.read_noise(CASES / "model_noise.txt")
     with pytest.raises(ValueError, match="not inside"):
@@ -207,149 +311,32 @@ def test_gain_that_never_falls_is_refused():
         aw_model.spectrum_corner_hz(freq, np.full_like(freq, 4.0))
 
 
-# FITS
-
-def test_network_fit_recovers_the_case():
-    freq, y1, y2 = bench.read_admittances(CASES / "model_rcnet.txt")
-    r1, r2, c = fit_network(freq, y1, y2, 10e6)
-    assert (r1, r2, c) == pytest.approx((1e3, 6e3, 5.30516e-12), rel=1e-6)
-
-
-def test_network_fit_refuses_a_series_resistance():
-    freq = np.logspace(4, 7, 31)
-    bank = 1 / (2e3 + 1 / (2j * np.pi * freq * 50e-12))
-    with pytest.raises(FitError, match="misfit"):
-        fit_network(freq, np.full_like(freq, 1e-3), 1 / 6e3 + bank, 10e6)
-
-
-def test_network_fit_keeps_r1_of_a_split_input_resistor():
-    # 500 + 500 ohm with 42 pF from the midpoint to ground: L = C R1a R1b,
-    # pole at 15 MHz
-    freq = np.logspace(4, 6, 21)
-    y1 = 1 / (1e3 + 2j * np.pi * freq * 42e-12 * 500 * 500)
-    y2 = 1 / 6e3 + 2j * np.pi * freq * 50e-12
-    r1, r2, c = fit_network(freq, y1, y2, 1e6)
-    assert (r1, r2, c) == pytest.approx((1e3, 6e3, 50e-12), rel=1e-9)
-
-
-def test_network_fit_refuses_a_pole_of_y1_near_the_band():
-    # pole at 1e3 / (2 pi 420 pF * 250 ohm) = 1.5 MHz, top of the band 10 MHz
-    freq = np.logspace(4, 7, 31)
-    y1 = 1 / (1e3 + 2j * np.pi * freq * 420e-12 * 500 * 500)
-    with pytest.raises(FitError, match="too close"):
-        fit_network(freq, y1, 1 / 6e3 + 2j * np.pi * freq * 5e-12, 10e6)
-
-
-def test_network_fit_refuses_a_capacitor_across_r1():
-    freq = np.logspace(4, 7, 31)
-    y1 = 1e-3 + 2j * np.pi * freq * 2e-12
-    with pytest.raises(FitError, match="leads"):
-        fit_network(freq, y1, 1 / 6e3 + 2j * np.pi * freq * 5e-12, 10e6)
-
-
-@pytest.mark.parametrize("wide, narrow", [(1.0e-12, 50.4e-12), (4.69e-12, 210e-12)])
-def test_network_out_of_bounds_is_refused(wide, narrow):
-    with pytest.raises(FitError, match="c_farad"):
-        bench.check_network({"wide": (1e3, 6e3, wide), "narrow": (1e3, 6e3, narrow)})
-
-
-@pytest.mark.parametrize("wide, narrow", [(4.69e-12, 50.4e-12), (50.4e-12, 4.69e-12)])
-def test_network_of_either_mode_is_described(wide, narrow):
-    bench.check_network({"wide": (1e3, 6e3, wide), "narrow": (1e3, 6e3, narrow)})
-
-
-def test_ota_gain_fit_recovers_the_case():
-    freq, gain = bench.read_ota_gain(CASES / "model_gain.txt")
-    a0, gbw, p2, out_ohm = fit_ota_gain(freq, gain, RC_CORNER, *NETWORK)
-    assert a0 == pytest.approx(1e3, rel=1e-4)
-    assert gbw == pytest.approx(100e6, rel=1e-4)
-    assert p2 == pytest.approx(200e6, rel=1e-3)
-    assert out_ohm == pytest.approx(200, rel=1e-3)
-
-
-def test_ota_gain_fit_needs_a_dc_plateau():
-    freq = np.logspace(5, 8, 61)
-    gain = aw_model.two_pole_gain(freq, 1e3, 100e6, 200e6)
-    with pytest.raises(FitError, match="no DC plateau"):
-        fit_ota_gain(freq, gain, RC_CORNER, *NETWORK)
-
-
-def test_ota_gain_fit_refuses_a_doublet_at_the_corner():
-    freq = np.logspace(3, 8, 101)
-    gain = aw_model.two_pole_gain(freq, 1e3, 100e6, 200e6) * (1 + 1j * freq / 2e6) / (1 + 1j * freq / 6e6)
-    with pytest.raises(FitError, match="misfit"):
-        fit_ota_gain(freq, gain, RC_CORNER, *NETWORK)
-
-
-def test_ota_gain_fit_refuses_a_second_pole_below_the_corner():
-    freq = np.logspace(3, 8, 101)
-    gain = aw_model.two_pole_gain(freq, 1e3, 100e6, 3e6)
-    with pytest.raises(FitError, match="outside"):
-        fit_ota_gain(freq, gain, RC_CORNER, *NETWORK)
-
-
-def test_ota_gain_fit_refuses_a_low_a0():
-    freq = np.logspace(3, 8, 101)
-    with pytest.raises(FitError, match="a0"):
-        fit_ota_gain(freq, aw_model.two_pole_gain(freq, 50, 100e6, 200e6), RC_CORNER, *NETWORK)
-
-
-OTA_GAIN = np.abs(aw_model.two_pole_gain(np.logspace(3, 8, 151), 1e3, 100e6, 200e6))
-
-
-def test_ota_noise_fit_recovers_known_terms():
-    freq = np.logspace(3, 8, 151)
-    density = np.sqrt(5e-17 * (1 + 300e3 / freq) + 1.5e-16 / OTA_GAIN ** 2)
-    white, corner, output = fit_ota_noise(freq, density, OTA_GAIN)
-    assert white == pytest.approx(5e-17, rel=1e-9)
-    assert corner == pytest.approx(300e3, rel=1e-9)
-    assert output == pytest.approx(1.5e-16, rel=1e-9)
-
-
-def test_ota_noise_fit_refuses_a_steeper_rise():
-    freq = np.logspace(3, 8, 151)
-    density = np.sqrt(5e-17 * (1 + 300e3 / freq + (freq / 1e6) ** 4))
-    with pytest.raises(FitError, match="misfit"):
-        fit_ota_noise(freq, density, OTA_GAIN)
-
-
-def test_ota_noise_fit_refuses_a_short_sweep():
-    freq = np.logspace(3, 3.2, 4)
-    with pytest.raises(FitError, match="fewer than"):
-        fit_ota_noise(freq, np.full_like(freq, 7e-9), np.full_like(freq, 1e3))
-
-
-def test_ota_noise_fit_refuses_a_gain_of_another_length():
-    freq = np.logspace(3, 8, 151)
-    with pytest.raises(FitError, match="one value per frequency"):
-        fit_ota_noise(freq, np.full_like(freq, 7e-9), OTA_GAIN[:-1])
-
-
 # READERS
 
-@pytest.mark.parametrize("reader", [bench.read_admittances, bench.read_ota_gain, bench.read_noise])
-def test_readers_refuse_a_missing_file(tmp_path, reader):
+READERS = [
+    (bench.read_network, "model_network_wide_12db_source.txt", "i(voutn)"),
+    (lambda path: bench.read_ota(path, driven=True), "model_ota_drive.txt", "i(voutp)"),
+    (lambda path: bench.read_ota(path, driven=False), "model_ota_inject.txt", "i(vinjn)"),
+    (bench.read_noise, "model_ota_noise.txt", "onoise_spectrum"),
+    (bench.read_response, "model_response.txt", "gain"),
+]
+
+
+@pytest.mark.parametrize("reader, name, vector", READERS)
+def test_readers_refuse_a_missing_file(tmp_path, reader, name, vector):
     with pytest.raises(WrdataError, match="cannot read"):
-        reader(tmp_path / "absent.txt")
+        reader(tmp_path / name)
 
 
-@pytest.mark.parametrize("reader, name", [
-    (bench.read_admittances, "model_rcnet.txt"),
-    (bench.read_ota_gain, "model_gain.txt"),
-    (bench.read_noise, "model_noise.txt"),
-])
-def test_readers_refuse_a_truncated_line(tmp_path, reader, name):
+@pytest.mark.parametrize("reader, name, vector", READERS)
+def test_readers_refuse_a_truncated_line(tmp_path, reader, name, vector):
     lines = (CASES / name).read_text().splitlines()
     lines[5] = lines[5].rsplit(maxsplit=1)[0]
     with pytest.raises(WrdataError, match="values for"):
         reader(write_lines(tmp_path, name, lines))
 
 
-@pytest.mark.parametrize("reader, name, vector", [
-    (bench.read_admittances, "model_rcnet.txt", "i(voutn)"),
-    (bench.read_ota_gain, "model_gain.txt", "vgd"),
-    (bench.read_noise, "model_noise.txt", "onoise_spectrum"),
-])
+@pytest.mark.parametrize("reader, name, vector", READERS)
 def test_readers_refuse_a_missing_vector(tmp_path, reader, name, vector):
     lines = (CASES / name).read_text().splitlines()
     lines[0] = lines[0].replace(vector, "v(other)")
@@ -357,29 +344,34 @@ def test_readers_refuse_a_missing_vector(tmp_path, reader, name, vector):
         reader(write_lines(tmp_path, name, lines))
 
 
-@pytest.mark.parametrize("reader, name", [
-    (bench.read_admittances, "model_rcnet.txt"),
-    (bench.read_ota_gain, "model_gain.txt"),
-    (bench.read_noise, "model_noise.txt"),
-])
-def test_readers_refuse_a_short_sweep(tmp_path, reader, name):
+@pytest.mark.parametrize("reader, name, vector", READERS)
+def test_readers_refuse_a_short_sweep(tmp_path, reader, name, vector):
     lines = (CASES / name).read_text().splitlines()
     kept = [line for line in lines[1:] if float(line.split()[0]) <= 5e6]
     with pytest.raises(bench.BenchError, match="does not cover"):
         reader(write_lines(tmp_path, name, lines[:1] + kept))
 
 
-def test_admittances_of_unequal_sides_are_refused(tmp_path):
-    lines = (CASES / "model_rcnet.txt").read_text().splitlines()
-    header = lines[0].split()
-    column = header.index("i(voutn)")
+@pytest.mark.parametrize("reader, name, vector", READERS)
+def test_readers_refuse_nan(tmp_path, reader, name, vector):
+    lines = (CASES / name).read_text().splitlines()
+    words = lines[10].split()
+    words[-1] = "nan"
+    lines[10] = " ".join(words)
+    with pytest.raises((bench.BenchError, WrdataError)):
+        reader(write_lines(tmp_path, name, lines))
+
+
+def test_unequal_sides_are_refused(tmp_path):
+    lines = (CASES / "model_ota_drive.txt").read_text().splitlines()
+    column = lines[0].split().index("v(outn)")
     changed = [lines[0]]
     for line in lines[1:]:
         words = line.split()
         words[column] = f"{float(words[column]) * 1.05:.8e}"
         changed.append(" ".join(words))
-    with pytest.raises(bench.BenchError, match="y2 of the two sides differ"):
-        bench.read_admittances(write_lines(tmp_path, "rcnet.txt", changed))
+    with pytest.raises(bench.BenchError, match="output voltage of the two sides differ"):
+        bench.read_ota(write_lines(tmp_path, "drive.txt", changed), driven=True)
 
 
 def test_negative_noise_is_refused(tmp_path):
@@ -391,60 +383,83 @@ def test_negative_noise_is_refused(tmp_path):
         bench.read_noise(write_lines(tmp_path, "noise.txt", lines))
 
 
-def test_noise_file_is_not_an_ota_gain(tmp_path):
+def test_noise_file_is_not_a_network_run():
     with pytest.raises(WrdataError, match="no vector"):
-        bench.read_ota_gain(CASES / "model_noise.txt")
+        bench.read_network(CASES / "model_noise.txt")
+
+
+def test_real_response_is_refused(tmp_path):
+    lines = (CASES / "model_noise.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("inoise_spectrum", "gain")
+    with pytest.raises(bench.BenchError, match="not complex"):
+        bench.read_response(write_lines(tmp_path, "response.txt", lines))
 
 
 # PARAMETER FILES
 
-def test_params_case_loads():
-    params = aw_model.load_params(CASES / "model_params.json")
-    assert set(params) == {"wide", "narrow"}
-    assert params["wide"].c_farad == 4.69e-12
-    assert params["narrow"].c_farad == 50.39e-12
-    assert params["narrow"].gbw_hz == 31.8e6
-    assert params["narrow"].ota_out_ohm == 730.0
+def saved_case(tmp_path):
+    path = tmp_path / "params.json"
+    aw_model.save_params(path, {"wide": CASE, "narrow": case_params("narrow")}, "by tests/test_model.py")
+    return path
 
 
 def test_params_round_trip(tmp_path):
-    params = {"wide": CASE, "narrow": replace(CASE, c_farad=50e-12)}
-    aw_model.save_params(tmp_path / "params.json", params, "by tests/test_model.py")
-    text = (tmp_path / "params.json").read_text()
-    assert text.splitlines()[1].strip().startswith('"generated": "by tests/test_model.py"')
-    assert aw_model.load_params(tmp_path / "params.json") == params
+    path = saved_case(tmp_path)
+    assert path.read_text().splitlines()[1].strip().startswith('"generated": "by tests/test_model.py"')
+    loaded = aw_model.load_params(path)
+    assert loaded["wide"] == CASE
+    assert loaded["narrow"].steps["12db"].network.bank_farad == pytest.approx(45e-12, rel=1e-6)
+    freq = np.geomspace(1e3, 1e8, 11)
+    np.testing.assert_array_equal(aw_model.closed_loop_gain(freq, loaded["wide"]),
+                                  aw_model.closed_loop_gain(freq, CASE))
 
 
 def _drop_mode(document):
     del document["narrow"]
 
 
+def _drop_step(document):
+    del document["wide"]["steps"]["6db"]
+
+
 def _drop_field(document):
-    del document["wide"]["gbw_hz"]
+    del document["wide"]["steps"]["12db"]["network"]["r2_ohm"]
 
 
 def _add_field(document):
-    document["narrow"]["gbw_mhz"] = 26.5
+    document["narrow"]["steps"]["0db"]["segments"]["switch_c_ohm"] = 3.0
 
 
 def _text_value(document):
-    document["wide"]["r1_ohm"] = "1k"
+    document["wide"]["steps"]["12db"]["network"]["r1a_ohm"] = "500"
 
 
 def _bool_value(document):
-    document["wide"]["a0"] = True
+    document["wide"]["steps"]["12db"]["segments"]["segment_a_ohm"] = True
 
 
 def _nan_value(document):
-    document["narrow"]["p2_hz"] = float("nan")
+    document["narrow"]["steps"]["12db"]["ota"]["gain"][3][0] = float("nan")
 
 
 def _negative_value(document):
-    document["wide"]["r2_ohm"] = -6000.0
+    document["wide"]["steps"]["6db"]["network"]["c2_farad"] = -4.69e-12
 
 
-def _zero_capacitance(document):
-    document["narrow"]["c_farad"] = 0.0
+def _zero_resistance(document):
+    document["wide"]["steps"]["6db"]["network"]["r1b_ohm"] = 0.0
+
+
+def _short_column(document):
+    document["wide"]["steps"]["0db"]["ota"]["out_ohm"].pop()
+
+
+def _falling_axis(document):
+    document["wide"]["steps"]["0db"]["ota"]["frequency_hz"].reverse()
+
+
+def _zero_noise(document):
+    document["wide"]["steps"]["0db"]["ota"]["noise_v2_hz"][0] = 0.0
 
 
 def _below_absolute_zero(document):
@@ -452,13 +467,13 @@ def _below_absolute_zero(document):
 
 
 @pytest.mark.parametrize("change", [
-    _drop_mode, _drop_field, _add_field, _text_value, _bool_value, _nan_value,
-    _negative_value, _zero_capacitance, _below_absolute_zero,
+    _drop_mode, _drop_step, _drop_field, _add_field, _text_value, _bool_value, _nan_value, _negative_value,
+    _zero_resistance, _short_column, _falling_axis, _zero_noise, _below_absolute_zero,
 ])
 def test_garbled_params_are_refused(tmp_path, change):
-    document = json.loads((CASES / "model_params.json").read_text())
+    document = json.loads(saved_case(tmp_path).read_text())
     change(document)
-    path = tmp_path / "params.json"
+    path = tmp_path / "garbled.json"
     path.write_text(json.dumps(document))
     with pytest.raises(ParamsError):
         aw_model.load_params(path)
@@ -477,29 +492,30 @@ def test_missing_params_file_is_refused(tmp_path):
         aw_model.load_params(tmp_path / "absent.json")
 
 
-def test_zero_flicker_corner_is_allowed(tmp_path):
-    document = json.loads((CASES / "model_params.json").read_text())
-    document["wide"]["ota_flicker_corner_hz"] = 0
-    path = tmp_path / "params.json"
-    path.write_text(json.dumps(document))
-    assert aw_model.load_params(path)["wide"].ota_flicker_corner_hz == 0.0
-
-
 # BENCH
 
 def test_deck_with_a_missing_value_is_refused(tmp_path):
-    with pytest.raises(bench.BenchError, match="@R1@"):
-        bench.write_deck(tmp_path, "ota_noise.sp", "deck.sp", header="h", netlist="n", mode="0",
-                         file="out.txt", r2="6k", c="4.69p")
+    with pytest.raises(bench.BenchError, match="@BETA@"):
+        bench.write_deck(tmp_path, "ota_block.sp", "deck.sp", header="h", netlist="n", mode="0",
+                         gain1="0", gain0="0", run="ota")
 
 
 def test_every_template_placeholder_is_filled(tmp_path):
-    values = dict(header="h", netlist="n", fixture="f", mode="0", file="out.txt",
-                  r1="1k", r2="6k", c="4.69p")
-    for template in ["rcnet.sp", "ota_gain.sp", "noise.sp", "ota_noise.sp"]:
+    values = dict(header="h", netlist="n", fixture="f", mode="0", file="out.txt", run="run",
+                  gain1="0", gain0="0", beta="0.2")
+    for template in ["network.sp", "ota_block.sp", "response.sp", "noise.sp"]:
         deck = bench.write_deck(tmp_path, template, template, **values).read_text()
-        assert "@" not in deck
+        assert not bench.PLACEHOLDER.search(deck)
         assert deck.startswith("* model: ")
+
+
+def test_step_ratios_follow_r1t():
+    assert bench.STEP_BETA == pytest.approx({"12db": 0.2, "6db": 1 / 3, "0db": 0.5})
+
+
+def test_missing_bench_output_fails(tmp_path):
+    with pytest.raises(WrdataError, match="cannot read"):
+        bench.build_params(tmp_path, 27.0)
 
 
 def test_bench_outside_signoff_fails():
@@ -530,16 +546,3 @@ def test_a_singular_matrix_counts_unless_stepping_completed():
     assert bench.unrecovered([warning, "Note: source stepping completed", warning]) == [warning]
     assert bench.unrecovered([warning, "Note: Starting dynamic gmin stepping"]) == [warning]
     assert bench.unrecovered(["No. of Data Rows : 1"]) == []
-
-
-def test_ota_gain_fit_accepts_a_second_pole_that_the_data_do_not_show():
-    freq = np.logspace(3, 8, 101)
-    case = replace(CASE, p2_hz=1e14)
-    a0, gbw, p2, out_ohm = fit_ota_gain(freq, aw_model.loaded_gain(freq, case), RC_CORNER, *NETWORK)
-    # Any p2 far above the fit's top serves, and Ro trades against it, so the
-    # test holds the fitted closed loop to the true one.
-    assert p2 > 5 * fit_module.FIT_TOP_HZ
-    fitted = replace(case, a0=a0, gbw_hz=gbw, p2_hz=p2, ota_out_ohm=out_ohm)
-    band = freq <= fit_module.FIT_TOP_HZ
-    np.testing.assert_allclose(aw_model.closed_loop_gain(freq[band], fitted),
-                               aw_model.closed_loop_gain(freq[band], case), rtol=0.02)

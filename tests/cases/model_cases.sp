@@ -1,67 +1,76 @@
-Ideal filter cases for the model's readers and fits
-* Network per side: Rs = 500, R1 = 1k, R2 = 6k, C = 5.30516p (RC corner 5 MHz).
-* OTA: a0 = 1000, gbw = 100 MHz (p1 = 100 kHz), p2 = 200 MHz, 200 ohm output
-* resistance per side, load 8 kohm || 2.3 pF per side.
-.param r1=1k r2=6k cfb=5.30516p
+Ideal filter cases for the model's network deck and closed loop
+* The network and the OTA are in model_case_parts.sp.
+.include model_case_parts.sp
 
-* NETWORK ALONE
-* Nodes and sources named as in the rcnet deck of model/bench.py.
-XRnet inp inn vgp vgn outp outn network
-Vinp inp 0 dc 0.3
-Vinn inn 0 dc 0.3
-Vvgp vgp 0 dc 0.35 ac 0.5
-Vvgn vgn 0 dc 0.35 ac 0.5 180
-Voutp outp 0 dc 0.55
-Voutn outn 0 dc 0.55
-
-* FILTER WITH A TWO-POLE OTA
+* NETWORK DECK
 Vsrcp srcp 0 dc 0 ac 0.5
 Vsrcn srcn 0 dc 0 ac 0.5 180
-Rsp srcp finp 500
-Rsn srcn finn 500
-XFnet finp finn fvgp fvgn foutp foutn network
-Gp1 0 p1 fvgp fvgn 1m
-Rp1 p1 0 1meg
-Cp1 p1 0 1.59155p
-Gp2 0 p2 p1 0 1m
-Rp2 p2 0 1k
-Cp2 p2 0 0.795775p
-Eoutp eoutp 0 p2 0 0.5
-Eoutn eoutn 0 p2 0 -0.5
-Rop eoutp foutp 200
-Ron eoutn foutn 200
-Rlp foutp 0 8k
-Rln foutn 0 8k
-Clp foutp 0 2.3p
-Cln foutn 0 2.3p
+Rsp srcp inp 500
+Rsn srcn inn 500
+Xrcnet inp inn vgp vgn outp outn network
+Voutp 0 outp dc 0 ac 0
+Voutn 0 outn dc 0 ac 0
 
-* NOISE OF ONE RESISTOR
-* 4kTR of 1k at 27 C, gain 4, then a 1 MHz low pass.
-Vsig nin 0 dc 0 ac 1
-Rn nin na 1k
-Egain nb 0 na 0 4
-Rnlp nb nout 1k noisy=0
-Cnlp nout 0 159.155p
-
-.subckt network inp inn vgp vgn outp outn
-R1p inp vgp {r1}
-R1n inn vgn {r1}
-R2p vgp outn {r2}
-R2n vgn outp {r2}
-C2p vgp outn {cfb}
-C2n vgn outp {cfb}
-.ends network
+* CLOSED LOOP
+Vfsig fsig 0 dc 0 ac 0
+Efsrcp fsrcp 0 fsig 0 0.5
+Efsrcn fsrcn 0 fsig 0 -0.5
+Rfsp fsrcp finp 500 noisy=0
+Rfsn fsrcn finn 500 noisy=0
+Xfnet finp finn fvgp fvgn foutp foutn network
+Xfota fvgp fvgn foutp foutn ota
+Rfload foutp foutn 20k
+Cfload foutp foutn 1p
 
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 10 10k 10meg
-wrdata model_rcnet.txt v(vgp) v(vgn) i(vinp) i(vinn) i(voutp) i(voutn)
-ac dec 20 1k 100meg
-let outd = v(foutp) - v(foutn)
-let vgd = v(fvgp) - v(fvgn)
-wrdata model_gain.txt outd vgd
-noise v(nout) Vsig dec 30 1k 100meg
+
+* NETWORK RUNS
+foreach run wide_12db wide_0db narrow_12db
+  alter @r.xrcnet.rswbp[resistance] = 2
+  alter @r.xrcnet.rswbn[resistance] = 2
+  alter @r.xrcnet.rssp[resistance] = 1e12
+  alter @r.xrcnet.rssn[resistance] = 1e12
+  alter @r.xrcnet.rbankp[resistance] = 1e12
+  alter @r.xrcnet.rbankn[resistance] = 1e12
+  strcmp zero $run wide_0db
+  if $zero = 0
+    alter @r.xrcnet.rswbp[resistance] = 1e12
+    alter @r.xrcnet.rswbn[resistance] = 1e12
+  end
+  strcmp narrow $run narrow_12db
+  if $narrow = 0
+    alter @r.xrcnet.rssp[resistance] = 50
+    alter @r.xrcnet.rssn[resistance] = 50
+    alter @r.xrcnet.rbankp[resistance] = 30
+    alter @r.xrcnet.rbankn[resistance] = 30
+  end
+  alter @vsrcp[acmag] = 0.5
+  alter @vsrcn[acmag] = 0.5
+  alter @voutp[acmag] = 0
+  alter @voutn[acmag] = 0
+  ac dec 20 1k 1g
+  wrdata model_network_{$run}_source.txt v(srcp) v(inp) v(xrcnet.sap) v(xrcnet.sbp) v(xrcnet.midp) v(vgp) v(vgn) v(outn) i(voutn)
+  alter @vsrcp[acmag] = 0
+  alter @vsrcn[acmag] = 0
+  alter @voutp[acmag] = 0.5
+  alter @voutn[acmag] = 0.5
+  alter @voutn[acphase] = 180
+  ac dec 20 1k 1g
+  wrdata model_network_{$run}_output.txt v(srcp) v(inp) v(xrcnet.sap) v(xrcnet.sbp) v(xrcnet.midp) v(vgp) v(vgn) v(outn) i(voutn)
+end
+
+* CLOSED LOOP, WIDE 12 DB
+alter @vsrcp[acmag] = 0
+alter @vsrcn[acmag] = 0
+alter @voutp[acmag] = 0
+alter @voutn[acmag] = 0
+alter @vfsig[acmag] = 1
+ac dec 20 1k 1g
+let gain = v(foutp) - v(foutn)
+wrdata model_response.txt gain
+noise v(foutp,foutn) Vfsig dec 20 1k 1g
 * noise leaves its integrated plot current, and the spectrum is the one before it.
 setplot previous
 wrdata model_noise.txt inoise_spectrum onoise_spectrum
