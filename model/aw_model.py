@@ -49,6 +49,8 @@ class Segments:
     segment_b_ohm: float  # Rb, next to R1
     switch_a_ohm: float | None  # Ra_on, across Ra at 6 dB, None when off
     switch_b_ohm: float | None  # Rb_on, across both segments at 12 dB, None when off
+    # An on switch is its small-signal resistance at the step's DC, a few ohms
+    # either side of zero, and makes the noise of |Ra_on| or |Rb_on|.
     input_farad: float  # Cin, at the source end of the segments
     tap_a_farad: float  # Ca, between the segments
     tap_b_farad: float  # Cb, between the segments and R1
@@ -220,10 +222,10 @@ def _solve(f, p, step):
     signal[:, i_in] = g_s
     branch(1 / segments.segment_a_ohm, i_in, i_a, segments.segment_a_ohm)
     if segments.switch_a_ohm:
-        branch(1 / segments.switch_a_ohm, i_in, i_a, segments.switch_a_ohm)
+        branch(1 / segments.switch_a_ohm, i_in, i_a, abs(segments.switch_a_ohm))
     branch(g_b, i_a, i_b, segments.segment_b_ohm)
     if segments.switch_b_ohm:
-        branch(y_ib, i_in, i_b, segments.switch_b_ohm)
+        branch(y_ib, i_in, i_b, abs(segments.switch_b_ohm))
     branch(g_1a, i_b, i_m, net.r1a_ohm)
     branch(g_1b, i_m, i_g, net.r1b_ohm)
     if net.stop_farad:
@@ -403,8 +405,8 @@ def _step(where, values):
     segments = _fields(f"{where}.segments", values["segments"], Segments)
     switches = ("switch_a_ohm", "switch_b_ohm")
     segments = Segments(**{
-        name: None if name in switches and value is None else
-        _number(f"{where}.segments.{name}", value, name not in switches and name.endswith("farad"))
+        name: _switch(f"{where}.segments.{name}", value) if name in switches else
+        _number(f"{where}.segments.{name}", value, name.endswith("farad"))
         for name, value in segments.items()
     })
     ota = _fields(f"{where}.ota", values["ota"], Ota)
@@ -436,6 +438,14 @@ def _number(where, value, zero_allowed=False):
         raise ParamsError(f"{where} is not a finite number: {value!r}")
     if value < 0 or (value == 0 and not zero_allowed):
         raise ParamsError(f"{where} is out of range: {value!r}")
+    return float(value)
+
+
+def _switch(where, value):
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value == 0:
+        raise ParamsError(f"{where} is not a finite number other than zero, nor null: {value!r}")
     return float(value)
 
 
