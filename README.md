@@ -84,7 +84,7 @@ The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow
 
 The stretch row noise_wide_stretch is now met at the three corners, with the input pair at 240 um (the third of three attempts in `doc/attempts/noise_wide_stretch.md`). It is still missed at the hot crossings (up to 12.7 nV/rtHz at ss 1.08 V 85 C), and signoff prints it and gates nothing.
 
-The model (`model/`) takes its parameters from runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.08 dB at the corners and every crossing (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). Its OTA is still measured inside the closed loop, so these rows compare the circuit with its own noise referred back (DR-16, open). The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
+The model (`model/`) takes its parameters from runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.08 dB at the corners and every crossing (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). Its OTA comes from an open-loop block bench and its network element by element from aw_rcnet, so these rows compare a prediction with the transistors, and the rows model_response_wide and model_response_narrow hold its gain within 1 dB of the transistors' at every step up to 20 times the nominal corner. The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
 
 Five planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow, 0.86 MHz at tt on transistors), the first stage's NMOS tap ring left out of the layout and one side of the folding row's ring left out (both by our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
 

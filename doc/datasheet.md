@@ -107,7 +107,7 @@ The response runs to 1 GHz. The marks give the most gain that the stopband rows 
 
 ## Model
 
-A numpy/scipy model (model/aw_model.py) describes the closed loop with a two-pole OTA behind an output resistance, inside its frequency-dependent feedback factor and driving the load. It adds the thermal noise of R1 and R2 and the OTA's own input noise (white, 1/f, and an output-stage part that rises as the OTA's gain falls) times its noise gain. Its parameters come from block runs that the command bench `model` makes at each corner on the same netlists as the sign-off benches: R1, R2 and C per mode from the network driven by the real sel lines, the OTA's gain from its output over its virtual-ground voltage in the closed loop, and its input noise from a .noise run with a noiseless network of the measured values. The table is written by `make datasheet` from the same sign-off run.
+A numpy/scipy model (model/aw_model.py) predicts the closed loop from its parts by a nodal analysis of one half circuit. The network carries the source resistance, both gain segments with their switches' on-resistance at each step, the split R1 with the stopband capacitors at its midpoint (the fixed pair and, in narrow mode, the switched pair with its switches), R2, C2 and the narrow bank with its switch, the parasitic capacitance at each node, and the 20 kohm || 1 pF load. Each element is read at the corner and gain step from aw_rcnet alone, driven at the filter's operating point, by its node voltages. The OTA is taken open loop from a block bench of aw_core with aw_bias and aw_modectl, its inputs driven by ideal sources on a DC servo that sets the filter's operating point at that step, and its outputs loaded by aw_rcnet and the load. That bench gives the OTA's gain, output impedance (the CMFB sense string included), input and reverse admittance and input noise, as sampled curves from 1 kHz to 1 GHz. The command bench `model` makes all of these runs at each corner and compares the prediction with transistor runs of the whole circuit: the gain from 1 kHz to 100 MHz in wide mode and to 10 MHz in narrow mode at every gain step, and the integrated input noise from 10 kHz to the corner at 12 dB. The table is written by `make datasheet` from the same sign-off run.
 
 <!-- BEGIN model: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Figure | tt, wide | ss_1p08V_m40C, wide | ff_1p32V_85C, wide | tt, narrow | ss_1p08V_m40C, narrow | ff_1p32V_85C, narrow |
@@ -121,7 +121,9 @@ A numpy/scipy model (model/aw_model.py) describes the closed loop with a two-pol
 | Difference (dB) | 0.044 | 0.023 | 0.072 | 0.026 | 0.022 | 0.025 |
 <!-- END model -->
 
-The model leaves out the capacitance at the virtual ground, the stopband capacitor at R1's midpoint and the network's parasitics, which takes about 2% off the wide corner. The OTA is fitted up to 50 MHz. Above that, a third pole and the compensation zero, which the model leaves out, make it read the wide-mode input noise 4 dB high at 100 MHz (tt). Because it leaves out the stopband capacitor, the model's response stops falling near 10 MHz in narrow mode and runs up to 10 dB above the transistors' from there (response plot), while the transistors keep falling. Up to about twice the corner, and in its noise, the model stays within 1.5 dB of the transistors in both modes, which the plots above show.
+In the sign-off run of the model bench at the three locked corners (`signoff sim signoff/autumn_wren.toml model --corner CORNER`, extracted core), the model's gain stays within 0.12 dB of the transistors' at every step up to 100 MHz in wide mode and up to 10 MHz in narrow mode (rows model_response_wide and model_response_narrow, at most 1 dB). The worst case is 12 dB at ss 1.08 V -40 C (0.117 dB wide, 0.101 dB narrow), and tt and ff stay under 0.04 dB. Its integrated noise is within 0.025 dB of transistor .noise, and its corner within 0.1% in both modes. Both are predictions from the block runs, not the circuit's own noise referred back.
+
+The model is linear and small-signal, so it says nothing about distortion, overload, start-up or the CM loop. It holds the operating point of the block runs, so a change in the output CM or in the switches' drive must be run again. Its OTA ends at 1 GHz, and the model refuses frequencies beyond. The OTA's input noise is taken in series with its inputs, with no input noise current. The block bench's aw_rcnet makes noise of its own, which the OTA's input noise takes in as well, well under 0.1% of the noise power up to the corner.
 
 ## Output common mode and offset
 
