@@ -75,8 +75,11 @@ def segments(step, run, zero_db, source_ohm):
         switch_a = 1 / (1 / here["in_a"] - 1 / segment_a)
     elif step == "12db":
         switch_b = 1 / (1 / here["in_b"] - 1 / (segment_a + segment_b))
-    # The on switch is what is left of a few ohms after the segments, and at
-    # ss -40 C the kit's NMOS leaves it a few ohms below zero, so its sign is free.
+    # The on switch is what is left of a few ohms after the segments. The split
+    # takes the rppd strips as reciprocal, which they are not quite under the
+    # filter's DC current (at 12 dB, ss -40 C, the AC voltage at sbp stands
+    # 0.2 mV above inp), so the remainder can fall a few ohms below zero and
+    # its sign is left free.
     for name, value in (("Ra", segment_a), ("Rb", segment_b)):
         if not (math.isfinite(value) and value > 0):
             raise ExtractError(f"network, {step}: {name} is {value:g} ohm")
