@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and the locked rows (DR-1 to DR-7). The first cut was then reviewed again by simulation (DR-8 to DR-11), and the bias changes that followed were reviewed by reading (R-1 onwards). The built amplifier, with its core drawn, was reviewed once more by simulation on the extracted core (DR-12 to DR-18), and the plan for the gain steps by reading and by a simulation with series resistors standing in for the segments (GS-1). Each finding below is a failing case with its fix and the bench or run that covers it now. "Met" means met in the sign-off run named in the README, and the crossing figures come from doc/crossings.md.
+The plan was reviewed before design work by reading it against the specification and the locked rows (DR-1 to DR-7). The first cut was then reviewed again by simulation (DR-8 to DR-11), and the bias changes that followed were reviewed by reading (R-1 onwards). The built amplifier, with its core drawn, was reviewed once more by simulation on the extracted core (DR-12 to DR-19), and the plan for the gain steps by reading and by a simulation with series resistors standing in for the segments (GS-1). Each finding below is a failing case with its fix and the bench or run that covers it now. "Met" means met in the sign-off run named in the README, and the crossing figures come from doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +105,8 @@ The plan was reviewed before design work by reading it against the specification
    * - DR-16
      - The model's OTA is measured in the closed loop, so model_noise_wide and model_noise_narrow compare the circuit with its own noise referred back.
      - medium
-     - Open. The model still takes its OTA from the whole circuit; a block bench of the open-loop OTA is later work.
-     - None yet. The model rows run as before and are printed.
+     - Closed. The OTA now comes from an open-loop block bench (model/ota_block.sp): aw_core with aw_bias and aw_modectl, inputs driven by ideal sources on a DC servo (0.3 V plus R1t / (R1t + R2) of the opposite output's rise, 1 Mohm into 1 F) that sets the filter's operating point at each step, outputs loaded by aw_rcnet, whose inputs see the 500 ohm source, and by 20 kohm || 1 pF. A driven-input run, an injected-output run and a .noise run give A, Zo (CMFB sense string included, as it sits on the output pins inside aw_core), Yi, Yr and En at each corner, mode and step. The network's elements come from aw_rcnet alone (model/network.sp). The model predicts transistor .noise integrated from 10 kHz to the corner within 0.025 dB at the three locked corners (0.021 / 0.009 / 0.025 dB wide, 0.0001 / 0.003 / 0.001 dB narrow at tt / ss / ff). README and datasheet describe the block runs.
+     - model_noise_wide and model_noise_narrow at the three corners.
    * - DR-17
      - Overload recovery: after a 0.4 V differential step held for 5 us, wide mode stayed more than 1% off for up to 6.4 us (ff 1.32 V 85 C). The idle bank plate and the idle narrow Miller branch were pushed past the rails, charged through their off switches and bled back through 2 Mohm keepers into a high-impedance node.
      - medium
@@ -117,6 +117,11 @@ The plan was reviewed before design work by reading it against the specification
      - medium
      - The core is redrawn with the CMFB beside the second stage, its sense resistors at the outputs, the bypass top plates on the sense node and mirrored equal-length tracks (doc/layout_cost.md gives each pair's capacitance). layout/rules.py checks that every MOS sits inside a closed ring of its body's tap. The extraction gap is a 'tool:' row in signoff/pending, with make extraction-gaps folding that capacitance onto the terminals.
      - aw_core DRC, LVS and core_pm_wide; make rules and its tests; the planted fault fold_ring_side_left_out, caught by make rules; the PM change of make extraction-gaps in doc/layout_cost.md.
+   * - DR-19
+     - The model left out the stopband capacitors and the split R1, and read up to 10 dB above the transistors in narrow mode from 10 MHz and about 7 dB above in wide mode at 100 MHz, with no row to catch it.
+     - medium
+     - Closed. The model's half circuit carries both gain segments with their switches' on-resistance per step, R1 in two halves with the fixed and the switched stopband capacitors at the midpoint, R2, C2, the narrow bank with its switch, the node parasitics and the load, each read from aw_rcnet at the corner and step, with the open-loop OTA of DR-16. The largest difference from the transistors' gain over 12, 6 and 0 dB is 0.038 / 0.117 / 0.022 dB from 1 kHz to 100 MHz in wide mode and 0.033 / 0.101 / 0.020 dB from 1 kHz to 10 MHz in narrow mode (tt / ss / ff), the worst at 12 dB.
+     - Own rows model_response_wide and model_response_narrow (at most 1 dB) at the three corners, with the figures of each step printed by the model bench.
    * - GS-1
      - Start-up at 0 dB. With a 4.5 kohm series resistor per side standing in for the 0 dB segments, a 10 us supply ramp at ss 1.08 V -40 C ended with both outputs at 1.06 V in both modes (output CM +567 mV wide, +555 mV narrow). The input pair is off during the ramp, the fixed folding sinks (92 uA) outweigh the top sources (44 uA), and with R1t at 6 kohm the input CM follows the outputs up to about 0.67 V, where neither the pair nor the CMFB tail replica can turn on.
      - high

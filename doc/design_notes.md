@@ -275,4 +275,5 @@ With 4.5 kohm the crossings give -0.15 to +0.55 mV (ss 85 C, ff -40 C, ss 1.32 V
 - Symptom: in the crossing run, the op bench printed a saturation margin of -560 mV (XMiv of the CMFB's integrating path) and the loop bench a CM loop margin of -90 deg at ss 1.08 V -40 C with low R and C (ss_1p08V_m40C_bcs), at 0 dB in wide mode only.
 - Cause: ngspice's operating point, reached through gmin stepping, had both outputs at 0.98 V, the input CM at 0.64 V, the start-up aid's start node at 0.83 V and vbt pulled to 0.41 V. The aid and the input CM form a loop of their own, and its balance is a second solution of the DC equations. A transient started from that point left it within 2 us and settled at the normal state (outputs at 0.494 V), and the startup and startup_steps benches reach the normal state at that crossing, so the point is an unstable equilibrium and not a state that the amplifier holds.
 - A stronger pull-down on vbt was tried in a copy of the op deck. With XMkp at 1u/2u and 4u/1u the operating point was still the high one, and with 2u/1u it was the normal one, so which point gmin stepping finds does not follow the aid's strength, and the aid stays as it is.
-- Fix: none in the circuit. The crossing summary in doc/crossings.md lists the two figures as misses of the DC benches at that crossing. At the three locked corners and the other crossings the op and loop benches start from the normal state at every step.
+- The model bench's block runs at 0 dB in wide mode start from the same point at that crossing, and model_response_wide reads 10.0 dB there.
+- Fix: none in the circuit. The crossing summary in doc/crossings.md lists the three figures as misses of the DC benches at that crossing. At the three locked corners and the other crossings the op and loop benches start from the normal state at every step.
