@@ -22,60 +22,80 @@ In narrow mode three quarters of the second stage are switched off at their sour
 
 ## Results
 
-The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 (the sign-off run that `.ci/run` makes, on a clean clone of the final tree), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. The verdict of that run is SIGNOFF PASS, and `signoff/pending` holds only the 'tool:' row named below.
+The figures below come from `signoff run signoff/autumn_wren.toml` on 2026-12-25 in the project tree at the final design (the same sign-off run that `.ci/run` makes), at tt 1.2 V 27 C, ss 1.08 V -40 C (res, cap and hbt wcs) and ff 1.32 V 85 C (bcs). In that run aw_core is the netlist extracted from its layout (capacitance only), aw_rcnet and aw_bias are schematics with estimated wire loads, and aw_modectl is the routed netlist of kit cells that the OpenROAD flow writes, with the router's wire capacitance. The sign-off command labels every row "on the schematic" because those three blocks are not drawn. The datasheet, `doc/datasheet.md`, gives the same figures for an integrator, with the main curves and the timing of a mode change. The verdict of that run is SIGNOFF PASS, and `signoff/pending` holds only the 'tool:' row named below.
 
 <!-- BEGIN results: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Row | Limit | Worst | Unit | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 11, at most 13 | 12.02 | dB | tt | 12.02 | met |
-| function_corners | at least 11, at most 13 | 11.73 | dB | ff_1p32V_85C | 11.73 to 12.27 | met |
-| gain_wide | at least 11, at most 13 | 12.28 | dB | ss_1p08V_m40C | 11.73 to 12.28 | met |
-| gain_narrow | at least 11, at most 13 | 11.72 | dB | ff_1p32V_85C | 11.72 to 12.26 | met |
-| gain_wide_mismatch | at least 11, at most 13 | 12.05 | dB | tt sample 4 | 12 to 12.05 | met |
-| corner_wide | at least 3.3, at most 7.5 | 4.262 | MHz | ss_1p08V_m40C | 4.262 to 6.117 | met |
-| corner_narrow | at least 0.33, at most 0.75 | 0.4161 | MHz | ss_1p08V_m40C | 0.4161 to 0.6048 | met |
-| noise_wide | at most 16 | 11.85 | nV/rtHz | ff_1p32V_85C | 9.541 to 11.85 | met |
-| noise_narrow | at most 22 | 17.19 | nV/rtHz | ff_1p32V_85C | 13.65 to 17.19 | met |
-| noise_wide_stretch | at most 12 | 11.85 | nV/rtHz | ff_1p32V_85C | 9.541 to 11.85 | met (stretch) |
-| hd3_wide | at most -50 | -84.59 | dBc | ff_1p32V_85C | -85.86 to -84.59 | met |
-| pm_wide | at least 55 | 72.09 | deg | ff_1p32V_85C | 72.09 to 76.2 | met |
-| pm_narrow | at least 55 | 66.03 | deg | ff_1p32V_85C | 66.03 to 72.11 | met |
-| cmfb_pm_wide | at least 45 | 61.81 | deg | ff_1p32V_85C | 61.81 to 67.74 | met |
-| cmfb_pm_narrow | at least 45 | 67.16 | deg | ff_1p32V_85C | 67.16 to 73.81 | met |
-| startup_wide | at most 10 | 0.6899 | mV | ff_1p32V_85C | 0.0125 to 0.6899 | met |
-| startup_narrow | at most 10 | 0.4611 | mV | ss_1p08V_m40C | 0.0881 to 0.4611 | met |
-| mode_dm_to_narrow | at most 5 | 0.4921 | us | ss_1p08V_m40C | 0.3855 to 0.4921 | met |
-| mode_dm_to_wide | at most 5 | 0.01672 | us | tt | 0.01187 to 0.01672 | met |
-| mode_cm_to_narrow | at most 5 | 1.661 | us | ff_1p32V_85C | 0.8871 to 1.661 | met |
-| mode_cm_to_wide | at most 5 | 1.231 | us | ff_1p32V_85C | 0.7019 to 1.231 | met |
+| function_tt | at least 11, at most 13 | 11.99 | dB | tt | 11.99 | met |
+| function_corners | at least 11, at most 13 | 11.7 | dB | ff_1p32V_85C | 11.7 to 12.21 | met |
+| gain_wide | at least 11, at most 13 | 11.71 | dB | ff_1p32V_85C | 11.71 to 12.22 | met |
+| gain_narrow | at least 11, at most 13 | 11.69 | dB | ff_1p32V_85C | 11.69 to 12.2 | met |
+| gain_wide_mismatch | at least 11, at most 13 | 11.98 | dB | tt sample 3 | 11.98 to 12 | met |
+| corner_wide | at least 3.3, at most 7.5 | 4.267 | MHz | ss_1p08V_m40C | 4.267 to 6.122 | met |
+| corner_narrow | at least 0.33, at most 0.75 | 0.4163 | MHz | ss_1p08V_m40C | 0.4163 to 0.6049 | met |
+| noise_wide | at most 16 | 11.87 | nV/rtHz | ff_1p32V_85C | 9.561 to 11.87 | met |
+| noise_narrow | at most 22 | 17.21 | nV/rtHz | ff_1p32V_85C | 13.66 to 17.21 | met |
+| noise_wide_stretch | at most 12 | 11.87 | nV/rtHz | ff_1p32V_85C | 9.561 to 11.87 | met (stretch) |
+| hd3_wide | at most -50 | -82.21 | dBc | ss_1p08V_m40C | -85.23 to -82.21 | met |
+| pm_wide | at least 55 | 72.43 | deg | ff_1p32V_85C | 72.43 to 76.39 | met |
+| pm_narrow | at least 55 | 66.06 | deg | ff_1p32V_85C | 66.06 to 72.12 | met |
+| cmfb_pm_wide | at least 45 | 61.82 | deg | ff_1p32V_85C | 61.82 to 67.79 | met |
+| cmfb_pm_narrow | at least 45 | 67.11 | deg | ff_1p32V_85C | 67.11 to 73.83 | met |
+| startup_wide | at most 10 | 0.6875 | mV | ff_1p32V_85C | 0.0125 to 0.6875 | met |
+| startup_narrow | at most 10 | 0.4609 | mV | ss_1p08V_m40C | 0.0851 to 0.4609 | met |
+| mode_dm_to_narrow | at most 5 | 0.4855 | us | ss_1p08V_m40C | 0.3846 to 0.4855 | met |
+| mode_dm_to_wide | at most 5 | 0.01648 | us | tt | 0.01212 to 0.01648 | met |
+| mode_cm_to_narrow | at most 5 | 1.68 | us | ff_1p32V_85C | 0.9005 to 1.68 | met |
+| mode_cm_to_wide | at most 5 | 1.249 | us | ff_1p32V_85C | 0.7162 to 1.249 | met |
 | idd_wide | at most 3 | 2.204 | mA | tt | 2.204 | met |
-| idd_narrow | at most 0.8 | 0.7507 | mA | tt | 0.7507 | met |
-| offset_sigma | at most 2 | 0.7776 | mV | tt, sigma of 30 samples | 0.7776 | met (stretch) |
-| model_noise_wide | at most 1.5 | 0.07248 | dB | ff_1p32V_85C | 0.02294 to 0.07248 | met |
-| model_noise_narrow | at most 1.5 | 0.02601 | dB | tt | 0.02234 to 0.02601 | met |
+| idd_narrow | at most 0.8 | 0.751 | mA | tt | 0.751 | met |
+| offset_sigma | at most 2 | 0.7476 | mV | tt, sigma of 30 samples | 0.7476 | met (stretch) |
+| model_noise_wide | at most 1.5 | 0.02465 | dB | ff_1p32V_85C | 0.009042 to 0.02465 | met |
+| model_noise_narrow | at most 1.5 | 0.003167 | dB | ss_1p08V_m40C | 7.559e-05 to 0.003167 | met |
 | logic_bench | at most 0 | 0 | count | tt | 0 | met |
 | logic_reset | at most 0 | 0 | count | tt | 0 | met |
-| flow_setup_slow | at least 0 | 1.719 | ns | tt | 1.719 | met |
-| flow_setup_fast | at least 0 | 2.419 | ns | tt | 2.419 | met |
-| flow_hold_slow | at least 0 | 0.9742 | ns | tt | 0.9742 | met |
-| flow_hold_fast | at least 0 | 0.4148 | ns | tt | 0.4148 | met |
+| flow_setup_slow | at least 0 | 1.694 | ns | tt | 1.694 | met |
+| flow_setup_fast | at least 0 | 2.4 | ns | tt | 2.4 | met |
+| flow_hold_slow | at least 0 | 0.7595 | ns | tt | 0.7595 | met |
+| flow_hold_fast | at least 0 | 0.3321 | ns | tt | 0.3321 | met |
 | flow_route | at most 0 | 0 | count | tt | 0 | met |
-| sat_margin_wide | at least 25 | 34.15 | mV | ff_1p32V_85C | 34.15 to 38.64 | met |
-| sat_margin_narrow | at least 25 | 63.55 | mV | tt | 63.55 to 67.24 | met |
-| startup_wide_ss_1p32V | at most 10 | 0.1517 | mV | ss_1p08V_m40C vdd=1.32 | 0.1517 | met |
+| model_response_wide | at most 1 | 0.117 | dB | ss_1p08V_m40C | 0.02211 to 0.117 | met |
+| model_response_narrow | at most 1 | 0.1009 | dB | ss_1p08V_m40C | 0.01997 to 0.1009 | met |
+| sat_margin_wide | at least 25 | 34.14 | mV | ff_1p32V_85C | 34.14 to 38.57 | met |
+| sat_margin_narrow | at least 25 | 63.57 | mV | tt | 63.57 to 67.29 | met |
+| startup_wide_ss_1p32V | at most 10 | 0.1516 | mV | ss_1p08V_m40C vdd=1.32 | 0.1516 | met |
 | startup_narrow_ss_1p32V | at most 10 | 0.1534 | mV | ss_1p08V_m40C vdd=1.32 | 0.1534 | met |
-| hd3_narrow | at most -50 | -84.84 | dBc | ff_1p32V_85C | -85.19 to -84.84 | met |
-| rej10_wide | at least 17 | 18.82 | dB | ff_1p32V_85C | 18.82 to 23.12 | met |
-| rej10_narrow | at least 17 | 17.64 | dB | ff_1p32V_85C | 17.64 to 21.33 | met |
-| rej60_wide | at least 30 | 45.87 | dB | ff_1p32V_85C | 45.87 to 49.26 | met |
-| rej60_narrow | at least 30 | 30.59 | dB | ff_1p32V_85C | 30.59 to 35.36 | met |
-| overload_wide | at most 0.5 | 0.2625 | us | ss_1p08V_m40C | 0.1929 to 0.2625 | met |
+| hd3_narrow | at most -50 | -81.97 | dBc | ss_1p08V_m40C | -84.75 to -81.97 | met |
+| gain_6db_wide | at least 5, at most 7 | 5.838 | dB | ff_1p32V_85C | 5.838 to 6.098 | met |
+| gain_6db_narrow | at least 5, at most 7 | 5.829 | dB | ff_1p32V_85C | 5.829 to 6.085 | met |
+| gain_0db_wide | at least -1, at most 1 | -0.08152 | dB | ff_1p32V_85C | -0.08152 to 0.06 | met |
+| gain_0db_narrow | at least -1, at most 1 | -0.08695 | dB | ff_1p32V_85C | -0.08695 to 0.0496 | met |
+| corner_6db_wide | at least 3.3, at most 7.5 | 6.682 | MHz | ff_1p32V_85C | 4.567 to 6.682 | met |
+| corner_0db_wide | at least 3.3, at most 7.5 | 7.017 | MHz | ff_1p32V_85C | 4.732 to 7.017 | met |
+| corner_6db_narrow | at least 0.33, at most 0.75 | 0.427 | MHz | ss_1p08V_m40C | 0.427 to 0.6266 | met |
+| corner_0db_narrow | at least 0.33, at most 0.75 | 0.431 | MHz | ss_1p08V_m40C | 0.431 to 0.6382 | met |
+| pm_6db_wide | at least 55 | 71.29 | deg | ff_1p32V_85C | 71.29 to 76.86 | met |
+| pm_6db_narrow | at least 55 | 64.9 | deg | ff_1p32V_85C | 64.9 to 71.72 | met |
+| pm_0db_wide | at least 55 | 71.22 | deg | ff_1p32V_85C | 71.22 to 77.48 | met |
+| pm_0db_narrow | at least 55 | 64.89 | deg | ff_1p32V_85C | 64.89 to 71.75 | met |
+| gain_edge_wide | at most 0.5 | 0.1998 | us | ss_1p08V_m40C | 0.1329 to 0.1998 | met |
+| gain_edge_narrow | at most 3 | 2.141 | us | ss_1p08V_m40C | 1.441 to 2.141 | met |
+| hd3_6db | at most -50 | -72.98 | dBc | ss_1p08V_m40C | -87.11 to -72.98 | met |
+| hd3_0db | at most -50 | -90.63 | dBc | ff_1p32V_85C | -92.01 to -90.63 | met |
+| startup_steps_wide | at most 10 | 0.7773 | mV | ff_1p32V_85C | 0.0724 to 0.7773 | met |
+| startup_steps_narrow | at most 10 | 0.4315 | mV | ss_1p08V_m40C | 0.0686 to 0.4315 | met |
+| rej10_wide | at least 17 | 18.92 | dB | ff_1p32V_85C | 18.92 to 23.23 | met |
+| rej10_narrow | at least 17 | 17.58 | dB | ff_1p32V_85C | 17.58 to 21.34 | met |
+| rej60_wide | at least 30 | 46.44 | dB | ff_1p32V_85C | 46.44 to 49.83 | met |
+| rej60_narrow | at least 30 | 30.64 | dB | ff_1p32V_85C | 30.64 to 35.42 | met |
+| overload_wide | at most 0.5 | 0.2623 | us | ss_1p08V_m40C | 0.1955 to 0.2623 | met |
 | overload_narrow | at most 3 | 2.658 | us | ss_1p08V_m40C | 1.883 to 2.658 | met |
-| cm_sigma_wide | at most 3.3 | 1.403 | mV | tt, sigma of 30 samples | 1.403 | met |
-| cm_sigma_narrow | at most 3.3 | 1.414 | mV | tt, sigma of 30 samples | 1.414 | met |
+| cm_sigma_wide | at most 3.3 | 1.717 | mV | tt, sigma of 30 samples | 1.717 | met |
+| cm_sigma_narrow | at most 3.3 | 1.743 | mV | tt, sigma of 30 samples | 1.743 | met |
 <!-- END results -->
 
-The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The rows after offset_sigma are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach (`doc/attempts/startup_ss_1p32V.md`). The other own rows hold the repairs of the built amplifier's review (DR-12 to DR-17 in `doc/design_review.rst`):
+The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow are the ones that the specification holds on the extracted core. The rows after offset_sigma are the configuration's own. sat_margin_wide and sat_margin_narrow come from the op bench, which runs the OTA and CMFB schematics because device names do not survive extraction (the extraction adds capacitance only, so the operating point is the same). The two ss 1.32 V rows hold a crossing that the locked corners do not reach (`doc/attempts/startup_ss_1p32V.md`). The gain steps have rows of their own, from the same benches as the 12 dB rows with the gain pins set: gain and corner at 6 and 0 dB in both modes (ac), the loop phase margin at each step on the extracted core (loop), HD3 at 1 MHz and 0.6 Vppd output in wide mode at 6 and 0 dB (hd3_6db, hd3_0db), the settling after every change between the three steps with a held input (gain_edge_wide at most 0.5 us, gain_edge_narrow at most 3 us), and the output CM error after the supply ramp at codes 01, 10 and 11 (startup_steps_wide, startup_steps_narrow, GS-1 in `doc/design_review.rst`). The stopband, CM loop margin and saturation-margin rows take the worst over the three steps. The other own rows hold the repairs of the built amplifier's review (DR-12 to DR-17 in `doc/design_review.rst`):
 
 - Stopband (rej10_*, rej60_*): the 20 kHz gain less the gain at 10 times the nominal corner (at least 17 dB), and less the largest gain from 60 times the nominal corner to 1 GHz (at least 30 dB), from the stopband bench.
 - Narrow-mode linearity (hd3_narrow): HD3 at 100 kHz and 0.6 Vppd output, with the narrow Miller switch eight times wider and its PMOS well on its own side (35 to 220 ohm over 0.40 to 0.60 V at ss 1.08 V -40 C, from a DC sweep of the switch alone on its schematic).
@@ -84,15 +104,15 @@ The rows gain_wide, gain_narrow, noise_wide, noise_narrow, pm_wide and pm_narrow
 
 The stretch row noise_wide_stretch is now met at the three corners, with the input pair at 240 um (the third of three attempts in `doc/attempts/noise_wide_stretch.md`). It is still missed at the hot crossings (up to 12.7 nV/rtHz at ss 1.08 V 85 C), and signoff prints it and gates nothing.
 
-The model (`model/`) takes its parameters from runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.08 dB at the corners and every crossing (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). Its OTA comes from an open-loop block bench and its network element by element from aw_rcnet, so these rows compare a prediction with the transistors, and the rows model_response_wide and model_response_narrow hold its gain within 1 dB of the transistors' at every step up to 20 times the nominal corner. The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
+The model (`model/`) takes its parameters from block runs at each corner and agrees with transistor .noise (extracted core) on the integrated input noise from 10 kHz to the corner within 0.03 dB at the corners and the crossings (rows model_noise_wide and model_noise_narrow, at most 1.5 dB). Its OTA comes from an open-loop block bench and its network element by element from aw_rcnet, so these rows compare a prediction with the transistors, and the rows model_response_wide and model_response_narrow hold its gain within 1 dB of the transistors' at every step up to 20 times the nominal corner. The mode control is written in SystemVerilog (`rtl/aw_modectl.sv`), passes its Icarus testbench and power-up test, and is placed and routed by the kit's OpenROAD flow with positive setup and hold slack at the slow and fast Liberty corners and no route violation. Its routed netlist is what every transistor bench runs, and the sign-off run checks that the committed copy equals the one just built.
 
-Five planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow, 0.86 MHz at tt on transistors), the first stage's NMOS tap ring left out of the layout and one side of the folding row's ring left out (both by our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
+Six planted faults are each caught by the sign-off runs: the CMFB inputs swapped (function_tt), half of the narrow bank left out (corner_narrow, 0.86 MHz at tt on transistors), the 6 dB switch drawn across both segments (gain_6db_wide), the first stage's NMOS tap ring left out of the layout and one side of the folding row's ring left out (both by our rule script, in `signoff/aw_core.toml`), and sel_nb decoded as the inverse of mode in the RTL (logic_bench).
 
 The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages stand side by side, and the CMFB is turned by 90 degrees beside the second stage with its sense resistors 1 um from the output pads and the bypass capacitors' top plates on the sense node. The CMFB's integrating path lies in a band of its own, with the slow pair placed A B B A. The core is 28,274 um2 (270.82 um by 104.4 um, 12.0% of the box outside the three pieces), against 31,232 um2 with 31.6% empty before the redraw, although the input pair, the narrow Miller switches and the integrating path have grown since. The differential pairs' wiring capacitances match within 1.2% (`doc/layout_cost.md`). The gates of the CMFB's two pairs and the integrating pair's drains differ by more, because each of those pairs sets a CM sense node or a high-impedance output against a DC reference, not two halves of a signal. Its sign-off run gives zero DRC errors in the kit's KLayout deck, an LVS match and core_pm_wide met at every corner. Our own rule script (`layout/rules.py`) finds no violation of LU.b or the wide-line spacing rules on it, and every MOS device lies inside a closed tap ring of its own body's type.
 
 The layout cost is small. At the three corners the extracted core loses up to 0.8 deg of loop phase margin and up to 1.9 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.5% (`make layout-cost`). Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance; folding both into the netlist costs at most 0.24 deg more of loop margin and 1.7 deg more of CM loop margin (`make extraction-gaps`). That is the one row of `signoff/pending`, a 'tool:' row on the extraction of aw_core.
 
-The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`. Every binding row and every own row is met at every crossing.
+The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`, from `make crossings` on 2026-12-25 (transistors, extracted core). The amplifier comes up at every gain code at every crossing. With ss devices and low R and C, at 0 dB in wide mode, ngspice's DC operating point has the outputs near the top rail, so the benches that start from it (op, loop and the model's block runs) miss sat_margin_wide, cmfb_pm_wide and model_response_wide there. A transient from that point returns to the normal state within 2 us, so it is an unstable equilibrium (`doc/design_notes.md`). Every other row is met at every crossing, apart from the stretch row above.
 
 ![aw_core layout](doc/aw_core_layout.png)
 
@@ -101,11 +121,11 @@ The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C,
 On a fresh machine, from the project's root:
 
 ```
-make setup main    # installs the Python packages, then runs the whole circuit at typical
+make setup main    # installs the Python packages, draws the core, then runs the whole circuit at typical
 make setup test    # installs the Python packages, then passes the tests
 ```
 
-`.ci/run` runs the tests, builds the core's layout, runs our rule script on it, takes the mode control through the OpenROAD flow, makes the whole sign-off run of both configurations and prints `signoff/pending`. One bench at one corner is `make sim BENCH=noise CORNER=tt`.
+`.ci/run` runs the tests, builds the core's layout, runs our rule script on it, takes the mode control through the OpenROAD flow, makes the whole sign-off run of both configurations and prints `signoff/pending`. One bench at one corner is `make sim BENCH=noise CORNER=tt`. Both `make main` and `make sim` draw the core first (about 2 s), because every bench runs its extracted netlist. `make setup main` on a fresh clone with an empty HOME ended with function_tt met (11.99 dB at tt) on 2026-12-25.
 
 Other targets:
 
@@ -114,7 +134,7 @@ Other targets:
 | `make layout` | draws aw_core in Magic and writes `build/layout/aw_core.gds` |
 | `make rules` | measures LU.b, the wide-line spacing rules and the closure of every tap ring on that GDS |
 | `make picture` | writes `doc/aw_core_layout.png` from that GDS |
-| `make crossings` | runs every bench at every crossing and writes `doc/crossings.md` (about 12 minutes on 8 cores) |
+| `make crossings` | runs every bench at every crossing and writes `doc/crossings.md` (three runs at a time; 26 minutes with `--workers 5`) |
 | `make mismatch` | 30-sample runs of the offset bench at ss and ff and of the startup bench at tt, into the same document |
 | `make layout-cost` | the core's rows on its schematic against its extracted layout, into `doc/layout_cost.md` |
 | `make extraction-gaps` | the core's pair capacitances and floorplan, and the loop bench with resistor-body and n-well capacitance folded into the extracted core, into `doc/layout_cost.md` (after `make layout`) |

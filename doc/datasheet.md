@@ -39,48 +39,70 @@ The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/
 <!-- BEGIN characteristics: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Parameter | Mode | Conditions | Min | Typ | Max | Limit | Unit | From |
 |---|---|---|---|---|---|---|---|---|
-| Gain | wide | from the Thevenin source, 20 kHz | 11.73 | 12.03 | 12.28 | at least 11, at most 13 | dB | transistors, extracted core |
-| Gain | narrow | from the Thevenin source, 20 kHz | 11.72 | 12.01 | 12.26 | at least 11, at most 13 | dB | transistors, extracted core |
-| Gain, transient | wide | 200 kHz tone, 0.6 Vppd output | 11.73 | 12.02 | 12.27 | at least 11, at most 13 | dB | transistors, extracted core |
-| -3 dB corner | wide |  | 4.262 | 5.056 | 6.117 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
-| -3 dB corner | narrow |  | 0.4161 | 0.4978 | 0.6048 | at least 0.33, at most 0.75 | MHz | transistors, extracted core |
-| Input-referred noise | wide | 2 MHz, source resistor excluded | 9.541 | 10.86 | 11.85 | at most 16 | nV/rtHz | transistors, extracted core |
-| Input-referred noise | narrow | 200 kHz, source resistor excluded | 13.65 | 15.7 | 17.19 | at most 22 | nV/rtHz | transistors, extracted core |
-| Stopband rejection | wide | 50 MHz, 20 kHz gain less the gain at 10 times the nominal corner | 18.82 | 21.04 | 23.12 | at least 17 | dB | transistors, extracted core |
-| Stopband rejection | narrow | 5 MHz, 20 kHz gain less the gain at 10 times the nominal corner | 17.64 | 19.5 | 21.33 | at least 17 | dB | transistors, extracted core |
-| Stopband rejection | wide | from 300 MHz, 20 kHz gain less the largest gain from there to 1 GHz | 45.87 | 47.6 | 49.26 | at least 30 | dB | transistors, extracted core |
-| Stopband rejection | narrow | from 30 MHz, 20 kHz gain less the largest gain from there to 1 GHz | 30.59 | 33 | 35.36 | at least 30 | dB | transistors, extracted core |
-| HD3 | wide | 1 MHz, 0.6 Vppd output | -85.86 | -85.62 | -84.59 | at most -50 | dBc | transistors, extracted core |
-| HD3 | narrow | 100 kHz, 0.6 Vppd output | -85.19 | -84.84 | -84.84 | at most -50 | dBc | transistors, extracted core |
-| Overload recovery | wide | to 1%, after a 0.4 V differential step held for 5 us | 0.1929 | 0.2279 | 0.2625 | at most 0.5 | us | transistors, extracted core |
-| Overload recovery | narrow | to 1%, after a 0.4 V differential step held for 5 us | 1.883 | 2.259 | 2.658 | at most 3 | us | transistors, extracted core |
-| Loop phase margin | wide | differential, in the filter | 72.09 | 74.33 | 76.2 | at least 55 | deg | transistors, extracted core |
-| Loop phase margin | narrow | differential, in the filter | 66.03 | 68.74 | 72.11 | at least 55 | deg | transistors, extracted core |
-| CM loop phase margin | wide |  | 61.81 | 65.27 | 67.74 | at least 45 | deg | transistors, extracted core |
-| CM loop phase margin | narrow |  | 67.16 | 70.64 | 73.81 | at least 45 | deg | transistors, extracted core |
-| Output CM error | wide | 20 us after a 10 us supply ramp | 0.0125 | 0.0125 | 0.6899 | at most 10 | mV | transistors, extracted core |
-| Output CM error | narrow | 20 us after a 10 us supply ramp | 0.0881 | 0.0907 | 0.4611 | at most 10 | mV | transistors, extracted core |
-| Output CM error, ss devices at 1.32 V -40 C | wide | 20 us after a 10 us supply ramp, shown as Typ |  | 0.1517 |  | at most 10 | mV | transistors, extracted core |
+| Gain | wide | from the Thevenin source, 20 kHz | 11.71 | 12 | 12.22 | at least 11, at most 13 | dB | transistors, extracted core |
+| Gain | narrow | from the Thevenin source, 20 kHz | 11.69 | 11.98 | 12.2 | at least 11, at most 13 | dB | transistors, extracted core |
+| Gain, 6 dB step | wide | gain code 01, from the Thevenin source, 20 kHz | 5.838 | 5.988 | 6.098 | at least 5, at most 7 | dB | transistors, extracted core |
+| Gain, 6 dB step | narrow | gain code 01, from the Thevenin source, 20 kHz | 5.829 | 5.976 | 6.085 | at least 5, at most 7 | dB | transistors, extracted core |
+| Gain, 0 dB step | wide | gain code 10, from the Thevenin source, 20 kHz | -0.08152 | -0.003557 | 0.06 | at least -1, at most 1 | dB | transistors, extracted core |
+| Gain, 0 dB step | narrow | gain code 10, from the Thevenin source, 20 kHz | -0.08695 | -0.01201 | 0.0496 | at least -1, at most 1 | dB | transistors, extracted core |
+| Gain, transient | wide | 200 kHz tone, 0.6 Vppd output | 11.7 | 11.99 | 12.21 | at least 11, at most 13 | dB | transistors, extracted core |
+| -3 dB corner | wide |  | 4.267 | 5.059 | 6.122 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
+| -3 dB corner | narrow |  | 0.4163 | 0.4979 | 0.6049 | at least 0.33, at most 0.75 | MHz | transistors, extracted core |
+| -3 dB corner, 6 dB step | wide | gain code 01 | 4.567 | 5.466 | 6.682 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
+| -3 dB corner, 6 dB step | narrow | gain code 01 | 0.427 | 0.5136 | 0.6266 | at least 0.33, at most 0.75 | MHz | transistors, extracted core |
+| -3 dB corner, 0 dB step | wide | gain code 10 | 4.732 | 5.699 | 7.017 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
+| -3 dB corner, 0 dB step | narrow | gain code 10 | 0.431 | 0.5215 | 0.6382 | at least 0.33, at most 0.75 | MHz | transistors, extracted core |
+| Input-referred noise | wide | 2 MHz, source resistor excluded | 9.561 | 10.87 | 11.87 | at most 16 | nV/rtHz | transistors, extracted core |
+| Input-referred noise | narrow | 200 kHz, source resistor excluded | 13.66 | 15.71 | 17.21 | at most 22 | nV/rtHz | transistors, extracted core |
+| Input-referred noise, 6 dB step | wide | 2 MHz, gain code 01, source resistor excluded, tt only, not held by a row |  | 15.65 |  | none | nV/rtHz | transistors, extracted core |
+| Input-referred noise, 6 dB step | narrow | 200 kHz, gain code 01, source resistor excluded, tt only, not held by a row |  | 20.82 |  | none | nV/rtHz | transistors, extracted core |
+| Input-referred noise, 0 dB step | wide | 2 MHz, gain code 10, source resistor excluded, tt only, not held by a row |  | 24.68 |  | none | nV/rtHz | transistors, extracted core |
+| Input-referred noise, 0 dB step | narrow | 200 kHz, gain code 10, source resistor excluded, tt only, not held by a row |  | 30.89 |  | none | nV/rtHz | transistors, extracted core |
+| Stopband rejection | wide | 50 MHz, 20 kHz gain less the gain at 10 times the nominal corner | 18.92 | 21.14 | 23.23 | at least 17 | dB | transistors, extracted core |
+| Stopband rejection | narrow | 5 MHz, 20 kHz gain less the gain at 10 times the nominal corner | 17.58 | 19.51 | 21.34 | at least 17 | dB | transistors, extracted core |
+| Stopband rejection | wide | from 300 MHz, 20 kHz gain less the largest gain from there to 1 GHz | 46.44 | 48.15 | 49.83 | at least 30 | dB | transistors, extracted core |
+| Stopband rejection | narrow | from 30 MHz, 20 kHz gain less the largest gain from there to 1 GHz | 30.64 | 33.05 | 35.42 | at least 30 | dB | transistors, extracted core |
+| HD3 | wide | 1 MHz, 0.6 Vppd output | -85.23 | -85.23 | -82.21 | at most -50 | dBc | transistors, extracted core |
+| HD3 | narrow | 100 kHz, 0.6 Vppd output | -84.75 | -84.4 | -81.97 | at most -50 | dBc | transistors, extracted core |
+| HD3, 6 dB step | wide | gain code 01, 1 MHz, 0.6 Vppd output | -87.11 | -85.52 | -72.98 | at most -50 | dBc | transistors, extracted core |
+| HD3, 0 dB step | wide | gain code 10, 1 MHz, 0.6 Vppd output | -92.01 | -91.69 | -90.63 | at most -50 | dBc | transistors, extracted core |
+| Overload recovery | wide | to 1%, after a 0.4 V differential step held for 5 us | 0.1955 | 0.2291 | 0.2623 | at most 0.5 | us | transistors, extracted core |
+| Overload recovery | narrow | to 1%, after a 0.4 V differential step held for 5 us | 1.883 | 2.258 | 2.658 | at most 3 | us | transistors, extracted core |
+| Loop phase margin | wide | differential, in the filter | 72.43 | 74.59 | 76.39 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin | narrow | differential, in the filter | 66.06 | 68.77 | 72.12 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin, 6 dB step | wide | gain code 01, differential, in the filter | 71.29 | 74.48 | 76.86 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin, 6 dB step | narrow | gain code 01, differential, in the filter | 64.9 | 68.15 | 71.72 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin, 0 dB step | wide | gain code 10, differential, in the filter | 71.22 | 74.83 | 77.48 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin, 0 dB step | narrow | gain code 10, differential, in the filter | 64.89 | 68.27 | 71.75 | at least 55 | deg | transistors, extracted core |
+| CM loop phase margin | wide |  | 61.82 | 65.29 | 67.79 | at least 45 | deg | transistors, extracted core |
+| CM loop phase margin | narrow |  | 67.11 | 70.6 | 73.83 | at least 45 | deg | transistors, extracted core |
+| Output CM error | wide | 20 us after a 10 us supply ramp | 0.0125 | 0.0125 | 0.6875 | at most 10 | mV | transistors, extracted core |
+| Output CM error | narrow | 20 us after a 10 us supply ramp | 0.0851 | 0.0907 | 0.4609 | at most 10 | mV | transistors, extracted core |
+| Output CM error, ss devices at 1.32 V -40 C | wide | 20 us after a 10 us supply ramp, shown as Typ |  | 0.1516 |  | at most 10 | mV | transistors, extracted core |
 | Output CM error, ss devices at 1.32 V -40 C | narrow | 20 us after a 10 us supply ramp, shown as Typ |  | 0.1534 |  | at most 10 | mV | transistors, extracted core |
-| Output CM error, sigma | wide | 30 mismatch samples at tt, after the supply ramp |  | 1.403 |  | at most 3.3 | mV | transistors, extracted core |
-| Output CM error, sigma | narrow | 30 mismatch samples at tt, after the supply ramp |  | 1.414 |  | at most 3.3 | mV | transistors, extracted core |
-| DM settling after a mode change | wide | to 1%, held DC input, into the mode named | 0.01187 | 0.01672 | 0.01672 | at most 5 | us | transistors, extracted core |
-| DM settling after a mode change | narrow | to 1%, held DC input, into the mode named | 0.3855 | 0.4001 | 0.4921 | at most 5 | us | transistors, extracted core |
-| CM settling after a mode change | wide | to 10 mV, held DC input, into the mode named | 0.7019 | 0.948 | 1.231 | at most 5 | us | transistors, extracted core |
-| CM settling after a mode change | narrow | to 10 mV, held DC input, into the mode named | 0.8871 | 1.24 | 1.661 | at most 5 | us | transistors, extracted core |
+| Output CM error, other gain codes | wide | worst of codes 01, 10 and 11, 20 us after a 10 us supply ramp | 0.0724 | 0.0724 | 0.7773 | at most 10 | mV | transistors, extracted core |
+| Output CM error, other gain codes | narrow | worst of codes 01, 10 and 11, 20 us after a 10 us supply ramp | 0.0686 | 0.0686 | 0.4315 | at most 10 | mV | transistors, extracted core |
+| Output CM error, sigma | wide | 30 mismatch samples at tt, after the supply ramp |  | 1.717 |  | at most 3.3 | mV | transistors, extracted core |
+| Output CM error, sigma | narrow | 30 mismatch samples at tt, after the supply ramp |  | 1.743 |  | at most 3.3 | mV | transistors, extracted core |
+| DM settling after a mode change | wide | to 1%, held DC input, into the mode named | 0.01212 | 0.01648 | 0.01648 | at most 5 | us | transistors, extracted core |
+| DM settling after a mode change | narrow | to 1%, held DC input, into the mode named | 0.3846 | 0.3991 | 0.4855 | at most 5 | us | transistors, extracted core |
+| CM settling after a mode change | wide | to 10 mV, held DC input, into the mode named | 0.7162 | 0.9585 | 1.249 | at most 5 | us | transistors, extracted core |
+| CM settling after a mode change | narrow | to 10 mV, held DC input, into the mode named | 0.9005 | 1.254 | 1.68 | at most 5 | us | transistors, extracted core |
+| Settling after a gain step change | wide | worst of the six changes, DM to 1% and CM to 10 mV, held DC input | 0.1329 | 0.1665 | 0.1998 | at most 0.5 | us | transistors, extracted core |
+| Settling after a gain step change | narrow | worst of the six changes, DM to 1% and CM to 10 mV, held DC input | 1.441 | 1.769 | 2.141 | at most 3 | us | transistors, extracted core |
 | Supply current | wide |  |  | 2.204 |  | at most 3 | mA | transistors, extracted core |
-| Supply current | narrow |  |  | 0.7507 |  | at most 0.8 | mA | transistors, extracted core |
-| Offset, sigma | wide | untrimmed, input-referred, 30 mismatch samples |  | 0.7776 |  | at most 2 | mV | transistors, extracted core |
-| Saturation margin | wide | worst Vds - Vdsat in the OTA and CMFB | 34.15 | 38.62 | 38.64 | at least 25 | mV | transistors, extracted core |
-| Saturation margin | narrow | worst Vds - Vdsat in the OTA and CMFB | 63.55 | 63.55 | 67.24 | at least 25 | mV | transistors, extracted core |
-| Integrated noise, model error | wide | 10 kHz to the corner | 0.02294 | 0.04387 | 0.07248 | at most 1.5 | dB | model against transistors |
-| Integrated noise, model error | narrow | 10 kHz to the corner | 0.02234 | 0.02601 | 0.02601 | at most 1.5 | dB | model against transistors |
+| Supply current | narrow |  |  | 0.751 |  | at most 0.8 | mA | transistors, extracted core |
+| Offset, sigma | wide | untrimmed, input-referred, 30 mismatch samples |  | 0.7476 |  | at most 2 | mV | transistors, extracted core |
+| Saturation margin | wide | worst Vds - Vdsat in the OTA and CMFB | 34.14 | 38.57 | 38.57 | at least 25 | mV | transistors, extracted core |
+| Saturation margin | narrow | worst Vds - Vdsat in the OTA and CMFB | 63.57 | 63.57 | 67.29 | at least 25 | mV | transistors, extracted core |
+| Integrated noise, model error | wide | 10 kHz to the corner | 0.009042 | 0.02131 | 0.02465 | at most 1.5 | dB | model against transistors |
+| Integrated noise, model error | narrow | 10 kHz to the corner | 7.559e-05 | 7.559e-05 | 0.003167 | at most 1.5 | dB | model against transistors |
 | Logic bench failures | both |  |  | 0 |  | at most 0 | count | RTL in Icarus |
 | Unknown outputs after power-up | both |  |  | 0 |  | at most 0 | count | RTL in Icarus |
-| Setup slack, slow Liberty | both | 5% derate |  | 1.719 |  | at least 0 | ns | routed mode control |
-| Setup slack, fast Liberty | both | 5% derate |  | 2.419 |  | at least 0 | ns | routed mode control |
-| Hold slack, slow Liberty | both | 5% derate |  | 0.9742 |  | at least 0 | ns | routed mode control |
-| Hold slack, fast Liberty | both | 5% derate |  | 0.4148 |  | at least 0 | ns | routed mode control |
+| Setup slack, slow Liberty | both | 5% derate |  | 1.694 |  | at least 0 | ns | routed mode control |
+| Setup slack, fast Liberty | both | 5% derate |  | 2.4 |  | at least 0 | ns | routed mode control |
+| Hold slack, slow Liberty | both | 5% derate |  | 0.7595 |  | at least 0 | ns | routed mode control |
+| Hold slack, fast Liberty | both | 5% derate |  | 0.3321 |  | at least 0 | ns | routed mode control |
 | Detailed-route violations | both |  |  | 0 |  | at most 0 | count | routed mode control |
 <!-- END characteristics -->
 
@@ -136,13 +158,13 @@ A numpy/scipy model (model/aw_model.py) predicts the closed loop from its parts 
 <!-- BEGIN model: written by doc/datasheet.py from a sign-off run, do not edit -->
 | Figure | tt, wide | ss_1p08V_m40C, wide | ff_1p32V_85C, wide | tt, narrow | ss_1p08V_m40C, narrow | ff_1p32V_85C, narrow |
 |---|---|---|---|---|---|---|
-| Gain at 20 kHz (dB) | 12.03 | 12.28 | 11.74 | 12.00 | 12.24 | 11.71 |
-| Corner, model (MHz) | 4.932 | 4.179 | 5.924 | 0.4979 | 0.4187 | 0.6035 |
-| Corner, transistors (MHz) | 5.054 | 4.261 | 6.112 | 0.4976 | 0.4158 | 0.6044 |
-| OTA GBW (MHz) | 156.9 | 153.9 | 162.7 | 36.33 | 35 | 38.12 |
-| Noise 10 kHz to the corner, model (uV) | 25.72 | 21.03 | 30.44 | 12.07 | 9.898 | 14.1 |
-| Noise 10 kHz to the corner, transistors (uV) | 25.85 | 21.09 | 30.69 | 12.1 | 9.923 | 14.14 |
-| Difference (dB) | 0.044 | 0.023 | 0.072 | 0.026 | 0.022 | 0.025 |
+| Gain at 20 kHz (dB) | 12.03 | 12.30 | 11.73 | 12.00 | 12.28 | 11.71 |
+| Corner, model (MHz) | 5.057 | 4.262 | 6.121 | 0.4978 | 0.416 | 0.6049 |
+| Corner, transistors (MHz) | 5.058 | 4.266 | 6.117 | 0.4978 | 0.416 | 0.6045 |
+| OTA GBW (MHz) | 163.3 | 161.9 | 166.9 | 39.7 | 40.45 | 41.94 |
+| Noise 10 kHz to the corner, model (uV) | 25.96 | 21.16 | 30.84 | 12.11 | 9.927 | 14.16 |
+| Noise 10 kHz to the corner, transistors (uV) | 25.89 | 21.14 | 30.75 | 12.11 | 9.93 | 14.16 |
+| Difference (dB) | 0.021 | 0.009 | 0.025 | 0.000 | 0.003 | 0.001 |
 <!-- END model -->
 
 In the sign-off run of the model bench at the three locked corners (`signoff sim signoff/autumn_wren.toml model --corner CORNER`, extracted core), the model's gain stays within 0.12 dB of the transistors' at every step up to 100 MHz in wide mode and up to 10 MHz in narrow mode (rows model_response_wide and model_response_narrow, at most 1 dB). The worst case is 12 dB at ss 1.08 V -40 C (0.117 dB wide, 0.101 dB narrow), and tt and ff stay under 0.04 dB. Its integrated noise is within 0.025 dB of transistor .noise, and its corner within 0.1% in both modes. Both are predictions from the block runs, not the circuit's own noise referred back.
@@ -152,34 +174,38 @@ The model is linear and small-signal, so it says nothing about distortion, overl
 ## Output common mode and offset
 
 - The output CM error after a supply ramp is in the table above (rows "Output CM error", without mismatch).
-- Under mismatch, 30 fixed-seed samples at tt give an output CM error with a sigma of 1.40 mV (wide) and 1.41 mV (narrow), worst 3.2 mV (`make mismatch`, doc/crossings.md, transistors, extracted core), and the sign-off rows "Output CM error, sigma" hold it at tt. The offset of the CMFB's slow integrating pair, its mirror and the sense strings set it, and the bias mirrors barely move it.
+- Under mismatch, 30 fixed-seed samples at tt give an output CM error with a sigma of 1.72 mV (wide) and 1.74 mV (narrow) in the sign-off run named in the README (rows "Output CM error, sigma", transistors, extracted core). The start-up aid's three devices shift the draws of every device after them, so these are other samples than the 1.40 and 1.41 mV of the earlier `make mismatch` run in doc/crossings.md. The offset of the CMFB's slow integrating pair, its mirror and the sense strings set it, and the bias mirrors barely move it.
 - The untrimmed input-referred offset has a sigma given by row offset_sigma at tt, and 0.79 and 0.76 mV at ss and ff (`make mismatch`).
 
 ## Supply current
 
-The supply current is in the table above (rows "Supply current", tt). It follows the supply and temperature: in narrow mode it reaches 0.841 mA at ff 1.32 V 85 C and in wide mode 2.43 mA at ff 1.32 V -40 C (doc/crossings.md). The specification holds it at tt only.
+The supply current is in the table above (rows "Supply current", tt). It follows the supply and temperature: in narrow mode it reaches 0.842 mA at ff 1.32 V 85 C and in wide mode 2.43 mA at ff 1.32 V -40 C (doc/crossings.md). The specification holds it at tt only.
 
 ## Crossings
 
-`make crossings` runs every bench at the crossings of the supply and temperature ranges that the three corners do not reach, and with passives against transistors (doc/crossings.md, the run of 2026-12-25 on the final design, transistors with the extracted core). The worst cases:
+`make crossings` runs every bench at the crossings of the supply and temperature ranges that the three corners do not reach, and with passives against transistors, at every gain step (doc/crossings.md, the run of 2026-12-25 with the gain steps and the start-up aid, transistors with the extracted core). The worst cases:
 
 | Figure | Worst | Where |
 |---|---|---|
-| Corner, wide | 4.06 to 6.43 MHz | ss 1.08 V 85 C, ff 1.32 V -40 C |
-| Corner, narrow | 0.402 to 0.626 MHz | ss 1.08 V 85 C, ff 1.32 V -40 C |
+| Corner, wide, 12 dB | 4.06 to 6.43 MHz | ss 1.08 V 85 C, ff 1.32 V -40 C |
+| Corner, narrow, 12 dB | 0.403 to 0.626 MHz | ss 1.08 V 85 C, ff 1.32 V -40 C |
+| Corner, wide, 0 dB | 4.64 to 7.14 MHz | ff devices with high R and C, ss devices with low R and C |
+| Gain, 6 dB step | 5.76 to 6.16 dB | ss devices with low R and C, ff devices with high R and C |
 | Noise, wide at 2 MHz | 12.7 nV/rtHz | ss 1.08 V 85 C |
-| Noise, narrow at 200 kHz | 18.2 nV/rtHz | ss 1.08 V 85 C |
-| HD3, wide and narrow | -74.6 dBc and -77.6 dBc | ss 1.08 V 85 C |
-| Loop phase margin | 66.0 deg | ff 1.32 V 85 C, narrow |
+| Noise, narrow at 200 kHz | 18.3 nV/rtHz | ss 1.08 V 85 C |
+| HD3, wide and narrow, 12 dB | -74.1 dBc and -76.9 dBc | ss 1.08 V 85 C |
+| HD3, wide, 6 and 0 dB | -71.5 dBc and -80.7 dBc | ss devices with low R and C, ss 1.08 V 85 C |
+| Loop phase margin | 64.9 deg | ff 1.32 V 85 C, narrow, 6 and 0 dB |
 | CM loop phase margin | 61.8 deg | ff 1.32 V 85 C, wide |
-| Stopband rejection at 10 times the corner | 17.6 dB | ff 1.08 V 85 C, narrow |
+| Stopband rejection at 10 times the corner | 17.5 dB | ff 1.08 V 85 C, narrow |
 | Stopband rejection from 60 times the corner | 30.6 dB | ff 1.32 V 85 C, narrow |
 | Overload recovery | 0.28 us (wide), 2.76 us (narrow) | ff devices with high R and C |
-| Output CM error after the supply ramp | 0.69 mV | ff 1.32 V 85 C, wide |
-| Supply current, narrow | 0.841 mA | ff 1.32 V 85 C |
+| Settling after a gain-code change | 0.205 us (wide), 2.18 us (narrow) | ss 1.08 V 85 C |
+| Output CM error after the supply ramp, every code | 0.78 mV | ff devices with high R and C, wide |
+| Supply current, narrow | 0.842 mA | ff 1.32 V 85 C |
 | Saturation margin | 31.5 mV (wide), 45.0 mV (narrow) | ff 1.08 V 85 C, ff 1.32 V -40 C |
 
-Every binding row and every own row holds at every crossing. The stretch row for wide-mode noise (12 nV/rtHz) is missed at the three hot crossings (12.1 to 12.7 nV/rtHz).
+The CM loop margin and the saturation margin leave out one point. With ss devices and low R and C, at 0 dB in wide mode, ngspice's DC operating point has both outputs near 0.98 V, and the op and loop benches and the model's block runs start from it (saturation margin -560 mV, CM loop margin -90 deg, model response 10 dB off). A transient from that point returns to the normal state within 2 us, and the start-up benches come up normally there, so it is an unstable equilibrium of the DC equations (doc/design_notes.md). Every other row holds at every crossing. The stretch row for wide-mode noise (12 nV/rtHz) is missed at the three hot crossings (12.1 to 12.7 nV/rtHz).
 
 ## Layout
 
