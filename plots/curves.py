@@ -185,8 +185,9 @@ def load_model(module_path):
     return module
 
 
-def model_curves(module, params_path, freq):
-    """Model gain in dB and input noise in V/rtHz on freq, for both modes."""
+def model_curves(module, params_path, freq, step=None):
+    """Model gain in dB and input noise in V/rtHz on freq, for both modes, at a
+    gain step when one is named and at the model's default step otherwise."""
     params_path = Path(params_path)
     if not params_path.is_file():
         raise CurveError(f"{params_path} is missing")
@@ -198,8 +199,12 @@ def model_curves(module, params_path, freq):
     for mode in ("wide", "narrow"):
         if mode not in params:
             raise CurveError(f"{params_path}: no parameters for {mode} mode")
-        gain = np.array([complex(module.closed_loop_gain(f, params[mode])) for f in freq])
-        noise = np.array([float(module.input_noise_density(f, params[mode])) for f in freq])
+        chosen = {} if step is None else {"step": step}
+        try:
+            gain = np.array([complex(module.closed_loop_gain(f, params[mode], **chosen)) for f in freq])
+            noise = np.array([float(module.input_noise_density(f, params[mode], **chosen)) for f in freq])
+        except (KeyError, ValueError) as error:
+            raise CurveError(f"model, {mode} mode{f', step {step}' if step else ''}: {error}") from None
         if not (np.all(np.isfinite(gain)) and np.all(gain != 0)):
             raise CurveError(f"model gain of {mode} mode is zero or not finite")
         if not (np.all(np.isfinite(noise)) and np.all(noise > 0)):

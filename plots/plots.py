@@ -79,7 +79,7 @@ HD3 = [Run(PLOTS, "hd3_sweep", f"build/plots/hd3_sweep/vppd_{swing}", f"vppd={sw
 
 NEEDS = {
     "response": [RESPONSE, MODEL],
-    "response_steps": [RESPONSE],
+    "response_steps": [RESPONSE, MODEL],
     "noise": [NOISE, MODEL],
     "hd3": HD3,
     "mode_edges": [MODE, MODE_TONE],
@@ -212,6 +212,16 @@ def draw_response_steps(folders):
         for step, code, prefix, style in STEPS:
             freq, gain = gain_db(folder / f"response_{prefix}{mode}.txt", f"gain_{prefix}{mode}", START, RESPONSE_STOP)
             axes.semilogx(freq, gain, color=color, linestyle=style, label=f"{mode}, {step} (code {code})")
+
+    # MODEL
+    # Markers every fifth of a decade to 100 MHz, where the model rows stop.
+    freq = np.logspace(np.log10(START), 8, 26)
+    for _, _, prefix, _ in STEPS:
+        model = model_curves(load_model(MODEL_CODE), folders[MODEL] / "model_params.json", freq,
+                             step=(prefix.rstrip("_") or "12db"))
+        for color, mode in zip(("C0", "C1"), ("wide", "narrow")):
+            axes.semilogx(freq, model[mode][0], color=color, marker="x", markersize=4, linestyle="none",
+                          label="model, every step" if (mode, prefix) == ("wide", "") else None)
     axes.set_xlim(START, RESPONSE_STOP)
     axes.set_ylim(-60, 15)
     axes.set_xlabel("Frequency (Hz)")
@@ -220,6 +230,7 @@ def draw_response_steps(folders):
     axes.legend(loc="lower left", fontsize=8)
     figure.subplots_adjust(left=0.09, right=0.98, top=0.93, bottom=0.17)
     caption(figure, [transistors(folder) + f" Run: {command(RESPONSE)}.",
+                     MODEL_LINE.replace("dashed", "crosses, to 100 MHz"),
                      "Codes are gain1 gain0. Code 11 is the 0 dB step too and is not drawn."])
     return save(figure, "response_steps.png")
 
@@ -334,13 +345,13 @@ def main():
     plots = args.plot or list(DRAW)
 
     # The model curves are part of two plots, so they are checked before anything runs.
-    if {"response", "noise"} & set(plots):
+    if {"response", "response_steps", "noise"} & set(plots):
         try:
             if not model_bench(ROOT / MODELS):
                 raise CurveError(f"{MODELS} has no bench named model")
             load_model(MODEL_CODE)
         except CurveError as error:
-            print(f"plots.py: response.png and noise.png need the model curves: {error}", file=sys.stderr)
+            print(f"plots.py: response.png, response_steps.png and noise.png need the model curves: {error}", file=sys.stderr)
             return 1
 
     runs = list(dict.fromkeys(run for plot in plots for run in NEEDS[plot]))

@@ -231,6 +231,18 @@ def test_model_curves_by_mode():
     assert narrow_noise[0] == pytest.approx(1.6e-8 * math.sqrt(101), rel=1e-9)
 
 
+def test_model_curves_at_a_step():
+    module = load_model(CASES / "plots_model.py")
+    freq = np.array([1e3, 5e6])
+    six = model_curves(module, CASES / "plots_model_params.json", freq, step="6db")
+    zero = model_curves(module, CASES / "plots_model_params.json", freq, step="0db")
+    assert six["wide"][0][0] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert zero["wide"][0][0] == pytest.approx(0, abs=1e-3)
+    assert zero["narrow"][1][0] == pytest.approx(2.25 * 1.6e-8 * math.sqrt(101), rel=1e-9)
+    with pytest.raises(CurveError, match="step 3db"):
+        model_curves(module, CASES / "plots_model_params.json", freq, step="3db")
+
+
 def test_missing_model(tmp_path):
     with pytest.raises(CurveError, match="is missing, so there are no model curves"):
         load_model(tmp_path / "aw_model.py")

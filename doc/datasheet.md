@@ -143,7 +143,7 @@ The response runs to 1 GHz. The marks give the most gain that the stopband rows 
 
 ![Response](plots/response.png)
 
-The gain at the 12, 6 and 0 dB steps in both modes comes from the same run of the response deck (`python3 plots/plots.py --plot response_steps` draws it alone). Its line styles mark the steps, and it has no model curves.
+The gain at the 12, 6 and 0 dB steps in both modes comes from the same run of the response deck (`python3 plots/plots.py --plot response_steps` draws it alone). Its line styles mark the steps, and the model's gain at each step is drawn as crosses to 100 MHz, from the model run at tt (`signoff sim signoff/autumn_wren.toml model --corner tt`, model against transistors with the extracted core).
 
 ![Gain steps](plots/response_steps.png)
 
@@ -169,7 +169,7 @@ A numpy/scipy model (model/aw_model.py) predicts the closed loop from its parts 
 
 In the sign-off run of the model bench at the three locked corners (`signoff sim signoff/autumn_wren.toml model --corner CORNER`, extracted core), the model's gain stays within 0.12 dB of the transistors' at every step up to 100 MHz in wide mode and up to 10 MHz in narrow mode (rows model_response_wide and model_response_narrow, at most 1 dB). The worst case is 12 dB at ss 1.08 V -40 C (0.117 dB wide, 0.101 dB narrow), and tt and ff stay under 0.04 dB. Its integrated noise is within 0.025 dB of transistor .noise, and its corner within 0.1% in both modes. Both are predictions from the block runs, not the circuit's own noise referred back.
 
-The model is linear and small-signal, so it says nothing about distortion, overload, start-up or the CM loop. It holds the operating point of the block runs, so a change in the output CM or in the switches' drive must be run again. Its OTA ends at 1 GHz, and the model refuses frequencies beyond. The OTA's input noise is taken in series with its inputs, with no input noise current. The block bench's aw_rcnet makes noise of its own, which the OTA's input noise takes in as well, well under 0.1% of the noise power up to the corner.
+The model is linear and small-signal, so it says nothing about distortion, overload, start-up or the CM loop. It holds the operating point of the block runs, so a change in the output CM or in the switches' drive must be run again. Its OTA ends at 1 GHz, and the model refuses frequencies beyond. The OTA's input noise is taken in series with its inputs, with no input noise current. The block bench's aw_rcnet makes noise of its own, which the OTA's input noise takes in as well, well under 0.1% of the noise power up to the corner. In narrow mode the model's input noise departs from the transistors' above about 20 MHz and reads about 1.5 times theirs at 100 MHz (noise plot, tt), forty times the narrow corner. We have not traced that part, and the noise rows end at the corner.
 
 ## Output common mode and offset
 
