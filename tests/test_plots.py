@@ -1,4 +1,5 @@
 import math
+import shutil
 
 import numpy as np
 import pytest
@@ -296,17 +297,26 @@ def response_run(folder, freq=np.logspace(3, 9, 121)):
         for mode, corner in (("wide", 5e6), ("narrow", 5e5)):
             write_wrdata(folder / f"response_{prefix}{mode}.txt",
                          {"frequency": freq, f"gain_{prefix}{mode}": first_order(freq, gain, corner)})
-    return {plots.RESPONSE: folder}
+    model = folder / "model"
+    model.mkdir(exist_ok=True)
+    shutil.copy(CASES / "plots_model_params.json", model / "model_params.json")
+    return {plots.RESPONSE: folder, plots.MODEL: model}
 
 
 def test_response_steps_curves(tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "save", lambda figure, name: (figure, name))
+    monkeypatch.setattr(plots, "MODEL_CODE", CASES / "plots_model.py")
     figure, name = plots.draw_response_steps(response_run(tmp_path))
     lines = figure.axes[0].get_lines()
     assert name == "response_steps.png"
-    assert [line.get_label() for line in lines] == [
+    assert [line.get_label() for line in lines[:7]] == [
         "wide, 12 dB (code 00)", "wide, 6 dB (code 01)", "wide, 0 dB (code 10)",
-        "narrow, 12 dB (code 00)", "narrow, 6 dB (code 01)", "narrow, 0 dB (code 10)"]
+        "narrow, 12 dB (code 00)", "narrow, 6 dB (code 01)", "narrow, 0 dB (code 10)", "model, every step"]
+
+    # The model's crosses, wide then narrow at each step, from the case model.
+    assert len(lines) == 12
+    assert [line.get_ydata()[0] for line in lines[6::2]] == pytest.approx([12.041, 6.021, 0], abs=1e-3)
+    assert lines[-1].get_xdata()[-1] == pytest.approx(1e8)
     assert [line.get_ydata()[0] for line in lines[:3]] == pytest.approx([12.041, 6.021, 0.828], abs=1e-3)
     assert lines[5].get_ydata()[-1] == pytest.approx(20 * math.log10(1.1 / math.hypot(1, 2000)), abs=1e-3)
     assert "signoff sim plots/plots.toml response --corner tt" in figure.texts[0].get_text()
@@ -315,6 +325,7 @@ def test_response_steps_curves(tmp_path, monkeypatch):
 
 def test_response_steps_png_is_small(tmp_path, monkeypatch):
     monkeypatch.setattr(plots, "FIGURES", tmp_path / "figures")
+    monkeypatch.setattr(plots, "MODEL_CODE", CASES / "plots_model.py")
     path = plots.draw_response_steps(response_run(tmp_path))
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert path.stat().st_size < plots.MAX_BYTES
