@@ -277,3 +277,9 @@ With 4.5 kohm the crossings give -0.15 to +0.55 mV (ss 85 C, ff -40 C, ss 1.32 V
 - A stronger pull-down on vbt was tried in a copy of the op deck. With XMkp at 1u/2u and 4u/1u the operating point was still the high one, and with 2u/1u it was the normal one, so which point gmin stepping finds does not follow the aid's strength, and the aid stays as it is.
 - The model bench's block runs at 0 dB in wide mode start from the same point at that crossing, and model_response_wide reads 10.0 dB there.
 - Fix: none in the circuit. The crossing summary in doc/crossings.md lists the three figures as misses of the DC benches at that crossing. At the three locked corners and the other crossings the op and loop benches start from the normal state at every step.
+
+## OTA noise of the open-loop block bench above the crossover
+
+- Symptom: the OTA's input noise taken straight from the block bench's .noise run (inoise_spectrum) made the model's noise rise above the transistors' above the loop's crossover in both modes.
+- Cause: .noise refers the output noise to the driven inputs through the whole path from those inputs to the outputs, and that path includes the feedforward through C2 and R2 of the loading aw_rcnet, not the OTA's gain alone.
+- Fix: the model takes the OTA's noise as the block bench's output noise over |A x share|, where share is the part of an output current that reaches the load (-io / Iinj of the injection run). Above about 20 MHz in narrow mode the model's noise still reads up to 1.5 times the transistors' at 100 MHz (datasheet, Model). That part was not traced.
