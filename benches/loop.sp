@@ -30,7 +30,7 @@ Rgain0 gain0src gain0 1k
 
 * BLOCKS
 Xmodectl vdd 0 mode gain1 gain0 sel_w sel_wb sel_n sel_nb sel_a sel_b aw_modectl
-Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm aw_bias
+Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm probe_p probe_n aw_bias
 Xcore vdd 0 vgp vgn outp outn probe_p probe_n vocm sel_n sel_nb vbp vbt vbn vcp vcn vb2 vbcm aw_core
 Xrcnet inp inn vgp vgn probe_p probe_n sel_n sel_nb sel_a sel_b vicm 0 aw_rcnet
 XCW_SEL_W sel_w 0 cparasitic c=20f

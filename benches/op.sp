@@ -27,7 +27,7 @@ Rgain0 gain0src gain0 1k
 
 * BLOCKS
 Xmodectl vdd 0 mode gain1 gain0 sel_w sel_wb sel_n sel_nb sel_a sel_b aw_modectl
-Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm aw_bias
+Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm outp outn aw_bias
 Xota vdd 0 vgp vgn outp outn vcmc sel_n sel_nb vbp vbt vbn vcp vcn vb2 aw_ota
 Xcmfb vdd 0 outp outn vocm vbcm vcmc aw_cmfb
 Xrcnet inp inn vgp vgn outp outn sel_n sel_nb sel_a sel_b vicm 0 aw_rcnet

@@ -18,7 +18,7 @@ Vgain0 gain0 0 @GAIN0@
 * The CMFB sense pins sit on the OTA side of the output probes, so the sense
 * string is part of the OTA's output impedance, as in autumn_wren.
 Xmodectl vdd 0 mode gain1 gain0 sel_w sel_wb sel_n sel_nb sel_a sel_b aw_modectl
-Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm aw_bias
+Xbias vdd 0 ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm otap otan aw_bias
 Xcore vdd 0 corep coren otap otan otap otan vocm sel_n sel_nb vbp vbt vbn vcp vcn vb2 vbcm aw_core
 
 * DC SERVO

@@ -1,4 +1,4 @@
-.subckt aw_bias vdd vss ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm
+.subckt aw_bias vdd vss ibias sel_w sel_wb vbp vbt vbn vcp vcn vb2 vbcm vocm vicm outp outn
 
 * REFERENCE
 XMref ibias ibias vss vss sg13_lv_nmos w=2u l=1u           ; 10 uA in, 5 uA/um
