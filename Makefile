@@ -3,7 +3,7 @@ BENCH ?= function
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup main test sim signoff pending lock crossings mismatch layout-cost layout rules picture extraction-gaps
+.PHONY: setup main test sim signoff pending lock crossings channel-crossings mismatch layout-cost layout rules picture extraction-gaps
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,6 +31,9 @@ lock:
 
 crossings:
 	$(PYTHON) crossings/crossings.py crossings
+
+channel-crossings:
+	$(PYTHON) crossings/crossings.py channel
 
 mismatch:
 	$(PYTHON) crossings/crossings.py mismatch

@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
+CHANNEL_CONFIG = "crossings/channel.toml"
 DOCUMENT = ROOT / "doc" / "crossings.md"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+.0-9]\S*|nan|inf|-inf)$", re.IGNORECASE)
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b[^:]*(?::\s*(\S+))?")
@@ -25,6 +26,15 @@ CROSSINGS = [
     ("ff_1p08V_85C", "ff_1p32V_85C", "vdd=1.08", "fast and hot at low supply"),
     ("ff_1p32V_m40C", "ff_1p32V_85C", "temp=-40", "fast and cold, highest corner frequency"),
     ("ss_1p32V_m40C", "ss_1p08V_m40C", "vdd=1.32", "slow at high supply, largest output CM error"),
+    ("ss_1p08V_m40C_bcs", "ss_1p08V_m40C_bcs", None, "slow devices, low R and C"),
+    ("ff_1p32V_85C_wcs", "ff_1p32V_85C_wcs", None, "fast devices, high R and C"),
+]
+
+# The channel is run at the four crossings that its review ran, the locked
+# corners being in its sign-off run.
+CHANNEL_CROSSINGS = [
+    ("ss_1p08V_85C", "ss_1p08V_m40C", "temp=85", "slow and hot"),
+    ("ff_1p08V_85C", "ff_1p32V_85C", "vdd=1.08", "fast and hot at low supply"),
     ("ss_1p08V_m40C_bcs", "ss_1p08V_m40C_bcs", None, "slow devices, low R and C"),
     ("ff_1p32V_85C_wcs", "ff_1p32V_85C_wcs", None, "fast devices, high R and C"),
 ]
@@ -67,10 +77,21 @@ def parse_rows(text):
     return rows
 
 
-def row_settings():
-    """Rows of the models configuration and its locked limits, by name."""
+def config_files(config):
+    """A configuration and every file that it includes, innermost first."""
+    path = ROOT / config
+    with open(path, "rb") as file:
+        included = tomllib.load(file).get("include")
+    if included is None:
+        return [path]
+    included = [included] if isinstance(included, str) else included
+    return [found for name in included for found in config_files(name)] + [path]
+
+
+def row_settings(config=CONFIG):
+    """Rows of a configuration and of the files that it includes, by name."""
     rows = {}
-    for path in (ROOT / "signoff" / "autumn_wren.limits.toml", ROOT / "signoff" / "autumn_wren.toml"):
+    for path in config_files(config):
         with open(path, "rb") as file:
             rows.update({row["name"]: row for row in tomllib.load(file).get("spec", [])})
     return rows
@@ -78,15 +99,15 @@ def row_settings():
 
 def bench_names(config):
     names = []
-    for path in (ROOT / "signoff" / "autumn_wren.toml", ROOT / config):
+    for path in config_files(config):
         with open(path, "rb") as file:
             # Logic and flow benches simulate no corner.
             names += [bench["name"] for bench in tomllib.load(file).get("bench", []) if "no_corners" not in bench]
     return names
 
 
-def command(bench, corner, at, out, samples=0, schematic=False):
-    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
+def command(bench, corner, at, out, samples=0, schematic=False, config=CONFIG):
+    words = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
              "--out", str(out.relative_to(ROOT))]
     if at:
         words += ["--at", at]
@@ -95,10 +116,10 @@ def command(bench, corner, at, out, samples=0, schematic=False):
     return words
 
 
-def simulate(bench, corner, at, out, samples=0, schematic=False):
+def simulate(bench, corner, at, out, samples=0, schematic=False, config=CONFIG):
     if out.exists():
         shutil.rmtree(out)
-    words = command(bench, corner, at, out, samples, schematic)
+    words = command(bench, corner, at, out, samples, schematic, config)
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     rows = parse_rows(result.stdout)
 
@@ -124,14 +145,14 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def run_crossings(workers):
-    build = ROOT / "build" / "crossings"
-    benches = bench_names(CONFIG)
+def run_crossings(workers, config=CONFIG, crossings=CROSSINGS, heading="## Crossings", folder="crossings"):
+    build = ROOT / "build" / folder
+    benches = bench_names(config)
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        for label, corner, at, _ in CROSSINGS:
+        for label, corner, at, _ in crossings:
             for bench in benches:
-                jobs[(label, bench)] = pool.submit(simulate, bench, corner, at, build / label / bench)
+                jobs[(label, bench)] = pool.submit(simulate, bench, corner, at, build / label / bench, 0, False, config)
     results, failures = {}, []
     for key, job in jobs.items():
         try:
@@ -140,29 +161,35 @@ def run_crossings(workers):
             failures.append((key, str(error)))
 
     text = []
-    text.append("## Crossings\n")
-    text.append(
-        "Every bench of the models configuration, with aw_core extracted from its layout and the other "
-        "blocks as schematics, at the three locked corners (for reference) and at the crossings below, "
-        "with `--samples 0`. Figures are from `make crossings`. A blank cell is a figure that the run did "
-        "not print.\n"
-    )
+    text.append(heading + "\n")
+    if config == CONFIG:
+        text.append(
+            "Every bench of the models configuration, with aw_core extracted from its layout and the other "
+            "blocks as schematics, at the three locked corners (for reference) and at the crossings below, "
+            "with `--samples 0`. Figures are from `make crossings`. A blank cell is a figure that the run did "
+            "not print.\n"
+        )
+    else:
+        text.append(
+            "Every bench of the channel's configuration, with both sections' aw_core extracted from its layout "
+            "and the other blocks as schematics, at the crossings below, with `--samples 0`. Figures are from "
+            "`make channel-crossings`. A blank cell is a figure that the run did not print.\n"
+        )
     text.append(table(
         ["Crossing", "Meaning", "Command"],
-        [[label, meaning, f"`signoff sim {CONFIG} BENCH --corner {corner}" + (f" --at {at}`" if at else "`")]
-         for label, corner, at, meaning in CROSSINGS],
+        [[label, meaning, f"`signoff sim {config} BENCH --corner {corner}" + (f" --at {at}`" if at else "`")]
+         for label, corner, at, meaning in crossings],
     ))
-    labels = [label for label, *_ in CROSSINGS]
+    labels = [label for label, *_ in crossings]
 
     # ROWS
     # A row held at fewer corners, or at a supply or temperature of its own, is shown
     # for reference and not counted as a miss at a crossing.
-    settings = row_settings()
+    settings = row_settings(config)
     text.append("\n### Rows\n")
     text.append(
-        "Bold cells are misses. Rows that the specification holds at the typical corner only "
-        "(supply current) and rows that carry a supply of their own (the ss 1.32 V rows) are left "
-        "out of this table; their figures are under Figures.\n"
+        "Bold cells are misses. Rows held at the typical corner only (supply current) and rows "
+        "that carry a supply of their own are left out of this table. Their figures are under Figures.\n"
     )
     row_names = []
     for (label, bench), (_, rows, _) in results.items():
@@ -326,12 +353,17 @@ def replace_section(document, heading, body):
 
 def main():
     parser = argparse.ArgumentParser(description="Crossing and mismatch runs, written to doc/crossings.md")
-    parser.add_argument("what", choices=["crossings", "mismatch", "layout"])
+    parser.add_argument("what", choices=["crossings", "channel", "mismatch", "layout"])
     parser.add_argument("--workers", type=int, default=3, help="signoff sim runs at a time")
     args = parser.parse_args()
     if args.what == "crossings":
         body, good = run_crossings(args.workers)
         DOCUMENT.write_text(replace_section(DOCUMENT, "## Crossings", body))
+        written = DOCUMENT
+    elif args.what == "channel":
+        body, good = run_crossings(args.workers, CHANNEL_CONFIG, CHANNEL_CROSSINGS, "## Channel crossings",
+                                   "channel_crossings")
+        DOCUMENT.write_text(replace_section(DOCUMENT, "## Channel crossings", body))
         written = DOCUMENT
     elif args.what == "mismatch":
         body, good = run_mismatch(args.workers)

@@ -67,3 +67,21 @@ def test_missing_section_appended(tmp_path):
     document.write_text("# Title\n\n## Crossings\n\nkept\n")
     text = crossings.replace_section(document, "## Mismatch", "## Mismatch\n\nnew\n")
     assert text == "# Title\n\n## Crossings\n\nkept\n\n## Mismatch\n\nnew\n"
+
+
+# CONFIGURATIONS
+
+def test_included_files_come_first():
+    files = [path.relative_to(ROOT).as_posix() for path in crossings.config_files(crossings.CONFIG)]
+    assert files == ["signoff/autumn_wren.limits.toml", "signoff/autumn_wren.toml", "crossings/crossings.toml"]
+
+
+def test_channel_configuration_reads_its_own_rows():
+    files = [path.relative_to(ROOT).as_posix() for path in crossings.config_files(crossings.CHANNEL_CONFIG)]
+    assert files == ["signoff/aw_channel.toml", "crossings/channel.toml"]
+    assert "function_tt" not in crossings.row_settings(crossings.CHANNEL_CONFIG)
+
+
+def test_missing_configuration_fails():
+    with pytest.raises(FileNotFoundError):
+        crossings.config_files("crossings/nokit.toml")
