@@ -100,4 +100,4 @@ plots:
 .PHONY: datasheet
 
 datasheet:
-	$(PYTHON) doc/datasheet.py --run build/signoff/autumn_wren --document doc/datasheet.md
+	$(PYTHON) doc/datasheet.py --run build/signoff/autumn_wren --channel-run build/signoff/aw_channel --document doc/datasheet.md

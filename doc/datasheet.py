@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ["signoff/autumn_wren.limits.toml", "signoff/autumn_wren.toml"]
+CHANNEL_LIMITS = ["signoff/aw_channel.toml"]
 CORNERS = ["tt", "ss_1p08V_m40C", "ff_1p32V_85C"]
 BEGIN = "<!-- BEGIN {name}: written by doc/datasheet.py from a sign-off run, do not edit -->"
 END = "<!-- END {name} -->"
@@ -216,6 +217,22 @@ def characteristics(values, limits, printed):
     return "\n".join(lines)
 
 
+def channel_characteristics(values, limits):
+    """Every row of the channel's configuration in its order, described by its own words."""
+    lines = [
+        "| Row | Conditions | Min | Typ | Max | Limit | Unit |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row, spec in limits.items():
+        least, typical, greatest, unit = spread(values, row)
+        cells = ["" if value is None else number(value) for value in (least, typical, greatest)]
+        about = spec.get("about", "")
+        if spec.get("stretch"):
+            about += " (stretch)"
+        lines.append(f"| {row} | {about} | {' | '.join(cells)} | {limit_text(spec)} | {unit} |")
+    return "\n".join(lines)
+
+
 def unmet(values, limits, reasons):
     lines = ["| Row | Worst figure | Limit | Where | Kind | Reason |", "|---|---|---|---|---|---|"]
     count = 0
@@ -322,17 +339,24 @@ def main():
     parser.add_argument("--run", default="build/signoff/autumn_wren", help="the run's folder")
     parser.add_argument("--document", default="doc/datasheet.md")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--channel-run", default="build/signoff/aw_channel", help="the channel's run folder")
     parser.add_argument("--readme", default="README.md", help="gets the table of every row")
     args = parser.parse_args()
     try:
         values = read_values(Path(args.run) / "spec" / "values.csv")
         limits = read_limits([ROOT / path for path in LIMITS])
+        channel_values = read_values(Path(args.channel_run) / "spec" / "values.csv")
+        channel_limits = read_limits([ROOT / path for path in CHANNEL_LIMITS])
+        reasons = read_pending(args.pending)
         document = Path(args.document).read_text()
         printed = read_printed(args.run, printed_names())
         document = replace_section(document, "characteristics", characteristics(values, limits, printed))
-        document = replace_section(document, "unmet", unmet(values, limits, read_pending(args.pending)))
+        document = replace_section(document, "unmet", unmet(values, limits, reasons))
         document = replace_section(document, "model", model_table(args.run))
+        document = replace_section(document, "channel", channel_characteristics(channel_values, channel_limits))
+        document = replace_section(document, "channel_unmet", unmet(channel_values, channel_limits, reasons))
         readme = replace_section(Path(args.readme).read_text(), "results", results(values, limits))
+        readme = replace_section(readme, "channel_results", results(channel_values, channel_limits))
     except (DatasheetError, OSError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

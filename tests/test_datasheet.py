@@ -172,3 +172,39 @@ def test_characteristics_of_the_lower_steps(values, monkeypatch):
             "not held by a row |  | 30.89 |  | none | nV/rtHz | transistors, extracted core |") in table
     with pytest.raises(datasheet.DatasheetError, match="noise.wide_6db_nv"):
         datasheet.characteristics(values, LIMITS, {})
+
+
+# CHANNEL
+
+CHANNEL_LIMITS = {
+    "ch_gain_wide": {"name": "ch_gain_wide", "min": 11, "max": 13, "about": "Gain at 20 kHz, wide mode"},
+    "ch_pm_narrow": {"name": "ch_pm_narrow", "min": 55, "about": "Loop margin, worst of both cores, narrow mode"},
+    "ch_idd_wide": {"name": "ch_idd_wide", "max": 4.6, "about": "Supply current, wide mode"},
+}
+
+
+@pytest.fixture
+def channel_values():
+    return datasheet.read_values(CASES / "datasheet_channel_values.csv")
+
+
+def test_channel_rows_follow_the_configuration(channel_values):
+    lines = datasheet.channel_characteristics(channel_values, CHANNEL_LIMITS).splitlines()[2:]
+    assert lines == [
+        "| ch_gain_wide | Gain at 20 kHz, wide mode | 11.6 | 11.95 | 12.2 | at least 11, at most 13 | dB |",
+        "| ch_pm_narrow | Loop margin, worst of both cores, narrow mode | 54 | 61 | 64.5 | at least 55 | deg |",
+        "| ch_idd_wide | Supply current, wide mode |  | 4.4 |  | at most 4.6 | mA |",
+    ]
+
+
+def test_channel_row_without_a_value_fails(channel_values):
+    limits = dict(CHANNEL_LIMITS, ch_noise_wide={"name": "ch_noise_wide", "max": 16})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.channel_characteristics(channel_values, limits)
+
+
+def test_channel_miss_needs_its_pending_row(channel_values):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.unmet(channel_values, CHANNEL_LIMITS, {})
+    table = datasheet.unmet(channel_values, CHANNEL_LIMITS, {"ch_pm_narrow": "second core at ff"})
+    assert "| ch_pm_narrow | 54 deg | at least 55 | ff_1p32V_85C | binding | second core at ff |" in table
