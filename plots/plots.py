@@ -28,6 +28,7 @@ from plots.curves import (  # noqa: E402
 
 MODELS = "signoff/autumn_wren.toml"
 PLOTS = "plots/plots.toml"
+CHANNEL_PLOTS = "plots/channel.toml"
 CROSSINGS = "crossings/crossings.toml"
 MODEL_CODE = ROOT / "model" / "aw_model.py"
 CORNER = "tt"
@@ -42,6 +43,8 @@ RESPONSE_STOP = 1e9  # the stopband rows reach 1 GHz
 # Rejection rows against the 20 kHz gain: (mode, from, to, at least dB)
 REJECTION = [("wide", 50e6, 50e6, 17), ("wide", 300e6, 1e9, 30),
              ("narrow", 5e6, 5e6, 17), ("narrow", 30e6, 1e9, 30)]
+CHANNEL_REJECTION = [("wide", 50e6, 50e6, 50), ("wide", 300e6, 1e9, 60),
+                     ("narrow", 5e6, 5e6, 50), ("narrow", 30e6, 1e9, 60)]
 # Gain steps: name, code of gain1 gain0, prefix in the response run's files, line style
 STEPS = [("12 dB", "00", "", "-"), ("6 dB", "01", "6db_", "--"), ("0 dB", "10", "0db_", ":")]
 SPOTS = {"wide": (2e6, "wide_nv"), "narrow": (200e3, "narrow_nv")}  # noise bench's frequencies
@@ -75,6 +78,8 @@ NOISE = Run(PLOTS, "noise_density", "build/plots/noise_density")
 MODEL = Run(MODELS, "model", "build/plots/model")
 MODE = Run(MODELS, "mode", "build/plots/mode")
 MODE_TONE = Run(CROSSINGS, "mode_tone", "build/plots/mode_tone")
+CHANNEL_RESPONSE = Run(CHANNEL_PLOTS, "channel_response", "build/plots/channel_response")
+CHANNEL_NOISE = Run(CHANNEL_PLOTS, "channel_noise", "build/plots/channel_noise")
 HD3 = [Run(PLOTS, "hd3_sweep", f"build/plots/hd3_sweep/vppd_{swing}", f"vppd={swing}") for swing in SWINGS]
 
 NEEDS = {
@@ -83,6 +88,8 @@ NEEDS = {
     "noise": [NOISE, MODEL],
     "hd3": HD3,
     "mode_edges": [MODE, MODE_TONE],
+    "channel_response": [CHANNEL_RESPONSE, RESPONSE],
+    "channel_noise": [CHANNEL_NOISE, NOISE],
 }
 
 
@@ -335,7 +342,84 @@ def draw_mode_edges(folders):
     return save(figure, "mode_edges.png")
 
 
-DRAW = {"response": draw_response, "response_steps": draw_response_steps, "noise": draw_noise, "hd3": draw_hd3, "mode_edges": draw_mode_edges}
+def rejection_marks(axes, color, reference, rows):
+    """The most gain that each rejection row allows below its 20 kHz gain."""
+    for _, low, high, rejection in rows:
+        level = reference - rejection
+        if low == high:
+            axes.plot([low], [level], marker="v", color=color, linestyle="none")
+        else:
+            axes.hlines(level, low, high, color=color, linestyle=":", linewidth=1.5)
+
+
+def draw_channel_response(folders):
+    channel, amplifier = folders[CHANNEL_RESPONSE], folders[RESPONSE]
+    figure, grid = setup(1, 2, sharey=True)
+    for axes, mode in zip(grid, ("wide", "narrow")):
+        for color, (step, code, prefix, style) in zip(("C0", "C1", "C2"), STEPS):
+            name = f"gain_{prefix}{mode}"
+            freq, gain = gain_db(channel / f"response_{prefix}{mode}.txt", name, START, RESPONSE_STOP)
+            axes.semilogx(freq, gain, color=color, label=f"channel, {step} (code {code})")
+            if prefix == "":
+                reference = float(np.interp(np.log(20e3), np.log(freq), gain))
+                rejection_marks(axes, color, reference, [row for row in CHANNEL_REJECTION if row[0] == mode])
+            freq, gain = gain_db(amplifier / f"response_{prefix}{mode}.txt", name, START, RESPONSE_STOP)
+            axes.semilogx(freq, gain, color=color, linestyle="--", linewidth=0.8,
+                          label=f"amplifier, {step}")
+        axes.set_xlim(START, RESPONSE_STOP)
+        axes.set_ylim(-110, 20)
+        axes.set_xlabel("Frequency (Hz)")
+        axes.set_title(f"{mode} mode", fontsize=9)
+    grid[0].set_ylabel("Gain from the Thevenin source (dB)")
+    grid[1].legend(loc="lower left", fontsize=7)
+    figure.suptitle(f"Channel filter beside the amplifier at every gain step, {corner_text(channel)}", y=0.98)
+    figure.subplots_adjust(left=0.08, right=0.98, top=0.88, bottom=0.24, wspace=0.06)
+    caption(figure, [f"Transistors at {corner_text(channel)}, both sections' aw_core extracted from its layout, "
+                     f"the other blocks as schematics. Runs: {command(CHANNEL_RESPONSE)} (channel, solid) and "
+                     f"{command(RESPONSE)} (amplifier, dashed).",
+                     "Marks: the most gain that the channel's rejection rows allow below its 12 dB gain at 20 kHz "
+                     "(triangles at 10 times the nominal corner, dotted lines from 60 times the corner to 1 GHz). "
+                     "Codes are gain1 gain0."])
+    return save(figure, "channel_response.png")
+
+
+def draw_channel_noise(folders):
+    curves = {}
+    for run, who in ((CHANNEL_NOISE, "channel"), (NOISE, "amplifier")):
+        folder = folders[run]
+        spots = read_figures(folder / "run.log", [name for _, name in SPOTS.values()])
+        for mode in ("wide", "narrow"):
+            freq, density = noise_density(folder / f"noise_{mode}.txt", "inoise_spectrum", START, STOP)
+            spot_freq, name = SPOTS[mode]
+            curve = log_interpolate(freq, density, spot_freq) * 1e9
+            if abs(curve / spots[name] - 1) > 0.02:
+                raise CurveError(f"{who} {mode} spectrum gives {curve:.3g} nV/rtHz at {spot_freq:g} Hz, "
+                                 f"the spot run {spots[name]:.3g}")
+            curves[(who, mode)] = (freq, density)
+
+    figure, axes = setup()
+    for color, mode in zip(("C0", "C1"), ("wide", "narrow")):
+        axes.loglog(curves[("channel", mode)][0], curves[("channel", mode)][1] * 1e9, color=color,
+                    label=f"channel, {mode}")
+        axes.loglog(curves[("amplifier", mode)][0], curves[("amplifier", mode)][1] * 1e9, color=color,
+                    linestyle="--", linewidth=0.8, label=f"amplifier, {mode}")
+    axes.set_xlim(START, STOP)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input-referred noise (nV/rtHz)")
+    axes.yaxis.set_major_locator(LogLocator(subs=(1, 2, 5)))
+    axes.yaxis.set_major_formatter(ScalarFormatter())
+    axes.yaxis.set_minor_formatter(NullFormatter())
+    axes.set_title(f"Noise density of the channel from the Thevenin source, 12 dB, {corner_text(folders[CHANNEL_NOISE])}")
+    axes.legend(loc="upper left")
+    figure.subplots_adjust(left=0.09, right=0.98, top=0.93, bottom=0.2)
+    caption(figure, [f"Transistors at {corner_text(folders[CHANNEL_NOISE])}, aw_core extracted from its layout in both "
+                     f"sections, the other blocks as schematics, source resistors noiseless.",
+                     f"Runs: {command(CHANNEL_NOISE)} (channel) and {command(NOISE)} (amplifier)."])
+    return save(figure, "channel_noise.png")
+
+
+DRAW = {"response": draw_response, "response_steps": draw_response_steps, "noise": draw_noise, "hd3": draw_hd3,
+        "mode_edges": draw_mode_edges, "channel_response": draw_channel_response, "channel_noise": draw_channel_noise}
 
 
 def main():
