@@ -1,6 +1,8 @@
 # autumn-wren
 
-autumn-wren is a fully differential baseband amplifier for one I or Q path of a low-power receiver, placed after the downconversion mixer. It is built on IHP SG13G2 sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. It gives 12 dB of gain from the mixer's Thevenin voltage with a first-order low-pass corner, two static gain pins lower this to 6 or 0 dB, and a static mode pin selects a wide mode (5 MHz corner) or a narrow low-current mode (0.5 MHz corner).
+autumn-wren is a fully differential baseband amplifier for one I or Q path of a low-power receiver, placed after the downconversion mixer, and a third-order channel filter built from it. It is built on IHP SG13G2 sg13_lv devices and runs from 1.08 to 1.32 V over -40 to 85 C. The amplifier (`autumn_wren`) gives 12 dB of gain from the mixer's Thevenin voltage with a first-order low-pass corner, two static gain pins lower this to 6 or 0 dB, and a static mode pin selects a wide mode (5 MHz corner) or a narrow low-current mode (0.5 MHz corner).
+
+The channel filter (`aw_channel`) follows the amplifier with a second section, a complex pole pair at the same corner with a Q of about 1, so the chain is a third-order Butterworth low-pass in both modes and at every gain step. The second section is a fully differential multiple-feedback stage around a second copy of the drawn core, with its own bias block fed from a second reference pin. Both products take the same leaf blocks and the same mode and gain pins.
 
 The amplifier is an active-RC stage around a two-stage OTA. The OTA has a PMOS-input folded-cascode first stage, a common-source second stage with switched RC Miller compensation, and continuous-time CMFB that steers part of the folding sinks. A slow integrating amplifier in the CMFB takes current out of the steering diode, so the output CM error under mismatch is set by that amplifier's own offset and not by the bias mirrors. The narrow-mode capacitor bank stays precharged to the input common mode through a linear rhigh keeper while it is idle, so a mode edge connects a bank that is already at the right voltage.
 
@@ -18,6 +20,17 @@ In narrow mode three quarters of the second stage are switched off at their sour
                                           ^ vcmc          ^ bias lines          |
                                        [ aw_cmfb: rppd sense + error amp ] <----+
   ibias --> [ aw_bias ] <-- sel lines <-- [ aw_modectl ] <-- mode, gain1, gain0
+```
+
+In the channel filter the amplifier's outputs (s1p, s1n) drive the second section, and the load moves to its outputs:
+
+```
+ s1p --+-- R1 --+ xp --- R3 --- vgp2 -->[ aw_core #2 ]--+-- outp
+       |        = C1 (xp to xn, narrow bank by switch)  |
+       |        R2 from xp to outn, Rd from xp to vss   |
+       |        C2 from vgp2 to outn (narrow bank)      |
+ s1n --+-- R1 --+ xn --- R3 --- vgn2 -->[            ]--+-- outn
+  ibias2 --> [ aw_bias #2 ] (vicm2 from aw_bqnet)    sel lines from the same aw_modectl
 ```
 
 ## Results
