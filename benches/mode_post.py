@@ -7,8 +7,8 @@ from pathlib import Path
 # Python does not put on the module path.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import settling_time  # noqa: E402
-from measure.post import add_output_arguments, read_outputs, report  # noqa: E402
+from measure import read_wrdata, settling_time, time_to_stay_near  # noqa: E402
+from measure.post import add_output_arguments, report, run_file  # noqa: E402
 
 
 def main():
@@ -20,10 +20,17 @@ def main():
     parser.add_argument("--dm-tolerance", type=float, default=0.01, help="relative band of the differential output")
     parser.add_argument("--cm-tolerance", type=float, default=0.01, help="band of the output common mode in V")
     parser.add_argument("--final-window", type=float, default=1e-6, help="averaging time of the final value in s")
+    parser.add_argument("--reference", help="common-mode reference waveform; without it the CM band is "
+                                            "centred on the CM's own final value")
     args = parser.parse_args()
 
     def measure():
-        time, plus, minus = read_outputs(args)
+        names = [args.plus, args.minus] + ([args.reference] if args.reference else [])
+        data = read_wrdata(run_file(args.file), names)
+        scale, time = next(iter(data.items()))
+        if scale != "time":
+            raise ValueError(f"{args.file}: scale is {scale}, not time")
+        plus, minus = data[args.plus.lower()], data[args.minus.lower()]
 
         # Each edge is judged up to the next edge, or up to the end.
         edges = {"to_narrow": args.to_narrow, "to_wide": args.to_wide}
@@ -37,15 +44,27 @@ def main():
             stops[name] = min(later) if later else args.end
 
         figures = []
-        for prefix, signal, tolerance, relative in (
-            ("dm", plus - minus, args.dm_tolerance, True),
-            ("cm", (plus + minus) / 2, args.cm_tolerance, False),
-        ):
-            for name, edge in edges.items():
+        for name, edge in edges.items():
+            seconds = settling_time(
+                time, plus - minus, edge, stops[name], args.dm_tolerance, True, args.final_window
+            )
+            figures.append((f"dm_{name}_us", seconds * 1e6))
+        common = (plus + minus) / 2
+        for name, edge in edges.items():
+            if args.reference:
+                reference = data[args.reference.lower()]
+                seconds = time_to_stay_near(time, common, reference, edge, stops[name], args.cm_tolerance)
+            else:
                 seconds = settling_time(
-                    time, signal, edge, stops[name], tolerance, relative, args.final_window
+                    time, common, edge, stops[name], args.cm_tolerance, False, args.final_window
                 )
-                figures.append((f"{prefix}_{name}_us", seconds * 1e6))
+            figures.append((f"cm_{name}_us", seconds * 1e6))
+
+        # The edge's own time is the later of the two, when the CM has a reference.
+        if args.reference:
+            values = dict(figures)
+            for name in edges:
+                figures.append((f"{name}_us", max(values[f"dm_{name}_us"], values[f"cm_{name}_us"])))
         return figures
 
     return report(measure)

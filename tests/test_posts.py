@@ -139,6 +139,75 @@ def test_mode_missing_column(post):
     assert "no vector v(outn)" in message
 
 
+def write_mode_with_reference(path, offset):
+    # DM: 0.2 V, to 0.25 V at the narrow edge (5 us, tau 0.5 us), back to
+    # 0.2 V at the wide edge (17 us, tau 0.3 us). CM: offset above a reference
+    # that steps from 0.55 V to 0.57 V at the wide edge, with excursions of
+    # 30 mV (tau 0.2 us) and 40 mV (tau 0.8 us) after the two edges.
+    time = np.arange(0, 30e-6 + 5e-9, 10e-9)
+
+    def decay(edge, size, tau):
+        return np.where(time <= edge, 0.0, size * np.exp(-np.clip(time - edge, 0, None) / tau))
+
+    def step(edge, size, tau):
+        return np.where(time <= edge, 0.0, size) - decay(edge, size, tau)
+
+    differential = 0.2 + step(5e-6, 0.05, 0.5e-6) + step(17e-6, -0.05, 0.3e-6)
+    reference = np.where(time <= 17e-6, 0.55, 0.57)
+    common = reference + offset + decay(5e-6, 0.03, 0.2e-6) + decay(17e-6, 0.04, 0.8e-6)
+    write_wrdata(path, {
+        "time": time, "v(outp)": common + differential / 2, "v(outn)": common - differential / 2,
+        "v(xdut.vocm2)": reference,
+    })
+
+
+MODE_REFERENCE_ARGUMENTS = ["--file", "mode.txt", "--to-narrow", "5e-6", "--to-wide", "17e-6",
+                            "--end", "30e-6", "--reference", "v(xdut.vocm2)"]
+
+
+def test_mode_with_a_reference(post):
+    # With a 5 mV offset the CM band of 10 mV around the reference is left with
+    # 5 mV of room, so the CM takes longer than around its own final value.
+    write_mode_with_reference(post.folder / "mode.txt", 0.005)
+    figures = post.figures("mode_post.py", *MODE_REFERENCE_ARGUMENTS)
+    expected = {
+        "dm_to_narrow_us": 0.5 * math.log(0.05 / 0.0025),
+        "dm_to_wide_us": 0.3 * math.log(0.05 / 0.002),
+        "cm_to_narrow_us": 0.2 * math.log(0.03 / 0.005),
+        "cm_to_wide_us": 0.8 * math.log(0.04 / 0.005),
+    }
+    expected["to_narrow_us"] = expected["dm_to_narrow_us"]
+    expected["to_wide_us"] = expected["cm_to_wide_us"]
+    assert list(figures) == list(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.015), name
+
+    # Without the reference the CM band is centred on the CM's final value.
+    without = post.figures("mode_post.py", *MODE_REFERENCE_ARGUMENTS[:-2])
+    assert "to_wide_us" not in without
+    assert without["cm_to_wide_us"] == pytest.approx(0.8 * math.log(0.04 / 0.01), abs=0.015)
+
+
+def test_mode_reference_never_reached(post):
+    write_mode_with_reference(post.folder / "mode.txt", 0.015)
+    assert "still outside the band" in post.fails("mode_post.py", *MODE_REFERENCE_ARGUMENTS)
+
+
+def test_mode_reference_missing(post):
+    post.copy("mode.txt")
+    message = post.fails("mode_post.py", "--file", "mode.txt", "--to-narrow", "5e-6",
+                         "--to-wide", "17e-6", "--end", "30e-6", "--reference", "v(xdut.vocm2)")
+    assert r"no vector v(xdut.vocm2)" in message
+
+
+def test_mode_reference_garbled(post):
+    write_mode_with_reference(post.folder / "mode.txt", 0.005)
+    lines = (post.folder / "mode.txt").read_text().splitlines()
+    lines[900] = lines[900].replace("e-", "x-", 1)
+    (post.folder / "mode.txt").write_text("\n".join(lines) + "\n")
+    assert "not a number" in post.fails("mode_post.py", *MODE_REFERENCE_ARGUMENTS)
+
+
 # LOOP GAIN
 
 def test_loop(post):
