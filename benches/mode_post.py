@@ -20,8 +20,7 @@ def main():
     parser.add_argument("--dm-tolerance", type=float, default=0.01, help="relative band of the differential output")
     parser.add_argument("--cm-tolerance", type=float, default=0.01, help="band of the output common mode in V")
     parser.add_argument("--final-window", type=float, default=1e-6, help="averaging time of the final value in s")
-    parser.add_argument("--reference", help="common-mode reference waveform; without it the CM band is "
-                                            "centred on the CM's own final value")
+    parser.add_argument("--reference", help="common-mode reference waveform (default: the CM's own final value)")
     args = parser.parse_args()
 
     def measure():
