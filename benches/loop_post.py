@@ -11,17 +11,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from measure import common, differential, phase_margin, read_wrdata, tian_loop_gain  # noqa: E402
-from measure.loopgain import PROBE_VECTORS  # noqa: E402
 from measure.post import report, run_file  # noqa: E402
 
 COMBINE = {"dm": differential, "cm": common}
 
 
 def loop_argument(text):
-    match = re.fullmatch(r"(\w+)=(dm|cm)", text)
+    match = re.fullmatch(r"(\w+)=(dm|cm)(?:@(\w+))?", text)
     if not match:
-        raise argparse.ArgumentTypeError(f"expected NAME=dm or NAME=cm, got {text!r}")
-    return match.group(1), match.group(2)
+        raise argparse.ArgumentTypeError(f"expected NAME=dm or NAME=cm, optionally @PROBE, got {text!r}")
+    return match.group(1), match.group(2), match.group(3) or "probe"
 
 
 def worst_argument(text):
@@ -31,10 +30,16 @@ def worst_argument(text):
     return match.group(1), match.group(2).split(",")
 
 
-def probe_run(name, combine):
-    data = read_wrdata(run_file(name), PROBE_VECTORS)
+def probe_vectors(probe):
+    """Vector names of the probe pair PROBE, wired as measure/loopgain.py shows for probe."""
+    return (f"v({probe}_p)", f"v({probe}_n)", f"i(v{probe}_p)", f"i(v{probe}_n)")
+
+
+def probe_run(name, combine, probe="probe"):
+    names = probe_vectors(probe)
+    data = read_wrdata(run_file(name), names)
     freq = next(iter(data.values()))
-    vectors = [data[vector] for vector in PROBE_VECTORS]
+    vectors = [data[vector] for vector in names]
     if not all(np.iscomplexobj(vector) for vector in vectors):
         raise ValueError(f"{name}: probe vectors are not complex, not an ac run")
     return freq, combine(vectors[0], vectors[1]), combine(vectors[2], vectors[3])
@@ -43,15 +48,15 @@ def probe_run(name, combine):
 def main():
     parser = argparse.ArgumentParser(description="Phase margin by Tian's method, see measure/loopgain.py")
     parser.add_argument(
-        "--loop", type=loop_argument, action="append", required=True, metavar="NAME=KIND",
-        help="reads NAME_v.txt and NAME_i.txt, KIND is dm or cm",
+        "--loop", type=loop_argument, action="append", required=True, metavar="NAME=KIND[@PROBE]",
+        help="reads NAME_v.txt and NAME_i.txt, KIND is dm or cm, PROBE names the probe pair (default probe)",
     )
     parser.add_argument(
         "--worst", type=worst_argument, action="append", default=[], metavar="NAME=LOOP,LOOP",
         help="prints NAME_deg, the lowest phase margin of the loops named, each given by --loop",
     )
     args = parser.parse_args()
-    names = [name for name, _ in args.loop]
+    names = [name for name, _, _ in args.loop]
     if len(set(names)) != len(names):
         parser.error("a loop name is given twice")
     worst_names = [name for name, _ in args.worst]
@@ -69,9 +74,9 @@ def main():
     def measure():
         figures = []
         margins = {}
-        for name, kind in args.loop:
-            freq, v_vrun, i_vrun = probe_run(f"{name}_v.txt", COMBINE[kind])
-            freq_irun, v_irun, i_irun = probe_run(f"{name}_i.txt", COMBINE[kind])
+        for name, kind, probe in args.loop:
+            freq, v_vrun, i_vrun = probe_run(f"{name}_v.txt", COMBINE[kind], probe)
+            freq_irun, v_irun, i_irun = probe_run(f"{name}_i.txt", COMBINE[kind], probe)
             if freq.shape != freq_irun.shape or not np.allclose(freq, freq_irun, rtol=1e-6, atol=0):
                 raise ValueError(f"{name}: the two runs have different frequency sweeps")
             try:

@@ -187,7 +187,23 @@ def test_loop_real_data_is_refused(post):
     assert "not an ac run" in post.fails("loop_post.py", "--loop", "loop_dm=dm")
 
 
-@pytest.mark.parametrize("argument", ["loop_dm", "loop_dm=xm", "=dm"])
+def test_loop_named_probe(post):
+    # The same runs with the pair renamed probe2, as a bench with two probes writes them.
+    for name in LOOP_FILES:
+        text = (CASES / name).read_text().splitlines()
+        text[0] = text[0].replace("probe_", "probe2_")
+        (post.folder / name).write_text("\n".join(text) + "\n")
+    figures = post.figures("loop_post.py", "--loop", "loop_dm=dm@probe2", "--loop", "loop_cm=cm@probe2")
+    assert figures["loop_dm_deg"] == pytest.approx(65.09, abs=0.1)
+    assert figures["loop_cm_deg"] == pytest.approx(42.62, abs=0.1)
+
+
+def test_loop_named_probe_not_in_the_file(post):
+    post.copy(*LOOP_FILES)
+    assert "v(probe2_p)" in post.fails("loop_post.py", "--loop", "loop_dm=dm@probe2")
+
+
+@pytest.mark.parametrize("argument", ["loop_dm", "loop_dm=xm", "=dm", "loop_dm=dm@", "loop_dm=dm@probe-2"])
 def test_loop_bad_argument(post, argument):
     post.copy(*LOOP_FILES)
     assert "NAME=dm" in post.fails("loop_post.py", "--loop", argument)
