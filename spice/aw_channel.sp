@@ -6,10 +6,11 @@ Xbias1 vdd vss ibias sel_w sel_wb vbp1 vbt1 vbn1 vcp1 vcn1 vb21 vbcm1 vocm1 vicm
 Xcore1 vdd vss vgp1 vgn1 s1p s1n s1p s1n vocm1 sel_n sel_nb vbp1 vbt1 vbn1 vcp1 vcn1 vb21 vbcm1 aw_core
 Xrcnet inp inn vgp1 vgn1 s1p s1n sel_n sel_nb sel_a sel_b vicm1 vss aw_rcnet
 
-* Section 1 runs at an output CM of 0.44 of vdd here. At 0.458 the CM shift
+* Section 1 runs at an output CM of 0.435 of vdd here. At 0.458 the CM shift
 * into section 2 drew 42 uA a side from its outputs and left its narrow NMOS
-* cascodes 26 mV past their edge at ff 1.32 V 85 C. At 0.42 the CMFB's
-* reference-side PMOS kept only 18 mV at ff 1.08 V 85 C.
+* cascodes 26 mV past their edge at ff 1.32 V 85 C. Lower is better for them
+* but not for the CMFB's reference-side PMOS, and 0.435 leaves both about
+* 25 mV at the crossings (narrow at ff 1.32 V -40 C, wide at ff 1.08 V 85 C).
 Xcmref vocm1 vss aw_cmref
 
 * SECTION 2
