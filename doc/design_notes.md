@@ -283,3 +283,28 @@ With 4.5 kohm the crossings give -0.15 to +0.55 mV (ss 85 C, ff -40 C, ss 1.32 V
 - Symptom: the OTA's input noise taken straight from the block bench's .noise run (inoise_spectrum) made the model's noise rise above the transistors' above the loop's crossover in both modes.
 - Cause: .noise refers the output noise to the driven inputs through the whole path from those inputs to the outputs, and that path includes the feedforward through C2 and R2 of the loading aw_rcnet, not the OTA's gain alone.
 - Fix: the model takes the OTA's noise as the block bench's output noise over |A x share|, where share is the part of an output current that reaches the load (-io / Iinj of the injection run). Above about 20 MHz in narrow mode the model's noise still reads up to 1.5 times the transistors' at 100 MHz (datasheet, Model). That part was not traced.
+
+## Section 1's narrow cascodes inside the channel
+
+- Symptom: in the first cut of the channel, with the review's 3 kohm network and section 1 at the amplifier's output CM of 0.458 vdd, section 1's narrow NMOS cascodes (XMna, XMnb) kept 26.4 mV of Vds - Vdsat at ff 1.32 V 85 C (ch_op, narrow, 12 dB, OTA and CMFB schematics).
+- Cause: the CM shift resistors Rd pull section 2's X nodes to about 0.35 vdd, so about 42 uA a side flows from section 1's outputs into section 2's R1. Section 1's PMOS loads supply it, its NMOS second stage carries less, its Vgs and the first stage's output fall, and the cascodes lose their room. aw_bias is shared with autumn_wren, where idd_narrow is 0.751 of 0.8 mA, so section 1's narrow current could not rise.
+- Fix: section 1 runs at 0.435 vdd inside the channel. A new leaf, aw_cmref, is one rppd of about 290 kohm from section 1's vocm to vss, which loads aw_bias's own reference divider, so the CMFB and the start-up aid still share one reference node. Rd and the C1, C2 values followed. ch_op then reads 42.3 mV at that corner.
+- Lower is not better without end. In scratch ch_op runs the CMFB's reference-side PMOS (XMr, XMir), whose drain sits on a diode while its gate follows the reference, fell to 20.2 mV at 0.38 vdd (ff 1.32 V 85 C, wide) and 18.3 mV at 0.42 vdd (ff 1.08 V 85 C, wide), while at 0.44 vdd the cascodes fell to 22.4 mV at ff 1.32 V -40 C (narrow). 0.435 vdd leaves 26.8 and 25.3 mV at those two crossings, which is thin and is listed in doc/crossings.md.
+
+## Wide peaking of the channel at the 0 dB step
+
+- Symptom: with the review's sizing (f0 4.98 MHz, Q 0.99 by hand) the channel peaked by 0.447 dB at 0 dB in wide mode at ff 1.32 V 85 C (scratch ac deck, first cut), against the 0.5 dB row.
+- Cause: section 1's corner rises at the lower gain steps (its feedback factor grows), while section 2 keeps its Q, so the chain is no longer maximally flat at 0 dB.
+- Fix: f0 raised by 5% to 5.23 MHz and Q lowered to 0.94 (C1 21.67 pF across X, C2 4.75 pF). The worst peaking over the steps is 0.208 dB at ff and the chain's corner spread stays centred (ch_ac at the three corners).
+
+## Sine amplitude lost in an alter
+
+- Symptom: in a scratch deck, `alter @vsrcp[sin] = [ 0.3 $&amplitude 1meg 0 0 0 ]` ran without an error, but the source's amplitude became 1e6 V.
+- Cause: the amplitude was computed as `0.15/g[0]` from a one-point AC vector. The indexed expression made no vector, so `$&amplitude` expanded to nothing and every later parameter moved up by one place.
+- Fix: the channel's HD3 decks compute `real(0.15/gain)` without an index and print it as source_amplitude_v, so a missing value shows in the log.
+
+## Planted fault out of step with the network
+
+- Symptom: after section 2's banks were resized, the patch of the planted fault narrow_c1_bank_switch_off no longer applied.
+- Cause: its context lines carry the bank units' sizes.
+- Fix: the patch was made again against the current aw_bqnet and checked with patch -p1 on a copy. It has to follow every change of the C1 bank.
