@@ -45,12 +45,19 @@ XMck vbcm vcn cx vss sg13_lv_nmos w=44u l=0.3u ng=8          ; cascode from vcn,
 XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=24u l=0.4u ng=4   ; tail density, the CMFB tail is 2.05 times this line
 
 * START-UP
-* With the input CM above the pair's range the replica carries no current, the fixed sinks
-* outweigh the top sources and the amplifier can hold both outputs at the top rail. start then
-* rises and XMkp pulls vbt down until the top sources lift the first stage's output.
-XMkm start rd vss vss sg13_lv_nmos w=8u l=8u ng=2           ; two fingers of XMrd, a quarter of the replica current
-XMkr start vbp vdd vdd sg13_lv_pmos w=1u l=2u               ; 0.24 to 0.79 uA, 7.0 to 9.4 times below XMkm, so start trips only with the replica nearly off
-XMkp vbt start vss vss sg13_lv_nmos w=1u l=8u               ; long, for under 4 nA of leakage at ff 85 C and a gentler kick
+* A latched amplifier holds both outputs near the top rail with its input pair off. The
+* comparator below trips when the lower output is above vocm by about 70 to 110 mV (kT/q
+* times the size and mirror ratios), so an overload, which takes one output low, never
+* trips it. start then rises and XMkp pulls vbt down until the top sources lift the first
+* stage's output over the fixed sinks.
+XMkt ks vbp vdd vdd sg13_lv_pmos w=0.55u l=0.4u               ; 1 uA wide, 0.4 uA narrow at tt, density of XMbp
+XMka ka outp ks ks sg13_lv_pmos w=4u l=1u                     ; output side, weak inversion, either output low takes the tail
+XMkb ka outn ks ks sg13_lv_pmos w=4u l=1u
+XMkc start vocm ks ks sg13_lv_pmos w=1u l=1u                  ; reference side, a quarter of each output device
+XMkd ka ka vss vss sg13_lv_nmos w=1u l=2u
+XMkm start ka vss vss sg13_lv_nmos w=2u l=2u                  ; twice XMkd, so start leaves the rail once the reference side takes two thirds of the tail
+XMke start start vss vss sg13_lv_nmos w=1u l=1u               ; takes what XMkc gives beyond XMkm, so the pull grows with the output level
+XMkp vbt start vss vss sg13_lv_nmos w=40u l=1u ng=4           ; 40 times XMke, up to 40 uA wide at tt on vbt
 
 * CM REFERENCE
 XRtop vdd vocm vss rppd w=1u l=32.55u b=3                  ; 34.7 kohm
