@@ -45,19 +45,20 @@ XMck vbcm vcn cx vss sg13_lv_nmos w=44u l=0.3u ng=8          ; cascode from vcn,
 XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=24u l=0.4u ng=4   ; tail density, the CMFB tail is 2.05 times this line
 
 * START-UP
-* A latched amplifier holds both outputs near the top rail with its input pair off. The
-* comparator below trips when the lower output is above vocm by about 70 to 110 mV (kT/q
-* times the size and mirror ratios), so an overload, which takes one output low, never
-* trips it. start then rises and XMkp pulls vbt down until the top sources lift the first
-* stage's output over the fixed sinks.
+* A latched amplifier holds both outputs near the top rail with its input pair off, and
+* the fixed sinks outweigh the top sources. The comparator trips when the lower output
+* is 110 to 170 mV above vocm (DC sweep of aw_bias alone, ss -40 C to ff 85 C), so an
+* overload, which takes one output low, never trips it. start then rises and XMkp takes
+* the current of the NMOS cascode line, the cascodes stop passing the sinks' current
+* and the top sources lift the first stage's output.
 XMkt ks vbp vdd vdd sg13_lv_pmos w=0.55u l=0.4u               ; 1 uA wide, 0.4 uA narrow at tt, density of XMbp
-XMka ka outp ks ks sg13_lv_pmos w=4u l=1u                     ; output side, weak inversion, either output low takes the tail
+XMka ka outp ks ks sg13_lv_pmos w=4u l=1u                     ; weak inversion, either output low takes the tail
 XMkb ka outn ks ks sg13_lv_pmos w=4u l=1u
-XMkc start vocm ks ks sg13_lv_pmos w=1u l=1u                  ; reference side, a quarter of each output device
+XMkc start vocm ks ks sg13_lv_pmos w=1u l=1u                  ; a quarter of each output device, sets the trip level with XMkm
 XMkd ka ka vss vss sg13_lv_nmos w=1u l=2u
-XMkm start ka vss vss sg13_lv_nmos w=2u l=2u                  ; twice XMkd, so start leaves the rail once the reference side takes two thirds of the tail
-XMke start start vss vss sg13_lv_nmos w=1u l=1u               ; takes what XMkc gives beyond XMkm, so the pull grows with the output level
-XMkp vbt start vss vss sg13_lv_nmos w=40u l=1u ng=4           ; 40 times XMke, up to 40 uA wide at tt on vbt
+XMkm start ka vss vss sg13_lv_nmos w=2u l=2u                  ; twice XMkd, start leaves vss once XMkc takes two thirds of the tail
+XMke start start vss vss sg13_lv_nmos w=0.5u l=4u             ; takes what XMkc gives beyond XMkm
+XMkp vcn start vss vss sg13_lv_nmos w=24u l=4u ng=4           ; 48 times XMke, beats XMfc (12 uA wide at tt) 30 mV past the trip; 0.16 uA of leakage at ff 85 C only moves vcn
 
 * CM REFERENCE
 XRtop vdd vocm vss rppd w=1u l=32.55u b=3                  ; 34.7 kohm
