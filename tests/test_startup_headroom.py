@@ -114,3 +114,59 @@ def test_post_name_twice(post):
     message = post.fails("startup_headroom_post.py", "--run", "code00=a.txt", "--run", "code00=a.txt",
                          *HEADROOM_ARGUMENTS)
     assert "twice" in message
+
+
+# SECTIONS OF THE CHANNEL
+
+def two_section_run(path, release_first, release_second, supply=1.08, end=110e-6):
+    time = np.linspace(0, end, 11001)
+    vdd = np.minimum(time / 100e-6, 1) * supply
+    first = 0.42 * vdd
+    second = 0.458 * vdd
+    write_wrdata(path, {"time": time, "v(vdd)": vdd,
+                        "v(s1p)": first + np.where(vdd < release_first, 0.5, 0.0), "v(s1n)": first,
+                        "v(vocm1)": first,
+                        "v(outp)": second + np.where(vdd < release_second, 0.3, 0.0),
+                        "v(outn)": second + np.where(vdd < release_second, 0.3, 0.0),
+                        "v(vocm2)": second})
+
+
+SECTIONS = ["--section", "s1=v(s1p),v(s1n),v(vocm1)", "--section", "s2=v(outp),v(outn),v(vocm2)"]
+
+
+def test_post_takes_the_worse_section(post):
+    # Section 1's CM is 250 mV off until 0.96 V, section 2's 300 mV off until 0.90 V.
+    two_section_run(post.folder / "a.txt", 0.96, 0.90)
+    two_section_run(post.folder / "b.txt", 0.90, 0.96)
+    figures = post.figures("startup_headroom_post.py", "--run", "code00=a.txt", "--run", "code10=b.txt",
+                           *SECTIONS, *HEADROOM_ARGUMENTS)
+    assert list(figures) == ["headroom_code00_s1_mv", "headroom_code00_s2_mv", "headroom_code10_s1_mv",
+                             "headroom_code10_s2_mv", "headroom_mv"]
+    assert figures["headroom_code00_s1_mv"] == pytest.approx(120, abs=0.3)
+    assert figures["headroom_code00_s2_mv"] == pytest.approx(180, abs=0.3)
+    assert figures["headroom_code10_s1_mv"] == pytest.approx(180, abs=0.3)
+    assert figures["headroom_code10_s2_mv"] == pytest.approx(120, abs=0.3)
+    assert figures["headroom_mv"] == pytest.approx(120, abs=0.3)
+
+
+@pytest.mark.parametrize("argument", ["s1", "s1=v(s1p),v(s1n)", "s1=v(s1p),,v(vocm1)", "1s=a,b,c"])
+def test_post_bad_section_argument(post, argument):
+    two_section_run(post.folder / "a.txt", 0.96, 0.90)
+    message = post.fails("startup_headroom_post.py", "--run", "code00=a.txt", "--section", argument,
+                         *HEADROOM_ARGUMENTS)
+    assert "NAME=PLUS,MINUS,REFERENCE" in message
+
+
+def test_post_section_named_twice(post):
+    two_section_run(post.folder / "a.txt", 0.96, 0.90)
+    message = post.fails("startup_headroom_post.py", "--run", "code00=a.txt", "--section",
+                         "s1=v(s1p),v(s1n),v(vocm1)", "--section", "s1=v(outp),v(outn),v(vocm2)",
+                         *HEADROOM_ARGUMENTS)
+    assert "twice" in message
+
+
+def test_post_section_vector_missing(post):
+    two_section_run(post.folder / "a.txt", 0.96, 0.90)
+    message = post.fails("startup_headroom_post.py", "--run", "code00=a.txt", "--section",
+                         "s2=v(outp),v(outn),v(vocm3)", *HEADROOM_ARGUMENTS)
+    assert "no vector v(vocm3)" in message
