@@ -23,6 +23,7 @@ foreach ramp 1 10
   let low[2] = $ramp*1e-6
   let low[3] = 0
   let stop = ($ramp + 20)*1e-6
+  let finish = stop + 100e-9
   alter @vsupply[pwl] = ramped
   foreach code 00 01 10
     alter @vgain1[pwl] = low
@@ -42,7 +43,7 @@ foreach ramp 1 10
     let s2plus = -999
     let s2minus = -999
     let s2reference = -999
-    tran 10n $&stop 0 5n
+    tran 10n $&finish 0 5n
     meas tran s1plus find v(xdut.s1p) at=$&stop
     meas tran s1minus find v(xdut.s1n) at=$&stop
     meas tran s1reference find v(xdut.vocm1) at=$&stop
