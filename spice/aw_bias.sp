@@ -57,8 +57,12 @@ XMkb ka outn ks ks sg13_lv_pmos w=4u l=1u
 XMkc start vocm ks ks sg13_lv_pmos w=1u l=1u                  ; a quarter of each output device, sets the trip level with XMkm
 XMkd ka ka vss vss sg13_lv_nmos w=1u l=2u
 XMkm start ka vss vss sg13_lv_nmos w=2u l=2u                  ; twice XMkd, start leaves vss once XMkc takes two thirds of the tail
-XMke start start vss vss sg13_lv_nmos w=0.5u l=4u             ; takes what XMkc gives beyond XMkm
-XMkp vcn start vss vss sg13_lv_nmos w=24u l=4u ng=4           ; 48 times XMke, beats XMfc (12 uA wide at tt) 30 mV past the trip; 0.16 uA of leakage at ff 85 C only moves vcn
+XMke start start kq vss sg13_lv_nmos w=0.5u l=4u              ; takes what XMkc gives beyond XMkm
+XMkp vcn start kq vss sg13_lv_nmos w=24u l=4u ng=4            ; 48 times XMke, beats XMfc (12 uA wide at tt) 30 mV past the trip
+* kq sits above vss at rest, so XMkp idles with its gate below its source. At vss, its 0.16 uA
+* of leakage at ff 85 C starved the sink replica XMcr and took 18 mV off the fixed sinks' margin.
+XMkq kq vbp vdd vdd sg13_lv_pmos w=0.55u l=1.2u               ; 0.3 uA wide at tt, holds kq up at rest
+XMkz kq kq vss vss sg13_lv_nmos w=10u l=1u                    ; wide, so kq rises little with the pull; leakage 16 nA at ff 85 C
 
 * CM REFERENCE
 XRtop vdd vocm vss rppd w=1u l=32.55u b=3                  ; 34.7 kohm
