@@ -47,7 +47,7 @@ XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=24u l=0.4u ng=4   ; tail density, the CMFB
 * START-UP
 * A latched amplifier holds both outputs near the top rail with its input pair off, and
 * the fixed sinks outweigh the top sources. The comparator trips when the lower output
-* is 110 to 170 mV above vocm (DC sweep of aw_bias alone, ss -40 C to ff 85 C), so an
+* is about 120 to 200 mV above vocm (DC sweep of aw_bias alone, ss -40 C to ff 85 C), so an
 * overload, which takes one output low, never trips it. start then rises and XMkp takes
 * the current of the NMOS cascode line, the cascodes stop passing the sinks' current
 * and the top sources lift the first stage's output.
@@ -59,10 +59,11 @@ XMkd ka ka vss vss sg13_lv_nmos w=1u l=2u
 XMkm start ka vss vss sg13_lv_nmos w=2u l=2u                  ; twice XMkd, start leaves vss once XMkc takes two thirds of the tail
 XMke start start kq vss sg13_lv_nmos w=0.5u l=4u              ; takes what XMkc gives beyond XMkm
 XMkp vcn start kq vss sg13_lv_nmos w=24u l=4u ng=4            ; 48 times XMke, beats XMfc (12 uA wide at tt) 30 mV past the trip
-* kq sits above vss at rest, so XMkp idles with its gate below its source. At vss, its 0.16 uA
-* of leakage at ff 85 C starved the sink replica XMcr and took 18 mV off the fixed sinks' margin.
-XMkq kq vbp vdd vdd sg13_lv_pmos w=0.55u l=1.2u               ; 0.3 uA wide at tt, holds kq up at rest
-XMkz kq kq vss vss sg13_lv_nmos w=10u l=1u                    ; wide, so kq rises little with the pull; leakage 16 nA at ff 85 C
+* kq sits above vss at rest, so XMkp idles with its gate below its source (16 nA at ff 85 C).
+* With its source on vss it leaked 0.16 uA there, which starved the sink replica XMcr and took
+* 18 mV off the fixed sinks' saturation margin.
+XMkq kq vbp vdd vdd sg13_lv_pmos w=0.55u l=1.2u               ; a third of XMkt's W/L, holds kq up at rest
+XMkz kq kq vss vss sg13_lv_nmos w=10u l=1u                    ; wide, so kq rises little with the pull
 
 * CM REFERENCE
 XRtop vdd vocm vss rppd w=1u l=32.55u b=3                  ; 34.7 kohm
