@@ -58,7 +58,7 @@ XMkc start vocm ks ks sg13_lv_pmos w=1u l=1u                  ; a quarter of eac
 XMkd ka ka vss vss sg13_lv_nmos w=1u l=2u
 XMkm start ka vss vss sg13_lv_nmos w=2u l=2u                  ; twice XMkd, start leaves vss once XMkc takes two thirds of the tail
 XMke start start kq vss sg13_lv_nmos w=0.5u l=4u              ; takes what XMkc gives beyond XMkm
-XMkp vcn start kq vss sg13_lv_nmos w=24u l=4u ng=4            ; 48 times XMke, beats XMfc (12 uA wide at tt) 30 mV past the trip
+XMkp vcn start kq vss sg13_lv_nmos w=24u l=4u ng=4            ; 48 times XMke, so the pull can exceed XMfc's current (12 uA wide at tt)
 * kq sits above vss at rest, so XMkp idles with its gate below its source (16 nA at ff 85 C).
 * With its source on vss it leaked 0.16 uA there, which starved the sink replica XMcr and took
 * 18 mV off the fixed sinks' saturation margin.
