@@ -45,12 +45,25 @@ XMck vbcm vcn cx vss sg13_lv_nmos w=44u l=0.3u ng=8          ; cascode from vcn,
 XMcd vbcm vbcm vdd vdd sg13_lv_pmos w=24u l=0.4u ng=4   ; tail density, the CMFB tail is 2.05 times this line
 
 * START-UP
-* With the input CM above the pair's range the replica carries no current, the fixed sinks
-* outweigh the top sources and the amplifier can hold both outputs at the top rail. start then
-* rises and XMkp pulls vbt down until the top sources lift the first stage's output.
-XMkm start rd vss vss sg13_lv_nmos w=8u l=8u ng=2           ; two fingers of XMrd, a quarter of the replica current
-XMkr start vbp vdd vdd sg13_lv_pmos w=1u l=2u               ; 0.24 to 0.79 uA, 7.0 to 9.4 times below XMkm, so start trips only with the replica nearly off
-XMkp vbt start vss vss sg13_lv_nmos w=1u l=8u               ; long, for under 4 nA of leakage at ff 85 C and a gentler kick
+* A latched amplifier holds both outputs near the top rail with its input pair off, and
+* the fixed sinks outweigh the top sources. The comparator trips when the lower output
+* is about 120 to 200 mV above vocm (DC sweep of aw_bias alone, ss -40 C to ff 85 C), so an
+* overload, which takes one output low, never trips it. start then rises and XMkp takes
+* the current of the NMOS cascode line, the cascodes stop passing the sinks' current
+* and the top sources lift the first stage's output.
+XMkt ks vbp vdd vdd sg13_lv_pmos w=0.55u l=0.4u               ; 1 uA wide, 0.4 uA narrow at tt, density of XMbp
+XMka ka outp ks ks sg13_lv_pmos w=4u l=1u                     ; weak inversion, either output low takes the tail
+XMkb ka outn ks ks sg13_lv_pmos w=4u l=1u
+XMkc start vocm ks ks sg13_lv_pmos w=1u l=1u                  ; a quarter of each output device, sets the trip level with XMkm
+XMkd ka ka vss vss sg13_lv_nmos w=1u l=2u
+XMkm start ka vss vss sg13_lv_nmos w=2u l=2u                  ; twice XMkd, start leaves vss once XMkc takes two thirds of the tail
+XMke start start kq vss sg13_lv_nmos w=0.5u l=4u              ; takes what XMkc gives beyond XMkm
+XMkp vcn start kq vss sg13_lv_nmos w=24u l=4u ng=4            ; 48 times XMke, so the pull can exceed XMfc's current (12 uA wide at tt)
+* kq sits above vss at rest, so XMkp idles with its gate below its source (16 nA at ff 85 C).
+* With its source on vss it leaked 0.16 uA there, which starved the sink replica XMcr and took
+* 18 mV off the fixed sinks' saturation margin.
+XMkq kq vbp vdd vdd sg13_lv_pmos w=0.55u l=1.2u               ; a third of XMkt's W/L, holds kq up at rest
+XMkz kq kq vss vss sg13_lv_nmos w=10u l=1u                    ; wide, so kq rises little with the pull
 
 * CM REFERENCE
 XRtop vdd vocm vss rppd w=1u l=32.55u b=3                  ; 34.7 kohm
