@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and the locked rows (DR-1 to DR-7). The first cut was then reviewed again by simulation (DR-8 to DR-11), and the bias changes that followed were reviewed by reading (R-1 onwards). The built amplifier, with its core drawn, was reviewed once more by simulation on the extracted core (DR-12 to DR-19), and the plan for the gain steps by reading and by a simulation with series resistors standing in for the segments (GS-1). Each finding below is a failing case with its fix and the bench or run that covers it now. "Met" means met in the sign-off run named in the README, and the crossing figures come from doc/crossings.md.
+The plan was reviewed before design work by reading it against the specification and the locked rows (DR-1 to DR-7). The first cut was then reviewed again by simulation (DR-8 to DR-11), and the bias changes that followed were reviewed by reading (R-1 onwards). The built amplifier, with its core drawn, was reviewed once more by simulation on the extracted core (DR-12 to DR-19), and the plan for the gain steps by reading and by a simulation with series resistors standing in for the segments (GS-1). The amplifier with its gain steps and the plan of the channel filter were reviewed last, by simulation with a scratch channel (DR-20, CS-1 and CS-2). Each finding below is a failing case with its fix and the bench or run that covers it now. "Met" means met in the sign-off run named in the README, and the crossing figures come from doc/crossings.md.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ The plan was reviewed before design work by reading it against the specification
      - high
      - A current comparator in aw_bias (XMkm, XMkr, XMkp) pulls vbt down while the replica carries almost no current, so the top sources outweigh the sinks and the loop comes up. It is off in normal operation (start at 7 to 12 mV, under 4 nA of leakage) and adds 0.3 uA. aw_core and its layout are unchanged. The stand-in runs are in doc/design_notes.md.
      - Rows startup_steps_wide and startup_steps_narrow (worst output CM error after the ramp over gain codes 01, 10 and 11, at most 10 mV) at the three corners, beside startup_wide and startup_narrow at code 00. Both start-up benches at every crossing in doc/crossings.md. The steps' own rows (gain, corner, loop PM, HD3 at 6 and 0 dB, gain_edge_wide, gain_edge_narrow) and the stopband, CM loop and saturation-margin rows, now the worst over the three steps, hold the fix to the rest of the design.
+   * - CS-1
+     - Channel noise. With the plan's example second section (R1 = R2 = 5 kohm) the chain read 16.7 nV/rtHz at 2 MHz (wide) and 22.4 nV/rtHz at 200 kHz (narrow) at ff 1.32 V 85 C, over both rows. The plan had used the DC noise gain of the second OTA (2.6, against about 3.3 at 0.4 f0) and had referred section 2's noise by a gain of 4 instead of section 1's gain at the row's frequency (3.66 wide at ff 85 C).
+     - high
+     - Section 2 at 3 kohm (R1 = R2 3.0 kohm, R3 1.5 kohm, Rd 5.66 kohm, C1 21.67 pF across X, C2 4.75 pF, narrow banks of ten units at 9.7 times C1 and C2). The CM shift then drew about 42 uA a side from section 1's outputs and left section 1's narrow cascodes at 26.4 mV at ff 85 C, so section 1 runs at 0.435 vdd inside the channel through aw_cmref, a tap on its own reference divider (doc/design_notes.md). The channel reads 15.26 and 21.21 nV/rtHz at ff 1.32 V 85 C.
+     - Rows ch_noise_wide and ch_noise_narrow at the three corners on the extracted cores, and ch_sat_margin_wide and ch_sat_margin_narrow over both cores and every step, in signoff/aw_channel.toml. The channel's crossings in doc/crossings.md.
 
 The vbcm line of R-2's fix was checked by running, not by reading: the startup bench over the grid and the passive crossings, every bench at the locked corners, and the mismatch runs of doc/crossings.md.
 
