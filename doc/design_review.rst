@@ -127,6 +127,16 @@ The plan was reviewed before design work by reading it against the specification
      - high
      - A current comparator in aw_bias (XMkm, XMkr, XMkp) pulls vbt down while the replica carries almost no current, so the top sources outweigh the sinks and the loop comes up. It is off in normal operation (start at 7 to 12 mV, under 4 nA of leakage) and adds 0.3 uA. aw_core and its layout are unchanged. The stand-in runs are in doc/design_notes.md.
      - Rows startup_steps_wide and startup_steps_narrow (worst output CM error after the ramp over gain codes 01, 10 and 11, at most 10 mV) at the three corners, beside startup_wide and startup_narrow at code 00. Both start-up benches at every crossing in doc/crossings.md. The steps' own rows (gain, corner, loop PM, HD3 at 6 and 0 dB, gain_edge_wide, gain_edge_narrow) and the stopband, CM loop and saturation-margin rows, now the worst over the three steps, hold the fix to the rest of the design.
+   * - DR-20
+     - Start-up margin. At ss devices with low R and C, -40 C, code 10, wide mode, a 100 us ramp to 1.08 V held both outputs at the top rail up to 1.054 V with the old aid on all the while (vbt pulled only to 0.34 V), and ngspice's DC solution at 1.08 V was that latched state, so the op, loop and model benches read a second operating point at that crossing (sat_margin_wide -560 mV, cmfb_pm_wide -90 deg, model_response_wide 10 dB). With 10 us ramps at codes 01 and 11 the outputs swung rail to rail while the aid was off during part of the high state.
+     - high
+     - A new aid in aw_bias sees the latched state itself. A weak-inversion PMOS comparator (1 uA tail, 0.4 uA narrow) compares the lower of the two outputs with vocm and trips when it is 120 to 200 mV above it, so an overload, which takes one output low, never trips it. Its excess current is mirrored 48 times onto the NMOS cascode line vcn, so the cascodes stop passing the fixed sinks' current and the top sources lift the first stage's output. The pull grows with the output level, which avoids the relaxation oscillation of a hard switch. At rest the pull device idles with its gate below its source (16 nA at ff 85 C). aw_core and its layout are unchanged.
+     - Own rows startup_headroom_wide and startup_headroom_narrow (the corner's supply less the highest supply at which the output CM is more than 50 mV from its reference during a 100 us ramp, worst over codes 00, 01 and 10, at least 100 mV) at the three corners, with the start-up, mode, gain-edge, overload and saturation rows holding the aid to the rest of the design. At ss devices with low R and C the headroom is 130.8 mV (wide) and 225.1 mV (narrow), and the op, loop and model benches read the normal state there (doc/crossings.md).
+   * - CS-2
+     - Section 2 latch. In the plan's channel at ss 1.08 V -40 C, wide mode, codes 00 and 01, a 10 us ramp left section 2's outputs at 1.062 V while section 1 was normal. Section 2's input CM sits at 0.385 of the two sections' output sum (0.60 V there), where its pair cannot outweigh the fixed sinks while the CMFB tail replica still conducts, so the old aid, which watched the replica, never fired.
+     - high
+     - Each section has its own aw_bias with the aid of DR-20, and the second one watches section 2's outputs against section 2's vocm.
+     - Rows ch_startup_wide and ch_startup_narrow (worst output CM error of either section 20 us after ramps of 1 and 10 us at codes 00, 01 and 10, at most 10 mV) and ch_startup_headroom_wide and ch_startup_headroom_narrow (100 us ramp, codes 00 and 10, either section, at least 100 mV) at the three corners in signoff/aw_channel.toml, and at the channel's four crossings in doc/crossings.md.
    * - CS-1
      - Channel noise. With the plan's example second section (R1 = R2 = 5 kohm) the chain read 16.7 nV/rtHz at 2 MHz (wide) and 22.4 nV/rtHz at 200 kHz (narrow) at ff 1.32 V 85 C, over both rows. The plan had used the DC noise gain of the second OTA (2.6, against about 3.3 at 0.4 f0) and had referred section 2's noise by a gain of 4 instead of section 1's gain at the row's frequency (3.66 wide at ff 85 C).
      - high

@@ -308,3 +308,19 @@ With 4.5 kohm the crossings give -0.15 to +0.55 mV (ss 85 C, ff -40 C, ss 1.32 V
 - Symptom: after section 2's banks were resized, the patch of the planted fault narrow_c1_bank_switch_off no longer applied.
 - Cause: its context lines carry the bank units' sizes.
 - Fix: the patch was made again against the current aw_bqnet and checked with patch -p1 on a copy. It has to follow every change of the C1 bank.
+
+## Start-up aid that sees the latched state
+
+- Symptom: at ss devices with low R and C, -40 C, code 10, wide mode, a 100 us ramp held both outputs at the top rail until the supply reached 1.054 V (26 mV of headroom, scratch ramp deck, extracted core), and the DC solution at 1.08 V was the latched state. A ramp down from the normal state held the normal operating point down to 0.92 V, so more headroom was there to be had.
+- Cause: the old aid watched the CMFB tail replica and pulled vbt down, which the vbt diode absorbs. It was on all the while but pulled vbt only to 0.34 V. In the channel the replica still conducts in section 2's latched state, so it never fired (CS-2).
+- Fix: a comparator on the outputs against vocm, whose excess current is mirrored onto the NMOS cascode line vcn (aw_bias, section START-UP).
+- Three tries on the way, all on the schematic at that crossing, code 10, wide:
+  - A hard on/off aid pulling vbt through a strong device made a relaxation oscillation: the outputs swung between the rails every 0.7 us up to 1.0 V of supply (78 mV of headroom), each slam to the bottom rail overshooting back into the latch. A pull that grows with the output level gave 171 mV.
+  - A strong pull on vbt leaked 0.86 uA at ff 85 C. At a W/L of 6 it gave 102 mV of headroom, and at 3 the amplifier stayed latched. Pulling vcn, which is fed by a current source, gave 145 mV at a W/L of 6 and 177 mV with a mirror ratio of 48.
+  - With the pull device's source on vss it leaked 0.16 uA at ff 1.32 V 85 C, which starved the sink replica XMcr and left sat_margin_wide at 16.0 mV (XMsa, op bench). Its source now sits on kq, held above vss at rest, and it leaks 16 nA. sat_margin_wide is back at 32.3 mV there, and the headroom at ss with low R and C fell from 166.4 to 130.8 mV.
+
+## Start-up reading at the end of the run
+
+- Symptom: the first channel start-up decks printed no figure, every meas failing as out of interval.
+- Cause: the reading time was the transient's stop time, which meas does not reach.
+- Fix: the decks run 0.1 us past the reading time.
