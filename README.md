@@ -169,12 +169,15 @@ The project needs these tools, which it does not install itself:
 
 ## Pins
 
+The amplifier is `.subckt autumn_wren vdd vss inp inn outp outn ibias mode gain1 gain0` and the channel filter `.subckt aw_channel vdd vss inp inn outp outn ibias ibias2 mode gain1 gain0`.
+
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | input | from the mixer, 0.3 V CM, 1 kohm differential source |
-| outp, outn | output | 1 pF in parallel with 20 kohm differential, CM at 0.458 vdd |
+| outp, outn | output | 1 pF in parallel with 20 kohm differential, CM at 0.458 vdd (in aw_channel, the second section's output) |
 | ibias | input | 10 uA reference current flowing into the pin |
+| ibias2 | input | aw_channel only: 10 uA reference current flowing into the pin, for the second section |
 | mode | input | high selects wide mode, low selects narrow mode |
 | gain1, gain0 | input | static gain code at CMOS levels, both low for the specification's 12 dB |
 

@@ -207,6 +207,49 @@ The supply current is in the table above (rows "Supply current", tt). It follows
 
 The CM loop margin and the saturation margin leave out one point. With ss devices and low R and C, at 0 dB in wide mode, ngspice's DC operating point has both outputs near 0.98 V, and the op and loop benches and the model's block runs start from it (saturation margin -560 mV, CM loop margin -90 deg, model response 10 dB off). A transient from that point returns to the normal state within 2 us, and the start-up benches come up normally there, so it is an unstable equilibrium of the DC equations (doc/design_notes.md). Every other row holds at every crossing. The stretch row for wide-mode noise (12 nV/rtHz) is missed at the three hot crossings (12.1 to 12.7 nV/rtHz).
 
+## Channel filter
+
+The channel filter (`aw_channel`) is the amplifier followed by a second section with a complex pole pair at the same corner. The chain is a third-order Butterworth low-pass in both modes and at every gain step, and falls by 60 dB a decade above the corner. The gain steps stay in the first section, where they set the noise, and the second section has unity gain.
+
+The second section (aw_bqnet with a second aw_core and aw_bias) is a fully differential multiple-feedback stage. Each side has R1 from the first section's output to a node X, R2 from X to the opposite output, R3 from X to the OTA's input, and Rd from X to vss. C1 lies across the two X nodes and C2 from each OTA input to the opposite output. With R1 = R2 the DC gain is 1, and
+
+H(s) = -G1 G3 / (s^2 C1 C2 + s C2 (G1 + G2 + G3 + Gd) + G2 G3),
+
+so w0^2 = G2 G3 / (C1 C2). Rd moves X and the OTA's inputs down to 0.353 vdd, where the PMOS input pair has room at ss cold, and takes no part in the DC gain.
+
+| Element | Value, per side | Reason |
+|---|---|---|
+| R1, R2 | 3.0 kohm | unity gain, low enough for the noise rows |
+| R3 | 1.5 kohm | takes the OTA's full noise gain, so it is kept small |
+| Rd | 5.66 kohm | X at 0.353 vdd |
+| C1 | 21.67 pF across X | f0 5.23 MHz and Q 0.94 with C2 |
+| C2 | 4.75 pF | |
+| Narrow banks | ten units each, 9.7 times C1 and C2 | f0 0.539 MHz at the same R |
+
+f0 sits 5% above the nominal corner and Q below 1, so that the chain's corner spread stays centred with the OTA's finite bandwidth and the peaking stays low at the 0 dB step, where the first section's corner is highest. The narrow banks are switched by NMOS devices at X and at the OTA inputs, and their idle plates are held at the DC of the node that their switch connects by rhigh keepers, as in the first section. Inside the channel the first section runs at an output CM of 0.435 vdd instead of 0.458, set by aw_cmref, a tap on its own reference divider. This cuts the DC current that the CM shift draws from the first section's outputs and keeps its narrow cascodes in saturation. The second section's output, the channel's output, is at 0.458 vdd.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss, inp, inn, mode, gain1, gain0, ibias | | as for the amplifier |
+| ibias2 | analog input | 10 uA reference current into the pin, for the second section |
+| outp, outn | analog output | the second section's output, CM at 0.458 vdd, drives 20 kohm in parallel with 1 pF differential |
+
+The table is written by `make datasheet` from `build/signoff/aw_channel/spec/values.csv` of the channel's sign-off run named in the README (`signoff run signoff/aw_channel.toml`). Both sections' aw_core is the netlist extracted from its layout, aw_bqnet, aw_rcnet, aw_bias and aw_cmref are schematics with estimated wire loads, and aw_modectl is the routed netlist. Min and Max are over the three corners and Typ is the tt run. The saturation rows come from the OTA and CMFB schematics, because device names do not survive extraction. The supply current includes both 10 uA reference currents.
+
+<!-- BEGIN channel: written by doc/datasheet.py from a sign-off run, do not edit -->
+<!-- END channel -->
+
+CHANNEL_RUN_TEXT
+
+![Channel response](plots/channel_response.png)
+
+![Channel noise](plots/channel_noise.png)
+
+Rows of the channel that its sign-off run misses, with the reason from `signoff/pending`:
+
+<!-- BEGIN channel_unmet: written by doc/datasheet.py from a sign-off run, do not edit -->
+<!-- END channel_unmet -->
+
 ## Layout
 
 The core (the OTA and its CMFB) is drawn in Magic from the kit's device generators and occupies 28,274 um2 (`signoff run signoff/aw_core.toml`, zero DRC errors, LVS match). The capacitor network and the bias block are not drawn. The mode control is placed and routed by the kit's OpenROAD flow in 26.88 x 22.68 um.
