@@ -138,7 +138,7 @@ make setup main    # installs the Python packages, draws the core, then runs the
 make setup test    # installs the Python packages, then passes the tests
 ```
 
-`.ci/run` runs the tests, builds the core's layout, runs our rule script on it, takes the mode control through the OpenROAD flow, makes the whole sign-off run of both configurations and prints `signoff/pending`. One bench at one corner is `make sim BENCH=noise CORNER=tt`. Both `make main` and `make sim` draw the core first (about 2 s), because every bench runs its extracted netlist. `make setup main` on a fresh clone with an empty HOME ended with function_tt met (11.99 dB at tt) on 2026-12-25.
+`.ci/run` runs the tests, builds the core's layout, runs our rule script on it, takes the mode control through the OpenROAD flow, makes the whole sign-off run of the three configurations (aw_core, autumn_wren and aw_channel) and prints `signoff/pending`. One bench at one corner is `make sim BENCH=noise CORNER=tt`, and a bench of the channel `make sim CONFIG=signoff/aw_channel.toml BENCH=ch_noise CORNER=tt`. Both `make main` and `make sim` draw the core first (about 2 s), because every bench runs its extracted netlist. `make setup main` on a fresh clone with an empty HOME ended with function_tt met (11.99 dB at tt) on 2026-12-25.
 
 Other targets:
 
@@ -148,6 +148,7 @@ Other targets:
 | `make rules` | measures LU.b, the wide-line spacing rules and the closure of every tap ring on that GDS |
 | `make picture` | writes `doc/aw_core_layout.png` from that GDS |
 | `make crossings` | runs every bench at every crossing and writes `doc/crossings.md` (three runs at a time; 26 minutes with `--workers 5`) |
+| `make channel-crossings` | runs every bench of the channel at its four crossings into the same document |
 | `make mismatch` | 30-sample runs of the offset bench at ss and ff and of the startup bench at tt, into the same document |
 | `make layout-cost` | the core's rows on its schematic against its extracted layout, into `doc/layout_cost.md` |
 | `make extraction-gaps` | the core's pair capacitances and floorplan, and the loop bench with resistor-body and n-well capacitance folded into the extracted core, into `doc/layout_cost.md` (after `make layout`) |
@@ -194,15 +195,15 @@ R1t is the input branch of one side with the mixer's 500 ohm source, against R2 
 
 | Path | Content |
 |---|---|
-| `spice/` | one subcircuit a file: aw_rcnet, aw_ota, aw_cmfb, aw_bias, aw_modectl, and the two levels that only instantiate (aw_core, autumn_wren) |
+| `spice/` | one subcircuit a file: aw_rcnet, aw_bqnet, aw_ota, aw_cmfb, aw_bias, aw_cmref, aw_modectl, and the levels that only instantiate (aw_core, autumn_wren, aw_channel) |
 | `layout/` | the Magic script of aw_core (`aw_core.tcl`, which places and wires the three pieces drawn by `part_*.tcl` with the helpers of `common.tcl`), the resistor marker step, our rule script, the extraction-gap script and the picture script |
-| `benches/` | plain ngspice decks, the shared fixture and the post scripts |
+| `benches/` | plain ngspice decks, the shared fixtures of the amplifier and the channel (ch_*), and the post scripts |
 | `rtl/` | the mode control in SystemVerilog; its testbenches are in `tests/logic/` |
 | `flow/` | the flow's design configuration, constraints, grid and track settings, the script that runs it, the timing report and the SPICE writer |
 | `model/` | the numpy/scipy model, its fits and the command bench with its deck templates |
 | `plots/` | the datasheet's plot script, its decks and configuration |
 | `measure/` | Python measurement code used by the post scripts |
-| `crossings/` | the crossing configuration (passive corners, the mode edge with a tone) and the script that runs crossings, mismatch and the layout cost |
+| `crossings/` | the crossing configurations of the amplifier and the channel (passive corners, the mode edge with a tone) and the script that runs crossings, mismatch and the layout cost |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the two sign-off configurations, the copied locked limits and the pending list |
+| `signoff/` | the three sign-off configurations (aw_core, autumn_wren, aw_channel), the copied locked limits and the pending list |
 | `doc/` | datasheet and its plots, design review table, design notes, crossings, layout cost, attempts at rows still missed |
