@@ -64,6 +64,8 @@ CHARACTERISTICS = [
      [("wide", "startup_wide_ss_1p32V"), ("narrow", "startup_narrow_ss_1p32V")], EXTRACTED),
     ("Output CM error, other gain codes", "worst of codes 01, 10 and 11, 20 us after a 10 us supply ramp",
      [("wide", "startup_steps_wide"), ("narrow", "startup_steps_narrow")], EXTRACTED),
+    ("Start-up headroom", "corner supply less the highest supply with the output CM 50 mV off during a 100 us ramp, "
+     "worst of codes 00, 01 and 10", [("wide", "startup_headroom_wide"), ("narrow", "startup_headroom_narrow")], EXTRACTED),
     ("Output CM error, sigma", "30 mismatch samples at tt, after the supply ramp",
      [("wide", "cm_sigma_wide"), ("narrow", "cm_sigma_narrow")], EXTRACTED),
     ("DM settling after a mode change", "to 1%, held DC input, into the mode named",

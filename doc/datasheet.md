@@ -43,60 +43,62 @@ The table is written by `make datasheet` (doc/datasheet.py) from `build/signoff/
 | Gain | narrow | from the Thevenin source, 20 kHz | 11.69 | 11.98 | 12.2 | at least 11, at most 13 | dB | transistors, extracted core |
 | Gain, 6 dB step | wide | gain code 01, from the Thevenin source, 20 kHz | 5.838 | 5.988 | 6.098 | at least 5, at most 7 | dB | transistors, extracted core |
 | Gain, 6 dB step | narrow | gain code 01, from the Thevenin source, 20 kHz | 5.829 | 5.976 | 6.085 | at least 5, at most 7 | dB | transistors, extracted core |
-| Gain, 0 dB step | wide | gain code 10, from the Thevenin source, 20 kHz | -0.08152 | -0.003557 | 0.06 | at least -1, at most 1 | dB | transistors, extracted core |
-| Gain, 0 dB step | narrow | gain code 10, from the Thevenin source, 20 kHz | -0.08695 | -0.01201 | 0.0496 | at least -1, at most 1 | dB | transistors, extracted core |
+| Gain, 0 dB step | wide | gain code 10, from the Thevenin source, 20 kHz | -0.08158 | -0.003557 | 0.06 | at least -1, at most 1 | dB | transistors, extracted core |
+| Gain, 0 dB step | narrow | gain code 10, from the Thevenin source, 20 kHz | -0.08689 | -0.012 | 0.0496 | at least -1, at most 1 | dB | transistors, extracted core |
 | Gain, transient | wide | 200 kHz tone, 0.6 Vppd output | 11.7 | 11.99 | 12.21 | at least 11, at most 13 | dB | transistors, extracted core |
-| -3 dB corner | wide |  | 4.267 | 5.059 | 6.122 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
+| -3 dB corner | wide |  | 4.267 | 5.06 | 6.121 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
 | -3 dB corner | narrow |  | 0.4163 | 0.4979 | 0.6049 | at least 0.33, at most 0.75 | MHz | transistors, extracted core |
 | -3 dB corner, 6 dB step | wide | gain code 01 | 4.567 | 5.466 | 6.682 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
 | -3 dB corner, 6 dB step | narrow | gain code 01 | 0.427 | 0.5136 | 0.6266 | at least 0.33, at most 0.75 | MHz | transistors, extracted core |
-| -3 dB corner, 0 dB step | wide | gain code 10 | 4.732 | 5.699 | 7.017 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
+| -3 dB corner, 0 dB step | wide | gain code 10 | 4.732 | 5.699 | 7.018 | at least 3.3, at most 7.5 | MHz | transistors, extracted core |
 | -3 dB corner, 0 dB step | narrow | gain code 10 | 0.431 | 0.5215 | 0.6382 | at least 0.33, at most 0.75 | MHz | transistors, extracted core |
 | Input-referred noise | wide | 2 MHz, source resistor excluded | 9.561 | 10.87 | 11.87 | at most 16 | nV/rtHz | transistors, extracted core |
-| Input-referred noise | narrow | 200 kHz, source resistor excluded | 13.66 | 15.71 | 17.21 | at most 22 | nV/rtHz | transistors, extracted core |
+| Input-referred noise | narrow | 200 kHz, source resistor excluded | 13.66 | 15.71 | 17.2 | at most 22 | nV/rtHz | transistors, extracted core |
 | Input-referred noise, 6 dB step | wide | 2 MHz, gain code 01, source resistor excluded, tt only, not held by a row |  | 15.65 |  | none | nV/rtHz | transistors, extracted core |
 | Input-referred noise, 6 dB step | narrow | 200 kHz, gain code 01, source resistor excluded, tt only, not held by a row |  | 20.82 |  | none | nV/rtHz | transistors, extracted core |
 | Input-referred noise, 0 dB step | wide | 2 MHz, gain code 10, source resistor excluded, tt only, not held by a row |  | 24.68 |  | none | nV/rtHz | transistors, extracted core |
 | Input-referred noise, 0 dB step | narrow | 200 kHz, gain code 10, source resistor excluded, tt only, not held by a row |  | 30.89 |  | none | nV/rtHz | transistors, extracted core |
-| Stopband rejection | wide | 50 MHz, 20 kHz gain less the gain at 10 times the nominal corner | 18.92 | 21.14 | 23.23 | at least 17 | dB | transistors, extracted core |
+| Stopband rejection | wide | 50 MHz, 20 kHz gain less the gain at 10 times the nominal corner | 18.92 | 21.14 | 23.22 | at least 17 | dB | transistors, extracted core |
 | Stopband rejection | narrow | 5 MHz, 20 kHz gain less the gain at 10 times the nominal corner | 17.58 | 19.51 | 21.34 | at least 17 | dB | transistors, extracted core |
-| Stopband rejection | wide | from 300 MHz, 20 kHz gain less the largest gain from there to 1 GHz | 46.44 | 48.15 | 49.83 | at least 30 | dB | transistors, extracted core |
+| Stopband rejection | wide | from 300 MHz, 20 kHz gain less the largest gain from there to 1 GHz | 46.48 | 48.19 | 49.87 | at least 30 | dB | transistors, extracted core |
 | Stopband rejection | narrow | from 30 MHz, 20 kHz gain less the largest gain from there to 1 GHz | 30.64 | 33.05 | 35.42 | at least 30 | dB | transistors, extracted core |
-| HD3 | wide | 1 MHz, 0.6 Vppd output | -85.23 | -85.23 | -82.21 | at most -50 | dBc | transistors, extracted core |
-| HD3 | narrow | 100 kHz, 0.6 Vppd output | -84.75 | -84.4 | -81.97 | at most -50 | dBc | transistors, extracted core |
-| HD3, 6 dB step | wide | gain code 01, 1 MHz, 0.6 Vppd output | -87.11 | -85.52 | -72.98 | at most -50 | dBc | transistors, extracted core |
-| HD3, 0 dB step | wide | gain code 10, 1 MHz, 0.6 Vppd output | -92.01 | -91.69 | -90.63 | at most -50 | dBc | transistors, extracted core |
-| Overload recovery | wide | to 1%, after a 0.4 V differential step held for 5 us | 0.1955 | 0.2291 | 0.2623 | at most 0.5 | us | transistors, extracted core |
-| Overload recovery | narrow | to 1%, after a 0.4 V differential step held for 5 us | 1.883 | 2.258 | 2.658 | at most 3 | us | transistors, extracted core |
-| Loop phase margin | wide | differential, in the filter | 72.43 | 74.59 | 76.39 | at least 55 | deg | transistors, extracted core |
-| Loop phase margin | narrow | differential, in the filter | 66.06 | 68.77 | 72.12 | at least 55 | deg | transistors, extracted core |
-| Loop phase margin, 6 dB step | wide | gain code 01, differential, in the filter | 71.29 | 74.48 | 76.86 | at least 55 | deg | transistors, extracted core |
-| Loop phase margin, 6 dB step | narrow | gain code 01, differential, in the filter | 64.9 | 68.15 | 71.72 | at least 55 | deg | transistors, extracted core |
-| Loop phase margin, 0 dB step | wide | gain code 10, differential, in the filter | 71.22 | 74.83 | 77.48 | at least 55 | deg | transistors, extracted core |
-| Loop phase margin, 0 dB step | narrow | gain code 10, differential, in the filter | 64.89 | 68.27 | 71.75 | at least 55 | deg | transistors, extracted core |
-| CM loop phase margin | wide |  | 61.82 | 65.29 | 67.79 | at least 45 | deg | transistors, extracted core |
-| CM loop phase margin | narrow |  | 67.11 | 70.6 | 73.83 | at least 45 | deg | transistors, extracted core |
-| Output CM error | wide | 20 us after a 10 us supply ramp | 0.0125 | 0.0125 | 0.6875 | at most 10 | mV | transistors, extracted core |
-| Output CM error | narrow | 20 us after a 10 us supply ramp | 0.0851 | 0.0907 | 0.4609 | at most 10 | mV | transistors, extracted core |
+| HD3 | wide | 1 MHz, 0.6 Vppd output | -85.23 | -85.23 | -82.19 | at most -50 | dBc | transistors, extracted core |
+| HD3 | narrow | 100 kHz, 0.6 Vppd output | -84.92 | -84.4 | -81.97 | at most -50 | dBc | transistors, extracted core |
+| HD3, 6 dB step | wide | gain code 01, 1 MHz, 0.6 Vppd output | -87.24 | -85.49 | -72.97 | at most -50 | dBc | transistors, extracted core |
+| HD3, 0 dB step | wide | gain code 10, 1 MHz, 0.6 Vppd output | -92.01 | -91.7 | -90.73 | at most -50 | dBc | transistors, extracted core |
+| Overload recovery | wide | to 1%, after a 0.4 V differential step held for 5 us | 0.1957 | 0.2288 | 0.2617 | at most 0.5 | us | transistors, extracted core |
+| Overload recovery | narrow | to 1%, after a 0.4 V differential step held for 5 us | 1.887 | 2.258 | 2.653 | at most 3 | us | transistors, extracted core |
+| Loop phase margin | wide | differential, in the filter | 72.39 | 74.52 | 76.32 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin | narrow | differential, in the filter | 66.05 | 68.74 | 72.09 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin, 6 dB step | wide | gain code 01, differential, in the filter | 71.24 | 74.41 | 76.79 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin, 6 dB step | narrow | gain code 01, differential, in the filter | 64.89 | 68.13 | 71.7 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin, 0 dB step | wide | gain code 10, differential, in the filter | 71.17 | 74.76 | 77.41 | at least 55 | deg | transistors, extracted core |
+| Loop phase margin, 0 dB step | narrow | gain code 10, differential, in the filter | 64.88 | 68.25 | 71.72 | at least 55 | deg | transistors, extracted core |
+| CM loop phase margin | wide |  | 61.63 | 65.07 | 67.67 | at least 45 | deg | transistors, extracted core |
+| CM loop phase margin | narrow |  | 67.04 | 70.65 | 73.84 | at least 45 | deg | transistors, extracted core |
+| Output CM error | wide | 20 us after a 10 us supply ramp | 0.0124 | 0.0124 | 0.6798 | at most 10 | mV | transistors, extracted core |
+| Output CM error | narrow | 20 us after a 10 us supply ramp | 0.0078 | 0.0907 | 0.4609 | at most 10 | mV | transistors, extracted core |
 | Output CM error, ss devices at 1.32 V -40 C | wide | 20 us after a 10 us supply ramp, shown as Typ |  | 0.1516 |  | at most 10 | mV | transistors, extracted core |
 | Output CM error, ss devices at 1.32 V -40 C | narrow | 20 us after a 10 us supply ramp, shown as Typ |  | 0.1534 |  | at most 10 | mV | transistors, extracted core |
-| Output CM error, other gain codes | wide | worst of codes 01, 10 and 11, 20 us after a 10 us supply ramp | 0.0724 | 0.0724 | 0.7773 | at most 10 | mV | transistors, extracted core |
-| Output CM error, other gain codes | narrow | worst of codes 01, 10 and 11, 20 us after a 10 us supply ramp | 0.0686 | 0.0686 | 0.4315 | at most 10 | mV | transistors, extracted core |
-| Output CM error, sigma | wide | 30 mismatch samples at tt, after the supply ramp |  | 1.717 |  | at most 3.3 | mV | transistors, extracted core |
-| Output CM error, sigma | narrow | 30 mismatch samples at tt, after the supply ramp |  | 1.743 |  | at most 3.3 | mV | transistors, extracted core |
-| DM settling after a mode change | wide | to 1%, held DC input, into the mode named | 0.01212 | 0.01648 | 0.01648 | at most 5 | us | transistors, extracted core |
-| DM settling after a mode change | narrow | to 1%, held DC input, into the mode named | 0.3846 | 0.3991 | 0.4855 | at most 5 | us | transistors, extracted core |
-| CM settling after a mode change | wide | to 10 mV, held DC input, into the mode named | 0.7162 | 0.9585 | 1.249 | at most 5 | us | transistors, extracted core |
-| CM settling after a mode change | narrow | to 10 mV, held DC input, into the mode named | 0.9005 | 1.254 | 1.68 | at most 5 | us | transistors, extracted core |
-| Settling after a gain step change | wide | worst of the six changes, DM to 1% and CM to 10 mV, held DC input | 0.1329 | 0.1665 | 0.1998 | at most 0.5 | us | transistors, extracted core |
-| Settling after a gain step change | narrow | worst of the six changes, DM to 1% and CM to 10 mV, held DC input | 1.441 | 1.769 | 2.141 | at most 3 | us | transistors, extracted core |
-| Supply current | wide |  |  | 2.204 |  | at most 3 | mA | transistors, extracted core |
-| Supply current | narrow |  |  | 0.751 |  | at most 0.8 | mA | transistors, extracted core |
-| Offset, sigma | wide | untrimmed, input-referred, 30 mismatch samples |  | 0.7476 |  | at most 2 | mV | transistors, extracted core |
-| Saturation margin | wide | worst Vds - Vdsat in the OTA and CMFB | 34.14 | 38.57 | 38.57 | at least 25 | mV | transistors, extracted core |
-| Saturation margin | narrow | worst Vds - Vdsat in the OTA and CMFB | 63.57 | 63.57 | 67.29 | at least 25 | mV | transistors, extracted core |
-| Integrated noise, model error | wide | 10 kHz to the corner | 0.009042 | 0.02131 | 0.02465 | at most 1.5 | dB | model against transistors |
-| Integrated noise, model error | narrow | 10 kHz to the corner | 7.559e-05 | 7.559e-05 | 0.003167 | at most 1.5 | dB | model against transistors |
+| Output CM error, other gain codes | wide | worst of codes 01, 10 and 11, 20 us after a 10 us supply ramp | 0.0725 | 0.0725 | 0.7512 | at most 10 | mV | transistors, extracted core |
+| Output CM error, other gain codes | narrow | worst of codes 01, 10 and 11, 20 us after a 10 us supply ramp | 0.0464 | 0.0686 | 0.4315 | at most 10 | mV | transistors, extracted core |
+| Start-up headroom | wide | corner supply less the highest supply with the output CM 50 mV off during a 100 us ramp, worst of codes 00, 01 and 10 | 171.8 | 354.3 | 564.6 | at least 100 | mV | transistors, extracted core |
+| Start-up headroom | narrow | corner supply less the highest supply with the output CM 50 mV off during a 100 us ramp, worst of codes 00, 01 and 10 | 221.9 | 439.5 | 650.3 | at least 100 | mV | transistors, extracted core |
+| Output CM error, sigma | wide | 30 mismatch samples at tt, after the supply ramp |  | 1.875 |  | at most 3.3 | mV | transistors, extracted core |
+| Output CM error, sigma | narrow | 30 mismatch samples at tt, after the supply ramp |  | 1.855 |  | at most 3.3 | mV | transistors, extracted core |
+| DM settling after a mode change | wide | to 1%, held DC input, into the mode named | 0.01214 | 0.01656 | 0.01656 | at most 5 | us | transistors, extracted core |
+| DM settling after a mode change | narrow | to 1%, held DC input, into the mode named | 0.3837 | 0.4013 | 0.491 | at most 5 | us | transistors, extracted core |
+| CM settling after a mode change | wide | to 10 mV, held DC input, into the mode named | 0.7008 | 0.9461 | 1.249 | at most 5 | us | transistors, extracted core |
+| CM settling after a mode change | narrow | to 10 mV, held DC input, into the mode named | 0.886 | 1.241 | 1.684 | at most 5 | us | transistors, extracted core |
+| Settling after a gain step change | wide | worst of the six changes, DM to 1% and CM to 10 mV, held DC input | 0.133 | 0.1665 | 0.1998 | at most 0.5 | us | transistors, extracted core |
+| Settling after a gain step change | narrow | worst of the six changes, DM to 1% and CM to 10 mV, held DC input | 1.441 | 1.769 | 2.14 | at most 3 | us | transistors, extracted core |
+| Supply current | wide |  |  | 2.205 |  | at most 3 | mA | transistors, extracted core |
+| Supply current | narrow |  |  | 0.7514 |  | at most 0.8 | mA | transistors, extracted core |
+| Offset, sigma | wide | untrimmed, input-referred, 30 mismatch samples |  | 0.8286 |  | at most 2 | mV | transistors, extracted core |
+| Saturation margin | wide | worst Vds - Vdsat in the OTA and CMFB | 32.29 | 38.58 | 38.58 | at least 25 | mV | transistors, extracted core |
+| Saturation margin | narrow | worst Vds - Vdsat in the OTA and CMFB | 63.59 | 63.59 | 72.13 | at least 25 | mV | transistors, extracted core |
+| Integrated noise, model error | wide | 10 kHz to the corner | 0.009042 | 0.02131 | 0.0244 | at most 1.5 | dB | model against transistors |
+| Integrated noise, model error | narrow | 10 kHz to the corner | 7.54e-05 | 7.54e-05 | 0.003167 | at most 1.5 | dB | model against transistors |
 | Logic bench failures | both |  |  | 0 |  | at most 0 | count | RTL in Icarus |
 | Unknown outputs after power-up | both |  |  | 0 |  | at most 0 | count | RTL in Icarus |
 | Setup slack, slow Liberty | both | 5% derate |  | 1.694 |  | at least 0 | ns | routed mode control |
@@ -159,12 +161,12 @@ A numpy/scipy model (model/aw_model.py) predicts the closed loop from its parts 
 | Figure | tt, wide | ss_1p08V_m40C, wide | ff_1p32V_85C, wide | tt, narrow | ss_1p08V_m40C, narrow | ff_1p32V_85C, narrow |
 |---|---|---|---|---|---|---|
 | Gain at 20 kHz (dB) | 12.03 | 12.30 | 11.73 | 12.00 | 12.28 | 11.71 |
-| Corner, model (MHz) | 5.057 | 4.262 | 6.121 | 0.4978 | 0.416 | 0.6049 |
+| Corner, model (MHz) | 5.058 | 4.262 | 6.121 | 0.4978 | 0.416 | 0.6048 |
 | Corner, transistors (MHz) | 5.058 | 4.266 | 6.117 | 0.4978 | 0.416 | 0.6045 |
-| OTA GBW (MHz) | 163.3 | 161.9 | 166.9 | 39.7 | 40.45 | 41.94 |
-| Noise 10 kHz to the corner, model (uV) | 25.96 | 21.16 | 30.84 | 12.11 | 9.927 | 14.16 |
-| Noise 10 kHz to the corner, transistors (uV) | 25.89 | 21.14 | 30.75 | 12.11 | 9.93 | 14.16 |
-| Difference (dB) | 0.021 | 0.009 | 0.025 | 0.000 | 0.003 | 0.001 |
+| OTA GBW (MHz) | 163.2 | 161.8 | 166.6 | 39.68 | 40.43 | 41.89 |
+| Noise 10 kHz to the corner, model (uV) | 25.96 | 21.16 | 30.84 | 12.11 | 9.927 | 14.15 |
+| Noise 10 kHz to the corner, transistors (uV) | 25.89 | 21.14 | 30.75 | 12.11 | 9.93 | 14.15 |
+| Difference (dB) | 0.021 | 0.009 | 0.024 | 0.000 | 0.003 | 0.001 |
 <!-- END model -->
 
 In the sign-off run of the model bench at the three locked corners (`signoff sim signoff/autumn_wren.toml model --corner CORNER`, extracted core), the model's gain stays within 0.12 dB of the transistors' at every step up to 100 MHz in wide mode and up to 10 MHz in narrow mode (rows model_response_wide and model_response_narrow, at most 1 dB). The worst case is 12 dB at ss 1.08 V -40 C (0.117 dB wide, 0.101 dB narrow), and tt and ff stay under 0.04 dB. Its integrated noise is within 0.025 dB of transistor .noise, and its corner within 0.1% in both modes. Both are predictions from the block runs, not the circuit's own noise referred back.
@@ -174,8 +176,12 @@ The model is linear and small-signal, so it says nothing about distortion, overl
 ## Output common mode and offset
 
 - The output CM error after a supply ramp is in the table above (rows "Output CM error", without mismatch).
-- Under mismatch, 30 fixed-seed samples at tt give an output CM error with a sigma of 1.72 mV (wide) and 1.74 mV (narrow) in the sign-off run named in the README (rows "Output CM error, sigma", transistors, extracted core). The start-up aid's three devices shift the draws of every device after them, so these are other samples than the 1.40 and 1.41 mV of the earlier `make mismatch` run in doc/crossings.md. The offset of the CMFB's slow integrating pair, its mirror and the sense strings set it, and the bias mirrors barely move it.
+- Under mismatch, 30 fixed-seed samples at tt give an output CM error with a sigma of 1.87 mV (wide) and 1.85 mV (narrow) in the sign-off run named in the README (rows "Output CM error, sigma", transistors, extracted core). The start-up aid's devices shift the draws of every device after them, so these are other samples than the 1.40 and 1.41 mV of the earlier `make mismatch` run in doc/crossings.md (1.72 and 1.74 mV with the aid before this one). The offset of the CMFB's slow integrating pair, its mirror and the sense strings set it, and the bias mirrors barely move it.
 - The untrimmed input-referred offset has a sigma given by row offset_sigma at tt, and 0.79 and 0.76 mV at ss and ff (`make mismatch`).
+
+## Start-up
+
+While the supply ramps the input pair is off and the fixed folding sinks outweigh the top sources, so the outputs can rise with the supply and stay at the top rail. A start-up aid in aw_bias compares the lower of the two outputs with the CM reference. When it is 120 to 200 mV above it (a DC sweep of aw_bias alone from ss -40 C to ff 85 C) the aid pulls the NMOS cascode line down, in proportion to the excess, so the top sources lift the first stage's output and the amplifier leaves the latched state. An overload takes one output low and never trips it. Its comparator draws about 1 uA in wide mode and 0.4 uA in narrow mode at tt, and idd_narrow reads 0.7514 mA. The rows "Start-up headroom" above give the supply margin on a 100 us ramp, and the channel has the same rows for either section (Channel filter).
 
 ## Supply current
 
@@ -205,7 +211,7 @@ The supply current is in the table above (rows "Supply current", tt). It follows
 | Supply current, narrow | 0.842 mA | ff 1.32 V 85 C |
 | Saturation margin | 31.5 mV (wide), 45.0 mV (narrow) | ff 1.08 V 85 C, ff 1.32 V -40 C |
 
-The CM loop margin and the saturation margin leave out one point. With ss devices and low R and C, at 0 dB in wide mode, ngspice's DC operating point has both outputs near 0.98 V, and the op and loop benches and the model's block runs start from it (saturation margin -560 mV, CM loop margin -90 deg, model response 10 dB off). A transient from that point returns to the normal state within 2 us, and the start-up benches come up normally there, so it is an unstable equilibrium of the DC equations (doc/design_notes.md). Every other row holds at every crossing. The stretch row for wide-mode noise (12 nV/rtHz) is missed at the three hot crossings (12.1 to 12.7 nV/rtHz).
+The table is from the run before the start-up aid was replaced. The old aid left a second DC operating point at ss devices with low R and C, at 0 dB in wide mode, where the op and loop benches and the model's block runs read -560 mV, -90 deg and 10 dB. With the aid of DR-20 they read the normal state there (saturation margin 33.6 mV, CM loop margin 64.0 deg, model response 0.12 dB off, doc/crossings.md). Every other row holds at every crossing. The stretch row for wide-mode noise (12 nV/rtHz) is missed at the three hot crossings (12.1 to 12.7 nV/rtHz).
 
 ## Channel filter
 
@@ -237,6 +243,42 @@ f0 sits 5% above the nominal corner and Q below 1, so that the chain's corner sp
 The table is written by `make datasheet` from `build/signoff/aw_channel/spec/values.csv` of the channel's sign-off run named in the README (`signoff run signoff/aw_channel.toml`). Both sections' aw_core is the netlist extracted from its layout, aw_bqnet, aw_rcnet, aw_bias and aw_cmref are schematics with estimated wire loads, and aw_modectl is the routed netlist. Min and Max are over the three corners and Typ is the tt run. The saturation rows come from the OTA and CMFB schematics, because device names do not survive extraction. The supply current includes both 10 uA reference currents.
 
 <!-- BEGIN channel: written by doc/datasheet.py from a sign-off run, do not edit -->
+| Row | Conditions | Min | Typ | Max | Limit | Unit |
+|---|---|---|---|---|---|---|
+| ch_gain_wide | Gain from the Thevenin source at 20 kHz, wide mode, extracted cores | 11.68 | 11.98 | 12.21 | at least 11, at most 13 | dB |
+| ch_gain_narrow | Gain from the Thevenin source at 20 kHz, narrow mode, extracted cores | 11.63 | 11.94 | 12.18 | at least 11, at most 13 | dB |
+| ch_step_error_wide | Largest distance of the 6 dB and 0 dB steps' gains at 20 kHz from 6 and 0 dB, wide mode | 0.02389 | 0.02389 | 0.1811 | at most 1 | dB |
+| ch_step_error_narrow | Largest distance of the 6 dB and 0 dB steps' gains at 20 kHz from 6 and 0 dB, narrow mode | 0.05338 | 0.05338 | 0.214 | at most 1 | dB |
+| ch_corner_wide | -3 dB corner of the chain, lowest over the 12, 6 and 0 dB steps (ch_corner_high_wide holds the highest), wide mode | 4.079 | 4.855 | 5.89 | at least 3.3, at most 7.5 | MHz |
+| ch_corner_high_wide | -3 dB corner of the chain, highest over the 12, 6 and 0 dB steps, wide mode | 4.214 | 5.039 | 6.142 | at least 3.3, at most 7.5 | MHz |
+| ch_corner_narrow | -3 dB corner of the chain, lowest over the 12, 6 and 0 dB steps (ch_corner_high_narrow holds the highest), narrow mode | 0.4086 | 0.493 | 0.601 | at least 0.33, at most 0.75 | MHz |
+| ch_corner_high_narrow | -3 dB corner of the chain, highest over the 12, 6 and 0 dB steps, narrow mode | 0.4147 | 0.5023 | 0.614 | at least 0.33, at most 0.75 | MHz |
+| ch_peaking_wide | Largest gain above the 20 kHz gain, worst over the steps, 0 when there is no peak, wide mode | 0.1224 | 0.1576 | 0.2084 | at most 0.5 | dB |
+| ch_peaking_narrow | Largest gain above the 20 kHz gain, worst over the steps, 0 when there is no peak, narrow mode | 0.00085 | 0.00131 | 0.00209 | at most 0.5 | dB |
+| ch_shape_wide | Gain at 20 kHz less the gain at twice the measured corner, wide mode | 17.89 | 17.97 | 18.07 | at least 15 | dB |
+| ch_shape_narrow | Gain at 20 kHz less the gain at twice the measured corner, narrow mode | 17.06 | 17.23 | 17.29 | at least 15 | dB |
+| ch_rej10_wide | Gain at 20 kHz less the gain at 50 MHz, worst over the steps, wide mode | 55.03 | 60.49 | 65.54 | at least 50 | dB |
+| ch_rej10_narrow | Gain at 20 kHz less the gain at 5 MHz, worst over the steps, narrow mode | 52 | 57.17 | 61.83 | at least 50 | dB |
+| ch_rej60_wide | Gain at 20 kHz less the largest gain from 300 MHz to 1 GHz, worst over the steps, wide mode | 107.7 | 111.9 | 116 | at least 60 | dB |
+| ch_rej60_narrow | Gain at 20 kHz less the largest gain from 30 MHz to 1 GHz, worst over the steps, narrow mode | 81.07 | 85.85 | 88.26 | at least 60 | dB |
+| ch_noise_wide | Input-referred differential noise at 2 MHz, wide mode, source resistor excluded, extracted cores | 12.97 | 14.29 | 15.26 | at most 16 | nV/rtHz |
+| ch_noise_narrow | Input-referred differential noise at 200 kHz, narrow mode, source resistor excluded, extracted cores | 17.68 | 19.74 | 21.21 | at most 22 | nV/rtHz |
+| ch_hd3_wide | HD3 at 1 MHz and 0.6 Vppd at the channel output, wide mode, transistor transient | -77.79 | -77.79 | -76.51 | at most -50 | dBc |
+| ch_hd3_narrow | HD3 at 100 kHz and 0.6 Vppd at the channel output, narrow mode, transistor transient | -68.79 | -66.9 | -64.62 | at most -50 | dBc |
+| ch_mode_wide | Time from the edge into wide mode until the differential output stays within 1% of its final level and the output CM within 10 mV of its reference, held DC input | 0.697 | 0.9625 | 1.311 | at most 5 | us |
+| ch_mode_narrow | Time from the edge into narrow mode until the differential output stays within 1% of its final level and the output CM within 10 mV of its reference, held DC input | 0.9626 | 1.247 | 1.688 | at most 5 | us |
+| ch_idd_wide | Supply current with both 10 uA references, wide mode, from a transient |  | 4.43 |  | at most 4.6 | mA |
+| ch_idd_narrow | Supply current with both 10 uA references, narrow mode, from a transient |  | 1.524 |  | at most 1.7 | mA |
+| ch_pm_wide | Differential loop phase margin, worst of both cores at the 12, 6 and 0 dB steps, wide mode | 64.7 | 65.11 | 66.32 | at least 55 | deg |
+| ch_pm_narrow | Differential loop phase margin, worst of both cores at the 12, 6 and 0 dB steps, narrow mode | 67.28 | 67.42 | 69.13 | at least 55 | deg |
+| ch_cmfb_pm_wide | CM loop phase margin, worst of both cores at the 12, 6 and 0 dB steps, wide mode | 63.67 | 66.8 | 69.08 | at least 45 | deg |
+| ch_cmfb_pm_narrow | CM loop phase margin, worst of both cores at the 12, 6 and 0 dB steps, narrow mode | 68.69 | 71.54 | 73.85 | at least 45 | deg |
+| ch_sat_margin_wide | Worst Vds - Vdsat of both sections' OTA and CMFB devices meant to be saturated, worst over the gain steps, wide mode | 31.9 | 38.64 | 38.68 | at least 25 | mV |
+| ch_sat_margin_narrow | Worst Vds - Vdsat of both sections' OTA and CMFB devices meant to be saturated, worst over the gain steps, narrow mode | 44.82 | 44.82 | 66.95 | at least 25 | mV |
+| ch_startup_wide | Worst output CM error of either section against its reference 20 us after supply ramps of 1 and 10 us, gain codes 00, 01 and 10, wide mode | 0.0971 | 0.0971 | 0.8412 | at most 10 | mV |
+| ch_startup_narrow | Worst output CM error of either section against its reference 20 us after supply ramps of 1 and 10 us, gain codes 00, 01 and 10, narrow mode | 0.0476 | 0.0805 | 0.4505 | at most 10 | mV |
+| ch_startup_headroom_wide | Supply less the highest supply at which either section's output CM is more than 50 mV from its reference during a 100 us ramp from 0 V, worst of gain codes 00 and 10, wide mode | 192.1 | 368.5 | 576 | at least 100 | mV |
+| ch_startup_headroom_narrow | Supply less the highest supply at which either section's output CM is more than 50 mV from its reference during a 100 us ramp from 0 V, worst of gain codes 00 and 10, narrow mode | 237.7 | 447 | 676.7 | at least 100 | mV |
 <!-- END channel -->
 
 CHANNEL_RUN_TEXT
@@ -248,6 +290,7 @@ CHANNEL_RUN_TEXT
 Rows of the channel that its sign-off run misses, with the reason from `signoff/pending`:
 
 <!-- BEGIN channel_unmet: written by doc/datasheet.py from a sign-off run, do not edit -->
+Every row is met.
 <!-- END channel_unmet -->
 
 ## Layout
