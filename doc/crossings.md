@@ -2,15 +2,40 @@
 
 We ran every bench at the crossings of the specification's ranges that the locked corners do not reach, in both modes and at every gain step, with the start-up aid in place and the core extracted. The sections below are written by `make crossings` and `make mismatch` (crossings/crossings.py), and this summary by hand from the crossing run of 2026-12-25 (transistors, extracted core).
 
-- Every binding row holds at every crossing but one, cmfb_pm_wide at ss devices with low R and C, where the loop bench starts from the second DC operating point described below. The start-up CM error is at most 0.69 mV at code 00 (startup bench) and 0.78 mV over codes 01, 10 and 11 (startup_steps bench, ff devices with high R and C), so the amplifier comes up at every code at every crossing. The ss 1.32 V -40 C case reads 0.15 mV in both modes and is held by two rows of the configuration's own (doc/attempts/startup_ss_1p32V.md).
+- In the full run below (2026-12-25, the start-up aid before DR-20) every binding row held at every crossing but one, cmfb_pm_wide at ss devices with low R and C, where the loop bench started from the second DC operating point described below. The aid was then replaced (DR-20), and every bench that it bears on was run again at the crossings on the final design (section Start-up aid at the crossings). There the op, loop and model benches read the normal state, and no row is missed.
 - The gain steps hold at every crossing. The 0 dB gain stays within -0.11 to +0.08 dB and the 6 dB corner rises to 6.86 MHz, the 0 dB corner to 7.14 MHz (ss devices with low R and C), against 7.5 MHz. HD3 at 0.6 Vppd is -71.5 dBc at worst (6 dB, ss with low R and C). A gain-code change settles in 0.205 us (wide) and 2.18 us (narrow) at worst, both at ss 1.08 V 85 C.
-- One crossing shows a second DC operating point. With ss devices and low R and C (ss_1p08V_m40C_bcs), at 0 dB in wide mode, the operating point of the op and loop benches has both outputs at 0.98 V, the input CM at 0.64 V and the start-up aid on, so those benches print a saturation margin of -560 mV and a CM loop margin of -90 deg there. A transient started from that point returns to the normal state (outputs at 0.494 V) within 2 us, and the start-up benches reach the normal state at that crossing, so the point is an unstable equilibrium of the DC equations and not a state that the amplifier holds. The two rows read from it are listed as misses below, and the model bench's block runs meet the same point (below). At the locked corners the operating point is the normal one at every step (doc/design_notes.md).
+- With the old aid one crossing showed a second DC operating point. With ss devices and low R and C (ss_1p08V_m40C_bcs), at 0 dB in wide mode, the operating point of the op and loop benches had both outputs at 0.98 V, the input CM at 0.64 V and the start-up aid on, so those benches printed a saturation margin of -560 mV and a CM loop margin of -90 deg there, and the model's block runs a response 10.0 dB off. A 100 us ramp held the outputs at the top rail up to 1.054 V. The new aid detects that state from the outputs and leaves the normal state as the only DC solution found there (section Start-up aid at the crossings).
 - The stretch row noise_wide_stretch (12 nV/rtHz) is missed at the hot crossings, by up to 12.7 nV/rtHz at ss 1.08 V 85 C. It gates nothing.
 - The tables below hold the model bench as it was before its OTA came from the open-loop block bench. That bench was then run on its own at the six crossings (`signoff sim crossings/crossings.toml model --corner ... --samples 0`, model against transistors, extracted core). Its integrated noise agrees with transistor .noise within 0.03 dB, and its gain agrees with the transistors' within 0.10 dB in narrow mode and 0.08 dB in wide mode at every step, except at 0 dB in wide mode with ss devices and low R and C. There its block runs start from that second DC operating point, and the response differs by 10.0 dB (the transistors' own response deck reads the normal 0 dB gain there), so model_response_wide is missed at that crossing.
 - Supply current is held at the typical corner only. In narrow mode it reaches 0.842 mA at ff 1.32 V 85 C (0.751 mA at tt).
 - Apart from the point above, the worst margins are 31.5 mV past Vdsat in wide mode (ff 1.08 V 85 C) and 45.0 mV in narrow mode (ff 1.32 V -40 C), against the 25 mV floor of the sat_margin rows. The narrow phase margin is lowest at ff 1.32 V 85 C (64.9 deg, 6 dB and 0 dB steps) and the CM loop's at ff 1.32 V 85 C (61.8 deg).
 - A mode edge with a 1 MHz tone at 0.6 Vppd present (bench mode_tone) moves the output CM by +142 mV into narrow mode and -122 mV into wide mode at tt, and by at most +178 and -143 mV over the crossings. The output CM is back within 10 mV in 1.71 us at most. The jump comes from the bias lines switching with the mode.
 - The mismatch section below is from the run before the gain steps and the start-up aid. The sign-off rows cm_sigma_wide and cm_sigma_narrow give the current spread (README results).
+
+## Start-up aid at the crossings
+
+The benches that the start-up aid of DR-20 bears on, run on the final design at the crossings where its margin is smallest, with `--samples 0`, transistors, aw_core extracted (`signoff sim crossings/crossings.toml BENCH --corner CORNER [--at ...]`, 2026-12-26). The headroom is the corner's supply less the highest supply at which the output CM is more than 50 mV from its reference during a 100 us ramp, worst over codes 00, 01 and 10.
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| startup_headroom_wide (mV) | 198.3 | 324.8 | 130.8 | 558.6 |
+| startup_headroom_narrow (mV) | 299.1 | 413.3 | 225.1 | 654.1 |
+
+At ss_1p08V_m40C_bcs, where the old aid left the second operating point:
+
+| Row | Figure |
+|---|---|
+| sat_margin_wide, sat_margin_narrow (op) | 33.6 mV, 66.8 mV |
+| pm_wide, pm_narrow (loop, 12 dB) | 71.6 deg, 67.6 deg |
+| pm at 6 and 0 dB, wide and narrow (loop) | 71.3, 71.7, 66.6, 66.5 deg |
+| cmfb_pm_wide, cmfb_pm_narrow (loop, worst over the steps) | 64.0 deg, 68.4 deg |
+| model_response_wide, model_response_narrow (model) | 0.120 dB, 0.099 dB |
+| model_noise_wide, model_noise_narrow (model) | 0.009 dB, 0.006 dB |
+| startup_wide, startup_narrow (startup) | 0.68 mV, 0.46 mV |
+| startup_wide_ss_1p32V, startup_narrow_ss_1p32V (startup at 1.32 V) | 0.15 mV, 0.15 mV |
+| startup_steps_wide, startup_steps_narrow (startup_steps) | 0.63 mV, 0.43 mV |
+
+The other crossings of the full table (ff 1.32 V -40 C, ss 1.32 V -40 C) and the rest of the benches were not run again on the final design. At the three locked corners every row of the amplifier is met in the sign-off run named in the README.
 
 ## Crossings
 
