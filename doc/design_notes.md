@@ -277,6 +277,7 @@ With 4.5 kohm the crossings give -0.15 to +0.55 mV (ss 85 C, ff -40 C, ss 1.32 V
 - A stronger pull-down on vbt was tried in a copy of the op deck. With XMkp at 1u/2u and 4u/1u the operating point was still the high one, and with 2u/1u it was the normal one, so which point gmin stepping finds does not follow the aid's strength, and the aid stays as it is.
 - The model bench's block runs at 0 dB in wide mode start from the same point at that crossing, and model_response_wide reads 10.0 dB there.
 - Fix: none in the circuit. The crossing summary in doc/crossings.md lists the three figures as misses of the DC benches at that crossing. At the three locked corners and the other crossings the op and loop benches start from the normal state at every step.
+- Later fix: the start-up aid of DR-20 (section Start-up aid that sees the latched state) watches the outputs instead of the replica. With it the op, loop and model benches at that crossing read the normal state (33.6 mV, 64.0 deg, 0.12 dB).
 
 ## OTA noise of the open-loop block bench above the crossover
 
