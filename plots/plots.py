@@ -409,9 +409,12 @@ def draw_channel_noise(folders):
     axes.yaxis.set_major_locator(LogLocator(subs=(1, 2, 5)))
     axes.yaxis.set_major_formatter(ScalarFormatter())
     axes.yaxis.set_minor_formatter(NullFormatter())
+    # Above the corner the third-order fall makes the input-referred noise climb steeply, so the
+    # axis stops where the in-band curves stay readable.
+    axes.set_ylim(5, 1000)
     axes.set_title(f"Noise density of the channel from the Thevenin source, 12 dB, {corner_text(folders[CHANNEL_NOISE])}")
     axes.legend(loc="upper left")
-    figure.subplots_adjust(left=0.09, right=0.98, top=0.93, bottom=0.2)
+    figure.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.2)
     caption(figure, [f"Transistors at {corner_text(folders[CHANNEL_NOISE])}, aw_core extracted from its layout in both "
                      f"sections, the other blocks as schematics, source resistors noiseless.",
                      f"Runs: {command(CHANNEL_NOISE)} (channel) and {command(NOISE)} (amplifier)."])
