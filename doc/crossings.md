@@ -11,6 +11,7 @@ We ran every bench at the crossings of the specification's ranges that the locke
 - Apart from the point above, the worst margins are 31.5 mV past Vdsat in wide mode (ff 1.08 V 85 C) and 45.0 mV in narrow mode (ff 1.32 V -40 C), against the 25 mV floor of the sat_margin rows. The narrow phase margin is lowest at ff 1.32 V 85 C (64.9 deg, 6 dB and 0 dB steps) and the CM loop's at ff 1.32 V 85 C (61.8 deg).
 - A mode edge with a 1 MHz tone at 0.6 Vppd present (bench mode_tone) moves the output CM by +142 mV into narrow mode and -122 mV into wide mode at tt, and by at most +178 and -143 mV over the crossings. The output CM is back within 10 mV in 1.71 us at most. The jump comes from the bias lines switching with the mode.
 - The mismatch section below is from the run before the gain steps and the start-up aid. The sign-off rows cm_sigma_wide and cm_sigma_narrow give the current spread (README results).
+- The channel (section Channel crossings, `make channel-crossings` on 2026-12-26, transistors, both cores extracted) comes up and meets every row at its four crossings but the noise rows at the two hot crossings with slow parts: 17.12 and 23.57 nV/rtHz at ss 1.08 V 85 C and 16.48 and 22.35 nV/rtHz at ff devices with high R and C (85 C), against 16 and 22. At the locked corners the worst is 15.26 and 21.21 at ff 1.32 V 85 C. At ss 85 C the first section's corner falls to 3.93 MHz, so its gain at 2 MHz, which refers the second section's noise to the input, is lower, while the OTAs' noise and the resistors' noise are at their highest. The misses are not mended in this run and are listed here, in doc/design_notes.md and in the datasheet. A lower impedance in the second section helps little (2.7 kohm gave 15.00 against 15.26 nV/rtHz at ff 85 C in a scratch run), so the first section's share has to come down as well. The thinnest other margins there are the narrow rejection at 5 MHz (51.9 dB against 50, ff 1.08 V 85 C and ss devices with low R and C), the wide saturation margin (26.9 mV against 25, ff 1.08 V 85 C) and the channel's HD3 (-62.9 dBc narrow at ff 1.08 V 85 C).
 
 ## Start-up aid at the crossings
 
@@ -530,3 +531,622 @@ Fixed-seed mismatch samples of sg13_lv MOS and rppd, with aw_core extracted from
 | startup | tt | 30 | cm_error_wide_mv | 1.105 | 0.854 | 3.188 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |
 | startup | tt | 30 | cm_offset_narrow_mv | 0.0995 | 1.414 | 3.214 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |
 | startup | tt | 30 | cm_offset_wide_mv | 0.1524 | 1.403 | 3.188 | `signoff sim crossings/crossings.toml startup --corner tt --samples 30 --out build/mismatch/startup_tt` |
+
+## Channel crossings
+
+Every bench of the channel's configuration, with both sections' aw_core extracted from its layout and the other blocks as schematics, at the crossings below, with `--samples 0`. Figures are from `make channel-crossings`. A blank cell is a figure that the run did not print.
+
+| Crossing | Meaning | Command |
+|---|---|---|
+| ss_1p08V_85C | slow and hot | `signoff sim crossings/channel.toml BENCH --corner ss_1p08V_m40C --at temp=85` |
+| ff_1p08V_85C | fast and hot at low supply | `signoff sim crossings/channel.toml BENCH --corner ff_1p32V_85C --at vdd=1.08` |
+| ss_1p08V_m40C_bcs | slow devices, low R and C | `signoff sim crossings/channel.toml BENCH --corner ss_1p08V_m40C_bcs` |
+| ff_1p32V_85C_wcs | fast devices, high R and C | `signoff sim crossings/channel.toml BENCH --corner ff_1p32V_85C_wcs` |
+
+### Rows
+
+Bold cells are misses. Rows held at the typical corner only (supply current) and rows that carry a supply of their own are left out of this table. Their figures are under Figures.
+
+| Row | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| ch_gain_wide | 12.2786 | 11.6627 | 11.5768 | 12.3053 |
+| ch_gain_narrow | 12.2261 | 11.6143 | 11.5415 | 12.2646 |
+| ch_step_error_wide | 0.119198 | 0.199515 | 0.244969 | 0.140627 |
+| ch_step_error_narrow | 0.084487 | 0.23166 | 0.268508 | 0.114671 |
+| ch_corner_wide | 3.93131 | 5.8535 | 6.0556 | 3.97038 |
+| ch_corner_high_wide | 4.10304 | 6.12535 | 6.28289 | 4.11956 |
+| ch_corner_narrow | 0.398964 | 0.596739 | 0.604796 | 0.404955 |
+| ch_corner_high_narrow | 0.407625 | 0.61076 | 0.615428 | 0.412377 |
+| ch_peaking_wide | 0.16597 | 0.231183 | 0.183756 | 0.137845 |
+| ch_peaking_narrow | 0.0022 | 0.0009 | 0.00094 | 0.00193 |
+| ch_shape_wide | 17.9574 | 18.1082 | 18.0399 | 17.9133 |
+| ch_shape_narrow | 17.159 | 17.2579 | 17.0519 | 17.2542 |
+| ch_rej10_wide | 65.5249 | 55.0681 | 54.6328 | 65.8091 |
+| ch_rej10_narrow | 61.0199 | 51.8905 | 51.9437 | 61.8249 |
+| ch_rej60_wide | 118.276 | 108.404 | 105.914 | 117.487 |
+| ch_rej60_narrow | 87.5236 | 80.8805 | 79.7777 | 90.1511 |
+| ch_noise_wide | **missed 17.1226** | 15.5339 | 12.0352 | **missed 16.4843** |
+| ch_noise_narrow | **missed 23.5671** | 21.5508 | 16.7929 | **missed 22.3534** |
+| ch_hd3_wide | -66.9926 | -68.4944 | -78.1379 | -75.7034 |
+| ch_hd3_narrow | -64.0324 | -62.9381 | -63.506 | -70.4316 |
+| ch_mode_wide | 1.26721 | 1.29511 | 0.642445 | 1.31834 |
+| ch_mode_narrow | 1.66113 | 1.71333 | 0.890735 | 1.68629 |
+| ch_pm_wide | 68.4004 | 66.2563 | 62.7643 | 67.1222 |
+| ch_cmfb_pm_wide | 68.0001 | 64.6475 | 65.6494 | 66.7464 |
+| ch_pm_narrow | 71.5161 | 69.3596 | 67.2119 | 68.609 |
+| ch_cmfb_pm_narrow | 71.7342 | 68.524 | 68.9645 | 73.2029 |
+| ch_sat_margin_wide | 39.6601 | 26.8807 | 38.724 | 32.136 |
+| ch_sat_margin_narrow | 75.1139 | 69.5142 | 67.0566 | 64.974 |
+| ch_startup_wide | 0.1044 | 0.6376 | 0.6512 | 0.8433 |
+| ch_startup_narrow | 0.0748 | 0.1072 | 0.4506 | 0.0523 |
+| ch_startup_headroom_wide | 217.389 | 339.703 | 172.095 | 574.618 |
+| ch_startup_headroom_narrow | 317.931 | 435.475 | 245.067 | 680.861 |
+
+Misses: ch_noise_wide missed at ss_1p08V_85C (17.1226); ch_noise_wide missed at ff_1p32V_85C_wcs (16.4843); ch_noise_narrow missed at ss_1p08V_85C (23.5671); ch_noise_narrow missed at ff_1p32V_85C_wcs (22.3534).
+
+### Figures
+
+#### ch_ac
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| gain_12db_wide_db | 12.28 | 11.66 | 11.58 | 12.31 |
+| fc_12db_wide_mhz | 3.931 | 5.854 | 6.056 | 3.97 |
+| shape_12db_wide_db | 17.96 | 18.11 | 18.04 | 17.91 |
+| peaking_12db_wide_db | 0.00367 | 0.02392 | 0.02666 | 0.00618 |
+| rej10_12db_wide_db | 65.52 | 55.07 | 54.63 | 65.81 |
+| rej60_12db_wide_db | 118.3 | 108.4 | 105.9 | 117.5 |
+| gain_6db_wide_db | 6.119 | 5.8 | 5.755 | 6.141 |
+| fc_6db_wide_mhz | 4.045 | 6.031 | 6.204 | 4.07 |
+| shape_6db_wide_db | 18.11 | 18.25 | 18.16 | 18.05 |
+| peaking_6db_wide_db | 0.1003 | 0.1498 | 0.1222 | 0.08487 |
+| rej10_6db_wide_db | 66.45 | 55.39 | 54.94 | 66.71 |
+| rej60_6db_wide_db | 120.2 | 110.1 | 107.6 | 119.4 |
+| gain_0db_wide_db | 0.06583 | -0.1016 | -0.1131 | 0.0643 |
+| fc_0db_wide_mhz | 4.103 | 6.125 | 6.283 | 4.12 |
+| shape_0db_wide_db | 18.18 | 18.31 | 18.22 | 18.11 |
+| peaking_0db_wide_db | 0.166 | 0.2312 | 0.1838 | 0.1378 |
+| rej10_0db_wide_db | 67 | 55.68 | 55.21 | 67.25 |
+| rej60_0db_wide_db | 121.2 | 110.9 | 108.4 | 120.4 |
+| step_error_wide_db | 0.1192 | 0.1995 | 0.245 | 0.1406 |
+| corner_lowest_wide_mhz | 3.931 | 5.854 | 6.056 | 3.97 |
+| corner_highest_wide_mhz | 4.103 | 6.125 | 6.283 | 4.12 |
+| peaking_wide_db | 0.166 | 0.2312 | 0.1838 | 0.1378 |
+| rej10_wide_db | 65.52 | 55.07 | 54.63 | 65.81 |
+| rej60_wide_db | 118.3 | 108.4 | 105.9 | 117.5 |
+| gain_12db_narrow_db | 12.23 | 11.61 | 11.54 | 12.26 |
+| fc_12db_narrow_mhz | 0.399 | 0.5967 | 0.6048 | 0.405 |
+| shape_12db_narrow_db | 17.16 | 17.26 | 17.05 | 17.25 |
+| peaking_12db_narrow_db | 0.0022 | 0.0009 | 0.00094 | 0.00193 |
+| rej10_12db_narrow_db | 61.02 | 52.03 | 51.99 | 61.82 |
+| rej60_12db_narrow_db | 87.52 | 80.88 | 79.78 | 90.15 |
+| gain_6db_narrow_db | 6.084 | 5.768 | 5.731 | 6.115 |
+| fc_6db_narrow_mhz | 0.4049 | 0.6061 | 0.6122 | 0.41 |
+| shape_6db_narrow_db | 17.25 | 17.35 | 17.13 | 17.34 |
+| peaking_6db_narrow_db | 0.001279 | 0.000459 | 0.000618 | 0.001187 |
+| rej10_6db_narrow_db | 61.26 | 51.9 | 51.94 | 62.13 |
+| rej60_6db_narrow_db | 89.44 | 82.56 | 81.36 | 92.18 |
+| gain_0db_narrow_db | 0.03964 | -0.1255 | -0.1308 | 0.04542 |
+| fc_0db_narrow_mhz | 0.4076 | 0.6108 | 0.6154 | 0.4124 |
+| shape_0db_narrow_db | 17.3 | 17.39 | 17.17 | 17.37 |
+| peaking_0db_narrow_db | 0.0008675 | 0.0002426 | 0.0004771 | 0.0008333 |
+| rej10_0db_narrow_db | 61.46 | 51.89 | 51.98 | 62.36 |
+| rej60_0db_narrow_db | 90.25 | 83.38 | 82.07 | 93.12 |
+| step_error_narrow_db | 0.08449 | 0.2317 | 0.2685 | 0.1147 |
+| corner_lowest_narrow_mhz | 0.399 | 0.5967 | 0.6048 | 0.405 |
+| corner_highest_narrow_mhz | 0.4076 | 0.6108 | 0.6154 | 0.4124 |
+| peaking_narrow_db | 0.0022 | 0.0009 | 0.00094 | 0.00193 |
+| rej10_narrow_db | 61.02 | 51.89 | 51.94 | 61.82 |
+| rej60_narrow_db | 87.52 | 80.88 | 79.78 | 90.15 |
+
+#### ch_noise
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| wide_nv | 17.12 | 15.53 | 12.04 | 16.48 |
+| narrow_nv | 23.57 | 21.55 | 16.79 | 22.35 |
+
+#### ch_hd3_wide
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| hd3_dbc | -66.99 | -68.49 | -78.14 | -75.7 |
+| source_amplitude_v | 0.03647 | 0.03913 | 0.03952 | 0.03635 |
+
+#### ch_hd3_narrow
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| hd3_dbc | -64.03 | -62.94 | -63.51 | -70.43 |
+| source_amplitude_v | 0.03694 | 0.03949 | 0.03982 | 0.03675 |
+
+#### ch_mode
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| dm_to_narrow_us | 1.066 | 0.7583 | 0.6657 | 1.036 |
+| dm_to_wide_us | 0.1072 | 0.08011 | 0.07972 | 0.01054 |
+| cm_to_narrow_us | 1.661 | 1.713 | 0.8907 | 1.686 |
+| cm_to_wide_us | 1.267 | 1.295 | 0.6424 | 1.318 |
+| to_narrow_us | 1.661 | 1.713 | 0.8907 | 1.686 |
+| to_wide_us | 1.267 | 1.295 | 0.6424 | 1.318 |
+
+#### ch_supply
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| idd_wide_ma | 4.046 | 4.384 | 3.945 | 4.831 |
+| idd_narrow_ma | 1.393 | 1.552 | 1.315 | 1.697 |
+
+#### ch_loop_wide
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| dm_s1_12db_wide_deg | 84.89 | 81.97 | 80.34 | 84.44 |
+| dm_s1_12db_wide_ugf_mhz | 51.58 | 59.23 | 77.74 | 61.84 |
+| dm_s1_6db_wide_deg | 83.91 | 79.94 | 79.83 | 84.23 |
+| dm_s1_6db_wide_ugf_mhz | 48.97 | 56.4 | 74.22 | 59.44 |
+| dm_s1_0db_wide_deg | 83.85 | 79.34 | 79.99 | 84.45 |
+| dm_s1_0db_wide_ugf_mhz | 47.49 | 54.71 | 71.96 | 58.33 |
+| dm_s2_12db_wide_deg | 68.4 | 66.26 | 62.76 | 67.12 |
+| dm_s2_12db_wide_ugf_mhz | 64.59 | 74.82 | 94.72 | 75.86 |
+| dm_s2_6db_wide_deg | 68.4 | 66.26 | 62.76 | 67.12 |
+| dm_s2_6db_wide_ugf_mhz | 64.59 | 74.82 | 94.72 | 75.86 |
+| dm_s2_0db_wide_deg | 68.4 | 66.26 | 62.77 | 67.12 |
+| dm_s2_0db_wide_ugf_mhz | 64.59 | 74.82 | 94.72 | 75.86 |
+| cm_s1_12db_wide_deg | 68 | 64.65 | 65.65 | 66.93 |
+| cm_s1_12db_wide_ugf_mhz | 20.48 | 23.8 | 29.97 | 25.38 |
+| cm_s1_6db_wide_deg | 69.85 | 65.96 | 67.6 | 67.83 |
+| cm_s1_6db_wide_ugf_mhz | 20.08 | 23.69 | 29.05 | 25.79 |
+| cm_s1_0db_wide_deg | 71.25 | 66.76 | 69.33 | 67.92 |
+| cm_s1_0db_wide_ugf_mhz | 19.44 | 23.61 | 27.75 | 26.06 |
+| cm_s2_12db_wide_deg | 69.63 | 65.17 | 67.57 | 66.75 |
+| cm_s2_12db_wide_ugf_mhz | 20.17 | 24.5 | 28.71 | 26.5 |
+| cm_s2_6db_wide_deg | 69.63 | 65.17 | 67.57 | 66.75 |
+| cm_s2_6db_wide_ugf_mhz | 20.17 | 24.5 | 28.71 | 26.5 |
+| cm_s2_0db_wide_deg | 69.63 | 65.17 | 67.57 | 66.75 |
+| cm_s2_0db_wide_ugf_mhz | 20.17 | 24.5 | 28.71 | 26.5 |
+| pm_wide_deg | 68.4 | 66.26 | 62.76 | 67.12 |
+| cmfb_pm_wide_deg | 68 | 64.65 | 65.65 | 66.75 |
+| s1_cmfb_tail_vsd_12db_wide_v | 0.3395 | 0.4272 | 0.2917 | 0.6001 |
+| s2_cmfb_tail_vsd_12db_wide_v | 0.3281 | 0.415 | 0.2801 | 0.5853 |
+| s1_cmfb_tail_vsd_6db_wide_v | 0.3403 | 0.4277 | 0.2925 | 0.6006 |
+| s2_cmfb_tail_vsd_6db_wide_v | 0.3281 | 0.415 | 0.2801 | 0.5853 |
+| s1_cmfb_tail_vsd_0db_wide_v | 0.3415 | 0.4283 | 0.2937 | 0.6012 |
+| s2_cmfb_tail_vsd_0db_wide_v | 0.3281 | 0.415 | 0.2801 | 0.5853 |
+
+#### ch_loop_narrow
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| dm_s1_12db_narrow_deg | 74.79 | 72.44 | 71.77 | 74.29 |
+| dm_s1_12db_narrow_ugf_mhz | 9.736 | 12.2 | 15.11 | 12.2 |
+| dm_s1_6db_narrow_deg | 72.99 | 70.24 | 70.45 | 73.55 |
+| dm_s1_6db_narrow_ugf_mhz | 9.529 | 11.98 | 14.83 | 12.03 |
+| dm_s1_0db_narrow_deg | 72.54 | 69.61 | 70.17 | 73.64 |
+| dm_s1_0db_narrow_ugf_mhz | 9.425 | 11.88 | 14.65 | 12.01 |
+| dm_s2_12db_narrow_deg | 71.52 | 69.36 | 67.21 | 68.61 |
+| dm_s2_12db_narrow_ugf_mhz | 13.46 | 16.89 | 21.05 | 17.27 |
+| dm_s2_6db_narrow_deg | 71.52 | 69.36 | 67.21 | 68.61 |
+| dm_s2_6db_narrow_ugf_mhz | 13.46 | 16.89 | 21.05 | 17.27 |
+| dm_s2_0db_narrow_deg | 71.52 | 69.36 | 67.21 | 68.61 |
+| dm_s2_0db_narrow_ugf_mhz | 13.46 | 16.89 | 21.05 | 17.27 |
+| cm_s1_12db_narrow_deg | 71.73 | 68.52 | 68.96 | 73.2 |
+| cm_s1_12db_narrow_ugf_mhz | 3.439 | 4.386 | 5.162 | 4.273 |
+| cm_s1_6db_narrow_deg | 75.33 | 71.8 | 72.12 | 75.86 |
+| cm_s1_6db_narrow_ugf_mhz | 3.81 | 4.836 | 5.638 | 4.825 |
+| cm_s1_0db_narrow_deg | 76.01 | 72.32 | 72.81 | 76.01 |
+| cm_s1_0db_narrow_ugf_mhz | 4.085 | 5.214 | 5.973 | 5.214 |
+| cm_s2_12db_narrow_deg | 75.09 | 71 | 72.08 | 75.23 |
+| cm_s2_12db_narrow_ugf_mhz | 4.361 | 5.581 | 6.37 | 5.509 |
+| cm_s2_6db_narrow_deg | 75.18 | 71.13 | 72.16 | 75.3 |
+| cm_s2_6db_narrow_ugf_mhz | 4.359 | 5.577 | 6.367 | 5.508 |
+| cm_s2_0db_narrow_deg | 75.23 | 71.2 | 72.21 | 75.34 |
+| cm_s2_0db_narrow_ugf_mhz | 4.358 | 5.574 | 6.365 | 5.506 |
+| pm_narrow_deg | 71.52 | 69.36 | 67.21 | 68.61 |
+| cmfb_pm_narrow_deg | 71.73 | 68.52 | 68.96 | 73.2 |
+| s1_cmfb_tail_vsd_12db_narrow_v | 0.4026 | 0.4928 | 0.3378 | 0.6688 |
+| s2_cmfb_tail_vsd_12db_narrow_v | 0.3898 | 0.4798 | 0.3251 | 0.6531 |
+| s1_cmfb_tail_vsd_6db_narrow_v | 0.403 | 0.4931 | 0.3382 | 0.6691 |
+| s2_cmfb_tail_vsd_6db_narrow_v | 0.3898 | 0.4798 | 0.3251 | 0.6531 |
+| s1_cmfb_tail_vsd_0db_narrow_v | 0.4034 | 0.4934 | 0.3388 | 0.6695 |
+| s2_cmfb_tail_vsd_0db_narrow_v | 0.3898 | 0.4798 | 0.3251 | 0.6531 |
+
+#### ch_op
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| s1_xmsa_12db_wide_mv | 88.56 | 29.34 | 202.7 | 32.14 |
+| s1_xmsb_12db_wide_mv | 88.56 | 29.34 | 202.7 | 32.14 |
+| s1_xmca_12db_wide_mv | 101.3 | 38.58 | 214.7 | 38.82 |
+| s1_xmcb_12db_wide_mv | 101.3 | 38.58 | 214.7 | 38.82 |
+| s1_xmna_12db_wide_mv | 114.4 | 60.47 | 143.7 | 53.89 |
+| s1_xmnb_12db_wide_mv | 114.4 | 60.47 | 143.7 | 53.89 |
+| s1_xmda_12db_wide_mv | 211.3 | 208 | 274.9 | 308.3 |
+| s1_xmdb_12db_wide_mv | 211.3 | 208 | 274.9 | 308.3 |
+| s1_xmwa_12db_wide_mv | 209 | 205.8 | 273.1 | 306.4 |
+| s1_xmwb_12db_wide_mv | 209 | 205.8 | 273.1 | 306.4 |
+| s1_xmtail_12db_wide_mv | 95.15 | 182.9 | 93.49 | 392.6 |
+| s1_xminp_12db_wide_mv | 283.3 | 248.9 | 351.2 | 260.5 |
+| s1_xminn_12db_wide_mv | 283.3 | 248.9 | 351.2 | 260.5 |
+| s1_xmpa_12db_wide_mv | 41.64 | 138.4 | 135.3 | 356.3 |
+| s1_xmpb_12db_wide_mv | 41.64 | 138.4 | 135.3 | 356.3 |
+| s1_xmta_12db_wide_mv | 39.73 | 36.12 | 38.77 | 38.21 |
+| s1_xmtb_12db_wide_mv | 39.73 | 36.12 | 38.77 | 38.21 |
+| s1_xmla_12db_wide_mv | 315.9 | 315 | 383.4 | 441.2 |
+| s1_xmlb_12db_wide_mv | 315.9 | 315 | 383.4 | 441.2 |
+| s1_xmt_12db_wide_mv | 158.5 | 243.2 | 160.8 | 411 |
+| s1_xms_12db_wide_mv | 92.25 | 70.77 | 188.8 | 115.1 |
+| s1_xmr_12db_wide_mv | 51.07 | 26.88 | 162.6 | 66.37 |
+| s1_xmit_12db_wide_mv | 163.5 | 247.8 | 164.9 | 415.3 |
+| s1_xmis_12db_wide_mv | 83.83 | 37.1 | 185.3 | 79.68 |
+| s1_xmir_12db_wide_mv | 88.55 | 30.77 | 213.1 | 64.68 |
+| s1_xmio_12db_wide_mv | 187 | 146.4 | 244.9 | 162 |
+| s1_xmiv_12db_wide_mv | 179.6 | 98.49 | 283.4 | 97.91 |
+| s2_xmsa_12db_wide_mv | 88.63 | 29.44 | 202.8 | 32.35 |
+| s2_xmsb_12db_wide_mv | 88.63 | 29.44 | 202.8 | 32.35 |
+| s2_xmca_12db_wide_mv | 103.7 | 40.11 | 217.1 | 41.33 |
+| s2_xmcb_12db_wide_mv | 103.7 | 40.11 | 217.1 | 41.33 |
+| s2_xmna_12db_wide_mv | 115.4 | 61.8 | 144.8 | 56.66 |
+| s2_xmnb_12db_wide_mv | 115.4 | 61.8 | 144.8 | 56.66 |
+| s2_xmda_12db_wide_mv | 236.3 | 232.7 | 299.8 | 337.8 |
+| s2_xmdb_12db_wide_mv | 236.3 | 232.7 | 299.8 | 337.8 |
+| s2_xmwa_12db_wide_mv | 233.9 | 230.5 | 298 | 335.9 |
+| s2_xmwb_12db_wide_mv | 233.9 | 230.5 | 298 | 335.9 |
+| s2_xmtail_12db_wide_mv | 48.81 | 137.7 | 49.89 | 281.7 |
+| s2_xminp_12db_wide_mv | 330.4 | 294.6 | 395.7 | 372.3 |
+| s2_xminn_12db_wide_mv | 330.4 | 294.6 | 395.7 | 372.3 |
+| s2_xmpa_12db_wide_mv | 40.66 | 137.1 | 134.2 | 353.4 |
+| s2_xmpb_12db_wide_mv | 40.66 | 137.1 | 134.2 | 353.4 |
+| s2_xmta_12db_wide_mv | 39.69 | 36.09 | 38.74 | 38.17 |
+| s2_xmtb_12db_wide_mv | 39.69 | 36.09 | 38.74 | 38.17 |
+| s2_xmla_12db_wide_mv | 290.3 | 289.5 | 357.7 | 410 |
+| s2_xmlb_12db_wide_mv | 290.3 | 289.5 | 357.7 | 410 |
+| s2_xmt_12db_wide_mv | 148 | 231.5 | 150.3 | 396.9 |
+| s2_xms_12db_wide_mv | 108.6 | 86.06 | 205.4 | 134.6 |
+| s2_xmr_12db_wide_mv | 67.36 | 41.95 | 178.8 | 85.31 |
+| s2_xmit_12db_wide_mv | 152.6 | 235.7 | 154.1 | 400.8 |
+| s2_xmis_12db_wide_mv | 100.3 | 52.36 | 201.6 | 98.78 |
+| s2_xmir_12db_wide_mv | 104.8 | 45.89 | 227.7 | 81.87 |
+| s2_xmio_12db_wide_mv | 185.9 | 145.9 | 245.5 | 162.9 |
+| s2_xmiv_12db_wide_mv | 178 | 97.38 | 280.5 | 94.91 |
+| margin_12db_wide_mv | 39.69 | 26.88 | 38.74 | 32.14 |
+| s1_cm_12db_wide_v | 0.4692 | 0.4698 | 0.4686 | 0.5744 |
+| s2_cm_12db_wide_v | 0.4948 | 0.4953 | 0.4943 | 0.6056 |
+| s2_input_cm_12db_wide_v | 0.3811 | 0.3816 | 0.3806 | 0.4665 |
+| s1_xmsa_6db_wide_mv | 88.62 | 29.41 | 202.7 | 32.22 |
+| s1_xmsb_6db_wide_mv | 88.62 | 29.41 | 202.7 | 32.22 |
+| s1_xmca_6db_wide_mv | 102.4 | 39.31 | 215.8 | 39.6 |
+| s1_xmcb_6db_wide_mv | 102.4 | 39.31 | 215.8 | 39.6 |
+| s1_xmna_6db_wide_mv | 115.2 | 61.35 | 144.4 | 55.01 |
+| s1_xmnb_6db_wide_mv | 115.2 | 61.35 | 144.4 | 55.01 |
+| s1_xmda_6db_wide_mv | 210.9 | 207.5 | 274.5 | 307.7 |
+| s1_xmdb_6db_wide_mv | 210.9 | 207.5 | 274.5 | 307.7 |
+| s1_xmwa_6db_wide_mv | 208.5 | 205.3 | 272.7 | 305.7 |
+| s1_xmwb_6db_wide_mv | 208.5 | 205.3 | 272.7 | 305.7 |
+| s1_xmtail_6db_wide_mv | 73.04 | 161.1 | 72.1 | 356.2 |
+| s1_xminp_6db_wide_mv | 305.8 | 270.9 | 373 | 297.1 |
+| s1_xminn_6db_wide_mv | 305.8 | 270.9 | 373 | 297.1 |
+| s1_xmpa_6db_wide_mv | 40.83 | 137.5 | 134.6 | 355.2 |
+| s1_xmpb_6db_wide_mv | 40.83 | 137.5 | 134.6 | 355.2 |
+| s1_xmta_6db_wide_mv | 39.7 | 36.1 | 38.75 | 38.19 |
+| s1_xmtb_6db_wide_mv | 39.7 | 36.1 | 38.75 | 38.19 |
+| s1_xmla_6db_wide_mv | 315.8 | 314.9 | 383.3 | 441.2 |
+| s1_xmlb_6db_wide_mv | 315.8 | 314.9 | 383.3 | 441.2 |
+| s1_xmt_6db_wide_mv | 159.7 | 243.9 | 162.1 | 411.7 |
+| s1_xms_6db_wide_mv | 93.49 | 71.6 | 190.2 | 116 |
+| s1_xmr_6db_wide_mv | 52.05 | 27.45 | 163.5 | 66.97 |
+| s1_xmit_6db_wide_mv | 164.6 | 248.5 | 166.2 | 416 |
+| s1_xmis_6db_wide_mv | 84.83 | 37.71 | 186.3 | 80.3 |
+| s1_xmir_6db_wide_mv | 88.35 | 30.42 | 212.3 | 64.2 |
+| s1_xmio_6db_wide_mv | 187.7 | 147.1 | 246.2 | 162.8 |
+| s1_xmiv_6db_wide_mv | 178 | 97.33 | 281.3 | 96.61 |
+| s2_xmsa_6db_wide_mv | 88.63 | 29.44 | 202.8 | 32.35 |
+| s2_xmsb_6db_wide_mv | 88.63 | 29.44 | 202.8 | 32.35 |
+| s2_xmca_6db_wide_mv | 103.7 | 40.11 | 217.1 | 41.33 |
+| s2_xmcb_6db_wide_mv | 103.7 | 40.11 | 217.1 | 41.33 |
+| s2_xmna_6db_wide_mv | 115.4 | 61.8 | 144.8 | 56.66 |
+| s2_xmnb_6db_wide_mv | 115.4 | 61.8 | 144.8 | 56.66 |
+| s2_xmda_6db_wide_mv | 236.3 | 232.7 | 299.8 | 337.8 |
+| s2_xmdb_6db_wide_mv | 236.3 | 232.7 | 299.8 | 337.8 |
+| s2_xmwa_6db_wide_mv | 233.9 | 230.5 | 298 | 335.9 |
+| s2_xmwb_6db_wide_mv | 233.9 | 230.5 | 298 | 335.9 |
+| s2_xmtail_6db_wide_mv | 48.8 | 137.6 | 49.87 | 281.6 |
+| s2_xminp_6db_wide_mv | 330.4 | 294.7 | 395.7 | 372.3 |
+| s2_xminn_6db_wide_mv | 330.4 | 294.7 | 395.7 | 372.3 |
+| s2_xmpa_6db_wide_mv | 40.66 | 137.1 | 134.2 | 353.4 |
+| s2_xmpb_6db_wide_mv | 40.66 | 137.1 | 134.2 | 353.4 |
+| s2_xmta_6db_wide_mv | 39.69 | 36.09 | 38.74 | 38.17 |
+| s2_xmtb_6db_wide_mv | 39.69 | 36.09 | 38.74 | 38.17 |
+| s2_xmla_6db_wide_mv | 290.3 | 289.5 | 357.7 | 410 |
+| s2_xmlb_6db_wide_mv | 290.3 | 289.5 | 357.7 | 410 |
+| s2_xmt_6db_wide_mv | 148 | 231.5 | 150.3 | 396.9 |
+| s2_xms_6db_wide_mv | 108.6 | 86.07 | 205.4 | 134.6 |
+| s2_xmr_6db_wide_mv | 67.36 | 41.95 | 178.8 | 85.31 |
+| s2_xmit_6db_wide_mv | 152.6 | 235.7 | 154.1 | 400.8 |
+| s2_xmis_6db_wide_mv | 100.3 | 52.36 | 201.6 | 98.78 |
+| s2_xmir_6db_wide_mv | 104.8 | 45.89 | 227.7 | 81.87 |
+| s2_xmio_6db_wide_mv | 185.9 | 145.9 | 245.5 | 162.9 |
+| s2_xmiv_6db_wide_mv | 178 | 97.38 | 280.5 | 94.91 |
+| margin_6db_wide_mv | 39.69 | 27.45 | 38.74 | 32.22 |
+| s1_cm_6db_wide_v | 0.4692 | 0.4699 | 0.4687 | 0.5744 |
+| s2_cm_6db_wide_v | 0.4948 | 0.4953 | 0.4943 | 0.6056 |
+| s2_input_cm_6db_wide_v | 0.3811 | 0.3816 | 0.3807 | 0.4665 |
+| s1_xmsa_0db_wide_mv | 88.69 | 29.49 | 202.8 | 32.33 |
+| s1_xmsb_0db_wide_mv | 88.69 | 29.49 | 202.8 | 32.33 |
+| s1_xmca_0db_wide_mv | 103.9 | 40.29 | 217.4 | 40.65 |
+| s1_xmcb_0db_wide_mv | 103.9 | 40.29 | 217.4 | 40.65 |
+| s1_xmna_0db_wide_mv | 116.2 | 62.43 | 145.3 | 56.39 |
+| s1_xmnb_0db_wide_mv | 116.2 | 62.43 | 145.3 | 56.39 |
+| s1_xmda_0db_wide_mv | 210.3 | 206.9 | 274 | 306.8 |
+| s1_xmdb_0db_wide_mv | 210.3 | 206.9 | 274 | 306.8 |
+| s1_xmwa_0db_wide_mv | 207.9 | 204.7 | 272.1 | 304.9 |
+| s1_xmwb_0db_wide_mv | 207.9 | 204.7 | 272.1 | 304.9 |
+| s1_xmtail_0db_wide_mv | 45.87 | 134 | 45.87 | 311.1 |
+| s1_xminp_0db_wide_mv | 333.3 | 298.3 | 399.8 | 342.6 |
+| s1_xminn_0db_wide_mv | 333.3 | 298.3 | 399.8 | 342.6 |
+| s1_xmpa_0db_wide_mv | 39.84 | 136.4 | 133.6 | 353.7 |
+| s1_xmpb_0db_wide_mv | 39.84 | 136.4 | 133.6 | 353.7 |
+| s1_xmta_0db_wide_mv | 39.66 | 36.08 | 38.72 | 38.17 |
+| s1_xmtb_0db_wide_mv | 39.66 | 36.08 | 38.72 | 38.17 |
+| s1_xmla_0db_wide_mv | 315.8 | 314.9 | 383.3 | 441.1 |
+| s1_xmlb_0db_wide_mv | 315.8 | 314.9 | 383.3 | 441.1 |
+| s1_xmt_0db_wide_mv | 161.5 | 244.8 | 164 | 412.6 |
+| s1_xms_0db_wide_mv | 95.27 | 72.73 | 192.1 | 117.2 |
+| s1_xmr_0db_wide_mv | 53.57 | 28.24 | 164.9 | 67.78 |
+| s1_xmit_0db_wide_mv | 166.4 | 249.4 | 168.1 | 416.9 |
+| s1_xmis_0db_wide_mv | 86.37 | 38.54 | 187.7 | 81.13 |
+| s1_xmir_0db_wide_mv | 88.55 | 30.02 | 211.5 | 63.6 |
+| s1_xmio_0db_wide_mv | 188.3 | 147.9 | 247.7 | 163.8 |
+| s1_xmiv_0db_wide_mv | 176.1 | 95.8 | 278.7 | 94.9 |
+| s2_xmsa_0db_wide_mv | 88.63 | 29.44 | 202.8 | 32.35 |
+| s2_xmsb_0db_wide_mv | 88.63 | 29.44 | 202.8 | 32.35 |
+| s2_xmca_0db_wide_mv | 103.7 | 40.11 | 217.1 | 41.33 |
+| s2_xmcb_0db_wide_mv | 103.7 | 40.11 | 217.1 | 41.33 |
+| s2_xmna_0db_wide_mv | 115.4 | 61.8 | 144.8 | 56.66 |
+| s2_xmnb_0db_wide_mv | 115.4 | 61.8 | 144.8 | 56.66 |
+| s2_xmda_0db_wide_mv | 236.3 | 232.7 | 299.8 | 337.8 |
+| s2_xmdb_0db_wide_mv | 236.3 | 232.7 | 299.8 | 337.8 |
+| s2_xmwa_0db_wide_mv | 233.9 | 230.5 | 298 | 335.9 |
+| s2_xmwb_0db_wide_mv | 233.9 | 230.5 | 298 | 335.9 |
+| s2_xmtail_0db_wide_mv | 48.78 | 137.6 | 49.85 | 281.6 |
+| s2_xminp_0db_wide_mv | 330.4 | 294.7 | 395.7 | 372.3 |
+| s2_xminn_0db_wide_mv | 330.4 | 294.7 | 395.7 | 372.3 |
+| s2_xmpa_0db_wide_mv | 40.66 | 137.1 | 134.2 | 353.4 |
+| s2_xmpb_0db_wide_mv | 40.66 | 137.1 | 134.2 | 353.4 |
+| s2_xmta_0db_wide_mv | 39.69 | 36.09 | 38.74 | 38.17 |
+| s2_xmtb_0db_wide_mv | 39.69 | 36.09 | 38.74 | 38.17 |
+| s2_xmla_0db_wide_mv | 290.3 | 289.5 | 357.7 | 410 |
+| s2_xmlb_0db_wide_mv | 290.3 | 289.5 | 357.7 | 410 |
+| s2_xmt_0db_wide_mv | 148 | 231.5 | 150.3 | 396.9 |
+| s2_xms_0db_wide_mv | 108.6 | 86.07 | 205.4 | 134.6 |
+| s2_xmr_0db_wide_mv | 67.36 | 41.95 | 178.8 | 85.31 |
+| s2_xmit_0db_wide_mv | 152.6 | 235.7 | 154.1 | 400.8 |
+| s2_xmis_0db_wide_mv | 100.3 | 52.36 | 201.6 | 98.78 |
+| s2_xmir_0db_wide_mv | 104.8 | 45.89 | 227.7 | 81.87 |
+| s2_xmio_0db_wide_mv | 185.9 | 145.9 | 245.5 | 162.9 |
+| s2_xmiv_0db_wide_mv | 178 | 97.38 | 280.5 | 94.91 |
+| margin_0db_wide_mv | 39.66 | 28.24 | 38.72 | 32.33 |
+| s1_cm_0db_wide_v | 0.4693 | 0.4699 | 0.4687 | 0.5745 |
+| s2_cm_0db_wide_v | 0.4948 | 0.4953 | 0.4943 | 0.6056 |
+| s2_input_cm_0db_wide_v | 0.3812 | 0.3816 | 0.3807 | 0.4666 |
+| margin_wide_mv | 39.66 | 26.88 | 38.72 | 32.14 |
+| s1_xmsa_12db_narrow_mv | 184.6 | 83.01 | 294.8 | 87.35 |
+| s1_xmsb_12db_narrow_mv | 184.6 | 83.01 | 294.8 | 87.35 |
+| s1_xmca_12db_narrow_mv | 193.3 | 88.77 | 303.1 | 91.65 |
+| s1_xmcb_12db_narrow_mv | 193.3 | 88.77 | 303.1 | 91.65 |
+| s1_xmna_12db_narrow_mv | 78.72 | 70.59 | 80.51 | 64.97 |
+| s1_xmnb_12db_narrow_mv | 78.72 | 70.59 | 80.51 | 64.97 |
+| s1_xmda_12db_narrow_mv | 217.3 | 212 | 288.3 | 313.6 |
+| s1_xmdb_12db_narrow_mv | 217.3 | 212 | 288.3 | 313.6 |
+| s1_xmtail_12db_narrow_mv | 187.3 | 274.5 | 165.8 | 488.3 |
+| s1_xminp_12db_narrow_mv | 212.1 | 219.6 | 277.8 | 232.8 |
+| s1_xminn_12db_narrow_mv | 212.1 | 219.6 | 277.8 | 232.8 |
+| s1_xmpa_12db_narrow_mv | 86.42 | 183.1 | 187.6 | 407.6 |
+| s1_xmpb_12db_narrow_mv | 86.42 | 183.1 | 187.6 | 407.6 |
+| s1_xmta_12db_narrow_mv | 75.3 | 69.66 | 67.21 | 72.39 |
+| s1_xmtb_12db_narrow_mv | 75.3 | 69.66 | 67.21 | 72.39 |
+| s1_xmla_12db_narrow_mv | 411.5 | 408.8 | 465.5 | 540.2 |
+| s1_xmlb_12db_narrow_mv | 411.5 | 408.8 | 465.5 | 540.2 |
+| s1_xmt_12db_narrow_mv | 250 | 337.5 | 231.1 | 510.8 |
+| s1_xms_12db_narrow_mv | 158.4 | 134.1 | 234.7 | 183.6 |
+| s1_xmr_12db_narrow_mv | 125.1 | 103 | 212.5 | 150.4 |
+| s1_xmit_12db_narrow_mv | 256.3 | 343.6 | 237.1 | 516.8 |
+| s1_xmis_12db_narrow_mv | 157.2 | 112.6 | 235.2 | 161.5 |
+| s1_xmir_12db_narrow_mv | 160.9 | 120.5 | 255.5 | 166 |
+| s1_xmio_12db_narrow_mv | 144.2 | 88.44 | 224.1 | 97.1 |
+| s1_xmiv_12db_narrow_mv | 142.3 | 74.24 | 253 | 77.11 |
+| s2_xmsa_12db_narrow_mv | 185.3 | 83.76 | 295.3 | 88.53 |
+| s2_xmsb_12db_narrow_mv | 185.3 | 83.76 | 295.3 | 88.53 |
+| s2_xmca_12db_narrow_mv | 194.9 | 90.18 | 304.7 | 94.05 |
+| s2_xmcb_12db_narrow_mv | 194.9 | 90.18 | 304.7 | 94.05 |
+| s2_xmna_12db_narrow_mv | 87.58 | 80.64 | 89.82 | 80.72 |
+| s2_xmnb_12db_narrow_mv | 87.58 | 80.64 | 89.82 | 80.72 |
+| s2_xmda_12db_narrow_mv | 237.4 | 231.2 | 308.1 | 334.8 |
+| s2_xmdb_12db_narrow_mv | 237.4 | 231.2 | 308.1 | 334.8 |
+| s2_xmtail_12db_narrow_mv | 140.1 | 229.1 | 121.4 | 377.1 |
+| s2_xminp_12db_narrow_mv | 258.9 | 264.5 | 322.2 | 343.3 |
+| s2_xminn_12db_narrow_mv | 258.9 | 264.5 | 322.2 | 343.3 |
+| s2_xmpa_12db_narrow_mv | 77.11 | 172.5 | 178 | 391 |
+| s2_xmpb_12db_narrow_mv | 77.11 | 172.5 | 178 | 391 |
+| s2_xmta_12db_narrow_mv | 75.11 | 69.51 | 67.06 | 72.23 |
+| s2_xmtb_12db_narrow_mv | 75.11 | 69.51 | 67.06 | 72.23 |
+| s2_xmla_12db_narrow_mv | 385.9 | 383.2 | 439.9 | 509 |
+| s2_xmlb_12db_narrow_mv | 385.9 | 383.2 | 439.9 | 509 |
+| s2_xmt_12db_narrow_mv | 237.4 | 324.7 | 218.8 | 495.5 |
+| s2_xms_12db_narrow_mv | 173.4 | 148.7 | 250 | 202.1 |
+| s2_xmr_12db_narrow_mv | 139.8 | 117.4 | 227.3 | 168.4 |
+| s2_xmit_12db_narrow_mv | 243.5 | 330.6 | 224.6 | 501.2 |
+| s2_xmis_12db_narrow_mv | 172 | 127.2 | 250.2 | 179.6 |
+| s2_xmir_12db_narrow_mv | 174.9 | 134.5 | 269.1 | 182.5 |
+| s2_xmio_12db_narrow_mv | 144.4 | 88.55 | 224.7 | 98.01 |
+| s2_xmiv_12db_narrow_mv | 140.8 | 73.22 | 251 | 74.87 |
+| margin_12db_narrow_mv | 75.11 | 69.51 | 67.06 | 64.97 |
+| s1_cm_12db_narrow_v | 0.4693 | 0.4692 | 0.4689 | 0.5736 |
+| s2_cm_12db_narrow_v | 0.4948 | 0.4948 | 0.4945 | 0.6049 |
+| s2_input_cm_12db_narrow_v | 0.3812 | 0.3811 | 0.3808 | 0.466 |
+| s1_xmsa_6db_narrow_mv | 184.8 | 83.26 | 294.9 | 87.68 |
+| s1_xmsb_6db_narrow_mv | 184.8 | 83.26 | 294.9 | 87.68 |
+| s1_xmca_6db_narrow_mv | 194 | 89.33 | 303.8 | 92.36 |
+| s1_xmcb_6db_narrow_mv | 194 | 89.33 | 303.8 | 92.36 |
+| s1_xmna_6db_narrow_mv | 81.73 | 73.94 | 83.59 | 69.3 |
+| s1_xmnb_6db_narrow_mv | 81.73 | 73.94 | 83.59 | 69.3 |
+| s1_xmda_6db_narrow_mv | 215.4 | 209.9 | 286.4 | 310.9 |
+| s1_xmdb_6db_narrow_mv | 215.4 | 209.9 | 286.4 | 310.9 |
+| s1_xmtail_6db_narrow_mv | 164.8 | 252.6 | 144.1 | 451.8 |
+| s1_xminp_6db_narrow_mv | 234.4 | 241.5 | 299.6 | 269.1 |
+| s1_xminn_6db_narrow_mv | 234.4 | 241.5 | 299.6 | 269.1 |
+| s1_xmpa_6db_narrow_mv | 83.26 | 179.6 | 184.4 | 403 |
+| s1_xmpb_6db_narrow_mv | 83.26 | 179.6 | 184.4 | 403 |
+| s1_xmta_6db_narrow_mv | 75.24 | 69.61 | 67.16 | 72.34 |
+| s1_xmtb_6db_narrow_mv | 75.24 | 69.61 | 67.16 | 72.34 |
+| s1_xmla_6db_narrow_mv | 411.5 | 408.8 | 465.4 | 540.2 |
+| s1_xmlb_6db_narrow_mv | 411.5 | 408.8 | 465.4 | 540.2 |
+| s1_xmt_6db_narrow_mv | 250.4 | 337.9 | 231.7 | 511.2 |
+| s1_xms_6db_narrow_mv | 159 | 134.5 | 235.4 | 184.1 |
+| s1_xmr_6db_narrow_mv | 125.4 | 103.2 | 212.9 | 150.7 |
+| s1_xmit_6db_narrow_mv | 256.7 | 344 | 237.7 | 517.2 |
+| s1_xmis_6db_narrow_mv | 157.5 | 112.9 | 235.6 | 161.8 |
+| s1_xmir_6db_narrow_mv | 160.5 | 120.1 | 254.8 | 165.5 |
+| s1_xmio_6db_narrow_mv | 144.8 | 88.92 | 224.9 | 97.67 |
+| s1_xmiv_6db_narrow_mv | 141.3 | 73.5 | 251.7 | 76.23 |
+| s2_xmsa_6db_narrow_mv | 185.3 | 83.76 | 295.3 | 88.53 |
+| s2_xmsb_6db_narrow_mv | 185.3 | 83.76 | 295.3 | 88.53 |
+| s2_xmca_6db_narrow_mv | 194.9 | 90.18 | 304.7 | 94.05 |
+| s2_xmcb_6db_narrow_mv | 194.9 | 90.18 | 304.7 | 94.05 |
+| s2_xmna_6db_narrow_mv | 87.58 | 80.65 | 89.82 | 80.73 |
+| s2_xmnb_6db_narrow_mv | 87.58 | 80.65 | 89.82 | 80.73 |
+| s2_xmda_6db_narrow_mv | 237.4 | 231.2 | 308.1 | 334.8 |
+| s2_xmdb_6db_narrow_mv | 237.4 | 231.2 | 308.1 | 334.8 |
+| s2_xmtail_6db_narrow_mv | 140.1 | 229.1 | 121.4 | 377.1 |
+| s2_xminp_6db_narrow_mv | 258.9 | 264.5 | 322.2 | 343.3 |
+| s2_xminn_6db_narrow_mv | 258.9 | 264.5 | 322.2 | 343.3 |
+| s2_xmpa_6db_narrow_mv | 77.11 | 172.5 | 178 | 391 |
+| s2_xmpb_6db_narrow_mv | 77.11 | 172.5 | 178 | 391 |
+| s2_xmta_6db_narrow_mv | 75.11 | 69.51 | 67.06 | 72.23 |
+| s2_xmtb_6db_narrow_mv | 75.11 | 69.51 | 67.06 | 72.23 |
+| s2_xmla_6db_narrow_mv | 385.9 | 383.2 | 439.9 | 509 |
+| s2_xmlb_6db_narrow_mv | 385.9 | 383.2 | 439.9 | 509 |
+| s2_xmt_6db_narrow_mv | 237.4 | 324.7 | 218.8 | 495.5 |
+| s2_xms_6db_narrow_mv | 173.4 | 148.7 | 250 | 202.1 |
+| s2_xmr_6db_narrow_mv | 139.8 | 117.4 | 227.3 | 168.4 |
+| s2_xmit_6db_narrow_mv | 243.5 | 330.6 | 224.6 | 501.2 |
+| s2_xmis_6db_narrow_mv | 172 | 127.2 | 250.2 | 179.6 |
+| s2_xmir_6db_narrow_mv | 174.9 | 134.5 | 269.1 | 182.5 |
+| s2_xmio_6db_narrow_mv | 144.4 | 88.55 | 224.7 | 98.01 |
+| s2_xmiv_6db_narrow_mv | 140.8 | 73.22 | 251 | 74.87 |
+| margin_6db_narrow_mv | 75.11 | 69.51 | 67.06 | 69.3 |
+| s1_cm_6db_narrow_v | 0.4693 | 0.4692 | 0.4689 | 0.5736 |
+| s2_cm_6db_narrow_v | 0.4948 | 0.4948 | 0.4945 | 0.6049 |
+| s2_input_cm_6db_narrow_v | 0.3812 | 0.3811 | 0.3808 | 0.466 |
+| s1_xmsa_0db_narrow_mv | 185.1 | 83.56 | 295.2 | 88.07 |
+| s1_xmsb_0db_narrow_mv | 185.1 | 83.56 | 295.2 | 88.07 |
+| s1_xmca_0db_narrow_mv | 194.8 | 90.04 | 304.6 | 93.25 |
+| s1_xmcb_0db_narrow_mv | 194.8 | 90.04 | 304.6 | 93.25 |
+| s1_xmna_0db_narrow_mv | 85.39 | 78.04 | 87.33 | 74.58 |
+| s1_xmnb_0db_narrow_mv | 85.39 | 78.04 | 87.33 | 74.58 |
+| s1_xmda_0db_narrow_mv | 213.2 | 207.3 | 284.1 | 307.5 |
+| s1_xmdb_0db_narrow_mv | 213.2 | 207.3 | 284.1 | 307.5 |
+| s1_xmtail_0db_narrow_mv | 137.1 | 225.3 | 117.3 | 406.5 |
+| s1_xminp_0db_narrow_mv | 262 | 268.6 | 326.4 | 314.2 |
+| s1_xminn_0db_narrow_mv | 262 | 268.6 | 326.4 | 314.2 |
+| s1_xmpa_0db_narrow_mv | 79.4 | 175.3 | 180.6 | 397.4 |
+| s1_xmpb_0db_narrow_mv | 79.4 | 175.3 | 180.6 | 397.4 |
+| s1_xmta_0db_narrow_mv | 75.16 | 69.55 | 67.1 | 72.29 |
+| s1_xmtb_0db_narrow_mv | 75.16 | 69.55 | 67.1 | 72.29 |
+| s1_xmla_0db_narrow_mv | 411.5 | 408.8 | 465.4 | 540.2 |
+| s1_xmlb_0db_narrow_mv | 411.5 | 408.8 | 465.4 | 540.2 |
+| s1_xmt_0db_narrow_mv | 251.1 | 338.3 | 232.5 | 511.8 |
+| s1_xms_0db_narrow_mv | 159.8 | 135.1 | 236.4 | 184.8 |
+| s1_xmr_0db_narrow_mv | 125.9 | 103.5 | 213.4 | 151.1 |
+| s1_xmit_0db_narrow_mv | 257.4 | 344.4 | 238.5 | 517.7 |
+| s1_xmis_0db_narrow_mv | 158 | 113.3 | 236.2 | 162.2 |
+| s1_xmir_0db_narrow_mv | 159.8 | 119.6 | 254 | 165 |
+| s1_xmio_0db_narrow_mv | 145.5 | 89.53 | 226 | 98.39 |
+| s1_xmiv_0db_narrow_mv | 140.1 | 72.53 | 250.1 | 75.1 |
+| s2_xmsa_0db_narrow_mv | 185.3 | 83.76 | 295.3 | 88.53 |
+| s2_xmsb_0db_narrow_mv | 185.3 | 83.76 | 295.3 | 88.53 |
+| s2_xmca_0db_narrow_mv | 194.9 | 90.18 | 304.7 | 94.05 |
+| s2_xmcb_0db_narrow_mv | 194.9 | 90.18 | 304.7 | 94.05 |
+| s2_xmna_0db_narrow_mv | 87.58 | 80.65 | 89.83 | 80.73 |
+| s2_xmnb_0db_narrow_mv | 87.58 | 80.65 | 89.83 | 80.73 |
+| s2_xmda_0db_narrow_mv | 237.4 | 231.2 | 308.1 | 334.8 |
+| s2_xmdb_0db_narrow_mv | 237.4 | 231.2 | 308.1 | 334.8 |
+| s2_xmtail_0db_narrow_mv | 140.1 | 229.1 | 121.3 | 377.1 |
+| s2_xminp_0db_narrow_mv | 258.9 | 264.6 | 322.2 | 343.3 |
+| s2_xminn_0db_narrow_mv | 258.9 | 264.6 | 322.2 | 343.3 |
+| s2_xmpa_0db_narrow_mv | 77.1 | 172.5 | 178 | 391 |
+| s2_xmpb_0db_narrow_mv | 77.1 | 172.5 | 178 | 391 |
+| s2_xmta_0db_narrow_mv | 75.11 | 69.51 | 67.06 | 72.23 |
+| s2_xmtb_0db_narrow_mv | 75.11 | 69.51 | 67.06 | 72.23 |
+| s2_xmla_0db_narrow_mv | 385.9 | 383.2 | 439.9 | 509 |
+| s2_xmlb_0db_narrow_mv | 385.9 | 383.2 | 439.9 | 509 |
+| s2_xmt_0db_narrow_mv | 237.4 | 324.7 | 218.8 | 495.5 |
+| s2_xms_0db_narrow_mv | 173.4 | 148.7 | 250 | 202.1 |
+| s2_xmr_0db_narrow_mv | 139.8 | 117.4 | 227.3 | 168.4 |
+| s2_xmit_0db_narrow_mv | 243.5 | 330.6 | 224.6 | 501.2 |
+| s2_xmis_0db_narrow_mv | 172 | 127.2 | 250.2 | 179.6 |
+| s2_xmir_0db_narrow_mv | 174.9 | 134.5 | 269.1 | 182.5 |
+| s2_xmio_0db_narrow_mv | 144.4 | 88.55 | 224.7 | 98.01 |
+| s2_xmiv_0db_narrow_mv | 140.8 | 73.22 | 251 | 74.87 |
+| margin_0db_narrow_mv | 75.11 | 69.51 | 67.06 | 72.23 |
+| s1_cm_0db_narrow_v | 0.4693 | 0.4692 | 0.4689 | 0.5737 |
+| s2_cm_0db_narrow_v | 0.4948 | 0.4948 | 0.4945 | 0.6049 |
+| s2_input_cm_0db_narrow_v | 0.3812 | 0.3811 | 0.3808 | 0.466 |
+| margin_narrow_mv | 75.11 | 69.51 | 67.06 | 64.97 |
+
+#### ch_startup_wide
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| cm_offset_s1_1us_00_mv | -0.1044 | 0.5308 | -0.6512 | 0.7563 |
+| cm_offset_s2_1us_00_mv | -0.0925 | 0.4746 | -0.5978 | 0.7627 |
+| cm_offset_s1_1us_01_mv | -0.0689 | 0.578 | -0.6085 | 0.794 |
+| cm_offset_s2_1us_01_mv | -0.0925 | 0.4746 | -0.5978 | 0.7627 |
+| cm_offset_s1_1us_10_mv | -0.0297 | 0.6376 | -0.5537 | 0.8433 |
+| cm_offset_s2_1us_10_mv | -0.0925 | 0.4747 | -0.5978 | 0.7627 |
+| cm_offset_s1_10us_00_mv | -0.1044 | 0.5308 | -0.6512 | 0.7563 |
+| cm_offset_s2_10us_00_mv | -0.0925 | 0.4746 | -0.5978 | 0.7627 |
+| cm_offset_s1_10us_01_mv | -0.0689 | 0.578 | -0.6085 | 0.794 |
+| cm_offset_s2_10us_01_mv | -0.0925 | 0.4746 | -0.5978 | 0.7627 |
+| cm_offset_s1_10us_10_mv | -0.0297 | 0.6376 | -0.5537 | 0.8433 |
+| cm_offset_s2_10us_10_mv | -0.0925 | 0.4747 | -0.5978 | 0.7627 |
+| cm_error_mv | 0.1044 | 0.6376 | 0.6512 | 0.8433 |
+
+#### ch_startup_narrow
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| cm_offset_s1_1us_00_mv | -0.0748 | -0.1072 | -0.4506 | 0.0036 |
+| cm_offset_s2_1us_00_mv | -0.052 | -0.0868 | -0.4165 | 0.0491 |
+| cm_offset_s1_1us_01_mv | -0.0535 | -0.0877 | -0.4259 | 0.0248 |
+| cm_offset_s2_1us_01_mv | -0.052 | -0.0868 | -0.4164 | 0.0491 |
+| cm_offset_s1_1us_10_mv | -0.0258 | -0.0625 | -0.3931 | 0.0523 |
+| cm_offset_s2_1us_10_mv | -0.052 | -0.0868 | -0.4164 | 0.0491 |
+| cm_offset_s1_10us_00_mv | -0.0748 | -0.1072 | -0.4506 | 0.0036 |
+| cm_offset_s2_10us_00_mv | -0.052 | -0.0868 | -0.4165 | 0.0491 |
+| cm_offset_s1_10us_01_mv | -0.0535 | -0.0877 | -0.4259 | 0.0248 |
+| cm_offset_s2_10us_01_mv | -0.052 | -0.0868 | -0.4164 | 0.0491 |
+| cm_offset_s1_10us_10_mv | -0.0258 | -0.0625 | -0.3931 | 0.0523 |
+| cm_offset_s2_10us_10_mv | -0.052 | -0.0868 | -0.4164 | 0.0491 |
+| cm_error_mv | 0.0748 | 0.1072 | 0.4506 | 0.0523 |
+
+#### ch_startup_headroom_wide
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| headroom_code00_s1_mv | 314.6 | 388 | 237.9 | 574.8 |
+| headroom_code00_s2_mv | 286.5 | 385.4 | 218.9 | 574.6 |
+| headroom_code10_s1_mv | 218.8 | 339.7 | 172.5 | 574.8 |
+| headroom_code10_s2_mv | 217.4 | 339.8 | 172.1 | 574.6 |
+| headroom_mv | 217.4 | 339.7 | 172.1 | 574.6 |
+
+#### ch_startup_headroom_narrow
+
+| Figure | ss_1p08V_85C | ff_1p08V_85C | ss_1p08V_m40C_bcs | ff_1p32V_85C_wcs |
+|---|---|---|---|---|
+| headroom_code00_s1_mv | 365.6 | 435.5 | 265.1 | 680.9 |
+| headroom_code00_s2_mv | 362.1 | 473.6 | 263.9 | 688.2 |
+| headroom_code10_s1_mv | 317.9 | 435.5 | 246 | 680.9 |
+| headroom_code10_s2_mv | 323 | 473.6 | 245.1 | 688.2 |
+| headroom_mv | 317.9 | 435.5 | 245.1 | 680.9 |

@@ -283,6 +283,8 @@ The table is written by `make datasheet` from `build/signoff/aw_channel/spec/val
 
 In that run (`.ci/run` on a clean clone, 2026-12-26) the chain's corner spans 4.08 to 6.14 MHz in wide mode and 0.409 to 0.614 MHz in narrow mode over the corners and steps, and it falls by 17.1 to 18.1 dB at twice its corner, against 18.1 dB for an ideal third-order Butterworth. The first section keeps the gain steps, and the 6 and 0 dB steps of the chain are within 0.21 dB of their nominal gain. The channel draws 4.43 mA in wide mode and 1.52 mA in narrow mode at tt, with both 10 uA references, against 2.21 and 0.75 mA for the amplifier alone. The second section's noise is referred to the input by the first section's gain at the row's frequency, so it adds most at the top of the band, where that gain has begun to fall: 15.26 against 11.87 nV/rtHz (wide, 2 MHz) and 21.21 against 17.20 nV/rtHz (narrow, 200 kHz) at ff 1.32 V 85 C.
 
+At the channel's four crossings (`make channel-crossings`, doc/crossings.md) every row holds but the noise at the hot crossings with slow parts: 17.12 and 23.57 nV/rtHz at ss 1.08 V 85 C and 16.48 and 22.35 nV/rtHz at ff devices with high R and C at 85 C, against 16 and 22. This is not mended yet. The chain comes up at every crossing, with at least 172 mV of start-up headroom.
+
 The response and noise curves below are from `make plots` at tt (transistors, both sections' aw_core extracted), with the amplifier's curves from the same command dashed beside them. The input-referred noise climbs steeply above the corner, where the chain's gain falls by 60 dB a decade, and the axis is cut there.
 
 ![Channel response](plots/channel_response.png)
