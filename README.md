@@ -127,7 +127,7 @@ The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages
 
 The layout cost is small. At the three corners the extracted core loses up to 0.8 deg of loop phase margin and up to 1.9 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.5% (`make layout-cost`). Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance; folding both into the netlist costs at most 0.24 deg more of loop margin and 1.7 deg more of CM loop margin (`make extraction-gaps`). That is the one row of `signoff/pending`, a 'tool:' row on the extraction of aw_core.
 
-The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`. Its full table of the amplifier is from `make crossings` on 2026-12-25, before the start-up aid was replaced, and every bench that the aid bears on was run again at the crossings on the final design (listed there, transistors, extracted core). The amplifier comes up at every gain code at every crossing. The second DC operating point that the old aid left at ss devices with low R and C, at 0 dB in wide mode, is gone: there the op, loop and model benches now read the normal state (sat_margin_wide 33.6 mV, cmfb_pm_wide 64.0 deg, model_response_wide 0.12 dB), and the start-up headroom is at least 130 mV at every crossing run. Every row is met at every crossing, apart from the stretch row above. The channel's benches were run at four crossings (`make channel-crossings`, same document).
+The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`. Its full table of the amplifier is from `make crossings` on 2026-12-25, before the start-up aid was replaced, and every bench that the aid bears on was run again at the crossings on the final design (listed there, transistors, extracted core). The amplifier comes up at every gain code at every crossing. The second DC operating point that the old aid left at ss devices with low R and C, at 0 dB in wide mode, is gone: there the op, loop and model benches now read the normal state (sat_margin_wide 33.6 mV, cmfb_pm_wide 64.0 deg, model_response_wide 0.12 dB), and the start-up headroom is at least 130 mV at every crossing run. Every row is met at every crossing, apart from the stretch row above. The channel's benches were run at four crossings (`make channel-crossings`, same document). The channel comes up at each of them with at least 172 mV of start-up headroom and meets every row but the noise rows at the two hot crossings with slow parts (17.12 and 23.57 nV/rtHz at ss 1.08 V 85 C, 16.48 and 22.35 nV/rtHz at ff devices with high R and C, against 16 and 22). Those misses are listed there and are not mended yet.
 
 ### Channel filter
 
