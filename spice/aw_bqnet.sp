@@ -63,7 +63,7 @@ XRK2N c2n_top kcm vss rhigh w=0.5u l=64u b=9  ; same as XRK2P
 * Each half has its top plates on one X and its bottom plates switched to the
 * other X, so both X nodes see the same load. The idle bottom plates are held
 * at the DC of the X that their switch connects.
-XCAP1 xp c1p_bot cap_cmim w=79.22u l=79.22u  ; 9.43 pF unit, 94.3 pF in all, with the second half 9.7 times C1
+XCAP1 xp c1p_bot cap_cmim w=79.22u l=79.22u  ; 9.43 pF unit, 94.3 pF in all, so the second half and the fixed C1 make 9.7 times the wide C1
 XCAP2 xp c1p_bot cap_cmim w=79.22u l=79.22u  ; unit
 XCAP3 xp c1p_bot cap_cmim w=79.22u l=79.22u  ; unit
 XCAP4 xp c1p_bot cap_cmim w=79.22u l=79.22u  ; unit
