@@ -11,7 +11,7 @@ We ran every bench at the crossings of the specification's ranges that the locke
 - Apart from the point above, the worst margins are 31.5 mV past Vdsat in wide mode (ff 1.08 V 85 C) and 45.0 mV in narrow mode (ff 1.32 V -40 C), against the 25 mV floor of the sat_margin rows. The narrow phase margin is lowest at ff 1.32 V 85 C (64.9 deg, 6 dB and 0 dB steps) and the CM loop's at ff 1.32 V 85 C (61.8 deg).
 - A mode edge with a 1 MHz tone at 0.6 Vppd present (bench mode_tone) moves the output CM by +142 mV into narrow mode and -122 mV into wide mode at tt, and by at most +178 and -143 mV over the crossings. The output CM is back within 10 mV in 1.71 us at most. The jump comes from the bias lines switching with the mode.
 - The mismatch section below is from the run before the gain steps and the start-up aid. The sign-off rows cm_sigma_wide and cm_sigma_narrow give the current spread (README results).
-- The channel (section Channel crossings, `make channel-crossings` on 2026-12-26, transistors, both cores extracted) comes up and meets every row at its four crossings but the noise rows at the two hot crossings with slow parts: 17.12 and 23.57 nV/rtHz at ss 1.08 V 85 C and 16.48 and 22.35 nV/rtHz at ff devices with high R and C (85 C), against 16 and 22. At the locked corners the worst is 15.26 and 21.21 at ff 1.32 V 85 C. At ss 85 C the first section's corner falls to 3.93 MHz, so its gain at 2 MHz, which refers the second section's noise to the input, is lower, while the OTAs' noise and the resistors' noise are at their highest. The misses are not mended in this run and are listed here, in doc/design_notes.md and in the datasheet. A lower impedance in the second section helps little (2.7 kohm gave 15.00 against 15.26 nV/rtHz at ff 85 C in a scratch run), so the first section's share has to come down as well. The thinnest other margins there are the narrow rejection at 5 MHz (51.9 dB against 50, ff 1.08 V 85 C and ss devices with low R and C), the wide saturation margin (26.9 mV against 25, ff 1.08 V 85 C) and the channel's HD3 (-62.9 dBc narrow at ff 1.08 V 85 C).
+- The channel (section Channel crossings, `make channel-crossings` on 2026-12-26, transistors, both cores extracted) comes up and meets every row at its four crossings but the noise rows at the two hot crossings with slow parts: 17.12 and 23.57 nV/rtHz at ss 1.08 V 85 C and 16.48 and 22.35 nV/rtHz at ff devices with high R and C (85 C), against 16 and 22. At the locked corners the worst is 15.26 and 21.21 at ff 1.32 V 85 C. The noise rows are missed at 85 C with typical parts too, a case that the four crossings do not hold: `signoff sim signoff/aw_channel.toml ch_noise --corner tt --at temp=85 --at vdd=1.08,1.32` and the same with `--at vdd=1.2` (2026-12-26, `--samples 0`, transistors, both cores extracted) gave 16.22 and 22.42 nV/rtHz at 1.08 V, 16.05 and 22.21 at 1.2 V and 15.91 and 22.04 at 1.32 V (wide and narrow), so ch_noise_narrow is missed at every supply there and ch_noise_wide at 1.08 and 1.2 V. At ss 85 C the first section's corner falls to 3.93 MHz, so its gain at 2 MHz, which refers the second section's noise to the input, is lower, while the OTAs' noise and the resistors' noise are at their highest. The misses are not mended in this run and are listed here, in doc/design_notes.md and in the datasheet. A lower impedance in the second section helps little (2.7 kohm gave 15.00 against 15.26 nV/rtHz at ff 85 C in a scratch run), so the first section's share has to come down as well. The thinnest other margins there are the narrow rejection at 5 MHz (51.9 dB against 50, ff 1.08 V 85 C and ss devices with low R and C), the wide saturation margin (26.9 mV against 25, ff 1.08 V 85 C) and the channel's HD3 (-62.9 dBc narrow at ff 1.08 V 85 C).
 
 ## Start-up aid at the crossings
 
