@@ -141,7 +141,7 @@ The plan was reviewed before design work by reading it against the specification
      - Channel noise. With the plan's example second section (R1 = R2 = 5 kohm) the chain read 16.7 nV/rtHz at 2 MHz (wide) and 22.4 nV/rtHz at 200 kHz (narrow) at ff 1.32 V 85 C, over both rows. The plan had used the DC noise gain of the second OTA (2.6, against about 3.3 at 0.4 f0) and had referred section 2's noise by a gain of 4 instead of section 1's gain at the row's frequency (3.66 wide at ff 85 C).
      - high
      - Section 2 at 3 kohm (R1 = R2 3.0 kohm, R3 1.5 kohm, Rd 5.66 kohm, C1 21.67 pF across X, C2 4.75 pF, narrow banks of ten units at 9.7 times C1 and C2). The CM shift then drew about 42 uA a side from section 1's outputs and left section 1's narrow cascodes at 26.4 mV at ff 85 C, so section 1 runs at 0.435 vdd inside the channel through aw_cmref, a tap on its own reference divider (doc/design_notes.md). The channel reads 15.26 and 21.21 nV/rtHz at ff 1.32 V 85 C.
-     - Rows ch_noise_wide and ch_noise_narrow at the three corners on the extracted cores, and ch_sat_margin_wide and ch_sat_margin_narrow over both cores and every step, in signoff/aw_channel.toml. The channel's crossings in doc/crossings.md, where both noise rows are missed at ss 1.08 V 85 C (17.12 and 23.57 nV/rtHz) and at ff devices with high R and C (16.48 and 22.35), and with typical parts at 85 C (16.22 and 22.42 at 1.08 V; narrow at every supply), listed and not mended.
+     - Rows ch_noise_wide and ch_noise_narrow at the three corners on the extracted cores, and ch_sat_margin_wide and ch_sat_margin_narrow over both cores and every step, in signoff/aw_channel.toml. The channel's crossings in doc/crossings.md, where both noise rows are missed at ss 1.08 V 85 C (17.12 and 23.57 nV/rtHz) and at ff devices with high R and C (16.48 and 22.35), and with typical parts at 85 C, listed and not mended.
 
 The vbcm line of R-2's fix was checked by running, not by reading: the startup bench over the grid and the passive crossings, every bench at the locked corners, and the mismatch runs of doc/crossings.md.
 

@@ -127,7 +127,7 @@ The drawn core has its own configuration, `signoff/aw_core.toml`. The two stages
 
 The layout cost is small. At the three corners the extracted core loses up to 0.8 deg of loop phase margin and up to 1.9 deg of CM loop margin against its bare schematic, while gain, corner and noise move by less than 0.5% (`make layout-cost`). Magic leaves the resistor bodies' capacitance on floating nodes and extracts no n-well capacitance; folding both into the netlist costs at most 0.24 deg more of loop margin and 1.7 deg more of CM loop margin (`make extraction-gaps`). That is the one row of `signoff/pending`, a 'tool:' row on the extraction of aw_core.
 
-The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`. Its full table of the amplifier is from `make crossings` on 2026-12-25, before the start-up aid was replaced, and every bench that the aid bears on was run again at the crossings on the final design (listed there, transistors, extracted core). The amplifier comes up at every gain code at every crossing. The second DC operating point that the old aid left at ss devices with low R and C, at 0 dB in wide mode, is gone: there the op, loop and model benches now read the normal state (sat_margin_wide 33.6 mV, cmfb_pm_wide 64.0 deg, model_response_wide 0.12 dB), and the start-up headroom is at least 130 mV at every crossing run. Every row is met at every crossing, apart from the stretch row above. The channel's benches were run at four crossings (`make channel-crossings`, same document). The channel comes up at each of them with at least 172 mV of start-up headroom and meets every row but the noise rows at the two hot crossings with slow parts (17.12 and 23.57 nV/rtHz at ss 1.08 V 85 C, 16.48 and 22.35 nV/rtHz at ff devices with high R and C, against 16 and 22). Its noise rows hold at the three sign-off corners but are missed at 85 C with typical parts too (ch_noise at tt with typical R and C, `--at temp=85` at each supply, 2026-12-26, transistors, both cores extracted, runs named in doc/crossings.md): 16.22 and 22.42 nV/rtHz at 1.08 V, 16.05 and 22.21 at 1.2 V, 15.91 and 22.04 at 1.32 V, so the narrow row is missed at every supply there and the wide row up to 1.2 V. Those misses are listed in the same document and are not mended yet.
+The crossings (ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -40 C, ss 1.32 V -40 C, and passives against transistors) and the mismatch runs are in `doc/crossings.md`. Its full table of the amplifier is from `make crossings` on 2026-12-25, before the start-up aid was replaced, and every bench that the aid bears on was run again at the crossings on the final design (listed there, transistors, extracted core). The amplifier comes up at every gain code at every crossing. The second DC operating point that the old aid left at ss devices with low R and C, at 0 dB in wide mode, is gone: there the op, loop and model benches now read the normal state (sat_margin_wide 33.6 mV, cmfb_pm_wide 64.0 deg, model_response_wide 0.12 dB), and the start-up headroom is at least 130 mV at every crossing run. Every row is met at every crossing, apart from the stretch row above. The channel's benches were run at four crossings (`make channel-crossings`, same document). The channel comes up at each of them with at least 172 mV of start-up headroom and meets every row but the noise rows at the two hot crossings with slow parts (17.12 and 23.57 nV/rtHz at ss 1.08 V 85 C, 16.48 and 22.35 nV/rtHz at ff devices with high R and C, against 16 and 22). Its noise rows hold at the three sign-off corners but are missed at 85 C with typical parts too, the narrow row at 1.08, 1.2 and 1.32 V and the wide row at 1.08 and 1.2 V (ch_noise at tt, 85 C, transistors, both cores extracted; figures and commands in the same document). Those misses are listed in the same document and are not mended yet.
 
 ### Channel filter
 
@@ -225,7 +225,7 @@ The amplifier is `.subckt autumn_wren vdd vss inp inn outp outn ibias mode gain1
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | input | from the mixer, 0.3 V CM, 1 kohm differential source |
 | outp, outn | output | 1 pF in parallel with 20 kohm differential, CM at 0.458 vdd (in aw_channel, the second section's output) |
-| ibias | input | 10 uA reference current flowing into the pin; every figure here was made with 10 uA and 1 Mohm from vdd in parallel, as in every bench, so somewhat more than 10 uA flows into the pin |
+| ibias | input | 10 uA reference current flowing into the pin; every figure here is made with 10 uA and 1 Mohm from vdd in parallel, as in every bench, so somewhat more than 10 uA flows into the pin |
 | ibias2 | input | aw_channel only: 10 uA reference current flowing into the pin, for the second section, fed in every bench as ibias is |
 | mode | input | high selects wide mode, low selects narrow mode |
 | gain1, gain0 | input | static gain code at CMOS levels, both low for the specification's 12 dB |

@@ -14,7 +14,7 @@ Every figure below names the run that made it and whether it comes from transist
 | vss | supply | ground |
 | inp, inn | analog input | from the mixer, 0.3 V common mode, 500 ohm per side |
 | outp, outn | analog output | CM at 0.458 vdd, drives 20 kohm in parallel with 1 pF differential |
-| ibias | analog input | 10 uA reference current into the pin; every figure here was made with 10 uA and 1 Mohm from vdd in parallel, so somewhat more flows (Operating conditions) |
+| ibias | analog input | 10 uA reference current into the pin; the figures here are made with the source given under Operating conditions |
 | mode | digital input | high selects wide mode, low selects narrow mode; static |
 | gain1, gain0 | digital input | static gain code at CMOS levels, both low for 12 dB (see Gain steps) |
 
@@ -27,7 +27,7 @@ Every figure below names the run that made it and whether it comes from transist
 | Source resistance, per side | | 500 | | ohm |
 | Source common mode | | 0.3 | | V |
 | Load, differential | | 20 kohm in parallel with 1 pF | | |
-| Reference current into ibias | | 10, from a 10 uA source with 1 Mohm from vdd in parallel | | uA |
+| Reference current into ibias | | 10, with 1 Mohm from vdd in parallel (below) | | uA |
 | Mode and gain pin levels | | vss or vdd, CMOS | | |
 
 Every bench, the model's block runs included, feeds each reference pin (ibias, and ibias2 of the channel) from 10 uA with 1 Mohm from vdd in parallel, so somewhat more than 10 uA flows into the pin, and every figure in this datasheet holds for that source, not for exactly 10 uA into the pin.
@@ -239,7 +239,7 @@ f0 sits 5% above the nominal corner and Q below 1, so that the chain's corner sp
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss, inp, inn, mode, gain1, gain0, ibias | | as for the amplifier |
-| ibias2 | analog input | 10 uA reference current into the pin, for the second section, fed in every bench as ibias is (Operating conditions) |
+| ibias2 | analog input | 10 uA reference current into the pin, for the second section, fed as ibias is (Operating conditions) |
 | outp, outn | analog output | the second section's output, CM at 0.458 vdd, drives 20 kohm in parallel with 1 pF differential |
 
 The table is written by `make datasheet` from `build/signoff/aw_channel/spec/values.csv` of the channel's sign-off run named in the README (`signoff run signoff/aw_channel.toml`). Both sections' aw_core is the netlist extracted from its layout, aw_bqnet, aw_rcnet, aw_bias and aw_cmref are schematics with estimated wire loads, and aw_modectl is the routed netlist. Min and Max are over the three corners and Typ is the tt run. The saturation rows come from the OTA and CMFB schematics, because device names do not survive extraction. The supply current includes both 10 uA reference currents.
@@ -285,7 +285,7 @@ The table is written by `make datasheet` from `build/signoff/aw_channel/spec/val
 
 In that run (`.ci/run` on a clean clone, 2026-12-26) the chain's corner spans 4.08 to 6.14 MHz in wide mode and 0.409 to 0.614 MHz in narrow mode over the corners and steps, and it falls by 17.1 to 18.1 dB at twice its corner, against 18.1 dB for an ideal third-order Butterworth. The first section keeps the gain steps, and the 6 and 0 dB steps of the chain are within 0.21 dB of their nominal gain. The channel draws 4.43 mA in wide mode and 1.52 mA in narrow mode at tt, with both 10 uA references, against 2.21 and 0.75 mA for the amplifier alone. The narrow-mode HD3 is several dB worse with exactly 10 uA into each reference pin than with the benches' source (Operating conditions). The second section's noise is referred to the input by the first section's gain at the row's frequency, so it adds most at the top of the band, where that gain has begun to fall: 15.26 against 11.87 nV/rtHz (wide, 2 MHz) and 21.21 against 17.20 nV/rtHz (narrow, 200 kHz) at ff 1.32 V 85 C.
 
-The noise rows ch_noise_wide and ch_noise_narrow hold at the three sign-off corners but not at 85 C in general. At the channel's four crossings (`make channel-crossings`, doc/crossings.md) every row holds but the noise at the hot crossings with slow parts: 17.12 and 23.57 nV/rtHz at ss 1.08 V 85 C and 16.48 and 22.35 nV/rtHz at ff devices with high R and C at 85 C, against 16 and 22. Typical parts at 85 C miss them too (ch_noise at tt with typical R and C, `--at temp=85` at each supply, 2026-12-26, transistors, both cores extracted, runs named in doc/crossings.md): 16.22 and 22.42 nV/rtHz at 1.08 V, 16.05 and 22.21 at 1.2 V, and 15.91 and 22.04 at 1.32 V, so the narrow row is missed at every supply there and the wide row up to 1.2 V. This is not mended yet. The chain comes up at every crossing, with at least 172 mV of start-up headroom.
+The noise rows ch_noise_wide and ch_noise_narrow hold at the three sign-off corners. At the channel's four crossings (`make channel-crossings`, doc/crossings.md) every row holds but the noise at the hot crossings with slow parts: 17.12 and 23.57 nV/rtHz at ss 1.08 V 85 C and 16.48 and 22.35 nV/rtHz at ff devices with high R and C at 85 C, against 16 and 22. Typical parts at 85 C miss them too (ch_noise at tt with typical R and C, `--at temp=85` at each supply, 2026-12-26, transistors, both cores extracted, runs named in doc/crossings.md): 16.22 and 22.42 nV/rtHz at 1.08 V, 16.05 and 22.21 at 1.2 V, and 15.91 and 22.04 at 1.32 V, so the narrow row is missed at every supply there and the wide row up to 1.2 V. This is not mended yet. The chain comes up at every crossing, with at least 172 mV of start-up headroom.
 
 The response and noise curves below are from `make plots` at tt (transistors, both sections' aw_core extracted), with the amplifier's curves from the same command dashed beside them. The input-referred noise climbs steeply above the corner, where the chain's gain falls by 60 dB a decade, and the axis is cut there.
 

@@ -328,6 +328,6 @@ With 4.5 kohm the crossings give -0.15 to +0.55 mV (ss 85 C, ff -40 C, ss 1.32 V
 
 ## Channel noise at 85 C
 
-- Symptom: the channel's crossing run gives 17.12 nV/rtHz (wide, 2 MHz) and 23.57 nV/rtHz (narrow, 200 kHz) at ss 1.08 V 85 C, and 16.48 and 22.35 nV/rtHz at ff devices with high R and C at 85 C, against the rows' 16 and 22, which hold at the three locked corners (worst 15.26 and 21.21 at ff 1.32 V 85 C). Slow parts are not needed for the miss: ch_noise at tt with typical R and C at 85 C gives 16.22 and 22.42 nV/rtHz at 1.08 V, 16.05 and 22.21 at 1.2 V and 15.91 and 22.04 at 1.32 V (runs named in doc/crossings.md, transistors, both cores extracted).
-- Cause: the second section's noise reaches the input divided by the first section's gain at the row's frequency. At ss 85 C the first section's corner is lowest (3.93 MHz for the chain), so that gain is lowest, while both OTAs and the resistors are at their noisiest. High R adds the resistors' own share at ff 85 C. With typical parts the heat alone takes both rows past their limits at 1.08 V.
+- Symptom: the channel's crossing run gives 17.12 nV/rtHz (wide, 2 MHz) and 23.57 nV/rtHz (narrow, 200 kHz) at ss 1.08 V 85 C, and 16.48 and 22.35 nV/rtHz at ff devices with high R and C at 85 C, against the rows' 16 and 22, which hold at the three locked corners (worst 15.26 and 21.21 at ff 1.32 V 85 C). Slow parts are not needed for the miss: ch_noise at tt with typical R and C at 85 C misses the narrow row at 1.08, 1.2 and 1.32 V and the wide row at 1.08 and 1.2 V (figures and commands in doc/crossings.md, transistors, both cores extracted).
+- Cause: the second section's noise reaches the input divided by the first section's gain at the row's frequency. At ss 85 C the first section's corner is lowest (3.93 MHz for the chain), so that gain is lowest, while both OTAs and the resistors are at their noisiest. High R adds the resistors' own share at ff 85 C. With typical parts the heat alone is enough.
 - Fix: none yet. A second section at 2.7 kohm gave only 15.00 against 15.26 nV/rtHz at ff 85 C (scratch run), so the first section's own noise has to fall as well, within the current rows (ch_idd_wide 4.43 of 4.6 mA). The cases, typical parts at 85 C among them, are listed in doc/crossings.md and the datasheet.
